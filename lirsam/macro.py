@@ -20,7 +20,11 @@ import os
 import subprocess
 import sys
 
+from pathlib import Path
+
 import numpy as np
+
+from lirsam import spice
 
 WORDS = 16
 BITS = 16
@@ -234,6 +238,9 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     # (straight away) converges in seconds. reltol 1e-3 here (1e-4 in the project's [spice]
     # options) took a 16 ns window from 138 s to 94 s (hand run); not yet compared on a whole run
     L.append(".option noopiter reltol=1e-3")
+    # KLU: about 20% less CPU than Sparse 1.3 on a 30 ns window of this deck, same steps and
+    # figures (design review R10); one thread comes from the run folder's .spiceinit
+    L.append(".option klu")
     L.append(".control")
     # ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the cosimulated
     # sequencer) are present; xtrtol keeps the usual 7 (about a quarter fewer time points)
@@ -271,8 +278,10 @@ def run(env, text, name):
         log = os.path.join(env["dir"], f"{name}.tmax{tmax}.log")
         if os.path.exists(datp):
             os.remove(datp)
+        spice.prepare(Path(env["dir"]))        # the kit's .spiceinit with num_threads=1
         with open(log, "w") as lf:
-            r = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], stdout=lf, stderr=subprocess.STDOUT)
+            r = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], stdout=lf, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, PDK=spice.KIT_NAME))
         txt = open(log).read().lower()
         if "timestep too small" in txt:
             print(f"# {name}: timestep too small with a {tmax} step limit; trying a smaller one")
