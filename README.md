@@ -111,4 +111,4 @@ SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`,
 ## Repository
 `cells/` subcircuits, `rtl/` sequencer, `benches/` decks, cosim wrapper and RTL bench, `lirsam/`
 Python (bench commands, trim), `tests/` pytest, `signoff/` configuration and pending list,
-`docs/` design notes and review table, `doc/` the second review's cases.
+`doc/` design notes, the review table and the recorded attempts.
