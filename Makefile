@@ -1,6 +1,8 @@
 # Lirsam: build, simulate and sign off.
 #   make sim    the whole macro at typical: writes, reads, sleeps at the deepest level, wakes, and
 #               prints what it read and its figures (the function bench under signoff)
+#   make layout the drawn column: build/gds/col.gds from layout/col.py (KLayout on the kit's PCells)
+#   make layout-png  doc/col_layout.png from that GDS
 #   make test   what CI runs: the Python tests, then `signoff run` over every bench and corner,
 #               then the list of what is still pending
 # Needs on PATH: ngspice (with d_cosim), iverilog/vvp, signoff, python3 with numpy and pytest;
@@ -11,7 +13,11 @@ JOBS    ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG  := signoff/lirsam.toml
 
-.PHONY: all sim test pytest signoff-run pending clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all sim test pytest signoff-run pending clean layout layout-png
 
 all: cosim
 
@@ -25,7 +31,15 @@ sim: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff-run: cosim
+layout: build/gds/col.gds
+
+build/gds/col.gds: layout/col.py
+	$(KLAYOUT) -zz -r layout/col.py
+
+layout-png: build/gds/col.gds layout/png.py
+	$(KLAYOUT) -zz -r layout/png.py
+
+signoff-run: cosim layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:

@@ -2,6 +2,8 @@
 * peripheries (precharge, write driver, sense amplifier, output latch). Not a leaf cell: the
 * decks include it. Ports: WL0..WL15 PCH_N WEN SAE DQ0..DQ15 Q0..Q15 BS_N DCL_N1..3 VM VDD VDDA VSS.
 * VM is brought out only so that benches can watch it; it has no pin on the macro.
+* Word lines, VM, VDDA, VSS and the header gates run through the abutted columns on the drawn
+* column's own wires, so their wire load comes with the extracted column (none is estimated here).
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N WEN SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BS_N DCL_N1 DCL_N2 DCL_N3 VM VDD VDDA VSS
 XCOL0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 col
 XPC0 BL0 BLB0 PCH_N VDDA prech
@@ -83,22 +85,4 @@ XPC15 BL15 BLB15 PCH_N VDDA prech
 XWD15 BL15 BLB15 DQ15 WEN VDD VSS wdrv
 XSA15 BL15 BLB15 SAE OUT15 OUTB15 VDD VSS sa
 XDO15 OUT15 OUTB15 Q15 VDD VSS dout
-* word lines: Metal1 strapped on Metal3 across 16 columns (about 40 um): 8 fF of wire each,
-* until the column is drawn
-CWL0 WL0 VSS 8f
-CWL1 WL1 VSS 8f
-CWL2 WL2 VSS 8f
-CWL3 WL3 VSS 8f
-CWL4 WL4 VSS 8f
-CWL5 WL5 VSS 8f
-CWL6 WL6 VSS 8f
-CWL7 WL7 VSS 8f
-CWL8 WL8 VSS 8f
-CWL9 WL9 VSS 8f
-CWL10 WL10 VSS 8f
-CWL11 WL11 VSS 8f
-CWL12 WL12 VSS 8f
-CWL13 WL13 VSS 8f
-CWL14 WL14 VSS 8f
-CWL15 WL15 VSS 8f
 .ends array

@@ -2,6 +2,8 @@
 * VM line. Ports: BL BLB WL0..WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3.
 * Rows are mirrored in pairs in the layout; electrically every cell is the same bitcell.
 * VM is a port so that the array joins the columns' VM pieces into one line.
+* Drawn in KLayout Python (the column's layout script); its wires (bitlines, VM line, word-line
+* pieces) come from the extraction of that layout, so this netlist holds devices only.
 .subckt col BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3
 XC0 BL BLB WL0 VM VDDA VSS bitcell
 XC1 BL BLB WL1 VM VDDA VSS bitcell
@@ -20,9 +22,4 @@ XC13 BL BLB WL13 VM VDDA VSS bitcell
 XC14 BL BLB WL14 VM VDDA VSS bitcell
 XC15 BL BLB WL15 VM VDDA VSS bitcell
 XH VDDA VM BS_N DCL_N1 DCL_N2 DCL_N3 hdr
-* VM line along the column (Metal3, about 30 um): 2 fF of wire until the column is drawn
-CVM VM VSS 2f
-* bitlines (Metal2 along 16 cells): 3 fF each of wire until the column is drawn
-CBL BL VSS 3f
-CBLB BLB VSS 3f
 .ends col
