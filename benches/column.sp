@@ -1,8 +1,10 @@
 * column: VM restore of one extracted column (row column_vm_restore)
 * From the settled three-diode standby level (L3), the header select BS_N falls with a 100 ps edge
 * (and DCL_N3 rises with it, as the sequencer switches both on one clock edge); 4.3 ns after the
-* edge starts the bench prints vm_gap_mv = VDDA - VM. Word lines low; both bitlines precharged,
-* held at VDDA by the bench's sources (the precharge devices are not part of the column).
+* edge starts the bench prints vm_gap_mv = VDDA - VM. Word lines low, each held by a bench-side
+* copy of its word-line driver (the row decoder's last inverter, 4.0/2.0 on VDD, input high as for
+* an unselected row); both bitlines precharged, held at VDDA by the bench's sources (the precharge
+* devices are not part of the column).
 * Standby settled as a DC solution: with BS_N, DCL_N1, DCL_N2 high and DCL_N3 low, the transient's
 * initial operating point solves VM through the three diodes against the column's leakage, with the
 * cells in a checkerboard (even cells hold Q = 1): .ic holds each cell's low node at 0 V during that
@@ -21,22 +23,39 @@ VDDA VDDA 0 {vdda}
 VSS VSS 0 0
 VBL BL 0 {vdda}
 VBLB BLB 0 {vdda}
-VWL0 WL0 0 0
-VWL1 WL1 0 0
-VWL2 WL2 0 0
-VWL3 WL3 0 0
-VWL4 WL4 0 0
-VWL5 WL5 0 0
-VWL6 WL6 0 0
-VWL7 WL7 0 0
-VWL8 WL8 0 0
-VWL9 WL9 0 0
-VWL10 WL10 0 0
-VWL11 WL11 0 0
-VWL12 WL12 0 0
-VWL13 WL13 0 0
-VWL14 WL14 0 0
-VWL15 WL15 0 0
+VDD VDD 0 {vdd}
+XWP0 WL0 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN0 WL0 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP1 WL1 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN1 WL1 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP2 WL2 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN2 WL2 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP3 WL3 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN3 WL3 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP4 WL4 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN4 WL4 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP5 WL5 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN5 WL5 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP6 WL6 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN6 WL6 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP7 WL7 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN7 WL7 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP8 WL8 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN8 WL8 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP9 WL9 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN9 WL9 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP10 WL10 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN10 WL10 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP11 WL11 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN11 WL11 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP12 WL12 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN12 WL12 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP13 WL13 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN13 WL13 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP14 WL14 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN14 WL14 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XWP15 WL15 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XWN15 WL15 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 VBS BS_N 0 PWL(0 {vdda} {tbs} {vdda} {tbs+100p} 0)
 VD1 DCL_N1 0 {vdda}
 VD2 DCL_N2 0 {vdda}
