@@ -12,6 +12,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG  := signoff/lirsam.toml
+COLUMN  := signoff/column.toml
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -40,6 +41,7 @@ layout-png: build/gds/col.gds layout/png.py
 	$(KLAYOUT) -zz -r layout/png.py
 
 signoff-run: cosim layout
+	$(SIGNOFF) run $(COLUMN) -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
