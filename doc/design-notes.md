@@ -116,3 +116,24 @@ bench, and is not a sign-off figure.
 - After a `dc` sweep the swept source keeps its start value; a source with both a DC and a PWL value
   uses the DC value in the transient's operating point.
 - A B-source `pwl()` extrapolates past its last point.
+
+## Drawn column (layout/col.py)
+Each failure below was met while drawing the column and cleared before its first clean sign-off
+(`signoff run signoff/column.toml -j 1`, branch of 2026-12-25 11:15 UTC: DRC 0, LVS 106 devices and
+25 ports matched).
+- Via pads under the minimum area (M1.d, M2.d): 0.29 um square pads. Fix: 0.31 um pads; the n-well
+  tie's Metal2 pad 0.6 x 0.26 um.
+- pSD notches (pSD.b): the header PCells' own pSD boxes left 0.03 um gaps between devices. Fix: one pSD
+  box over each header row.
+- Metal2 notch (M2.b): a via pad 5 nm wider than the Metal2 line under it. Fix: the line at 0.31 um.
+- Via1 end cap (V1.c1): Metal1 too short beside the last diode's via. Fix: 0.05 um more Metal1.
+- The column bench first checked at t = 0 that each cell's high node sat near VM; at fs the settled L3
+  holds no cell (design review R13), so the check failed on a true state. Fix: the check covers the
+  .ic nodes (0 V within 1 mV), which is what a missed .ic shows; the high nodes are reported.
+- signoff refused the first column deck (it never used {vdd}) and then questioned the 0.085 mV figure
+  as lacking its unit's prefix. Fix: the word lines are held low by copies of their drivers on VDD
+  (the honest use of VDD), and the bench lists vm_gap_mv as printed in mV.
+- Found: the extracted word line carries 1.7 fF of wire per column, about 27 fF over 16 columns,
+  against the 8 fF estimate that array.sp carried; bitlines carry 10 fF of wire (3 fF estimated), VM
+  18.7 fF per column (2 fF estimated). The cell is 5.72 x 2.80 um (16 um2), not compact; a compaction
+  pass could win 10-20% of these wires.
