@@ -23,6 +23,7 @@ export KLAYOUT_PATH
 all: cosim
 
 include mk/seq.mk
+include mk/crossings.mk
 
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
