@@ -141,7 +141,7 @@ BENCHES = [
     Bench("read", "signoff/lirsam.toml", True, ("access_ns", "split_mv", "energy_pj", "errors"),
           (Bar("access_ns", "max", 3.2, "row read_access"), Bar("split_mv", "min", 90, "row bl_split, stretch"),
            Bar("errors", "eq", 0, "bench")),
-          samples=None, macro=True, last=2),
+          samples=None, schematic=True, macro=True, last=2),
 ]
 BY_NAME = {b.name: b for b in BENCHES}
 
@@ -295,8 +295,8 @@ def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
     return res
 
 
-def run_all(benches: list[Bench], jobs: int) -> None:
-    todo = [(b, c) for b in sorted(benches, key=lambda b: b.last) for c in CONDS]
+def run_all(benches: list[Bench], conds: list[Cond], jobs: int) -> None:
+    todo = [(b, c) for b in sorted(benches, key=lambda b: b.last) for c in conds]
     running: dict[int, tuple] = {}
     while todo or running:
         # a whole-macro bench runs alone; single-deck benches up to `jobs` at once
@@ -365,7 +365,7 @@ def block_cell(block: str, b: Bench, res: dict | None) -> tuple[str, str, list[s
             misses.append(f"{bar.text()}: {fmt(bad[0])}")
         else:
             met.append(bar.text())
-    verdict = ("**miss**: " + "; ".join(misses)) if misses else ("met: " + "; ".join(met) if met else "no bar")
+    verdict = ("**miss**: " + "; ".join(misses)) if misses else (f"met ({len(met)} of {len(bars)})" if met else "no bar")
     return f"`{b.name}`: " + ", ".join(parts), verdict, misses
 
 
@@ -391,6 +391,10 @@ def report() -> int:
                 nmiss += bool(m)
             cond = f"{c.label}: {c.process}, {c.vdd:.2f} V, {c.temp:g} C"
             lines.append(f"| {block} | {cond} | {'<br>'.join(figs)} | {'<br>'.join(verdicts)} |")
+    lines += ["", "Bars judged in the column 'bars' (each bench's, at every crossing):", ""]
+    for b in BENCHES:
+        if b.bars:
+            lines.append(f"- `{b.name}`: " + "; ".join(x.text() for x in b.bars))
     lines += ["", "Runs (command, what ran, CPU seconds of signoff and its ngspice):", ""]
     lines.append("| bench | condition | command | ran on | CPU s |")
     lines.append("|---|---|---|---|---|")
@@ -424,6 +428,8 @@ def report() -> int:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", help="benches to run, with commas: " + ",".join(BY_NAME))
+    ap.add_argument("--conds", help="crossings to run, with commas, in this order: "
+                    + ",".join(c.key for c in CONDS))
     ap.add_argument("--report", action="store_true", help="write the table from stored results only")
     ap.add_argument("--jobs", type=int, default=2, help="single-deck benches at once (at most 2)")
     a = ap.parse_args(argv)
@@ -435,7 +441,12 @@ def main(argv: list[str] | None = None) -> int:
         bad = [n for n in names if n not in BY_NAME]
         if bad:
             raise SystemExit(f"crossings: no bench {', '.join(bad)}; the benches: {', '.join(BY_NAME)}")
-        run_all([BY_NAME[n] for n in names], a.jobs)
+        keys = a.conds.split(",") if a.conds else [c.key for c in CONDS]
+        by_key = {c.key: c for c in CONDS}
+        bad = [k for k in keys if k not in by_key]
+        if bad:
+            raise SystemExit(f"crossings: no crossing {', '.join(bad)}; the crossings: {', '.join(by_key)}")
+        run_all([BY_NAME[n] for n in names], [by_key[k] for k in keys], a.jobs)
     return report()
 
 
