@@ -193,6 +193,8 @@ def command(b: Bench, c: Cond, out: Path) -> list[str]:
 
 
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+_F = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RANGE = re.compile(rf"^({_F})\.\.({_F})(?:\(sigma ({_F})\))?$")
 
 
 def parse_figures(text: str, bench: str, process: str) -> list[dict[str, float]]:
@@ -209,8 +211,14 @@ def parse_figures(text: str, bench: str, process: str) -> list[dict[str, float]]
                 figs = None
                 break
             k, v = item.split("=", 1)
-            if NUM.match(v.strip()):
-                figs[k.strip()] = float(v)
+            k, v = k.strip(), v.strip()
+            if NUM.match(v):
+                figs[k] = float(v)
+            elif m := RANGE.match(v):
+                # a spread: over mismatch samples ("lo..hi(sigma s)"), or of a repeated inner measure
+                figs[f"{k}.min"], figs[f"{k}.max"] = float(m[1]), float(m[2])
+                if m[3]:
+                    figs[f"{k}.sigma"] = float(m[3])
         if figs:
             runs.append(figs)
     return runs
@@ -224,7 +232,7 @@ def check_conditions(out: Path, b: Bench, c: Cond) -> list[str]:
     errs = []
     for h in heads:
         t = h.read_text(errors="replace")
-        want = [(rf"cornerMOSlv\.lib\s+mos_{c.process}\b", f"mos_{c.process}"),
+        want = [(rf"cornerMOSlv\.lib\s+mos_{c.process}(_mismatch)?\s*$", f"mos_{c.process}"),
                 (rf"^\.temp\s+{c.temp:.1f}\s*$", f".temp {c.temp:.1f}"),
                 (rf"^\.param\s+vdd={c.vdd:g}\s*$", f"vdd={c.vdd:g}")]
         if b.vdda:
@@ -288,7 +296,10 @@ def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
     rows, errs = read_rows(out, b.rows)
     res["rows"] = rows
     res["errors"] += errs
-    res["errors"] += check_conditions(out, b, c)
+    cond_errs = check_conditions(out, b, c)
+    if cond_errs:
+        more = f" (and {len(cond_errs) - 1} more)" if len(cond_errs) > 1 else ""
+        res["errors"].append("conditions: " + cond_errs[0] + more)
     result_path(b, c).write_text(json.dumps(res, indent=1) + "\n")
     state = "FAILED: " + "; ".join(res["errors"]) if res["errors"] else "done"
     print(f"crossings: {b.name} {c.key} {state} ({res['cpu_s']:.0f} CPU-s)", flush=True)
@@ -336,8 +347,15 @@ def block_cell(block: str, b: Bench, res: dict | None) -> tuple[str, str, list[s
     parts, misses = [], []
     if len(runs) == 1:
         figs = runs[0]
-        parts = [f"{k} {fmt(figs[k])}" for k in shown if k in figs]
-        lacking = [k for k in shown if k not in figs]
+        parts, lacking = [], []
+        for k in shown:
+            if k in figs:
+                parts.append(f"{k} {fmt(figs[k])}")
+            elif f"{k}.min" in figs:
+                n = f" over {b.samples} dies" if b.samples else ""
+                parts.append(f"{k} {fmt(figs[k + '.min'])} to {fmt(figs[k + '.max'])}{n}")
+            else:
+                lacking.append(k)
     else:
         # mismatch samples: the spread of each figure
         lacking = []
