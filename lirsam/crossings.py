@@ -181,7 +181,8 @@ def git_state() -> str:
 
 
 def command(b: Bench, c: Cond, out: Path) -> list[str]:
-    cmd = ["signoff", "sim", b.config, b.name, "--corner", c.process, "--at", f"vdd={c.vdd:g}"]
+    # -j 1: signoff sim otherwise spreads mismatch samples over every core
+    cmd = ["signoff", "sim", "-j", "1", b.config, b.name, "--corner", c.process, "--at", f"vdd={c.vdd:g}"]
     if b.vdda:
         cmd += ["--at", f"vdda={c.vdd:g}"]
     cmd += ["--at", f"temp={c.temp:g}"]

@@ -56,54 +56,67 @@ figures and spec/values.csv; each run is named in the list under it.
 
 | block | condition | figures | bars |
 |---|---|---|---|
-| bitcell, bitcell_half | slow-cold: ss, 1.08 V, -20 C | `rnm`: snm_mv 267.2<br>`hold`: snm_mv 236.1, kept_level 2 | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` met: snm_mv >= 40 (row hold_margin) |
-| bitcell, bitcell_half | fast-hot, low supply: ff, 1.08 V, 85 C | `rnm`: snm_mv 204.2<br>not run | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` open |
-| bitcell, bitcell_half | slow-hot, low supply: ss, 1.08 V, 85 C | `rnm`: snm_mv 250.9<br>not run | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` open |
-| bitcell, bitcell_half | slow-hot, high supply: ss, 1.32 V, 85 C | `rnm`: snm_mv 310.2<br>not run | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` open |
-| bitcell, bitcell_half | fast-cold, low supply: ff, 1.08 V, -20 C | `rnm`: snm_mv 230.2<br>not run | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` open |
-| bitcell, bitcell_half | fast-cold, high supply: ff, 1.32 V, -20 C | `rnm`: snm_mv 281.5<br>not run | `rnm` met: snm_mv >= 100 (row read_margin)<br>`hold` open |
-| hdr, col (drawn) | slow-cold: ss, 1.08 V, -20 C | `column`: vm_standby_v 0.4558, vm_gap_mv 0<br>`hold`: kept_level 2, vm_kept_v 0.6065, vm_l3_v 0.4353, l3_pass 1, vm_l2_v 0.6065, l2_pass 1, vm_l1_v 0.8187, l1_pass 1, rejected 0 | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` met: rejected = 0 (trim) |
-| hdr, col (drawn) | fast-hot, low supply: ff, 1.08 V, 85 C | `column`: vm_standby_v 0.5773, vm_gap_mv 0.087<br>not run | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` open |
-| hdr, col (drawn) | slow-hot, low supply: ss, 1.08 V, 85 C | `column`: vm_standby_v 0.5203, vm_gap_mv 0.006<br>not run | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` open |
-| hdr, col (drawn) | slow-hot, high supply: ss, 1.32 V, 85 C | `column`: vm_standby_v 0.707, vm_gap_mv 0.002<br>not run | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` open |
-| hdr, col (drawn) | fast-cold, low supply: ff, 1.08 V, -20 C | `column`: vm_standby_v 0.6476, vm_gap_mv 0.002<br>not run | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` open |
-| hdr, col (drawn) | fast-cold, high supply: ff, 1.32 V, -20 C | `column`: vm_standby_v 0.8276, vm_gap_mv 0.004<br>not run | `column` met: vm_gap_mv <= 30 (row column_vm_restore)<br>`hold` open |
-| prech | slow-cold: ss, 1.08 V, -20 C | `prech`: restore_ns 0.7115, blb_dip_mv 99.25, cbl_ff 19.21, leak_na 0.0002254 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| prech | fast-hot, low supply: ff, 1.08 V, 85 C | `prech`: restore_ns 0.6705, blb_dip_mv 123.6, cbl_ff 19.08, leak_na 0.5543 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| prech | slow-hot, low supply: ss, 1.08 V, 85 C | `prech`: restore_ns 0.8636, blb_dip_mv 107.3, cbl_ff 19.24, leak_na 0.03739 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| prech | slow-hot, high supply: ss, 1.32 V, 85 C | `prech`: restore_ns 0.6752, blb_dip_mv 146.6, cbl_ff 19.08, leak_na 0.04061 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| prech | fast-cold, low supply: ff, 1.08 V, -20 C | `prech`: restore_ns 0.5614, blb_dip_mv 116, cbl_ff 19.11, leak_na 0.005107 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| prech | fast-cold, high supply: ff, 1.32 V, -20 C | `prech`: restore_ns 0.4627, blb_dip_mv 156.9, cbl_ff 18.96, leak_na 0.006668 | `prech` met: restore_ns <= 1 (plan: restored in < 1 ns) |
-| wdrv | slow-cold: ss, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1909, bl_fall_ns_1 0.1857, flip_ns_0 0.2662, flip_ns_1 0.2557, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| wdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.1666, bl_fall_ns_1 0.1619, flip_ns_0 0.1767, flip_ns_1 0.1705, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| wdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.2037, bl_fall_ns_1 0.1953, flip_ns_0 0.2713, flip_ns_1 0.2583, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| wdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `wdrv`: bl_fall_ns_0 0.1514, bl_fall_ns_1 0.1478, flip_ns_0 0.1892, flip_ns_1 0.1823, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| wdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1518, bl_fall_ns_1 0.1485, flip_ns_0 0.1671, flip_ns_1 0.1619, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| wdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `wdrv`: bl_fall_ns_0 0.1204, bl_fall_ns_1 0.1175, flip_ns_0 0.1206, flip_ns_1 0.117, flipped_0 1, flipped_1 1 | `wdrv` met: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench) |
-| sa, dout | slow-cold: ss, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sc/spec/sa/ss_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_1/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_10/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_11/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_12/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_13/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_14/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_15/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_16/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_17/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_18/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_19/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_2/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_20/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_21/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_22/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_23/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_24/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_25/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_26/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_27/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_28/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_29/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_3/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_30/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_31/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_32/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_33/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_34/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_35/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_36/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_37/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_38/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_39/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_4/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_40/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_41/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_42/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_43/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_44/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_45/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_46/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_47/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_48/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_49/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_5/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_50/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_6/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_7/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_8/run.sp lacks mos_ss; spec/saoffset/ss_temp_-20.0_vdd_1.08_vdda_1.08_sample_9/run.sp lacks mos_ss | `sa` **fail**<br>`saoffset` **fail** |
-| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fh/spec/sa/ff_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_1/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_10/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_11/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_12/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_13/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_14/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_15/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_16/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_17/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_18/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_19/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_2/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_20/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_21/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_22/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_23/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_24/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_25/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_26/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_27/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_28/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_29/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_3/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_30/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_31/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_32/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_33/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_34/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_35/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_36/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_37/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_38/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_39/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_4/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_40/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_41/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_42/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_43/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_44/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_45/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_46/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_47/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_48/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_49/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_5/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_50/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_6/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_7/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_8/run.sp lacks mos_ff; spec/saoffset/ff_temp_85.0_vdd_1.08_vdda_1.08_sample_9/run.sp lacks mos_ff | `sa` **fail**<br>`saoffset` **fail** |
-| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_lo/spec/sa/ss_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_1/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_10/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_11/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_12/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_13/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_14/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_15/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_16/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_17/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_18/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_19/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_2/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_20/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_21/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_22/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_23/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_24/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_25/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_26/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_27/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_28/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_29/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_3/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_30/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_31/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_32/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_33/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_34/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_35/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_36/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_37/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_38/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_39/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_4/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_40/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_41/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_42/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_43/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_44/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_45/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_46/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_47/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_48/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_49/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_5/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_50/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_6/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_7/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_8/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.08_vdda_1.08_sample_9/run.sp lacks mos_ss | `sa` **fail**<br>`saoffset` **fail** |
-| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_hi/spec/sa/ss_temp_85.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_1/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_10/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_11/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_12/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_13/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_14/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_15/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_16/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_17/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_18/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_19/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_2/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_20/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_21/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_22/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_23/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_24/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_25/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_26/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_27/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_28/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_29/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_3/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_30/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_31/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_32/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_33/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_34/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_35/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_36/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_37/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_38/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_39/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_4/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_40/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_41/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_42/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_43/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_44/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_45/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_46/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_47/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_48/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_49/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_5/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_50/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_6/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_7/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_8/run.sp lacks mos_ss; spec/saoffset/ss_temp_85.0_vdd_1.32_vdda_1.32_sample_9/run.sp lacks mos_ss | `sa` **fail**<br>`saoffset` **fail** |
-| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_lo/spec/sa/ff_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_1/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_10/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_11/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_12/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_13/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_14/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_15/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_16/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_17/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_18/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_19/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_2/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_20/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_21/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_22/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_23/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_24/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_25/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_26/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_27/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_28/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_29/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_3/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_30/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_31/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_32/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_33/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_34/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_35/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_36/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_37/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_38/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_39/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_4/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_40/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_41/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_42/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_43/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_44/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_45/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_46/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_47/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_48/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_49/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_5/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_50/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_6/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_7/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_8/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.08_vdda_1.08_sample_9/run.sp lacks mos_ff | `sa` **fail**<br>`saoffset` **fail** |
-| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_hi/spec/sa/ff_temp_-20.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>run failed: no figures printed; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_1/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_10/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_11/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_12/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_13/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_14/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_15/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_16/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_17/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_18/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_19/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_2/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_20/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_21/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_22/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_23/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_24/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_25/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_26/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_27/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_28/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_29/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_3/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_30/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_31/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_32/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_33/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_34/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_35/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_36/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_37/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_38/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_39/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_4/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_40/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_41/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_42/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_43/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_44/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_45/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_46/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_47/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_48/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_49/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_5/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_50/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_6/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_7/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_8/run.sp lacks mos_ff; spec/saoffset/ff_temp_-20.0_vdd_1.32_vdda_1.32_sample_9/run.sp lacks mos_ff | `sa` **fail**<br>`saoffset` **fail** |
-| rowdec | slow-cold: ss, 1.08 V, -20 C | not run | `rowdec` open |
+| bitcell, bitcell_half | slow-cold: ss, 1.08 V, -20 C | `rnm`: snm_mv 267.2<br>`hold`: snm_mv 236.1, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-hot, low supply: ff, 1.08 V, 85 C | `rnm`: snm_mv 204.2<br>`hold`: snm_mv 278.4, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | slow-hot, low supply: ss, 1.08 V, 85 C | `rnm`: snm_mv 250.9<br>`hold`: snm_mv 266.7, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | slow-hot, high supply: ss, 1.32 V, 85 C | `rnm`: snm_mv 310.2<br>`hold`: snm_mv 362.2, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-cold, low supply: ff, 1.08 V, -20 C | `rnm`: snm_mv 230.2<br>`hold`: snm_mv 327.6, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-cold, high supply: ff, 1.32 V, -20 C | `rnm`: snm_mv 281.5<br>`hold`: snm_mv 396.6, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-cold: ss, 1.08 V, -20 C | `column`: vm_standby_v 0.4558, vm_gap_mv 0<br>`hold`: kept_level 2, vm_kept_v 0.6065, vm_l3_v 0.4353, l3_pass 1, vm_l2_v 0.6065, l2_pass 1, vm_l1_v 0.8187, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-hot, low supply: ff, 1.08 V, 85 C | `column`: vm_standby_v 0.5773, vm_gap_mv 0.087<br>`hold`: kept_level 2, vm_kept_v 0.7169, vm_l3_v 0.5255, l3_pass 1, vm_l2_v 0.7169, l2_pass 1, vm_l1_v 0.9017, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-hot, low supply: ss, 1.08 V, 85 C | `column`: vm_standby_v 0.5203, vm_gap_mv 0.006<br>`hold`: kept_level 2, vm_kept_v 0.6839, vm_l3_v 0.5131, l3_pass 1, vm_l2_v 0.6839, l2_pass 1, vm_l1_v 0.8786, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-hot, high supply: ss, 1.32 V, 85 C | `column`: vm_standby_v 0.707, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.8971, vm_l3_v 0.7028, l3_pass 1, vm_l2_v 0.8971, l2_pass 1, vm_l1_v 1.105, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-cold, low supply: ff, 1.08 V, -20 C | `column`: vm_standby_v 0.6476, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.7706, vm_l3_v 0.6261, l3_pass 1, vm_l2_v 0.7706, l2_pass 1, vm_l1_v 0.9199, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-cold, high supply: ff, 1.32 V, -20 C | `column`: vm_standby_v 0.8276, vm_gap_mv 0.004<br>`hold`: kept_level 2, vm_kept_v 0.9683, vm_l3_v 0.8136, l3_pass 1, vm_l2_v 0.9683, l2_pass 1, vm_l1_v 1.135, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| prech | slow-cold: ss, 1.08 V, -20 C | `prech`: restore_ns 0.7115, blb_dip_mv 99.25, cbl_ff 19.21, leak_na 0.0002254 | `prech` met (1 of 1) |
+| prech | fast-hot, low supply: ff, 1.08 V, 85 C | `prech`: restore_ns 0.6705, blb_dip_mv 123.6, cbl_ff 19.08, leak_na 0.5543 | `prech` met (1 of 1) |
+| prech | slow-hot, low supply: ss, 1.08 V, 85 C | `prech`: restore_ns 0.8636, blb_dip_mv 107.3, cbl_ff 19.24, leak_na 0.03739 | `prech` met (1 of 1) |
+| prech | slow-hot, high supply: ss, 1.32 V, 85 C | `prech`: restore_ns 0.6752, blb_dip_mv 146.6, cbl_ff 19.08, leak_na 0.04061 | `prech` met (1 of 1) |
+| prech | fast-cold, low supply: ff, 1.08 V, -20 C | `prech`: restore_ns 0.5614, blb_dip_mv 116, cbl_ff 19.11, leak_na 0.005107 | `prech` met (1 of 1) |
+| prech | fast-cold, high supply: ff, 1.32 V, -20 C | `prech`: restore_ns 0.4627, blb_dip_mv 156.9, cbl_ff 18.96, leak_na 0.006668 | `prech` met (1 of 1) |
+| wdrv | slow-cold: ss, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1909, bl_fall_ns_1 0.1857, flip_ns_0 0.2662, flip_ns_1 0.2557, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.1666, bl_fall_ns_1 0.1619, flip_ns_0 0.1767, flip_ns_1 0.1705, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.2037, bl_fall_ns_1 0.1953, flip_ns_0 0.2713, flip_ns_1 0.2583, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `wdrv`: bl_fall_ns_0 0.1514, bl_fall_ns_1 0.1478, flip_ns_0 0.1892, flip_ns_1 0.1823, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1518, bl_fall_ns_1 0.1485, flip_ns_0 0.1671, flip_ns_1 0.1619, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `wdrv`: bl_fall_ns_0 0.1204, bl_fall_ns_1 0.1175, flip_ns_0 0.1206, flip_ns_1 0.117, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| sa, dout | slow-cold: ss, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sc/spec/sa/ss_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.04 to 17.97 over 50 dies, sa_offset_sigma 7.886 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fh/spec/sa/ff_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -17.45 to 16.98 over 50 dies, sa_offset_sigma 8.242 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_lo/spec/sa/ss_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.48 to 17.42 over 50 dies, sa_offset_sigma 7.841 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_hi/spec/sa/ss_temp_85.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -15.95 to 16.04 over 50 dies, sa_offset_sigma 7.725 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_lo/spec/sa/ff_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -16.22 to 16.74 over 50 dies, sa_offset_sigma 7.83 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_hi/spec/sa/ff_temp_-20.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -17.62 to 15.78 over 50 dies, sa_offset_sigma 7.989 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| rowdec | slow-cold: ss, 1.08 V, -20 C | `rowdec`: wl_rise_ns 0.2904, wl_fall_ns 0.3054, a_to_pre_ns 0.2009, errors 0 | `rowdec` met (1 of 1) |
 | rowdec | fast-hot, low supply: ff, 1.08 V, 85 C | not run | `rowdec` open |
 | rowdec | slow-hot, low supply: ss, 1.08 V, 85 C | not run | `rowdec` open |
 | rowdec | slow-hot, high supply: ss, 1.32 V, 85 C | not run | `rowdec` open |
 | rowdec | fast-cold, low supply: ff, 1.08 V, -20 C | not run | `rowdec` open |
 | rowdec | fast-cold, high supply: ff, 1.32 V, -20 C | not run | `rowdec` open |
-| hdrdrv | slow-cold: ss, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1409, bs_rise_ns 0.6939, dcl_rise_ns 0.6601, dcl_fall_ns 0.5297, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.01117 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
-| hdrdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1097, bs_rise_ns 0.457, dcl_rise_ns 0.5438, dcl_fall_ns 0.3817, bs_high_mv 0.016, dcl_high_mv 0.004, i_stby_na 13.51 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
-| hdrdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1469, bs_rise_ns 0.7075, dcl_rise_ns 0.7462, dcl_fall_ns 0.5646, bs_high_mv 0.001, dcl_high_mv 0, i_stby_na 0.3694 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
-| hdrdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `hdrdrv`: bs_fall_ns 0.109, bs_rise_ns 0.4918, dcl_rise_ns 0.5312, dcl_fall_ns 0.3963, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.4404 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
-| hdrdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1063, bs_rise_ns 0.4486, dcl_rise_ns 0.4858, dcl_fall_ns 0.3535, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.2239 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
-| hdrdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `hdrdrv`: bs_fall_ns 0.08032, bs_rise_ns 0.3219, dcl_rise_ns 0.3609, dcl_fall_ns 0.2575, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.3665 | `hdrdrv` met: bs_fall_ns <= 0.15 (plan's budget) |
+| hdrdrv | slow-cold: ss, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1409, bs_rise_ns 0.6939, dcl_rise_ns 0.6601, dcl_fall_ns 0.5297, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.01117 | `hdrdrv` met (1 of 1) |
+| hdrdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1097, bs_rise_ns 0.457, dcl_rise_ns 0.5438, dcl_fall_ns 0.3817, bs_high_mv 0.016, dcl_high_mv 0.004, i_stby_na 13.51 | `hdrdrv` met (1 of 1) |
+| hdrdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1469, bs_rise_ns 0.7075, dcl_rise_ns 0.7462, dcl_fall_ns 0.5646, bs_high_mv 0.001, dcl_high_mv 0, i_stby_na 0.3694 | `hdrdrv` met (1 of 1) |
+| hdrdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `hdrdrv`: bs_fall_ns 0.109, bs_rise_ns 0.4918, dcl_rise_ns 0.5312, dcl_fall_ns 0.3963, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.4404 | `hdrdrv` met (1 of 1) |
+| hdrdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1063, bs_rise_ns 0.4486, dcl_rise_ns 0.4858, dcl_fall_ns 0.3535, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.2239 | `hdrdrv` met (1 of 1) |
+| hdrdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `hdrdrv`: bs_fall_ns 0.08032, bs_rise_ns 0.3219, dcl_rise_ns 0.3609, dcl_fall_ns 0.2575, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.3665 | `hdrdrv` met (1 of 1) |
 | ctrl (whole macro) | slow-cold: ss, 1.08 V, -20 C | not run | `read` open |
 | ctrl (whole macro) | fast-hot, low supply: ff, 1.08 V, 85 C | not run | `read` open |
 | ctrl (whole macro) | slow-hot, low supply: ss, 1.08 V, 85 C | not run | `read` open |
 | ctrl (whole macro) | slow-hot, high supply: ss, 1.32 V, 85 C | not run | `read` open |
 | ctrl (whole macro) | fast-cold, low supply: ff, 1.08 V, -20 C | not run | `read` open |
 | ctrl (whole macro) | fast-cold, high supply: ff, 1.32 V, -20 C | not run | `read` open |
+
+Bars judged in the column 'bars' (each bench's, at every crossing):
+
+- `rnm`: snm_mv >= 100 (row read_margin)
+- `hold`: snm_mv >= 40 (row hold_margin); rejected = 0 (trim)
+- `column`: vm_gap_mv <= 30 (row column_vm_restore)
+- `wdrv`: bl_fall_ns_0 <= 0.3 (bench); bl_fall_ns_1 <= 0.3 (bench); flip_ns_0 <= 0.4 (bench: within the pulse); flip_ns_1 <= 0.4 (bench: within the pulse); flipped_0 = 1 (bench); flipped_1 = 1 (bench)
+- `rowdec`: errors = 0 (bench)
+- `hdrdrv`: bs_fall_ns <= 0.15 (plan's budget)
+- `prech`: restore_ns <= 1 (plan: restored in < 1 ns)
+- `sa`: right_0 = 1 (bench); right_1 = 1 (bench); right_2 = 1 (bench); right_3 = 1 (bench); right_4 = 1 (bench); right_5 = 1 (bench)
+- `saoffset`: sa_offset_sigma <= 15 (row sa_offset_sigma, stretch)
+- `read`: access_ns <= 3.2 (row read_access); split_mv >= 90 (row bl_split, stretch); errors = 0 (bench)
 
 Runs (command, what ran, CPU seconds of signoff and its ngspice):
 
@@ -116,11 +129,11 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | rnm | fc_lo | `signoff sim signoff/lirsam.toml rnm --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_lo` | commit 34a0cc7 | 8 |
 | rnm | fc_hi | `signoff sim signoff/lirsam.toml rnm --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_hi` | commit 34a0cc7 | 8 |
 | hold | sc | `signoff sim signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/sc` | working tree of 2026-12-25 11:25 UTC (on 34a0cc7) | 36 |
-| hold | fh | not run | | |
-| hold | sh_lo | not run | | |
-| hold | sh_hi | not run | | |
-| hold | fc_lo | not run | | |
-| hold | fc_hi | not run | | |
+| hold | fh | `signoff sim signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --schematic --out build/crossings/hold/fh` | commit b2e2397 | 43 |
+| hold | sh_lo | `signoff sim signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --schematic --out build/crossings/hold/sh_lo` | working tree of 2026-12-25 11:27 UTC (on b2e2397) | 39 |
+| hold | sh_hi | `signoff sim signoff/lirsam.toml hold --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 0 --schematic --out build/crossings/hold/sh_hi` | working tree of 2026-12-25 11:28 UTC (on b2e2397) | 39 |
+| hold | fc_lo | `signoff sim signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/fc_lo` | working tree of 2026-12-25 11:28 UTC (on b2e2397) | 34 |
+| hold | fc_hi | `signoff sim signoff/lirsam.toml hold --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/fc_hi` | working tree of 2026-12-25 11:29 UTC (on b2e2397) | 41 |
 | column | sc | `signoff sim signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/column/sc` | commit 34a0cc7 | 3 |
 | column | fh | `signoff sim signoff/column.toml column --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/fh` | commit 34a0cc7 | 3 |
 | column | sh_lo | `signoff sim signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/sh_lo` | commit 34a0cc7 | 3 |
@@ -133,7 +146,7 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | wdrv | sh_hi | `signoff sim signoff/lirsam.toml wdrv --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/wdrv/sh_hi` | commit 34a0cc7 | 4 |
 | wdrv | fc_lo | `signoff sim signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/fc_lo` | commit 34a0cc7 | 4 |
 | wdrv | fc_hi | `signoff sim signoff/lirsam.toml wdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/wdrv/fc_hi` | commit 34a0cc7 | 4 |
-| rowdec | sc | not run | | |
+| rowdec | sc | `signoff sim signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/sc` | working tree of 2026-12-25 11:29 UTC (on b2e2397) | 60 |
 | rowdec | fh | not run | | |
 | rowdec | sh_lo | not run | | |
 | rowdec | sh_hi | not run | | |
@@ -157,12 +170,12 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | sa | sh_hi | `signoff sim signoff/lirsam.toml sa --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/sa/sh_hi` | commit b2e2397 | 2 |
 | sa | fc_lo | `signoff sim signoff/lirsam.toml sa --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/sa/fc_lo` | commit b2e2397 | 2 |
 | sa | fc_hi | `signoff sim signoff/lirsam.toml sa --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/sa/fc_hi` | commit b2e2397 | 2 |
-| saoffset | sc | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/sc` | commit b2e2397 | 36 |
-| saoffset | fh | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/fh` | commit b2e2397 | 33 |
-| saoffset | sh_lo | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_lo` | commit b2e2397 | 35 |
-| saoffset | sh_hi | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_hi` | commit b2e2397 | 35 |
-| saoffset | fc_lo | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_lo` | commit b2e2397 | 38 |
-| saoffset | fc_hi | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_hi` | commit b2e2397 | 36 |
+| saoffset | sc | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/sc` | commit 9e31ad8 | 41 |
+| saoffset | fh | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/fh` | commit 9e31ad8 | 37 |
+| saoffset | sh_lo | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_lo` | commit 9e31ad8 | 40 |
+| saoffset | sh_hi | `signoff sim signoff/lirsam.toml saoffset --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_hi` | commit 9e31ad8 | 36 |
+| saoffset | fc_lo | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_lo` | commit 9e31ad8 | 32 |
+| saoffset | fc_hi | `signoff sim signoff/lirsam.toml saoffset --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_hi` | commit 9e31ad8 | 32 |
 | read | sc | not run | | |
 | read | fh | not run | | |
 | read | sh_lo | not run | | |
@@ -170,7 +183,7 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | read | fc_lo | not run | | |
 | read | fc_hi | not run | | |
 
-CPU time of all runs: 7.2 minutes.
+CPU time of all runs: 11.5 minutes.
 
 Benches run with --schematic: hold, read; the command benches' own decks name the column's inner nets as in the schematic (design review R14), so they simulate the schematic column.
 
