@@ -294,6 +294,14 @@ def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
     if not runs:
         res["errors"].append("no figures printed")
     res["runs"] = runs
+    if res["errors"]:
+        # what the run printed before it failed: shown for the diagnosis, never judged
+        printed = {}
+        for log in sorted(out.glob("spec/**/run.log")) + sorted(out.glob("spec/**/command.log")):
+            for m in re.finditer(rf"^(\w+) = ({_F})\s*$", log.read_text(errors="replace"), re.M):
+                if m[1] in b.figures:
+                    printed[m[1]] = float(m[2])
+        res["printed_before_failure"] = printed
     rows, errs = read_rows(out, b.rows)
     res["rows"] = rows
     res["errors"] += errs
@@ -341,7 +349,11 @@ def block_cell(block: str, b: Bench, res: dict | None) -> tuple[str, str, list[s
     if res is None:
         return "not run", "open", [f"{b.name} not run"]
     if res["errors"]:
-        return "run failed: " + "; ".join(res["errors"]), "**fail**", [f"{b.name}: run failed"]
+        seen = res.get("printed_before_failure") or {}
+        extra = ("; printed before the failure (not judged): "
+                 + ", ".join(f"{k} {fmt(v)}" for k, v in seen.items())) if seen else ""
+        return (f"`{b.name}` run failed: " + "; ".join(res["errors"]) + extra, "**fail**",
+                [f"{b.name}: run failed"])
     shown = SHOWN.get((block, b.name), b.figures)
     bars = [x for x in b.bars if x.figure in SHOWN_BARS.get((block, b.name), [y.figure for y in b.bars])]
     runs = res["runs"]
@@ -408,6 +420,14 @@ def report() -> int:
                 figs.append(f)
                 verdicts.append(f"`{n}` {v}")
                 nmiss += bool(m)
+            if block.startswith("ctrl"):
+                # the goal split_over_offset at this crossing: read's split over the offset sigma
+                rd, so = load(BY_NAME["read"], c), load(BY_NAME["saoffset"], c)
+                if rd and so and not rd["errors"] and not so["errors"] and rd["runs"] \
+                        and "split_mv" in rd["runs"][0] and "sa_offset_sigma" in so["rows"]:
+                    q = rd["runs"][0]["split_mv"] / so["rows"]["sa_offset_sigma"]
+                    figs.append(f"split over offset sigma {q:.1f}")
+                    verdicts.append(("met" if q >= 4 else "**miss**") + ": goal split_over_offset >= 4")
             cond = f"{c.label}: {c.process}, {c.vdd:.2f} V, {c.temp:g} C"
             lines.append(f"| {block} | {cond} | {'<br>'.join(figs)} | {'<br>'.join(verdicts)} |")
     lines += ["", "Bars judged in the column 'bars' (each bench's, at every crossing):", ""]
