@@ -172,8 +172,10 @@ def git_state() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # the table that this script writes is not part of what ran
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                f":!{DOC}"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as e:
         raise SystemExit(f"crossings: git is needed to name the commit that ran: {e}")
     now = dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -268,7 +270,7 @@ def result_path(b: Bench, c: Cond) -> Path:
     return BUILD / b.name / f"{c.key}.json"
 
 
-def start(b: Bench, c: Cond) -> tuple[subprocess.Popen, dict]:
+def start(b: Bench, c: Cond, state: str) -> tuple[subprocess.Popen, dict]:
     out = BUILD / b.name / c.key
     out.parent.mkdir(parents=True, exist_ok=True)
     cmd = command(b, c, out)
@@ -276,7 +278,7 @@ def start(b: Bench, c: Cond) -> tuple[subprocess.Popen, dict]:
     print(f"crossings: {' '.join(cmd)}", flush=True)
     p = subprocess.Popen(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return p, {"bench": b.name, "cond": c.key, "cmd": " ".join(cmd), "log": log, "t0": time.time(),
-               "state": git_state()}
+               "state": state}
 
 
 def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
@@ -318,6 +320,7 @@ def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
 def run_all(benches: list[Bench], conds: list[Cond], jobs: int) -> None:
     todo = [(b, c) for b in sorted(benches, key=lambda b: b.last) for c in conds]
     running: dict[int, tuple] = {}
+    state = git_state()   # what runs: the tree as it stands when the runs start
     while todo or running:
         # a whole-macro bench runs alone; single-deck benches up to `jobs` at once
         while todo:
@@ -329,7 +332,7 @@ def run_all(benches: list[Bench], conds: list[Cond], jobs: int) -> None:
             if running and b.last != min(x[0].last for x in running.values()):
                 break   # keep the order: the blocks being changed run after the others
             todo.pop(0)
-            p, info = start(b, c)
+            p, info = start(b, c, state)
             running[p.pid] = (b, c, info, p)
         pid, status, ru = os.wait4(-1, 0)
         if pid in running:

@@ -80,18 +80,18 @@ figures and spec/values.csv; each run is named in the list under it.
 | wdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `wdrv`: bl_fall_ns_0 0.1514, bl_fall_ns_1 0.1478, flip_ns_0 0.1892, flip_ns_1 0.1823, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
 | wdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1518, bl_fall_ns_1 0.1485, flip_ns_0 0.1671, flip_ns_1 0.1619, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
 | wdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `wdrv`: bl_fall_ns_0 0.1204, bl_fall_ns_1 0.1175, flip_ns_0 0.1206, flip_ns_1 0.117, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| sa, dout | slow-cold: ss, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sc/spec/sa/ss_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.04 to 17.97 over 50 dies, sa_offset_sigma 7.886 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fh/spec/sa/ff_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -17.45 to 16.98 over 50 dies, sa_offset_sigma 8.242 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_lo/spec/sa/ss_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.48 to 17.42 over 50 dies, sa_offset_sigma 7.841 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_hi/spec/sa/ss_temp_85.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -15.95 to 16.04 over 50 dies, sa_offset_sigma 7.725 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_lo/spec/sa/ff_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -16.22 to 16.74 over 50 dies, sa_offset_sigma 7.83 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_hi/spec/sa/ff_temp_-20.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -17.62 to 15.78 over 50 dies, sa_offset_sigma 7.989 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-cold: ss, 1.08 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sc/spec/sa/ss_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.04 to 17.97 over 50 dies, sa_offset_sigma 7.886 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fh/spec/sa/ff_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -17.45 to 16.98 over 50 dies, sa_offset_sigma 8.242 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_lo/spec/sa/ss_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -15.48 to 17.42 over 50 dies, sa_offset_sigma 7.841 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_hi/spec/sa/ss_temp_85.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -15.95 to 16.04 over 50 dies, sa_offset_sigma 7.725 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_lo/spec/sa/ff_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed<br>`saoffset`: offset_mv -16.22 to 16.74 over 50 dies, sa_offset_sigma 7.83 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_hi/spec/sa/ff_temp_-20.0_vdd_1.32_vdda_1.32/run.log; no figures printed<br>`saoffset`: offset_mv -17.62 to 15.78 over 50 dies, sa_offset_sigma 7.989 | `sa` **fail**<br>`saoffset` met (1 of 1) |
 | rowdec | slow-cold: ss, 1.08 V, -20 C | `rowdec`: wl_rise_ns 0.2904, wl_fall_ns 0.3054, a_to_pre_ns 0.2009, errors 0 | `rowdec` met (1 of 1) |
-| rowdec | fast-hot, low supply: ff, 1.08 V, 85 C | not run | `rowdec` open |
-| rowdec | slow-hot, low supply: ss, 1.08 V, 85 C | not run | `rowdec` open |
-| rowdec | slow-hot, high supply: ss, 1.32 V, 85 C | not run | `rowdec` open |
-| rowdec | fast-cold, low supply: ff, 1.08 V, -20 C | not run | `rowdec` open |
-| rowdec | fast-cold, high supply: ff, 1.32 V, -20 C | not run | `rowdec` open |
+| rowdec | fast-hot, low supply: ff, 1.08 V, 85 C | `rowdec`: wl_rise_ns 0.1873, wl_fall_ns 0.1907, a_to_pre_ns 0.1297, errors 0 | `rowdec` met (1 of 1) |
+| rowdec | slow-hot, low supply: ss, 1.08 V, 85 C | `rowdec`: wl_rise_ns 0.2892, wl_fall_ns 0.3044, a_to_pre_ns 0.2029, errors 0 | `rowdec` met (1 of 1) |
+| rowdec | slow-hot, high supply: ss, 1.32 V, 85 C | `rowdec`: wl_rise_ns 0.1873, wl_fall_ns 0.2, a_to_pre_ns 0.1358, errors 0 | `rowdec` met (1 of 1) |
+| rowdec | fast-cold, low supply: ff, 1.08 V, -20 C | `rowdec`: wl_rise_ns 0.187, wl_fall_ns 0.1908, a_to_pre_ns 0.128, errors 0 | `rowdec` met (1 of 1) |
+| rowdec | fast-cold, high supply: ff, 1.32 V, -20 C | `rowdec`: wl_rise_ns 0.1246, wl_fall_ns 0.1284, a_to_pre_ns 0.08787, errors 0 | `rowdec` met (1 of 1) |
 | hdrdrv | slow-cold: ss, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1409, bs_rise_ns 0.6939, dcl_rise_ns 0.6601, dcl_fall_ns 0.5297, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.01117 | `hdrdrv` met (1 of 1) |
 | hdrdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1097, bs_rise_ns 0.457, dcl_rise_ns 0.5438, dcl_fall_ns 0.3817, bs_high_mv 0.016, dcl_high_mv 0.004, i_stby_na 13.51 | `hdrdrv` met (1 of 1) |
 | hdrdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `hdrdrv`: bs_fall_ns 0.1469, bs_rise_ns 0.7075, dcl_rise_ns 0.7462, dcl_fall_ns 0.5646, bs_high_mv 0.001, dcl_high_mv 0, i_stby_na 0.3694 | `hdrdrv` met (1 of 1) |
@@ -147,11 +147,11 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | wdrv | fc_lo | `signoff sim signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/fc_lo` | commit 34a0cc7 | 4 |
 | wdrv | fc_hi | `signoff sim signoff/lirsam.toml wdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/wdrv/fc_hi` | commit 34a0cc7 | 4 |
 | rowdec | sc | `signoff sim signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/sc` | working tree of 2026-12-25 11:29 UTC (on b2e2397) | 60 |
-| rowdec | fh | not run | | |
-| rowdec | sh_lo | not run | | |
-| rowdec | sh_hi | not run | | |
-| rowdec | fc_lo | not run | | |
-| rowdec | fc_hi | not run | | |
+| rowdec | fh | `signoff sim signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/fh` | commit 9e31ad8 | 56 |
+| rowdec | sh_lo | `signoff sim signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/sh_lo` | commit 18bd0e1 | 59 |
+| rowdec | sh_hi | `signoff sim signoff/lirsam.toml rowdec --corner ss --at vdd=1.32 --at temp=85 --out build/crossings/rowdec/sh_hi` | commit 18bd0e1 | 56 |
+| rowdec | fc_lo | `signoff sim signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/fc_lo` | commit 18bd0e1 | 59 |
+| rowdec | fc_hi | `signoff sim signoff/lirsam.toml rowdec --corner ff --at vdd=1.32 --at temp=-20 --out build/crossings/rowdec/fc_hi` | commit 18bd0e1 | 53 |
 | hdrdrv | sc | `signoff sim signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/hdrdrv/sc` | commit 34a0cc7 | 10 |
 | hdrdrv | fh | `signoff sim signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/fh` | commit 34a0cc7 | 10 |
 | hdrdrv | sh_lo | `signoff sim signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/sh_lo` | commit 34a0cc7 | 10 |
@@ -183,7 +183,7 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 | read | fc_lo | not run | | |
 | read | fc_hi | not run | | |
 
-CPU time of all runs: 11.5 minutes.
+CPU time of all runs: 16.2 minutes.
 
 Benches run with --schematic: hold, read; the command benches' own decks name the column's inner nets as in the schematic (design review R14), so they simulate the schematic column.
 
