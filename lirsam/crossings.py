@@ -283,14 +283,32 @@ def start(b: Bench, c: Cond, state: str) -> tuple[subprocess.Popen, dict]:
 
 def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
     info["log"].close()
+    base = {"bench": b.name, "cond": c.key, "cmd": info["cmd"], "state": info["state"],
+            "rc": os.waitstatus_to_exitcode(status), "wall_s": round(time.time() - info["t0"], 1),
+            "cpu_s": round(ru.ru_utime + ru.ru_stime, 1)}
+    res = analyse(b, c, base)
+    state = "FAILED: " + "; ".join(res["errors"]) if res["errors"] else "done"
+    print(f"crossings: {b.name} {c.key} {state} ({res['cpu_s']:.0f} CPU-s)", flush=True)
+    return res
+
+
+# signoff sim's verdict on a locked row that the run's figures reach: "row NAME, met ...: TEXT"
+ROW_LINE = re.compile(r"^row (\w+), (met|missed)[^:]*: (.+)$", re.M)
+ROW_NOTE = {"read_energy": "the row holds at typical only"}
+
+
+def analyse(b: Bench, c: Cond, base: dict) -> dict:
+    """The result of one run from its log and folder; stored as build/crossings/BENCH/COND.json."""
     out = BUILD / b.name / c.key
     text = (BUILD / b.name / f"{c.key}.log").read_text(errors="replace")
-    rc = os.waitstatus_to_exitcode(status)
-    res = {"bench": b.name, "cond": c.key, "cmd": info["cmd"], "state": info["state"], "rc": rc,
-           "wall_s": round(time.time() - info["t0"], 1), "cpu_s": round(ru.ru_utime + ru.ru_stime, 1),
-           "errors": []}
+    res = dict(base, errors=[])
     runs = parse_figures(text, b.name, c.process)
-    if rc != 0:
+    judged = [(m[1], m[2], m[3]) for m in ROW_LINE.finditer(text)]
+    res["signoff_rows"] = judged
+    missed = [j for j in judged if j[1] == "missed"]
+    rc = base["rc"]
+    # signoff sim exits 1 when a locked row misses; that run still ran and printed its figures
+    if rc != 0 and not (rc == 1 and runs and missed):
         msg = [ln for ln in text.splitlines() if ln.startswith(f"{b.name} {c.process}")]
         res["errors"].append(f"signoff sim exited {rc}: " + (msg[0].split(": ", 1)[-1] if msg else text[-400:]))
     if not runs:
@@ -312,9 +330,17 @@ def finish(b: Bench, c: Cond, info: dict, status: int, ru) -> dict:
         more = f" (and {len(cond_errs) - 1} more)" if len(cond_errs) > 1 else ""
         res["errors"].append("conditions: " + cond_errs[0] + more)
     result_path(b, c).write_text(json.dumps(res, indent=1) + "\n")
-    state = "FAILED: " + "; ".join(res["errors"]) if res["errors"] else "done"
-    print(f"crossings: {b.name} {c.key} {state} ({res['cpu_s']:.0f} CPU-s)", flush=True)
     return res
+
+
+def reparse() -> None:
+    """Read every stored run again (after a change to this script's reading, without simulating)."""
+    for b in BENCHES:
+        for c in CONDS:
+            old = load(b, c)
+            if old is not None:
+                keep = {k: old[k] for k in ("bench", "cond", "cmd", "state", "rc", "wall_s", "cpu_s")}
+                analyse(b, c, keep)
 
 
 def run_all(benches: list[Bench], conds: list[Cond], jobs: int) -> None:
@@ -399,6 +425,10 @@ def block_cell(block: str, b: Bench, res: dict | None) -> tuple[str, str, list[s
             misses.append(f"{bar.text()}: {fmt(bad[0])}")
         else:
             met.append(bar.text())
+    for row, how, what in res.get("signoff_rows", []):
+        if how == "missed":
+            note = f"; {ROW_NOTE[row]}" if row in ROW_NOTE else ""
+            misses.append(f"row {row} (signoff): {what}{note}")
     verdict = ("**miss**: " + "; ".join(misses)) if misses else (f"met ({len(met)} of {len(bars)})" if met else "no bar")
     return f"`{b.name}`: " + ", ".join(parts), verdict, misses
 
@@ -473,12 +503,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--conds", help="crossings to run, with commas, in this order: "
                     + ",".join(c.key for c in CONDS))
     ap.add_argument("--report", action="store_true", help="write the table from stored results only")
+    ap.add_argument("--reparse", action="store_true",
+                    help="read the stored runs' logs again, then write the table (no simulation)")
     ap.add_argument("--jobs", type=int, default=2, help="single-deck benches at once (at most 2)")
     a = ap.parse_args(argv)
     os.chdir(ROOT)
     if not 1 <= a.jobs <= 2:
         raise SystemExit("crossings: --jobs is 1 or 2 (two ngspice processes at most)")
-    if not a.report:
+    if a.reparse:
+        reparse()
+    elif not a.report:
         names = a.only.split(",") if a.only else list(BY_NAME)
         bad = [n for n in names if n not in BY_NAME]
         if bad:
