@@ -58,6 +58,8 @@ Vpb pb 0 DC 12
 .save v(vm) i(vdda) i(vcol) i(vpch)
 @SAVES@
 
+* KLU for the transients (design review R10); one thread from the run folder's .spiceinit
+.option klu
 .options interp
 .control
 set wr_singlescale

@@ -19,6 +19,9 @@ A level test at L, for the checkerboard and then its inverse:
      must drift by less than 5 mV in TDRIFT (else the level fails: its standby is not settled);
   3. wake: BS_N low, every DCL_N high, PCH_N low, a transient of TWAKE;
   4. "read": every cell's Q and QB against the pattern: the right sign and |Q - QB| > VDDA / 2.
+The cell nets are named for the netlist in use (lirsam.nets: the schematic or the extracted
+column), and at the sweep's first point every clamped node must sit at its clamp's level (0-nodes
+at VSS, 1-nodes at VM, within 20 mV), or the run fails (design review R14).
 The level passes if, for both patterns, no cell lost its data, VM settled and every cell reads
 back. This test reads the cells' own nodes: the read
 path through the periphery (sense amplifiers, output latches) is judged by the function and read
@@ -31,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import nets, spice
 
 ROWS = 16
 COLS = 16
@@ -78,8 +81,21 @@ def cell_bit(row: int, col: int, pat: int) -> int:
     return ((row + col) % 2) ^ pat
 
 
-def node(row: int, col: int, name: str) -> str:
-    return f"xcol{col}.xc{row}.{name}"
+# clamped start (the sweep's first point): each clamped node within this of its clamp's level
+CLAMP_TOL = 0.02      # V
+
+
+def node(cols: nets.ColNets, row: int, col: int, name: str) -> str:
+    """Cell (row, col)'s storage net NAME (q or qb), named for the netlist in use (R14)."""
+    return cols.cell(f"xcol{col}", row, name)
+
+
+def col_nets(setup: spice.Setup) -> nets.ColNets:
+    """The netlist's col: the schematic or the extracted column; a missing net raises."""
+    try:
+        return nets.ColNets.from_file(setup.netlist)
+    except nets.NetError as err:
+        raise spice.SimulationError(str(err)) from None
 
 
 def _array_text() -> str:
@@ -91,7 +107,7 @@ def _array_text() -> str:
     return "\n".join(lines)
 
 
-def _clamps() -> str:
+def _clamps(cols: nets.ColNets) -> str:
     lines = []
     for c in range(COLS):
         for r in range(ROWS):
@@ -99,16 +115,16 @@ def _clamps() -> str:
             zero, one = ("qb", "q") if cell_bit(r, c, 0) else ("q", "qb")
             for tag, z, o, p in (("A", zero, one, "pa"), ("B", one, zero, "pb")):
                 g = f"pow(10,-(v(x)+12*v(xr)+v({p})))"
-                lines.append(f"BZ{tag}{c}_{r} {node(r, c, z)} 0 I=v({node(r, c, z)})*{g}")
-                lines.append(f"BO{tag}{c}_{r} {node(r, c, o)} vm "
-                             f"I=(v({node(r, c, o)})-v(vm))*{g}")
+                nz, no = node(cols, r, c, z), node(cols, r, c, o)
+                lines.append(f"BZ{tag}{c}_{r} {nz} 0 I=v({nz})*{g}")
+                lines.append(f"BO{tag}{c}_{r} {no} vm I=(v({no})-v(vm))*{g}")
     return "\n".join(lines)
 
 
-def _saves() -> str:
+def _saves(cols: nets.ColNets) -> str:
     lines = [".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in range(COLS))]
     for c in range(COLS):
-        lines.append(".save " + " ".join(f"v({node(r, c, 'q')}) v({node(r, c, 'qb')})"
+        lines.append(".save " + " ".join(f"v({node(cols, r, c, 'q')}) v({node(cols, r, c, 'qb')})"
                                          for r in range(ROWS)))
     return "\n".join(lines)
 
@@ -143,13 +159,13 @@ def _control(steps: list[Step]) -> str:
     return "\n".join(lines)
 
 
-def deck(setup: spice.Setup, vs: float, steps: list[Step]) -> str:
+def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets) -> str:
     first = steps[0]
     sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
                for gate, (source, net) in GATES.items()]
     return spice.fill("die.sp", includes=setup.includes(), vs=f"{vs:.6g}", trel=f"{TREL:.6g}",
-                      gates="\n".join(sources), array=_array_text(), clamps=_clamps(),
-                      saves=_saves(), steps=_control(steps))
+                      gates="\n".join(sources), array=_array_text(), clamps=_clamps(cols),
+                      saves=_saves(cols), steps=_control(steps))
 
 
 @dataclass
@@ -169,26 +185,44 @@ class StepResult:
     i_pch: float           # through the precharge cells' VDDA pins
 
 
-def _cells(data: dict, index: int, pat: int, limit: float) -> int:
+def _cells(data: dict, index: int, pat: int, limit: float, cols: nets.ColNets) -> int:
     """Cells whose Q - QB at row INDEX has the wrong sign or is under LIMIT."""
     bad = 0
     for c in range(COLS):
         for r in range(ROWS):
-            d = data[node(r, c, "q")][index] - data[node(r, c, "qb")][index]
+            d = data[node(cols, r, c, "q")][index] - data[node(cols, r, c, "qb")][index]
             want = 1 if cell_bit(r, c, pat) else -1
             if not (d * want > limit):
                 bad += 1
     return bad
 
 
-def _read(rundir: Path, step: Step, vs: float) -> StepResult:
+def clamp_misses(data: dict, index: int, pat: int, cols: nets.ColNets) -> list[str]:
+    """Clamped nodes that are not at their clamp's level at row INDEX (R14): 0-nodes at VSS,
+    1-nodes at VM, within CLAMP_TOL."""
+    vm = data["vm"][index]
+    bad = []
+    for c in range(COLS):
+        for r in range(ROWS):
+            one, zero = ("q", "qb") if cell_bit(r, c, pat) else ("qb", "q")
+            wanted = {node(cols, r, c, zero): 0.0, node(cols, r, c, one): vm}
+            values = {n: float(data[n][index]) for n in wanted if n in data}
+            bad += nets.check_levels(values, wanted, CLAMP_TOL, "clamped start")
+    return bad
+
+
+def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets) -> StepResult:
     sweep = spice.read_wrdata(rundir / f"{step.name}_dc.txt")
     x_end = sweep["v-sweep"][-1]
     if abs(x_end - X_OFF) > 1e-6:
         raise spice.SimulationError(f"{step.name}: the standby sweep stopped at x = {x_end:g}")
+    missed = clamp_misses(sweep, 0, step.pat, cols)
+    if missed:
+        raise spice.SimulationError(f"{step.name}: {len(missed)} clamped nodes are not at their "
+                                    f"level at the sweep's first point: " + "; ".join(missed[:4]))
     vm_dc = float(sweep["vm"][-1])
     bls = np.array([sweep[f"{b}{c}"][-1] for c in range(COLS) for b in ("bl", "blb")])
-    lost = _cells(sweep, -1, step.pat, vm_dc / 2)
+    lost = _cells(sweep, -1, step.pat, vm_dc / 2, cols)
 
     data = spice.read_wrdata(rundir / f"{step.name}.txt")
     time = data["time"]
@@ -207,7 +241,7 @@ def _read(rundir: Path, step: Step, vs: float) -> StepResult:
     return StepResult(step.name, step.pat, vm_dc, float(vm[0]),
                       float(vm[at(min(TDRIFT, step.tw))] - vm[0]),
                       float(bls.max()), float(bls.min()), lost,
-                      _cells(data, -1, step.pat, vs / 2),
+                      _cells(data, -1, step.pat, vs / 2, cols),
                       -mean("vdda#branch", *before), mean("vcol#branch", *before),
                       mean("vpch#branch", *before))
 
@@ -218,11 +252,12 @@ def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str) -> di
     files = [rundir / f"{step.name}{end}.txt" for step in steps for end in ("", "_dc")]
     for path in files:
         path.unlink(missing_ok=True)
-    spice.run(deck(setup, vs, steps), rundir, name)
+    cols = col_nets(setup)
+    spice.run(deck(setup, vs, steps, cols), rundir, name)
     for path in files:
         if not path.is_file():
             raise spice.SimulationError(f"{name}: no data in {path.name}")
-    return {step.name: _read(rundir, step, vs) for step in steps}
+    return {step.name: _read(rundir, step, vs, cols) for step in steps}
 
 
 @dataclass

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from lirsam import macro
+from lirsam import macro, spice
 
 PERIOD = 4.0e-9
 
@@ -144,6 +144,7 @@ def main():
     print(f"drift_mv = {worst_drift:.3f}")
     print(f"refused_wl_max_v = {worst_wl:.4f}")
     print(f"errors = {sum(per_tag.values())}")
+    print(spice.cpu_figure())
 
 
 if __name__ == "__main__":

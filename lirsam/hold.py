@@ -59,6 +59,7 @@ def main() -> int:
         if not result.accepted:
             lines.append(spice.figure("snm_mv", REJECTED_SNM_MV, "{:.1f}"))
             print("\n".join(lines))
+            print(spice.cpu_figure())
             return 0
         kept = run.levels[result.kept]
         cells = snm.run(setup, vdda=vs, vm=kept.vm_dc, wl=0.0, bl=kept.bl_max, name="hold_snm",
@@ -72,6 +73,7 @@ def main() -> int:
               spice.figure("snm_mv", cells.weakest * 1e3, "{:.2f}"),
               spice.figure("snm_median_mv", cells.median * 1e3, "{:.2f}")]
     print("\n".join(lines))
+    print(spice.cpu_figure())
     return 0
 
 

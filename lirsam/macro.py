@@ -17,14 +17,14 @@ at the standby values that the sequencer will then drive itself (the sequencer e
 first edge; the hand-over is at equal levels). That hold is bench stimulus, not product.
 """
 import os
-import subprocess
+import re
 import sys
 
 from pathlib import Path
 
 import numpy as np
 
-from lirsam import spice
+from lirsam import nets, spice
 
 WORDS = 16
 BITS = 16
@@ -180,28 +180,81 @@ def hand_over(edges, tco):
     return edges[B_HOLD - 1] + tco + 1.0e-9
 
 
-def cell_states(pattern):
+_COLS = {}
+
+
+def col_nets(env):
+    """col's inner nets in the netlist of this run (the schematic or the extracted column)."""
+    path = env["netlist"]
+    if path not in _COLS:
+        try:
+            _COLS[path] = nets.ColNets.from_file(path)
+        except nets.NetError as err:
+            sys.exit(f"error: {err}")
+    return _COLS[path]
+
+
+def cell_node(env, word, bit, net):
+    """Storage net NET (q or qb) of the cell holding bit BIT of word WORD, for this netlist."""
+    return col_nets(env).cell(f"xtop.xarr.xcol{bit}", word, net)
+
+
+def cell_states(pattern, env):
     """Start every cell in its pattern: the node that stores '0' is held at 0 V while the operating
     point is solved (.ic, without uic), and its partner finds its own level (VDDA, or VM in
-    standby). .nodeset does not survive ngspice's gmin stepping here: the cells then sat at their
-    metastable point."""
+    standby): at t = 0 it must sit above VM / 2 (a T0 check line, read by `run`). .nodeset does
+    not survive ngspice's gmin stepping here: the cells then sat at their metastable point."""
     out = []
     for w in range(WORDS):
         for c in range(BITS):
-            zero = "qb" if pattern[w][c] else "q"
-            out.append(f".ic v(xtop.xarr.xcol{c}.xc{w}.{zero})=0")
+            zero, one = ("qb", "q") if pattern[w][c] else ("q", "qb")
+            out.append(f".ic v({cell_node(env, w, c, zero)})=0")
+            out.append(t0_check(cell_node(env, w, c, one), 0.3 * env["vdda"], 2 * env["vdda"]))
     return out
 
 
+def settled_states(values):
+    """.ic on every node of a settled standby state (cells, VM, bitlines) at its settled value;
+    `run` checks at t = 0 that each one sits there."""
+    return [f".ic v({n})={v:.6g}" for n, v in sorted(values.items())]
+
+
+def t0_check(node, lo, hi):
+    """A comment line that `run` reads: NODE must lie in [LO, HI] V at t = 0."""
+    return f"*T0 {node} {lo:.6g} {hi:.6g}"
+
+
+IC_TOL = 5e-3      # V: an .ic node at t = 0 within this of its value
+
+
+def t0_misses(text, log):
+    """.ic nodes and T0 checks of the deck against ngspice's initial transient solution."""
+    solution = spice.initial_solution(log)
+    if not solution:
+        return ["the log holds no initial transient solution"]
+    bad = []
+    for m in re.finditer(r"^\.ic\s+(.*)$", text, re.M | re.I):
+        for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", m.group(1)):
+            bad += nets.check_levels(solution, {node.lower(): float(value)}, IC_TOL, "t = 0")
+    for node, lo, hi in re.findall(r"^\*T0 (\S+) (\S+) (\S+)$", text, re.M):
+        got = solution.get(node.lower())
+        if got is None or not float(lo) <= got <= float(hi):
+            bad.append(f"t = 0: {node} at {got} V, not within [{lo}, {hi}] V")
+    return bad
+
+
 def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold=None, tstep=50e-12,
-         q_init=0, start=None):
+         q_init=0, start=None, settled=None, tstop=None):
     """One transient deck. phase_b_level: standby level whose DC state the run starts from
     (None: start from reset, as phase A). hold = (k, gap) keeps CLK low before edge k.
-    start: the array's content at time 0 (default: the inverse checkerboard)."""
+    start: the array's content at time 0 (default: the inverse checkerboard), each cell's '0'
+    node held at 0 V for the operating point. settled: {node: volts} of a settled standby state
+    (`standby_dc`), set by .ic on every node instead (phase B). tstop: the run's end (default:
+    one period after the last edge)."""
     start = start if start is not None else checkerboard(True)
     vdd, vdda = env["vdd"], env["vdda"]
     waves, edges = input_waves(cycles, period, t_first, vdd, clock_hold=hold)
-    tstop = edges[-1] + period
+    tstop = tstop if tstop is not None else edges[-1] + period
     root = os.getcwd()
     L = [f"* lirsam macro run ({'wake from L%d' % phase_b_level if phase_b_level is not None else 'operate'})",
          f".include {env['header']}", f".include {env['netlist']}",
@@ -217,17 +270,13 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     if phase_b_level is None:
         for n in ["BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"]:
             L.append(f"R{n} {n} S{n} 1")
-        L += cell_states(start)
+        L += cell_states(start, env)
     else:
         # hold the six nets at the standby values until the sequencer drives the same values
         t_hand = hand_over(edges, tco)
-        lvl = phase_b_level
-        forced = {"BS_N": vdd if lvl else 0.0, "PCH_EN": 0.0, "ARM": 0.0}
-        for k in (1, 2, 3):
-            forced[f"DCL_N{k}"] = 0.0 if lvl == k else vdd
-        for n, v in forced.items():
+        for n, v in standby_gates(env, phase_b_level).items():
             L.append(f"B{n} {n} 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
-        L += cell_states(start)
+        L += settled_states(settled) if settled is not None else cell_states(start, env)
     for i in range(BITS):
         L.append(f"CQ{i} Q{i} 0 20f")
     for i in range(BITS):
@@ -256,6 +305,100 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     return "\n".join(L) + "\n", edges
 
 
+def standby_gates(env, level):
+    """The sequencer's outputs in standby at LEVEL (0..3): what the benches hold them at."""
+    vdd = env["vdd"]
+    forced = {"BS_N": vdd if level else 0.0, "PCH_EN": 0.0, "ARM": 0.0}
+    for k in (1, 2, 3):
+        forced[f"DCL_N{k}"] = 0.0 if level == k else vdd
+    return forced
+
+
+class Standby:
+    """The settled standby state of the whole macro at one level, with one pattern."""
+
+    def __init__(self, level, pattern, values, lost, vm, bl_max, bl_min):
+        self.level, self.pattern, self.values = level, pattern, values
+        self.lost, self.vm, self.bl_max, self.bl_min = lost, vm, bl_max, bl_min
+
+
+CLAMP_ON, CLAMP_OFF, CLAMP_STEP = 4.0, 16.0, 0.5    # the clamps' 10^-x S: closed, open, step
+CLAMP_TOL = 0.02                                    # V: a clamped node at its level, first point
+
+
+def standby_dc(env, level, pattern, name):
+    """The standby state of the whole macro at LEVEL holding PATTERN, settled from an unclamped
+    DC solution (design review R13), as the die bench does: the sequencer's six nets held at
+    their standby values by bench sources (no cosimulated sequencer: d_cosim allows one
+    transient a process, and this is a DC run), RST_N low, every other input low; bench clamps
+    (the tester's write, not part of the macro) tie each cell's 0-node to VSS and its 1-node to
+    VM with 10^-x S, and one DC sweep of x from 4 to 16 opens them, each point starting from the
+    one before. Its last point is the settled standby: every cell node, VM and the bitlines.
+    At the first point every clamped node must sit at its clamp's level (R14); a cell lost is one
+    whose Q - QB has the wrong sign or is under VM / 2 at the last point."""
+    vdd, vdda = env["vdd"], env["vdda"]
+    root = os.getcwd()
+    a = " ".join(f"A{i}" for i in range(4)); d = " ".join(f"D{i}" for i in range(BITS))
+    q = " ".join(f"Q{i}" for i in range(BITS))
+    L = [f"* lirsam standby at L{level}, settled by a DC sweep that opens the cell clamps",
+         f".include {env['header']}", f".include {env['netlist']}",
+         f".include {root}/cells/array.sp", f".include {root}/cells/lirsam.sp",
+         "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}",
+         f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 lirsam"]
+    for n in ["CLK", "RST_N", "CS", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]:
+        L.append(f"V{n} {n} 0 0")
+    for n, v in standby_gates(env, level).items():
+        L.append(f"V{n} {n} 0 {v:.4g}")
+    for i in range(BITS):
+        L.append(f"CQ{i} Q{i} 0 20f")
+    L.append(f"Vx x 0 DC {CLAMP_ON:g}")
+    cells, saves = [], ["xtop.vm"]
+    for c in range(BITS):
+        saves += [f"xtop.xarr.bl{c}", f"xtop.xarr.blb{c}"]
+    for w in range(WORDS):
+        for c in range(BITS):
+            one, zero = ("q", "qb") if pattern[w][c] else ("qb", "q")
+            n1, n0 = cell_node(env, w, c, one), cell_node(env, w, c, zero)
+            cells.append((w, c, n1, n0))
+            saves += [n1, n0]
+            L.append(f"BZ{w}_{c} {n0} 0 I=v({n0})*pow(10,-v(x))")
+            L.append(f"BO{w}_{c} {n1} xtop.vm I=(v({n1})-v(xtop.vm))*pow(10,-v(x))")
+    L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
+    # the same options as the transient decks (their operating point is this state); a sweep
+    # point gets 200 iterations before ngspice restarts it from scratch
+    L.append(".option noopiter reltol=1e-3 itl2=200")
+    L.append(".option klu")
+    L += [".control", "set wr_singlescale", "set wr_vecnames",
+          f"dc vx {CLAMP_ON:g} {CLAMP_OFF:g} {CLAMP_STEP:g}", f"wrdata {name}.txt all", "quit 0",
+          ".endc", ".end", ""]
+    rundir = Path(env["dir"])
+    path = rundir / f"{name}.txt"
+    path.unlink(missing_ok=True)
+    try:
+        spice.run("\n".join(L), rundir, name)
+        if not path.is_file():
+            raise spice.SimulationError(f"{name}: the standby sweep wrote no data")
+        data = spice.read_wrdata(path)
+    except spice.SimulationError as err:
+        sys.exit(f"error: {err}")
+    x = data["v-sweep"]
+    if abs(x[-1] - CLAMP_OFF) > 1e-6:
+        sys.exit(f"error: {name}: the standby sweep stopped at x = {x[-1]:g}")
+    vm0 = float(data["xtop.vm"][0])
+    missed = []
+    for w, c, n1, n0 in cells:
+        missed += nets.check_levels({n1: float(data[n1][0]), n0: float(data[n0][0])},
+                                    {n1: vm0, n0: 0.0}, CLAMP_TOL, "clamped standby")
+    if missed:
+        sys.exit(f"error: {name}: {len(missed)} clamped nodes are not at their level at the sweep's "
+                 "first point (R14): " + "; ".join(missed[:4]))
+    vm = float(data["xtop.vm"][-1])
+    lost = sum(1 for w, c, n1, n0 in cells if not data[n1][-1] - data[n0][-1] > vm / 2)
+    values = {n: float(data[n][-1]) for n in saves}
+    bls = [values[n] for n in saves if ".bl" in n]
+    return Standby(level, pattern, values, lost, vm, max(bls), min(bls))
+
+
 def seq_netlist(root):
     """benches/lib/seq.sp with $ROOT replaced by the project's root (signoff does this for plain
     decks; these decks are written here)."""
@@ -265,45 +408,43 @@ def seq_netlist(root):
     return open(path).read().replace("$ROOT", root)
 
 
-def run(env, text, name):
-    """Run one deck in the bench's folder; returns the saved waveforms as a dict of arrays.
-    Gear integration with a 100 ps step limit; if ngspice stops on 'timestep too small', the same
-    deck is run again with 40 ps, then 15 ps (the log of each try is kept)."""
+def run(env, text, name, tmax=spice.TMAX_RETRY):
+    """Run one deck in the bench's folder through the project's runner (lirsam.spice.run: the
+    kit's .spiceinit with one thread, PDK set, logs kept, errors fatal); returns the saved
+    waveforms as a dict of arrays. Gear integration with a 100 ps step limit; if ngspice stops
+    on 'timestep too small', the same deck is run again with 40 ps, then 15 ps (TMAX). At t = 0
+    every .ic node must sit at its value and every T0 check hold (read from ngspice's initial
+    transient solution; design review R14). A run that fails, misses a start level, writes no
+    waveforms, or stops short of its end exits the bench with an error."""
+    rundir = Path(env["dir"])
     out = f"{name}.dat"
-    datp = os.path.join(env["dir"], out)
-    for tmax in ("100p", "40p", "15p"):
-        path = os.path.join(env["dir"], f"{name}.sp")
-        with open(path, "w") as f:
-            f.write(text.replace("@OUT@", out).replace("@TMAX@", tmax))
-        log = os.path.join(env["dir"], f"{name}.tmax{tmax}.log")
-        if os.path.exists(datp):
-            os.remove(datp)
-        spice.prepare(Path(env["dir"]))        # the kit's .spiceinit with num_threads=1
-        with open(log, "w") as lf:
-            r = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], stdout=lf, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, PDK=spice.KIT_NAME))
-        txt = open(log).read().lower()
-        if "timestep too small" in txt:
-            print(f"# {name}: timestep too small with a {tmax} step limit; trying a smaller one")
-            continue
-        bad = [m for m in ("simulation interrupted", "no such vector", "error on line", "aborted")
-               if m in txt]
-        if r.returncode != 0 or bad:
-            sys.exit(f"error: ngspice failed on {path} (exit {r.returncode}; {', '.join(bad) or 'no message'}); "
-                     f"see {log}")
-        break
-    else:
-        sys.exit(f"error: ngspice stopped on 'timestep too small' at every step limit; see {log}")
-    if not os.path.exists(datp):
-        sys.exit(f"error: ngspice wrote no waveforms for {path}; see {log}")
-    with open(datp) as f:
-        names = f.readline().split()
-    data = np.loadtxt(datp, skiprows=1)
-    import re
+    datp = rundir / out
+    datp.unlink(missing_ok=True)
+    try:
+        log = spice.run(text.replace("@OUT@", out), rundir, name, tmax=tmax)
+        missed = t0_misses(text, log)
+        if missed:
+            raise spice.SimulationError(f"{rundir / name}.sp: {len(missed)} nodes not at their "
+                                        "initial level (R14): " + "; ".join(missed[:4]))
+        if not datp.is_file():
+            raise spice.SimulationError(f"ngspice wrote no waveforms for {rundir / name}.sp")
+        w = spice.read_wrdata(datp)
+    except spice.SimulationError as err:
+        sys.exit(f"error: {err}")
     m = re.search(r"^tran \S+ (\S+)", text, re.M)
-    if m is None or data.ndim != 2 or data[-1, 0] < 0.999 * float(m.group(1)):
-        sys.exit(f"error: the transient of {path} stopped short of its end; see {log}")
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+    if m is None or len(w["time"]) < 2 or w["time"][-1] < 0.999 * spice_number(m.group(1)):
+        sys.exit(f"error: the transient of {rundir / name}.sp stopped short of its end")
+    return w
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5n, 30m, 2e-9)."""
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
+    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if m is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * scale.get(m.group(2) or "", 1.0)
 
 
 def at(w, node, t):

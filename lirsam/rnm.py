@@ -29,6 +29,7 @@ def main() -> int:
         return 1
     print(spice.figure("snm_mv", cells.weakest * 1e3, "{:.2f}"))
     print(spice.figure("snm_median_mv", cells.median * 1e3, "{:.2f}"))
+    print(spice.cpu_figure())
     return 0
 
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, replace
@@ -144,30 +145,79 @@ def prepare(rundir: Path) -> None:
 
 
 # Lines that void a run. "Transient op started" means the DC operating point failed and ngspice
-# fell back to a pseudo-transient one, which can leave latches metastable: a failure here.
+# fell back to a pseudo-transient one, which can leave latches metastable: a failure here. An .ic
+# or .nodeset on a name the netlist lacks is only a warning in ngspice: a failure here (design
+# review R14).
 _ERROR = re.compile(r"^(error|.*\berror:|.*fatal|.*aborted|.*timestep too small|.*no convergence|"
-                    r".*singular matrix|.*transient op started)", re.I)
+                    r".*singular matrix|.*transient op started|.*simulation interrupted|"
+                    r".*no such vector|.*non-existent node)", re.I)
+_TOO_SMALL = re.compile(r"timestep too small", re.I)
+
+# Whole-macro decks: the step limits tried in turn when ngspice stops on 'timestep too small'
+# (gear integration; the whole deck is run again, its log of each try kept)
+TMAX_RETRY = ("100p", "40p", "15p")
 
 
-def run(deck_text: str, rundir: Path, name: str) -> str:
-    """Write DECK as NAME.sp in RUNDIR, run ngspice in batch mode there, return its log.
-
-    Raises SimulationError when ngspice exits non-zero or its log holds an error line.
-    """
-    rundir = Path(rundir)
-    prepare(rundir)
+def _ngspice(deck_text: str, rundir: Path, name: str, log_name: str) -> tuple[int, str]:
     deck = rundir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK=KIT_NAME)
     proc = subprocess.run([ngspice_path(), "-b", deck.name], cwd=rundir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (rundir / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if _ERROR.match(line.strip())]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice {deck} failed (exit {proc.returncode}): "
-                              + "; ".join(bad[:5]))
-    return log
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (rundir / log_name).write_text(proc.stdout)
+    return proc.returncode, proc.stdout
+
+
+def _check(code: int, log: str, deck: Path, log_path: Path) -> None:
+    bad = [line.strip() for line in log.splitlines() if _ERROR.match(line.strip())]
+    if code != 0 or bad:
+        raise SimulationError(f"ngspice {deck} failed (exit {code}): "
+                              + ("; ".join(bad[:5]) or "no message") + f"; see {log_path}")
+
+
+def run(deck_text: str, rundir: Path, name: str, tmax: tuple[str, ...] | None = None) -> str:
+    """The one ngspice runner of every command bench and test: write DECK as NAME.sp in RUNDIR
+    beside the kit's .spiceinit (one thread), run ngspice in batch mode there with PDK set, keep
+    its log (NAME.log), and return the log.
+
+    TMAX: for decks that hold the field @TMAX@ (the whole macro's transient step limit), the
+    limits to try in turn: on 'timestep too small' the whole deck is run again with the next one
+    (logs NAME.tmaxVALUE.log, each kept). Raises SimulationError when ngspice exits non-zero, its
+    log holds an error line, or every step limit stopped on 'timestep too small'.
+    """
+    rundir = Path(rundir)
+    prepare(rundir)
+    deck = rundir / f"{name}.sp"
+    if tmax is None:
+        if "@TMAX@" in deck_text:
+            raise ValueError(f"{name}: the deck holds @TMAX@ but no step limits were given")
+        code, log = _ngspice(deck_text, rundir, name, f"{name}.log")
+        _check(code, log, deck, rundir / f"{name}.log")
+        return log
+    for limit in tmax:
+        log_name = f"{name}.tmax{limit}.log"
+        code, log = _ngspice(deck_text.replace("@TMAX@", limit), rundir, name, log_name)
+        if _TOO_SMALL.search(log):
+            print(f"# {name}: timestep too small with a {limit} step limit"
+                  + ("; trying a smaller one" if limit != tmax[-1] else ""), flush=True)
+            continue
+        _check(code, log, deck, rundir / log_name)
+        return log
+    raise SimulationError(f"ngspice {deck} stopped on 'timestep too small' at every step limit "
+                          f"({', '.join(tmax)}); see {rundir / log_name}")
+
+
+def cpu_seconds() -> float:
+    """CPU time of this bench so far: its own, and its finished children's (every ngspice run),
+    user and system (resource.getrusage)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def cpu_figure() -> str:
+    """The bench's CPU time as a figure, printed last by every command bench (design review R10)."""
+    return figure("cpu_s", cpu_seconds(), "{:.1f}")
 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
@@ -183,3 +233,27 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
 def figure(name: str, value: float, fmt: str = "{:.4g}") -> str:
     """One 'name = number' line, as signoff reads them."""
     return f"{name} = {fmt.format(value)}"
+
+
+def initial_solution(log: str) -> dict[str, float]:
+    """Node voltages of the 'Initial Transient Solution' table that ngspice prints at a
+    transient's start (t = 0), by lower-case node name; empty if the log holds none."""
+    lines = log.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        return {}
+    out: dict[str, float] = {}
+    for line in lines[start + 1:]:
+        tokens = line.split()
+        if not tokens or set(line.strip()) <= {"-"} or tokens[0] == "Node" or tokens[0] == "----":
+            if out and not tokens:
+                break
+            continue
+        if len(tokens) != 2:
+            break
+        try:
+            out[tokens[0].lower()] = float(tokens[1])
+        except ValueError:
+            break
+    return out

@@ -86,6 +86,7 @@ def main() -> int:
                   spice.figure("i_standby_col_na", kept.i_col * nano),
                   spice.figure("i_standby_pch_na", kept.i_pch * nano)]
     print("\n".join(lines))
+    print(spice.cpu_figure())
     return 0
 
 

@@ -10,7 +10,7 @@ drift over the unclocked check; design review R4), vm_standby_v (VM at the wake 
 """
 import sys
 
-from lirsam import macro
+from lirsam import macro, spice
 from lirsam.function import check_wake
 from lirsam.read import crossing
 
@@ -40,6 +40,7 @@ def main():
     print(f"errors = {errors}")
     print(f"vm_at_wl_v = {vm_at:.4f}")
     print(f"vm_gap_mv = {gap:.3f}")
+    print(spice.cpu_figure())
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from lirsam import macro
+from lirsam import macro, spice
 from lirsam.read import crossing
 
 PERIOD = 4.0e-9
@@ -63,6 +63,7 @@ def main():
     if flips:
         print(f"flip_ns_max = {max(flips) * 1e9:.5f}")
     print(f"errors = {parts[0][0] + parts[1][0]}")
+    print(spice.cpu_figure())
 
 
 if __name__ == "__main__":
