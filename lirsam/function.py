@@ -1,16 +1,31 @@
-"""Bench `function`: the whole macro at its corner writes and reads the checkerboard and its
-inverse at 250 MHz in one continuous run, then, from the standby state at the deepest level (three
-diodes; DC solution, drift checked unclocked), wakes and reads every word back. The sequencer's
-outputs switch 0.5 ns after the clock; a second set of runs with 0.1 ns (design review R1) covers
-reset release and the first accesses (four words written and read) and the wake (four words read).
+"""Bench `function` (rows function at tt, function_corners at every corner): the whole macro at its
+corner writes and reads the checkerboard and its inverse at 250 MHz in one continuous run; then,
+in a second process, it stands by and wakes: standby at L2 (L3 at tt), wake, every word read back.
+
+The standby is the settled state of an unclamped DC solution (design review R13), as the die bench
+takes it: one ngspice run of the whole macro in its standby state (the sequencer's nets held by
+bench sources, no cosimulated sequencer) whose DC sweep opens bench clamps on every cell step by
+step (macro.standby_dc); a cell that can't hold its bit at the level's VM is lost there and counts
+as an error. The wake run then starts with .ic on every cell node, VM and the bitlines at their
+settled values (each checked at t = 0), so the .ic holds nothing away from its own solution; a
+20 ns unclocked window confirms VM's drift is under 5 mV before the clock starts (R4). The data
+in standby is the inverse checkerboard, what the continuous run leaves in the array.
+
+The sequencer's outputs switch 0.5 ns after the clock; at tt a second set of runs with 0.1 ns
+(design review R1) covers reset release and the first accesses (four words written and read) and
+the wake (four words read), from the same settled standby.
 
 Refused requests are checked too: a write at the first edge after reset with CS held high through
 reset (second review, case 3) and a write in the wake cycle (R1): no word line may fire, the word must
 keep its content, and Q must not change.
 
-Prints: errors (bits wrong, over every run and check), errors_tco0p5, errors_tco0p1, drift_mv,
-refused_wl_max_v (the highest word line in a refused cycle) and the words read.
+Prints: errors (bits wrong over every run and check, lost cells included), errors_tco0p5,
+errors_tco0p1 (tt), standby_level, lost_cells (cells lost in the settled standby), vm_standby_v
+(VM there), drift_mv, refused_wl_max_v (the highest word line in a refused cycle), cpu_s (the
+bench's CPU seconds, its ngspice runs included) and the words read.
+Hand run of another level: LIRSAM_STANDBY_LEVEL=3 signoff sim signoff/lirsam.toml function --corner fs
 """
+import os
 import sys
 
 import numpy as np
@@ -61,13 +76,19 @@ def check_operate(env, cyc, tco, tag):
     return errors, wlmax, log
 
 
-def check_wake(env, tco, tag, words=range(16), level=3, keep=False):
-    """Standby at `level` from its DC solution, drift check, wake, reads."""
+def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None):
+    """Standby at `level` from its settled state (`standby`, from macro.standby_dc; solved here
+    if not given), drift check, wake, reads."""
     log = []
+    if standby is None:
+        standby = macro.standby_dc(env, level, macro.checkerboard(True), f"standby_{tag}")
+    if standby.level != level or standby.pattern != macro.checkerboard(True):
+        raise ValueError("the wake starts from the inverse checkerboard's standby at its own level")
     cyc = macro.phase_b_cycles(level, words)
     saves = ["v(clk)", "v(xtop.vm)", "v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
              "v(sarm)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
-    text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9))
+    text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9),
+                             settled=standby.values)
     w = macro.run(env, text, f"wake_{tag}")
     vdd = env["vdd"]
     errors = 0
@@ -114,23 +135,45 @@ def short_operate_cycles():
     return cyc
 
 
+def standby_level(env):
+    """L3 at tt (row function), L2 elsewhere (row function_corners: the level that must retain on
+    every die). LIRSAM_STANDBY_LEVEL overrides it for hand runs (such as L3 at fs, design review
+    R13); the level is printed as a figure, standby_level."""
+    forced = os.environ.get("LIRSAM_STANDBY_LEVEL")
+    if forced:
+        if forced not in ("1", "2", "3"):
+            sys.exit(f"error: LIRSAM_STANDBY_LEVEL={forced!r}: 1, 2 or 3")
+        return int(forced)
+    return 3 if env["corner"] == "tt" else 2
+
+
 def main():
     env = macro.env_corner()
+    level = standby_level(env)
+    tt = env["corner"] == "tt"
 
     def full_05():
         return [("tco0p5", check_operate(env, macro.phase_a_cycles(), 0.5e-9, "tco0p5"))]
 
     def rest():
-        out = []
-        e, d, wl, log = check_wake(env, 0.5e-9, "tco0p5")
+        standby = macro.standby_dc(env, level, macro.checkerboard(True), f"standby_l{level}")
+        out = [("standby", standby)]
+        e, d, wl, log = check_wake(env, 0.5e-9, "tco0p5", level=level, standby=standby)
         out.append(("tco0p5", (e, wl, log, d)))
-        out.append(("tco0p1", check_operate(env, short_operate_cycles(), 0.1e-9, "tco0p1")))
-        e, d, wl, log = check_wake(env, 0.1e-9, "tco0p1", words=[0, 5, 10, 15])
-        out.append(("tco0p1", (e, wl, log, d)))
+        if tt:
+            # the sequencer's outputs at 0.1 ns (design review R1): at typical alone
+            out.append(("tco0p1", check_operate(env, short_operate_cycles(), 0.1e-9, "tco0p1")))
+            e, d, wl, log = check_wake(env, 0.1e-9, "tco0p1", words=[0, 5, 10, 15], level=level,
+                                       standby=standby)
+            out.append(("tco0p1", (e, wl, log, d)))
         return out
 
     results = [r for part in macro.in_parallel([full_05, rest]) for r in part]
+    standby = dict(results)["standby"]
+    results = [r for r in results if r[0] != "standby"]
     per_tag, worst_wl, worst_drift = {}, 0.0, 0.0
+    print(f"# standby at L{level}, settled from an unclamped DC solution: VM {standby.vm:.4f} V, "
+          f"bitlines {standby.bl_min:.3f}-{standby.bl_max:.3f} V, {standby.lost} of 256 cells lost")
     for tag, res in results:
         errors, wl, log = res[0], res[1], res[2]
         if len(res) > 3:
@@ -141,9 +184,12 @@ def main():
         worst_wl = max(worst_wl, wl)
     for tag, e in per_tag.items():
         print(f"errors_{tag} = {e}")
+    print(f"standby_level = {level}")
+    print(f"lost_cells = {standby.lost}")
+    print(f"vm_standby_v = {standby.vm:.4f}")
     print(f"drift_mv = {worst_drift:.3f}")
     print(f"refused_wl_max_v = {worst_wl:.4f}")
-    print(f"errors = {sum(per_tag.values())}")
+    print(f"errors = {sum(per_tag.values()) + standby.lost}")
     print(spice.cpu_figure())
 
 

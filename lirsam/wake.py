@@ -1,12 +1,14 @@
 """Bench `wake`: VM restore after a one-cycle select from the deepest standby level (three diodes),
-at the bench's corner: standby from its DC solution, drift checked unclocked, then the clock; a
+at the bench's corner: standby from its settled state (an unclamped DC solution of the whole macro
+in standby, design review R13: lirsam.macro.standby_dc), drift checked unclocked, then the clock; a
 write request in the wake cycle (must be refused) and reads of words 0, 5, 10 and 15 (word 0 at the
 first allowed edge).
 
 Prints: vm_gap_mv (|VDD - VM| when the first word line crosses VDD/2 after the wake edge; VM itself
 as vm_at_wl_v), drift_mv (VM's
 drift over the unclocked check; design review R4), vm_standby_v (VM at the wake edge), wake_wl_max_v
-(highest word line during the wake cycle, R1), errors (bits wrong in the reads and the checks).
+(highest word line during the wake cycle, R1), lost_cells (cells lost in the settled standby),
+errors (bits wrong in the reads and the checks), cpu_s.
 """
 import sys
 
@@ -17,7 +19,9 @@ from lirsam.read import crossing
 
 def main():
     env = macro.env_corner()
-    errors, drift, wlmax, log, w, edges = check_wake(env, 0.5e-9, "wake", words=[0, 5, 10, 15], keep=True)
+    standby = macro.standby_dc(env, 3, macro.checkerboard(True), "standby_l3")
+    errors, drift, wlmax, log, w, edges = check_wake(env, 0.5e-9, "wake", words=[0, 5, 10, 15], keep=True,
+                                                     standby=standby)
     vdd = env["vdd"]
     t = w["time"]
     first = None
@@ -37,6 +41,7 @@ def main():
     print(f"vm_standby_v = {macro.at(w, 'v(xtop.vm)', edges[macro.B_WAKE]):.4f}")
     print(f"drift_mv = {drift:.3f}")
     print(f"wake_wl_max_v = {wlmax:.4f}")
+    print(f"lost_cells = {standby.lost}")
     print(f"errors = {errors}")
     print(f"vm_at_wl_v = {vm_at:.4f}")
     print(f"vm_gap_mv = {gap:.3f}")
