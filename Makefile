@@ -3,6 +3,9 @@
 #               prints what it read and its figures (the function bench under signoff)
 #   make test   what CI runs: the Python tests, then `signoff run` over every bench and corner,
 #               then the list of what is still pending
+#   make write-corners  the write bench with mismatch (10 dies) at tt, ss, ff and fs, the corners
+#               that CI's row write_flips (sf) leaves out; about 15 CPU-minutes a die, so not in CI:
+#               its results are recorded in the README
 # Needs on PATH: ngspice (with d_cosim), iverilog/vvp, signoff, python3 with numpy and pytest;
 # .ci/run installs the Python packages into build/venv.
 
@@ -11,7 +14,7 @@ JOBS    ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG  := signoff/lirsam.toml
 
-.PHONY: all sim test pytest signoff-run pending clean
+.PHONY: all sim test pytest signoff-run pending write-corners clean
 
 all: cosim
 
@@ -33,6 +36,14 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff-run pending
+
+WRITE_CORNERS := tt ss ff fs
+
+write-corners: cosim
+	@for c in $(WRITE_CORNERS); do \
+	  echo "--- write, 10 mismatch dies at $$c ---"; \
+	  $(SIGNOFF) sim $(CONFIG) write --corner $$c --samples 10 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,145 @@
+"""Bench `entry` (row vm_startup, design review R11 and R16): standby at L2 entered from the access
+state in one transient of the whole macro, until VM settles.
+
+VM is a self-biased node: in standby it falls only by the array's leakage, and the array has a
+second, collapsed DC solution (design notes, "Level test of the trim"). This bench shows which one
+the macro reaches when it enters standby the way it does in use. Two ngspice runs side by side:
+
+1. the transient: the whole macro with the cosimulated sequencer at the corner, the array holding
+   the inverse checkerboard at t = 0 (each cell's 0-node by .ic, its partner checked at t = 0);
+   reset with CS high, the refused request after reset, two idle cycles, then a few accesses at
+   250 MHz (the checkerboard written into words 0 and 1, both read back), then CS low with LVL = 2
+   for three edges: the sequencer enters STBY, opens the two-diode path, turns Q1 and the
+   precharge off. The clock then stops (CLK stays low) and the transient goes on to TSTOP with
+   its step limit released to TMAX, so the step grows to hundreds of microseconds while VM falls
+   by leakage alone (about 10 ms at ss, -20 C: R16). One transient, one process: d_cosim allows
+   no second one.
+2. the DC level: the same macro in its standby state at L2 holding the same data, settled from an
+   unclamped DC solution (lirsam.macro.standby_dc; the level at which every cell holds its data
+   when none is lost there).
+
+At the end of the transient every cell is read from its own nodes (the right sign and |Q - QB| >
+VM / 2) and the sequencer's outputs must be at their standby values. VM must have come within
+5 mV of the DC level by TSTOP: a VM that stays away from it (another solution, or still moving)
+fails the bench, since the row's condition (settled) is then not met.
+
+Prints: lost_cells (cells not holding their data at the end), vm_final_v, vm_dc_v, settle_ms (the
+time after the standby edge from which VM stays within 5 mV of vm_dc_v), access_errors (bits
+read wrong in the accesses before standby), dc_lost_cells (cells lost in the DC solution),
+points (time points of the transient), cpu_s.
+Run: signoff sim signoff/lirsam.toml entry --corner ss
+"""
+import sys
+
+import numpy as np
+
+from lirsam import macro, spice
+from lirsam.function import check_reads
+
+PERIOD = 4.0e-9
+LEVEL = 2              # the level that must retain on every die (design review R3)
+TSTOP = 30e-3          # s: R16 measured about 6 ms to within 5 mV at ss, -20 C (one column)
+TMAX = ("500u", "50u")  # step limits; the second is tried on 'timestep too small'
+SETTLE = 5e-3          # V: VM within this of its DC level
+
+
+def cycles():
+    """Reset, the refused request, idle; the checkerboard written into words 0 and 1 and read;
+    then three edges with CS low (standby at LEVEL); the clock stops after the last."""
+    cb = macro.checkerboard()
+    cyc = [macro.Cycle(rst_n=c.rst_n, cs=c.cs, ce=c.ce, we=c.we, a=c.a, d=c.d, lvl=LEVEL, note=c.note)
+           for c in macro.prefix_cycles()]
+    cyc += [macro.Cycle(ce=1, we=1, a=w, d=macro.word_value(cb[w]), lvl=LEVEL, note=f"write cb {w}")
+            for w in (0, 1)]
+    cyc += [macro.Cycle(ce=1, we=0, a=w, lvl=LEVEL, note=f"read cb {w}") for w in (0, 1)]
+    cyc += [macro.Cycle(cs=0, lvl=LEVEL, note="standby entry") for _ in range(3)]
+    return cyc
+
+
+def final_pattern():
+    """The array's data at the end: the inverse checkerboard, words 0 and 1 rewritten."""
+    pat = macro.checkerboard(True)
+    cb = macro.checkerboard()
+    for w in (0, 1):
+        pat[w] = list(cb[w])
+    return pat
+
+
+def settle_time(t, vm, vm_dc, t0):
+    """The time after T0 from which VM stays within SETTLE of VM_DC; None if it never does."""
+    away = np.nonzero((t >= t0) & (np.abs(vm - vm_dc) >= SETTLE))[0]
+    if len(away) == 0:
+        return 0.0
+    if away[-1] == len(t) - 1:
+        return None
+    return t[away[-1] + 1] - t0
+
+
+def main():
+    env = macro.env_corner()
+    vdd = env["vdd"]
+    cyc = cycles()
+    pattern = final_pattern()
+    cells = [(w, c, macro.cell_node(env, w, c, "q"), macro.cell_node(env, w, c, "qb"))
+             for w in range(macro.WORDS) for c in range(macro.BITS)]
+    seq = ["v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)", "v(sarm)"]
+    saves = (["v(clk)", "v(xtop.vm)"] + seq + [f"v(q{i})" for i in range(16)]
+             + [f"v({n})" for _, _, q, qb in cells for n in (q, qb)])
+    # tstep 1 ns: the output step only (the step limit is TMAX); keeps ngspice from sizing its
+    # vectors for TSTOP / 50 ps points
+    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, saves, tstop=TSTOP, tstep=1e-9)
+
+    def transient():
+        return macro.run(env, text, "entry", tmax=TMAX)
+
+    def dc():
+        return macro.standby_dc(env, LEVEL, pattern, "standby_l2")
+
+    w, standby = macro.in_parallel([transient, dc])
+    t, vm = w["time"], w["v(xtop.vm)"]
+    log = []
+    access_errors = check_reads(w, edges, cyc, vdd, "entry", log)
+    for line in log:
+        print("#", line)
+
+    # the sequencer must hold the standby values at the end
+    want = macro.standby_gates(env, LEVEL)
+    bad = []
+    for n, v in want.items():
+        got = float(w[f"v(s{n.lower()})"][-1])
+        if abs(got - v) > 0.1 * vdd:
+            bad.append(f"{n} = {got:.3f} V, not {v:.3f} V")
+    if bad:
+        sys.exit("error: at the end the sequencer is not in standby at L2: " + "; ".join(bad))
+
+    vm_end = float(vm[-1])
+    lost = 0
+    for wd, c, q, qb in cells:
+        d = float(w[f"v({q})"][-1] - w[f"v({qb})"][-1])
+        want_sign = 1 if pattern[wd][c] else -1
+        if not d * want_sign > vm_end / 2:
+            lost += 1
+    t_standby = edges[-1]
+    settle = settle_time(t, vm, standby.vm, t_standby)
+    print(f"# standby edge at {t_standby * 1e9:.2f} ns; VM {vm_end:.4f} V at {t[-1] * 1e3:.1f} ms, "
+          f"DC level {standby.vm:.4f} V ({standby.lost} cells lost there); {len(t)} time points")
+    for tm in (1e-6, 10e-6, 100e-6, 1e-3, 10e-3):
+        if tm < t[-1]:
+            print(f"# VM {float(np.interp(t_standby + tm, t, vm)):.4f} V at {tm * 1e3:g} ms after the standby edge")
+    print(f"access_errors = {access_errors}")
+    print(f"dc_lost_cells = {standby.lost}")
+    print(f"vm_dc_v = {standby.vm:.4f}")
+    print(f"vm_final_v = {vm_end:.4f}")
+    print(f"points = {len(t)}")
+    print(f"lost_cells = {lost}")
+    if settle is not None:
+        print(f"settle_ms = {settle * 1e3:.4f}")
+    print(spice.cpu_figure())
+    if settle is None:
+        sys.exit(f"error: VM ends at {vm_end:.4f} V, not within {SETTLE * 1e3:g} mV of its DC level "
+                 f"{standby.vm:.4f} V after {TSTOP * 1e3:g} ms: standby did not settle on its DC level")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

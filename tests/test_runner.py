@@ -1,0 +1,72 @@
+"""The project's ngspice runner (lirsam.spice.run) and the whole-macro start checks (design review
+R14) on small decks of our own. Needs ngspice and the kit: without them these fail, never skip."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lirsam import entry, macro, spice
+
+DECK = """* runner test: an RC with a node started by .ic
+V1 a 0 1
+R1 a b 1k
+C1 b 0 1p
+.ic v(b)=0.25
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 2n
+wrdata rc.txt v(b)
+quit 0
+.endc
+.end
+"""
+
+
+def test_run_writes_deck_log_and_one_thread_init(tmp_path):
+    log = spice.run(DECK, tmp_path, "rc")
+    assert (tmp_path / "rc.sp").is_file() and (tmp_path / "rc.log").read_text() == log
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+    data = spice.read_wrdata(tmp_path / "rc.txt")
+    assert data["v(b)"][0] == pytest.approx(0.25, abs=1e-6)
+    assert spice.initial_solution(log)["b"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_ic_on_a_missing_node_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="non-existent node"):
+        spice.run(DECK.replace(".ic v(b)=0.25", ".ic v(nowhere)=0.25"), tmp_path, "rc")
+
+
+def test_deck_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK.replace("R1 a b 1k", "X1 a b nothing"), tmp_path, "rc")
+
+
+def test_tmax_field_needs_limits(tmp_path):
+    with pytest.raises(ValueError):
+        spice.run(DECK.replace("tran 10p 2n", "tran 10p 2n 0 @TMAX@"), tmp_path, "rc")
+    log = spice.run(DECK.replace("tran 10p 2n", "tran 10p 2n 0 @TMAX@"), tmp_path, "rc", tmax=("50p",))
+    assert (tmp_path / "rc.tmax50p.log").is_file() and "Initial Transient Solution" in log
+
+
+def test_t0_checks_read_the_initial_solution(tmp_path):
+    text = DECK + macro.t0_check("a", 0.9, 1.1) + "\n" + macro.t0_check("b", 0.5, 1.0) + "\n"
+    log = spice.run(text, tmp_path, "rc")
+    misses = macro.t0_misses(text, log)
+    assert len(misses) == 1 and misses[0].startswith("t = 0: b at 0.25")
+    assert macro.t0_misses(DECK.replace("v(b)=0.25", "v(b)=0.3"), log)[0].startswith("t = 0: b at 0.2500")
+    assert macro.t0_misses(DECK, "no table here") == ["the log holds no initial transient solution"]
+
+
+def test_cpu_figure():
+    assert spice.cpu_figure().startswith("cpu_s = ")
+    assert spice.cpu_seconds() > 0
+
+
+def test_settle_time():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    vm = np.array([1.0, 0.8, 0.62, 0.604, 0.601])
+    assert entry.settle_time(t, vm, 0.600, 0.5) == pytest.approx(2.5)
+    assert entry.settle_time(t, vm, 0.500, 0.5) is None
+    assert entry.settle_time(t, vm, 0.600, 3.5) == 0.0
