@@ -7,14 +7,20 @@ saved waveforms. Two kinds of run:
 
 - phase A ("operate"): reset with CS held high, a request at the first edge after reset (must be
   refused), then write the checkerboard, read it, write its inverse, read it, at the given period.
-- phase B ("wake"): the standby state at a level, solved at DC (cells set by .nodeset to the inverse
-  checkerboard, headers per level, bitlines floated), a short unclocked transient that confirms VM's
-  drift, then the clock: a request in the wake cycle (must be refused), a read at the first allowed
-  edge (must be carried out), then every word read.
+- phase B ("wake"): the standby state at a level, settled from an unclamped DC solution
+  (`standby_dc`: a DC sweep that opens bench clamps on every cell, design review R13), set by .ic
+  on every cell node, VM and the bitlines at their settled values; a short unclocked transient
+  that confirms VM's drift, then the clock: a request in the wake cycle (must be refused), a read
+  at the first allowed edge (must be carried out), then every word read.
 
 During phase B's DC solution and drift check the header, precharge and arm nets are held by the bench
 at the standby values that the sequencer will then drive itself (the sequencer enters STBY at the
 first edge; the hand-over is at equal levels). That hold is bench stimulus, not product.
+
+Every deck runs through lirsam.spice.run (one thread, KLU, logs kept, errors fatal). Cell nets are
+named for the netlist in use (lirsam.nets: the schematic or the extracted column), and at t = 0
+every .ic node and every T0 check line is compared with ngspice's initial transient solution: a
+start that did not take fails the run (design review R14).
 """
 import os
 import re

@@ -159,13 +159,19 @@ TMAX_RETRY = ("100p", "40p", "15p")
 
 
 def _ngspice(deck_text: str, rundir: Path, name: str, log_name: str) -> tuple[int, str]:
+    """One ngspice process on NAME.sp; its output goes to LOG_NAME. Prints the run's CPU time as
+    a comment line ('# NAME: ngspice N CPU-s'), from the process's own rusage."""
     deck = rundir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK=KIT_NAME)
-    proc = subprocess.run([ngspice_path(), "-b", deck.name], cwd=rundir, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (rundir / log_name).write_text(proc.stdout)
-    return proc.returncode, proc.stdout
+    log_path = rundir / log_name
+    with open(log_path, "w") as out:
+        proc = subprocess.Popen([ngspice_path(), "-b", deck.name], cwd=rundir, env=env,
+                                stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    print(f"# {name}: ngspice {usage.ru_utime + usage.ru_stime:.1f} CPU-s", flush=True)
+    return proc.returncode, log_path.read_text(errors="replace")
 
 
 def _check(code: int, log: str, deck: Path, log_path: Path) -> None:
