@@ -24,7 +24,7 @@ VM / 2) and the sequencer's outputs must be at their standby values. VM must hav
 fails the bench, since the row's condition (settled) is then not met.
 
 Prints: lost_cells (cells not holding their data at the end), vm_final_v, vm_dc_v, settle_ms (the
-time after the standby edge from which VM stays within 5 mV of vm_dc_v), access_errors (bits
+time after Q1 turns off, BS_N through VDD/2, from which VM stays within 5 mV of vm_dc_v), access_errors (bits
 read wrong in the accesses before standby), dc_lost_cells (cells lost in the DC solution),
 points (time points of the transient), cpu_s.
 Run: signoff sim signoff/lirsam.toml entry --corner ss
@@ -35,6 +35,7 @@ import numpy as np
 
 from lirsam import macro, spice
 from lirsam.function import check_reads
+from lirsam.read import crossing
 
 PERIOD = 4.0e-9
 LEVEL = 2              # the level that must retain on every die (design review R3)
@@ -119,13 +120,18 @@ def main():
         want_sign = 1 if pattern[wd][c] else -1
         if not d * want_sign > vm_end / 2:
             lost += 1
-    t_standby = edges[-1]
+    # standby starts where the sequencer turns Q1 off (BS_N through VDD/2, after the accesses)
+    t_standby = crossing(t, w["v(sbs_n)"], vdd / 2, edges[macro.A_FIRST], t[-1])
+    if t_standby is None:
+        sys.exit("error: the sequencer never turned Q1 off (BS_N stayed low)")
     settle = settle_time(t, vm, standby.vm, t_standby)
-    print(f"# standby edge at {t_standby * 1e9:.2f} ns; VM {vm_end:.4f} V at {t[-1] * 1e3:.1f} ms, "
+    after = t >= t_standby
+    print(f"# Q1 off (BS_N at VDD/2) at {t_standby * 1e9:.2f} ns; VM peaks at "
+          f"{float(vm[after].max()):.4f} V after it; VM {vm_end:.4f} V at {t[-1] * 1e3:.1f} ms, "
           f"DC level {standby.vm:.4f} V ({standby.lost} cells lost there); {len(t)} time points")
     for tm in (1e-6, 10e-6, 100e-6, 1e-3, 10e-3):
         if tm < t[-1]:
-            print(f"# VM {float(np.interp(t_standby + tm, t, vm)):.4f} V at {tm * 1e3:g} ms after the standby edge")
+            print(f"# VM {float(np.interp(t_standby + tm, t, vm)):.4f} V at {tm * 1e3:g} ms after Q1 turned off")
     print(f"access_errors = {access_errors}")
     print(f"dc_lost_cells = {standby.lost}")
     print(f"vm_dc_v = {standby.vm:.4f}")
