@@ -85,6 +85,7 @@ def main():
              for w in range(macro.WORDS) for c in range(macro.BITS)]
     seq = ["v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)", "v(sarm)"]
     saves = (["v(clk)", "v(xtop.vm)"] + seq + [f"v(q{i})" for i in range(16)]
+             + [f"v(xtop.xarr.{b}{c})" for c in range(16) for b in ("bl", "blb")]
              + [f"v({n})" for _, _, q, qb in cells for n in (q, qb)])
     # tstep 1 ns: the output step only (the step limit is TMAX); keeps ngspice from sizing its
     # vectors for TSTOP / 50 ps points
@@ -115,11 +116,17 @@ def main():
 
     vm_end = float(vm[-1])
     lost = 0
+    lost_by_word = {}
     for wd, c, q, qb in cells:
         d = float(w[f"v({q})"][-1] - w[f"v({qb})"][-1])
         want_sign = 1 if pattern[wd][c] else -1
         if not d * want_sign > vm_end / 2:
             lost += 1
+            lost_by_word.setdefault(wd, []).append(c)
+    for wd, bits in sorted(lost_by_word.items()):
+        print(f"# word {wd:2d}: lost bits {bits} (stored {macro.word_value(pattern[wd]):04x})")
+    bls = [float(w[f"v(xtop.xarr.{b}{c})"][-1]) for c in range(16) for b in ("bl", "blb")]
+    print(f"# bitlines at the end: {min(bls):.4f}-{max(bls):.4f} V")
     # standby starts where the sequencer turns Q1 off (BS_N through VDD/2, after the accesses)
     t_standby = crossing(t, w["v(sbs_n)"], vdd / 2, edges[macro.A_FIRST], t[-1])
     if t_standby is None:

@@ -3,8 +3,9 @@
 Benches that start cells from a state (.ic) or hold them (bench clamps) name each cell's storage
 nodes. Two netlists of `col` exist:
 
-- the schematic (cells/col.sp): `col` instantiates XC0 .. XC15 of `bitcell`, whose inner nets are
-  Q and QB, so cell r of column instance P has the nets P.xcR.q and P.xcR.qb;
+- the schematic (cells/col.sp): `col` instantiates XC0 .. XC15 of `bitcell` (or, in a planted
+  copy, another cell subcircuit), whose inner nets are Q and QB, so cell r of column instance P
+  has the nets P.xcR.q and P.xcR.qb;
 - the extracted column, which signoff hands as one flat subcircuit `col` with the schematic's
   port order, where an inner net x1/n of the schematic becomes x1_n: P.xcR_q and P.xcR_qb.
 
@@ -83,21 +84,24 @@ class ColNets:
         self.source = source
         cells = {}
         for line in body:
-            tokens = line.split()
-            if tokens[0].lower().startswith("x") and tokens[-1].lower() == "bitcell":
-                cells[tokens[0].lower()] = tokens
+            tokens = [t for t in line.split() if "=" not in t]
+            name = tokens[0].lower()
+            if re.fullmatch(r"xc\d+", name) and len(tokens) > 2:
+                cells[name] = tokens[-1].lower()
         if cells:
+            # the schematic (or a planted copy of it): XC0 .. XC15, each a cell subcircuit with
+            # storage nets Q and QB
             self.style = "schematic"
             missing = [f"xc{r}" for r in range(ROWS) if f"xc{r}" not in cells]
             if missing:
-                raise NetError(f"{source}: col instantiates bitcell, but not as {', '.join(missing)}")
-            bitcell = subcircuit(text, "bitcell")
-            if bitcell is None:
-                raise NetError(f"{source}: col instantiates bitcell, which the netlist lacks")
-            inner = _nets(bitcell[1])
-            lost = [n for n in STORAGE if n not in inner]
-            if lost:
-                raise NetError(f"{source}: bitcell has no net {', '.join(lost)}")
+                raise NetError(f"{source}: col instantiates cells, but not as {', '.join(missing)}")
+            for inst, cell in sorted(cells.items()):
+                sub = subcircuit(text, cell)
+                if sub is None:
+                    raise NetError(f"{source}: col's {inst} is a {cell}, which the netlist lacks")
+                lost = [n for n in STORAGE if n not in _nets(sub[1])]
+                if lost:
+                    raise NetError(f"{source}: {cell} (col's {inst}) has no net {', '.join(lost)}")
         else:
             self.style = "flat"
             nets = _nets(body)

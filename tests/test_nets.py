@@ -36,7 +36,7 @@ def test_flat_col_with_other_names_is_an_error():
 
 
 def test_missing_cell_is_an_error():
-    with pytest.raises(nets.NetError, match="xc15"):
+    with pytest.raises(nets.NetError, match="not as xc15"):
         nets.ColNets.from_file(CASES / "col_short.sp")
 
 
