@@ -19,11 +19,14 @@ the macro reaches when it enters standby the way it does in use. Two ngspice run
    when none is lost there).
 
 At the end of the transient every cell is read from its own nodes (the right sign and |Q - QB| >
-VM / 2) and the sequencer's outputs must be at their standby values. VM must have come within
-5 mV of the DC level by TSTOP: a VM that stays away from it (another solution, or still moving)
-fails the bench, since the row's condition (settled) is then not met.
+VM / 2) and the sequencer's outputs must be at their standby values. VM must have settled by
+TSTOP (under 1 mV of change over the run's last two thirds), else the bench fails: lost_cells
+can't be judged. A VM settled away from the DC level with cells lost is the failure the row
+hunts (another solution, R11): lost_cells says how many. Settled away with none lost also fails
+the bench (the DC level then describes another state).
 
-Prints: lost_cells (cells not holding their data at the end), vm_final_v, vm_dc_v, settle_ms (the
+Prints: lost_cells (cells not holding their data at the end), vm_final_v, vm_dc_v, vm_offset_mv
+(vm_final_v - vm_dc_v), settle_ms (the
 time after Q1 turns off, BS_N through VDD/2, from which VM stays within 5 mV of vm_dc_v), access_errors (bits
 read wrong in the accesses before standby), dc_lost_cells (cells lost in the DC solution),
 points (time points of the transient), cpu_s.
@@ -42,6 +45,7 @@ LEVEL = 2              # the level that must retain on every die (design review 
 TSTOP = 30e-3          # s: R16 measured about 6 ms to within 5 mV at ss, -20 C (one column)
 TMAX = ("500u", "50u")  # step limits; the second is tried on 'timestep too small'
 SETTLE = 5e-3          # V: VM within this of its DC level
+MOVING = 1e-3          # V: VM's largest change over the run's last two thirds for "settled"
 
 
 def cycles():
@@ -144,13 +148,22 @@ def main():
     print(f"vm_dc_v = {standby.vm:.4f}")
     print(f"vm_final_v = {vm_end:.4f}")
     print(f"points = {len(t)}")
+    # still moving: VM's change over the last two thirds of the run
+    moving = abs(vm_end - float(np.interp(TSTOP / 3, t, vm)))
+    print(f"vm_offset_mv = {(vm_end - standby.vm) * 1e3:.2f}")
     print(f"lost_cells = {lost}")
     if settle is not None:
         print(f"settle_ms = {settle * 1e3:.4f}")
     print(spice.cpu_figure())
+    if moving > MOVING:
+        sys.exit(f"error: VM still moves at {TSTOP * 1e3:g} ms ({moving * 1e3:.2f} mV over the last "
+                 f"two thirds of the run): standby has not settled, lost_cells can't be judged")
+    if settle is None and lost == 0:
+        sys.exit(f"error: VM settled at {vm_end:.4f} V, not within {SETTLE * 1e3:g} mV of its DC level "
+                 f"{standby.vm:.4f} V, with no cell lost: the standby's DC solution does not describe it")
     if settle is None:
-        sys.exit(f"error: VM ends at {vm_end:.4f} V, not within {SETTLE * 1e3:g} mV of its DC level "
-                 f"{standby.vm:.4f} V after {TSTOP * 1e3:g} ms: standby did not settle on its DC level")
+        print(f"# VM settled {abs(vm_end - standby.vm) * 1e3:.1f} mV away from the DC level of the "
+              f"retaining state, with {lost} cells lost: the macro entered another solution (R11)")
     return 0
 
 
