@@ -9,7 +9,9 @@ the macro reaches when it enters standby the way it does in use. Two ngspice run
    the inverse checkerboard at t = 0 (each cell's 0-node by .ic, its partner checked at t = 0);
    reset with CS high, the refused request after reset, two idle cycles, then a few accesses at
    250 MHz (the checkerboard written into words 0 and 1, both read back), then CS low with LVL = 2
-   for three edges: the sequencer enters STBY, opens the two-diode path, turns Q1 and the
+   for three edges (D low from the reads on, as in idle cycles: the write drivers' data devices
+   then leave BL's stack one off device from VSS and BLB's two):
+   the sequencer enters STBY, opens the two-diode path, turns Q1 and the
    precharge off. The clock then stops (CLK stays low) and the transient goes on to TSTOP with
    its step limit released to TMAX, so the step grows to hundreds of microseconds while VM falls
    by leakage alone (about 10 ms at ss, -20 C: R16). One transient, one process: d_cosim allows
