@@ -208,7 +208,7 @@ def cell_node(env, word, bit, net):
 def cell_states(pattern, env):
     """Start every cell in its pattern: the node that stores '0' is held at 0 V while the operating
     point is solved (.ic, without uic), and its partner finds its own level (VDDA, or VM in
-    standby): at t = 0 it must sit above VM / 2 (a T0 check line, read by `run`). .nodeset does
+    standby): at t = 0 it must sit above 0.3 VDDA (a T0 check line, read by `run`). .nodeset does
     not survive ngspice's gmin stepping here: the cells then sat at their metastable point."""
     out = []
     for w in range(WORDS):
