@@ -11,6 +11,14 @@ every column and read), energy_pj (energy from VDD and VDDA over one read cycle,
 included, averaged over the 32 reads; the cosimulated sequencer's logic is not in the transistor
 netlist and draws nothing here), errors (bits read wrong; with any, that bit's access time is the
 whole cycle).
+
+Timing inside a read (architecture, "Budgets"; design review R7, R8, R15), worst over every read:
+wl_after_pch_ns (the first word line rising through VDD/2 less PCH_N rising through VDD/2: the
+precharge is off before any cell opens; must be positive), sae_margin_ns (ACT, ctrl's access window,
+falling through VDD/2 less SAE rising through VDD/2: the sense fits in the window; must be
+positive), bl_one_min_v (the lowest '1'-side bitline while any word line is above VDD/2: what an
+open cell's '1' node sees) and bl_max_v (the highest bitline over the whole run: overshoot above
+VDDA).
 """
 import sys
 
@@ -31,7 +39,8 @@ def crossing(t, v, level, t0, t1, rising=True):
 
 
 def saves():
-    s = ["v(clk)", "v(xtop.sae)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)]
+    s = ["v(clk)", "v(xtop.sae)", "v(xtop.pch_n)", "v(xtop.xctrl.act)", "i(vvdd)", "i(vvdda)"]
+    s += [f"v(q{i})" for i in range(16)] + [f"v(xtop.wl{i})" for i in range(16)]
     s += [f"v(xtop.xarr.bl{c})" for c in range(16)] + [f"v(xtop.xarr.blb{c})" for c in range(16)]
     return s
 
@@ -40,6 +49,8 @@ def analyse(env, w, edges, cyc):
     vdd = env["vdd"]
     t = w["time"]
     access, splits, energies, errors = [], [], [], 0
+    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": []}
+    wl_max = np.max(np.vstack([w[f"v(xtop.wl{i})"] for i in range(16)]), axis=0)
     for k, exp in sorted(macro.expected_reads(cyc).items()):
         t0, t1 = edges[k], edges[k + 1]
         tclk = crossing(t, w["v(clk)"], vdd / 2, t0 - 0.2e-9, t0 + 0.2e-9)
@@ -62,10 +73,28 @@ def analyse(env, w, edges, cyc):
             sys.exit(f"error: SAE did not rise in the read at edge {k}")
         splits.append(min(abs(macro.at(w, f"v(xtop.xarr.bl{c})", tsae) - macro.at(w, f"v(xtop.xarr.blb{c})", tsae))
                           for c in range(16)))
+        # R7: precharge off before the first word line rises
+        tpch = crossing(t, w["v(xtop.pch_n)"], vdd / 2, t0, t1)
+        twl = crossing(t, wl_max, vdd / 2, t0, t1)
+        if tpch is None or twl is None:
+            sys.exit(f"error: PCH_N or no word line rose in the read at edge {k}")
+        timing["wl_after_pch"].append(twl - tpch)
+        # R15: SAE rises inside the access window (ACT falls at CLK's fall)
+        tact = crossing(t, w["v(xtop.xctrl.act)"], vdd / 2, tsae, t1, rising=False)
+        if tact is None:
+            sys.exit(f"error: ACT did not fall after SAE in the read at edge {k}")
+        timing["sae_margin"].append(tact - tsae)
+        # R8: the '1'-side bitline (BL where the cell holds 1) while any word line is open
+        mwl = (t >= t0) & (t < t1) & (wl_max > vdd / 2)
+        if not mwl.any():
+            sys.exit(f"error: no word line above VDD/2 in the read at edge {k}")
+        timing["bl_one_min"].append(min(float(np.min(w[f"v(xtop.xarr.{'bl' if exp[c] else 'blb'}{c})"][mwl]))
+                                        for c in range(16)))
         mm = (t >= t0) & (t <= t1)
         p = -(vdd * w["i(vvdd)"][mm] + env["vdda"] * w["i(vvdda)"][mm])
         energies.append(np.trapezoid(p, t[mm]))
-    return access, splits, energies, errors
+    timing["bl_max"] = [max(float(np.max(w[f"v(xtop.xarr.{n}{c})"])) for n in ("bl", "blb") for c in range(16))]
+    return access, splits, energies, errors, timing
 
 
 def read_run(env, period, pattern_is_inverse, tag):
@@ -78,24 +107,35 @@ def read_run(env, period, pattern_is_inverse, tag):
     return analyse(env, w, edges, cyc)
 
 
-def measure(period, tag):
+def measure_timing(period, tag):
+    """Both patterns side by side: access, splits, energies, errors as measure(), and the timing
+    figures of every read (lists under wl_after_pch, sae_margin, bl_one_min, bl_max)."""
     env = macro.env_corner()
     parts = macro.in_parallel([lambda: read_run(env, period, False, tag), lambda: read_run(env, period, True, tag)])
     access = parts[0][0] + parts[1][0]
     splits = parts[0][1] + parts[1][1]
     energies = parts[0][2] + parts[1][2]
     errors = parts[0][3] + parts[1][3]
-    return access, splits, energies, errors
+    timing = {k: parts[0][4][k] + parts[1][4][k] for k in parts[0][4]}
+    return access, splits, energies, errors, timing
+
+
+def measure(period, tag):
+    return measure_timing(period, tag)[:4]
 
 
 def main():
-    access, splits, energies, errors = measure(PERIOD, "read")
+    access, splits, energies, errors, timing = measure_timing(PERIOD, "read")
     print(f"# {len(access)} reads; slowest {max(access) * 1e9:.3f} ns; median {np.median(access) * 1e9:.3f} ns")
     print(f"# split at SAE: lowest {min(splits) * 1e3:.1f} mV, median {np.median(splits) * 1e3:.1f} mV")
     print(f"errors = {errors}")
     print(f"access_ns = {max(access) * 1e9:.4f}")
     print(f"split_mv = {min(splits) * 1e3:.2f}")
     print(f"energy_pj = {np.mean(energies) * 1e12:.4f}")
+    print(f"wl_after_pch_ns = {min(timing['wl_after_pch']) * 1e9:.4f}")
+    print(f"sae_margin_ns = {min(timing['sae_margin']) * 1e9:.4f}")
+    print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
+    print(f"bl_max_v = {max(timing['bl_max']):.4f}")
 
 
 if __name__ == "__main__":
