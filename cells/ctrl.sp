@@ -19,15 +19,22 @@
 *
 * Sequence of one access (all from CLK's rising edge):
 *   CLKD = CLKB two gates later, after the input latches have closed
-*   ACT  = CLKB . CLKD . GO     : access window opens; precharge released, WLEN rises. CLKB ends it
-*                                 before the latches open again on CLK's falling edge
-*   WLEN = ACT . /DONE          : word line through rowdec (and the replica word line, here)
-*   DONE : set when the replica bitline has fallen to the sense inverter's threshold, cleared when
-*          ACT falls (CLK low). It ends the word line and, on a read, fires SAE
-*   DONED: DONE plus a few gates; ends the write drive and restores precharge after the word line
-*          has fallen
-*   SAE  = ACT . RSENSE . /WE (reads only, so Q holds through writes)
+*   precharge off (PCH_N high) at CLKB . GO, three gates ahead of ACT, so it is off before any word
+*                                 line rises (design review R7); back on only after CLK's fall and
+*                                 SAE's fall
+*   ACT  = CLKB . CLKD . GO     : access window opens; CLKB ends it at CLK's fall, before the
+*                                 latches open again
+*   WLEN = ACT . /DONE . /(RRI . /WE) : word line through rowdec (and the replica word line, here)
+*   RRI  : a read's end, a skewed inverter on the replica bitline: ends a read's word line early
+*   DONE : writes only: set when the replica bitline has fallen to about VDD/2, cleared when ACT
+*          falls (CLK low). It ends a write's word line as in the first cut
+*   DONED: DONE plus a few gates; ends the write drive after the word line has fallen
+*   SAE  = ACT . /WE . RRI . (replica word line falling): the sense amplifiers fire only after the
+*          word line has closed, on floating bitlines (R8), and let go at CLK's fall
 *   WEN  = ACT . /DONED . WE
+* Timing (read bench, hand runs of one read at tt, 27 C): CLK to PCH_N 0.36 ns, WL 0.57 ns, WL
+* falls 1.00 ns, SAE 1.15 ns, ACT falls 2.22 ns; at ss, 1.08 V, -20 C the figures are in the design
+* notes. The data latches are clocked only for writes (DCLK), which saves their clock energy.
 * Latches and the flop are the kit's sg13g2_dlhq_1, sg13g2_dlhrq_1 and sg13g2_dfrbp_1 (transistor
 * netlists from the kit). Other gates are drawn here
 * as the small subcircuits below. Junctions of the gates: ad = as = W x 0.34 um, as the kit's cells.
@@ -58,35 +65,84 @@ XNA Y A N1 VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2
 XNB N1 B N2 VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
 XNC N2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
 .ends ctrl_nand3
+* WLEN's gate: Y = not(A + B + C . D). PMOS: A at the output (the last to arrive on the rise),
+* then B, then C || D at VDD; NMOS: A || B || (C - D in series, twice as wide)
+.subckt ctrl_wlen A B C D Y VDD VSS wn=0.74u wp=3.36u
+XPC N2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XPD N2 D VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XPB N1 B N2 VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XPA Y A N1 VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XNC Y C N3 VSS sg13_lv_nmos w={2*wn} l=0.13u ad={wn*0.68e-6} as={wn*0.68e-6} pd={2*(2*wn+0.34e-6)} ps={2*(2*wn+0.34e-6)}
+XND N3 D VSS VSS sg13_lv_nmos w={2*wn} l=0.13u ad={wn*0.68e-6} as={wn*0.68e-6} pd={2*(2*wn+0.34e-6)} ps={2*(2*wn+0.34e-6)}
+.ends ctrl_wlen
+* AOI21: Y = not(A . B + C)
+.subckt ctrl_aoi21 A B C Y VDD VSS wn=1.48u wp=2.24u
+XPA N1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XPB N1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XPC Y C N1 VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XNA Y A N2 VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XNB N2 B VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XNC Y C VSS VSS sg13_lv_nmos w={wn*0.5} l=0.13u ad={wn*0.17e-6} as={wn*0.17e-6} pd={2*(wn*0.5+0.34e-6)} ps={2*(wn*0.5+0.34e-6)}
+.ends ctrl_aoi21
+
+* rowdec's predecode NAND3 (same devices), for the replica word line
+.subckt ctrl_rnand3 A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+XPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+XPC Y C VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
+XNC Y C m1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XNB m1 B m2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XNA m2 A VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+.ends ctrl_rnand3
+* rowdec's row (same devices): NOR2, inverter Y, word-line driver
+.subckt ctrl_rrow P0N P1N WL Y VDD VSS
+XP1 n1 P1N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XP2 X P0N n1 VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
+XN1 X P0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
+XN2 X P1N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XP3 Y X VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.288p as=0.288p pd=2.88u ps=2.88u
+XN3 Y X VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.192p as=0.192p pd=2.08u ps=2.08u
+XP4 WL Y VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+XN4 WL Y VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+.ends ctrl_rrow
 
 .subckt ctrl CLK RST_N CE WE CS A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 ARM PCH_EN WLEN PCH_N SAE WEN AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDD VDDA VSS
 * clock buffer: 21 latch gate pins and one flop clock (about 2 fF each) plus ACT's gates: the
 * 1x-4x pair gives CLKB; CLKBN (the latches' gate, high while CLK is low) is one more 4x stage.
 XCK1 CLK CLKN VDD VSS ctrl_inv
 XCK2 CLKN CLKB VDD VSS ctrl_inv wn=2.96u wp=4.48u
-XCK3 CLKB CLKBN VDD VSS ctrl_inv wn=2.96u wp=4.48u
+* CLKBN: 2x, since the data latches moved to DCLK it drives 6 latch gate pins
+XCK3 CLKB CLKBN VDD VSS ctrl_inv wn=1.48u wp=2.24u
 * input latches (transparent while CLK is low): address, data, write enable
 XLA0 AQ0 A0 CLKBN VDD VSS sg13g2_dlhq_1
 XLA1 AQ1 A1 CLKBN VDD VSS sg13g2_dlhq_1
 XLA2 AQ2 A2 CLKBN VDD VSS sg13g2_dlhq_1
 XLA3 AQ3 A3 CLKBN VDD VSS sg13g2_dlhq_1
-XLD0 DQ0 D0 CLKBN VDD VSS sg13g2_dlhq_1
-XLD1 DQ1 D1 CLKBN VDD VSS sg13g2_dlhq_1
-XLD2 DQ2 D2 CLKBN VDD VSS sg13g2_dlhq_1
-XLD3 DQ3 D3 CLKBN VDD VSS sg13g2_dlhq_1
-XLD4 DQ4 D4 CLKBN VDD VSS sg13g2_dlhq_1
-XLD5 DQ5 D5 CLKBN VDD VSS sg13g2_dlhq_1
-XLD6 DQ6 D6 CLKBN VDD VSS sg13g2_dlhq_1
-XLD7 DQ7 D7 CLKBN VDD VSS sg13g2_dlhq_1
-XLD8 DQ8 D8 CLKBN VDD VSS sg13g2_dlhq_1
-XLD9 DQ9 D9 CLKBN VDD VSS sg13g2_dlhq_1
-XLD10 DQ10 D10 CLKBN VDD VSS sg13g2_dlhq_1
-XLD11 DQ11 D11 CLKBN VDD VSS sg13g2_dlhq_1
-XLD12 DQ12 D12 CLKBN VDD VSS sg13g2_dlhq_1
-XLD13 DQ13 D13 CLKBN VDD VSS sg13g2_dlhq_1
-XLD14 DQ14 D14 CLKBN VDD VSS sg13g2_dlhq_1
-XLD15 DQ15 D15 CLKBN VDD VSS sg13g2_dlhq_1
+XLD0 DQ0 D0 DCLK VDD VSS sg13g2_dlhq_1
+XLD1 DQ1 D1 DCLK VDD VSS sg13g2_dlhq_1
+XLD2 DQ2 D2 DCLK VDD VSS sg13g2_dlhq_1
+XLD3 DQ3 D3 DCLK VDD VSS sg13g2_dlhq_1
+XLD4 DQ4 D4 DCLK VDD VSS sg13g2_dlhq_1
+XLD5 DQ5 D5 DCLK VDD VSS sg13g2_dlhq_1
+XLD6 DQ6 D6 DCLK VDD VSS sg13g2_dlhq_1
+XLD7 DQ7 D7 DCLK VDD VSS sg13g2_dlhq_1
+XLD8 DQ8 D8 DCLK VDD VSS sg13g2_dlhq_1
+XLD9 DQ9 D9 DCLK VDD VSS sg13g2_dlhq_1
+XLD10 DQ10 D10 DCLK VDD VSS sg13g2_dlhq_1
+XLD11 DQ11 D11 DCLK VDD VSS sg13g2_dlhq_1
+XLD12 DQ12 D12 DCLK VDD VSS sg13g2_dlhq_1
+XLD13 DQ13 D13 DCLK VDD VSS sg13g2_dlhq_1
+XLD14 DQ14 D14 DCLK VDD VSS sg13g2_dlhq_1
+XLD15 DQ15 D15 DCLK VDD VSS sg13g2_dlhq_1
 XLWE WEQ WE CLKBN VDD VSS sg13g2_dlhq_1
+* data latches' gate DCLK = CLKBN . WE (the pin, which settles with D while CLK is low): a read
+* leaves them closed, which saves their clock energy (about 0.3 pJ a read at tt, design review
+* R9). DCLK falls one gate after CLKB rises, as CLKBN does, so the data latches close as before.
+* NOR with a 2x pull-down for 16 gate pins (its closing edge); the opening edge is untimed
+XWR WE WERB VDD VSS ctrl_inv wn=0.3u wp=0.45u
+XDG CLKB WERB DCLK VDD VSS ctrl_nor2 wn=1.48u wp=2.96u
 XWEI WEQ WEB VDD VSS ctrl_inv
 * CS(k-1): an edge flop on CLKB, cleared by RST_N; before edge k it holds CS(k-1)
 XFCSD CSDQ CSDN CLKB CS RST_N VDD VSS sg13g2_dfrbp_1
@@ -99,47 +155,69 @@ XLGO GO GOD CLKBN RST_N VDD VSS sg13g2_dlhrq_1
 XDL1 CLKB DL1 VDD VSS ctrl_inv
 XDL2 DL1 CLKD VDD VSS ctrl_inv
 * access window
-* 2x: ACTB drives ACT's inverter and the two NOR gates of DONE and WLEN
-XAC1 CLKB CLKD GO ACTB VDD VSS ctrl_nand3 wn=2.2u wp=2.24u
+* ACTB drives ACT's inverter, DONE's clearing NOR and WLEN's NOR3 (6.72 um of PMOS gate): 3x
+XAC1 CLKB CLKD GO ACTB VDD VSS ctrl_nand3 wn=3.3u wp=3.36u
 XAC2 ACTB ACT VDD VSS ctrl_inv
-* DONE: NOR latch, set by the replica sense RSENSE, cleared while ACTB is high
+* DONE: NOR latch, set by the replica sense RSENSE, cleared while ACTB is high. It ends a write's
+* word line (the write keeps the word-line width it had before the read was made faster)
 XDN1 ACTB DONEB DONE VDD VSS ctrl_nor2 wn=0.74u wp=2.96u
 XDN2 RSENSE DONE DONEB VDD VSS ctrl_nor2
-* word-line enable: 2x, drives rowdec's predecode NAND3 gates (4 of them) and the replica path
-XWE1 ACTB DONE WLEN VDD VSS ctrl_nor2 wn=1.48u wp=4.48u
-* DONED: DONE through four inverters (about 4 gate delays) so that write drive and precharge
-* return only after the word line (rowdec: 4 gates after WLEN) has fallen
+* word-line enable WLEN = ACT . /DONE . /(RRI . /WE): drives rowdec's predecode NAND3 gates (4 of
+* them) and the replica path. RRI (a read's early end, one skewed inverter from the replica
+* bitline) skips the DONE latch's two NOR stages; a write's word line still ends at DONE, as
+* before. ACTB's PMOS sits at the output (the last to arrive on the rise); 6.72 um in a stack of
+* three pulls up as the 4.48 um pair of the first cut did
+XWE1 ACTB DONE RRI WEB WLEN VDD VSS ctrl_wlen wn=2.2u wp=6.72u
+* DONED: DONE through four inverters (about 4 gate delays): the write drive ends only after the
+* word line (rowdec: 4 gates after WLEN) has fallen
 XDD1 DONE DD1 VDD VSS ctrl_inv wn=0.3u wp=0.45u
 XDD2 DD1 DD2 VDD VSS ctrl_inv wn=0.3u wp=0.45u
 XDD3 DD2 DD3 VDD VSS ctrl_inv wn=0.3u wp=0.45u
 XDD4 DD3 DONED VDD VSS ctrl_inv wn=0.3u wp=0.45u
 XDD5 DONED DONEDB VDD VSS ctrl_inv
-* ACC = ACT . /DONED: precharge off and write drive on inside it
+* ACC = ACT . /DONED: write drive on inside it
 XAW1 ACT DONEDB ACCB VDD VSS ctrl_nand2
 XAW2 ACCB ACC VDD VSS ctrl_inv
-* PCH_N low = precharge: only when the sequencer enables it and no access is under way.
-* Load: 16 prech cells (3 gates each) + replica precharge + wire, so a 1x-4x-12x chain.
-XPC1 PCH_EN ACCB PCX VDD VSS ctrl_nand2
+* Precharge off (PCH_N high) from CLKB . GO, three gates before ACT, so that it is off before any
+* word line rises (design review R7: with PCH_N from ACT it rose 0.11 ns after WL0 at tt), until
+* CLK falls, and while SAE is high: the precharge returns only after the sense amplifier has let
+* go of the floating bitlines, so its reset kick (up, as large as the kick down at SAE's rise)
+* does not land on bitlines that the precharge has already restored (R8: 1.45 V at tt).
+* POFFB = not(CLKB . GO + SAE); PCH_N = not(PCH_EN . POFFB): PCH_N low = precharge only when
+* the sequencer enables it. Load: 16 prech cells (3 gates each) + replica precharge + wire, so a
+* 2x AOI, then the first cut's 1x NAND2, 2x and 6x inverters.
+XPO1 CLKB GO SAE POFFB VDD VSS ctrl_aoi21
+XPC1 PCH_EN POFFB PCX VDD VSS ctrl_nand2
 XPC2 PCX PCXB VDD VSS ctrl_inv wn=1.48u wp=2.24u
 XPC3 PCXB PCH_N VDD VSS ctrl_inv wn=4.44u wp=6.72u
 * WEN = ACC . WE(k): 16 write drivers
 XWN1 ACC WEQ WENB VDD VSS ctrl_nand2
 XWN2 WENB WEN VDD VSS ctrl_inv wn=2.96u wp=4.48u
-* SAE = ACT . RSENSE . /WE(k): 16 sense amplifiers' tails. Taken from RSENSE itself, not from the
-* DONE latch (two slow NOR stages at ss), so SAE rises two stages after the replica fires; it falls
-* when the precharge has restored the replica bitline, after the output latches have taken the data.
-* Load: 16 x 4.8 um of sense-amplifier tail gate plus wire, about 100 fF: a 4x NAND3 then a 16x
-* inverter (two stages, fan-out about 4 and 3); with 2x and 8x, SAE took 0.24 ns after RSENSE at tt.
-XSE1 ACT RSENSE WEB SAEB VDD VSS ctrl_nand3 wn=4.4u wp=4.48u
-XSE2 SAEB SAE VDD VSS ctrl_inv wn=11.84u wp=17.92u
+* SAE = ACT . /WE(k) . RRI . /RWL: a read's sense amplifiers fire only once the replica word line
+* (the same gate chain as the rows) is falling, so the input pair's kickback never meets an open
+* cell (design review R8), and fall with ACT at CLK's fall. RWLB is the replica's last inverter's
+* input: it rises one gate before RWL falls, and SAE follows two gates later (the real word lines
+* fall with RWL). ACTR = ACT . /WE is settled long before the replica fires.
+* Load: 16 x 3.7 um of sense-amplifier gate (tail, reset and SAEB inverter) plus wire, about
+* 70 fF: a 4x NAND3 then a 12x inverter (the first cut's 16x into 100 fF; 12x saves about 0.1 pJ
+* a read at tt with the smaller sense amplifier, SAE 0.16 ns after RWLB at tt)
+XSR1 ACT WEB ACTRB VDD VSS ctrl_nand2
+XSR2 ACTRB ACTR VDD VSS ctrl_inv
+XSE1 RWLB RRID ACTR SAEB VDD VSS ctrl_nand3 wn=4.4u wp=4.48u
+XSE2 SAEB SAE VDD VSS ctrl_inv wn=8.88u wp=13.44u
 *
 * --- replica: a word-line path and a bitline like the array's, read by a '0' in 4 cells ---
-* replica word line: the same gate chain as one row of rowdec (NAND3 predecode, NOR2, two
-* inverters), its unused inputs tied on, loaded by this replica's 4 cells and a dummy row load
-XRW1 VDD VDD WLEN RP VDD VSS ctrl_nand3
-XRW2 RP VSS RN VDD VSS ctrl_nor2
-XRW3 RN RWLB VDD VSS ctrl_inv
-XRW4 RWLB RWL VDD VSS ctrl_inv wn=2.96u wp=4.48u
+* replica word line: the same gates as one row of rowdec, device for device (ctrl_rnand3,
+* ctrl_rrow below: rowdec's predecode NAND3 and row), its unused inputs tied on, loaded as a
+* real row: RP carries the three other rows' NOR inputs of a predecode line and its wire, RWL this
+* replica's 4 cells, a dummy row load and the word line's wire. With ctrl's own gates here the
+* replica word line fell 0.06 ns after WL0 at tt, which SAE (timed from it) must not do late
+XRW1 VDD VDD WLEN RP VDD VSS ctrl_rnand3
+* three NOR inputs (1.5 um of gate each) and 3 fF of wire, as a predecode line
+CRP RP VSS 7f
+XRW2 RP VSS RWL RWLB VDD VSS ctrl_rrow
+* the word line's wire (8 fF), as the array's
+CRWL RWL VSS 8f
 * replica bitline RBL: 4 half-cells that read a '0' (inverter input tied high, so their node is
 * held low: access plus driver in series, as a real cell) pull it down 4x faster than a real
 * cell pulls its bitline, and the sense inverter flips near VDD/2. The aim was a real bitline
@@ -197,7 +275,15 @@ XRD27 VSS RDZ27 RBLB RWL VDDA VDDA VSS bitcell_half
 XRP RBL RBLB PCH_N VDDA prech
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
-* replica sense: a plain inverter, threshold near VDD/2; 2x, since it drives SAE's 4x NAND3 and
-* the DONE latch
-XRS RBL RSENSE VDD VSS ctrl_inv wn=1.48u wp=2.24u
+* replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2
+* (0.74 um NMOS against a 2.24 um series PMOS pair, as the first cut's 1.48/2.24 inverter). In a
+* read RRI ends the word line and DONE stays low, which saves the DONE chain's energy
+XRS RBL WEB RSENSE VDD VSS ctrl_nor2 wn=0.74u wp=2.24u
+* read sense RRI = /RBL: an inverter skewed high (PMOS 2.24 against NMOS 0.3) so that it trips
+* early, while RBL is still well above VDD/2; it ends a read's word line through WLEN's gate and
+* arms SAE. Drives about 12 um of gate
+XRR1 RBL RRI VDD VSS ctrl_inv wn=0.6u wp=4.48u
+* RRID: RRI through two small inverters for SAE's gate, off RRI's timed load (SAE waits for RWLB)
+XRR2 RRI RRIB VDD VSS ctrl_inv
+XRR3 RRIB RRID VDD VSS ctrl_inv
 .ends ctrl

@@ -12,16 +12,19 @@
 * input stage. Tail L 0.2 and W 0.8: a small current keeps the pair's overdrive low at a common
 * mode near VDDA (gain 2 dVcm/Vov of the DI discharge), which divides the latch's mismatch
 XT1 S SAE VSS VSS sg13_lv_nmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
-* input pair: area 0.8 um2 each (Pelgrom 3.9 mV um: 4.4 mV a device); wide for a low overdrive
-XM1 DI BL S VSS sg13_lv_nmos w=4u l=0.2u ad=0.96p as=0.96p pd=8.48u ps=8.48u
-XM2 DIB BLB S VSS sg13_lv_nmos w=4u l=0.2u ad=0.96p as=0.96p pd=8.48u ps=8.48u
+* input pair: area 0.6 um2 each (Pelgrom 3.9 mV um: 5.0 mV a device); wide for a low overdrive.
+* 3 um, not the first cut's 4: the pair's drain and source charge was a large part of the read
+* energy (design review R9), and the split at SAE is now about 1 V (offset: see saoffset)
+XM1 DI BL S VSS sg13_lv_nmos w=3u l=0.2u ad=0.72p as=0.72p pd=6.48u ps=6.48u
+XM2 DIB BLB S VSS sg13_lv_nmos w=3u l=0.2u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 * reset of DI/DIB to VDD: W 0.6, since at 0.3 the last decision still showed as 3-6 mV between
 * DI and DIB after 0.7 ns of reset at ss (an offset that follows the previous read); 0.3-2 mV now
 XR1 DI SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 XR2 DIB SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-* SAEB for the latch tail: a fast inverter, as the latch must start while XS1/XS2 still conduct
-XIP SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
-XIN SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
+* SAEB for the latch tail: a fast inverter, as the latch must start while XS1/XS2 still conduct;
+* 1.4/0.7 (first cut 2/1): its gates are half of SAE's load, which is driven 16 times a read
+XIP SAEB SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.336p as=0.336p pd=3.68u ps=3.68u
+XIN SAEB SAE VSS VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.168p as=0.168p pd=1.88u ps=1.88u
 * latch tail: off in reset (no path from VDD to the held-low outputs)
 XT2 T SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 * latch PMOS: they set the offset left after the input stage, so L 0.2 and W 2 (area 0.4 um2)
