@@ -32,9 +32,12 @@
 *   SAE  = ACT . /WE . RRI . (replica word line falling): the sense amplifiers fire only after the
 *          word line has closed, on floating bitlines (R8), and let go at CLK's fall
 *   WEN  = ACT . /DONED . WE
-* Timing (read bench, hand runs of one read at tt, 27 C): CLK to PCH_N 0.36 ns, WL 0.57 ns, WL
-* falls 1.00 ns, SAE 1.15 ns, ACT falls 2.22 ns; at ss, 1.08 V, -20 C the figures are in the design
-* notes. The data latches are clocked only for writes (DCLK), which saves their clock energy.
+* Timing of a read, from CLK's rise (one read of word 0 in the read bench's deck, tt, 27 C, working
+* tree of 2026-12-25 11:25): PCH_N 0.36 ns, WL 0.57 ns, WL falls 1.00 ns, SAE 1.15 ns, ACT falls
+* 2.22 ns. Read bench (`signoff sim signoff/lirsam.toml read --corner tt --at temp=27`, and ss at
+* -20 C, working tree of 2026-12-25 11:30): WL after PCH_N 0.21 ns (ss 0.36), ACT's fall after SAE
+* 1.06 ns (ss 0.51). The data latches are clocked only for writes (DCLK), which saves their clock
+* energy.
 * Latches and the flop are the kit's sg13g2_dlhq_1, sg13g2_dlhrq_1 and sg13g2_dfrbp_1 (transistor
 * netlists from the kit). Other gates are drawn here
 * as the small subcircuits below. Junctions of the gates: ad = as = W x 0.34 um, as the kit's cells.

@@ -5,9 +5,12 @@
 * output, which the latch then drives to VDD: OUT if V(BL) > V(BLB) (the cell read a 1), else OUTB.
 * No static current in either phase. Two tails let the input stage integrate with a small current
 * (gain, hence low offset) while the latch regenerates with its own large one.
-* Offset sigma over 50 dies (benches/saoffset.sp): 7.7 / 7.9 / 9.2 / 7.7 / 8.3 mV at tt / ss / ff /
-* sf / fs. SAE through VDD/2 to the winning output through VDD/2, dout and 20 fF on Q as load
-* (benches/blocks/sa.sp): 0.14 ns at ss, -20 C with 90 mV in, 0.21 ns with 10 mV in.
+* Offset sigma over 50 dies (benches/saoffset.sp, `signoff sim signoff/lirsam.toml saoffset --corner X`,
+* working tree of 2026-12-25 11:35): 8.7 / 9.0 / 9.8 / 8.7 / 9.2 mV at tt / ss / ff / sf / fs
+* (first cut, 4 um pair: 7.7 / 7.9 / 9.2 / 7.7 / 8.3). SAE through VDD/2 to the winning output
+* through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, first cut's sizes): 0.14 ns
+* at ss, -20 C with 90 mV in, 0.21 ns with 10 mV in; not yet rerun with the 3 um pair (the whole
+* macro's reads at every corner are: read bench).
 .subckt sa BL BLB SAE OUT OUTB VDD VSS
 * input stage. Tail L 0.2 and W 0.8: a small current keeps the pair's overdrive low at a common
 * mode near VDDA (gain 2 dVcm/Vov of the DI discharge), which divides the latch's mismatch
