@@ -40,6 +40,8 @@ XL3 DCL_N3 VDDL hd_swload
 .csparam vha={vdda/2}
 .csparam vdda={vdda}
 
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save bsi di1 di2 di3 bs_n dcl_n1 dcl_n2 dcl_n3 vdrv#branch
 tran 1p 60n

@@ -70,6 +70,8 @@ XL15 WL15 VDD 0 rd_wlload
 .csparam lo={0.1*vdd}
 .csparam hi={0.9*vdd}
 
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save wlen a0 a1 a2 a3 xdut.p1n0 xdut.p1n1 xdut.p1n2 xdut.p1n3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 tran 2p 64n

@@ -17,6 +17,8 @@ XSA BL BLB SAE OUT OUTB VDD 0 sa
 * dout input gates and a short wire, wire-load capacitors
 COUT OUT 0 2f
 COUTB OUTB 0 2f
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save v(out) v(outb) v(cm) v(vdd)
 * the search's state lives in the const plot, which survives "destroy all"; each step destroys the

@@ -47,6 +47,8 @@ VBLBL BLBL 0 0.1
 + v(xcol2.xc10.q)={vdda} v(xcol2.xc10.qb)=0 v(xcol2.xc11.q)=0 v(xcol2.xc11.qb)={vdda}
 + v(xcol2.xc12.q)={vdda} v(xcol2.xc12.qb)=0 v(xcol2.xc13.q)=0 v(xcol2.xc13.qb)={vdda}
 + v(xcol2.xc14.q)={vdda} v(xcol2.xc14.qb)=0 v(xcol2.xc15.q)=0 v(xcol2.xc15.qb)={vdda}
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 op
 let leak = -i(vddal)*1e9

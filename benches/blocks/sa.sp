@@ -22,9 +22,11 @@ XSA BL BLB SAE OUT OUTB VDD 0 sa
 XDO OUT OUTB Q VDD 0 dout
 CQ Q 0 20f
 .ic v(q)=0 v(xdo.yb)={vdd} v(xdo.y)=0
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save v(out) v(outb) v(sae) v(q) v(vdd) v(dif)
-tran 2p 7.2n
+tran 2p 7.3n
 let vd = v(vdd)[0]
 let vh = vd/2
 let vlo = 0.1*vd

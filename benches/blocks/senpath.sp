@@ -50,6 +50,8 @@ VSAE SAE 0 PWL(0 0 0.675n 0 0.725n {vdd} 1.875n {vdd} 1.925n 0
 + v(xcol.xc10.q)={vdda} v(xcol.xc10.qb)=0 v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdda}
 + v(xcol.xc12.q)={vdda} v(xcol.xc12.qb)=0 v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdda}
 + v(xcol.xc14.q)={vdda} v(xcol.xc14.qb)=0 v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdda}
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save v(bl) v(blb) v(wl0) v(wl1) v(sae) v(out) v(outb) v(q) v(vdd)
 tran 2p 12n

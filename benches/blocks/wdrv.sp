@@ -29,6 +29,8 @@ VD D 0 PWL(0 0 1.0n 0 1.05n {vdd})
 + v(xcol.xc10.q)={vdda} v(xcol.xc10.qb)=0 v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdda}
 + v(xcol.xc12.q)={vdda} v(xcol.xc12.qb)=0 v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdda}
 + v(xcol.xc14.q)={vdda} v(xcol.xc14.qb)=0 v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdda}
+* KLU for the transients (one thread comes from signoff's start-up file for plain decks)
+.option klu
 .control
 save v(bl) v(blb) v(wen) v(wl0) v(wl1) v(vdd) v(xcol.xc0.q) v(xcol.xc0.qb) v(xcol.xc1.q) v(xcol.xc1.qb)
 tran 2p 3n

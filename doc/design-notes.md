@@ -137,3 +137,68 @@ Each failure below was met while drawing the column and cleared before its first
   against the 8 fF estimate that array.sp carried; bitlines carry 10 fF of wire (3 fF estimated), VM
   18.7 fF per column (2 fF estimated). The cell is 5.72 x 2.80 um (16 um2), not compact; a compaction
   pass could win 10-20% of these wires.
+
+## Read path repaired (design review R7, R8, R9, R15)
+Figures from the read and energy benches on the schematic column, branch of 2026-12-25 12:45 UTC
+(`signoff sim signoff/lirsam.toml read --corner C --at temp=T`, `... energy --corner tt`).
+- Failed (R7): PCH_N was derived from ACT, four gates behind WLEN, so WL0 rose 0.09-0.12 ns before the
+  precharge was off at every corner. Fix: PCH_N rises from CLKB . GO (an AOI21 in ctrl), three gates
+  ahead of ACT; wl_after_pch_ns is now 0.15 (ff) to 0.36 ns (ss).
+- Failed (R8): SAE came from the replica sense with the word line still open; the sense amplifier's
+  input pair pulled the '1' bitline to 0.64-0.75 V, and SAE's fall kicked restored bitlines to 1.45 V at
+  tt. Fix: SAE = ACT . /WE . RRI . RWLB rises only once the replica word line is falling (bitlines
+  float while the amplifier decides), and the precharge returns only after SAE has fallen; the lowest
+  '1'-side bitline while a word line is high is now 1.14-1.43 V.
+- First try at an earlier word-line end: a NOR2(RBL, WE) with a 3 um PMOS stack rose 0.25 ns after RBL
+  crossed VDD/2; the word line got only 0.1 ns shorter (access 1.67 ns at tt). Fix: a skewed inverter
+  RRI (4.48/0.6) on the replica bitline ends a read's word line through WLEN's gate; /WE is folded into
+  that gate, and a write's word line still ends through the DONE latch (its width 0.80 ns at sf, not
+  shortened; the slowest flip 0.29 ns).
+- The replica row, built from ctrl's own gates, fell 0.06 ns after WL0; copying rowdec's devices still
+  left it 0.05 ns late, so SAE is armed from RWLB, one gate earlier.
+- Making rowdec's falling-edge devices bigger sped the fall by 0.06 ns and slowed the rise by 0.08 ns
+  at tt: nothing gained; reverted.
+- A slower PCH_N rise did not cut the bitlines' overshoot at precharge release (1.353 V against 1.356
+  V at tt), and at 1.12 um broke R7 again; reverted. What remains of the overshoot (0.12-0.19 V above
+  VDDA on the schematic) is the precharge PMOS's channel charge and gate-drain coupling as PCH_N rises
+  onto bitlines floating at VDDA.
+- Energy (R9): the 16 data latches are now clocked only in writes (DCLK = CLKBN . WE), CLKBN's driver
+  is 2x (was 4x), the SAE driver 12x (was 16x), the sense amplifier's input pair 3 um (was 4 um) and its
+  SAEB inverter 1.4/0.7: 3.88 -> 3.14 pJ at tt on the schematic. Offset sigma over 50 dies rose to
+  8.7-9.8 mV (was 7.7-9.2).
+- The energy bench's first per-block probes (0 V sources in series with each block's supply) made
+  ngspice with KLU about 30x slower. Fix: an ideal source per block.
+- The split at sense enable is still 1.1-1.4 V: the 11 fF bitlines fall faster than the replica loop
+  reacts, so the loop's delay, not the replica's threshold, sets the split. The cost is energy and
+  window: the margin from SAE's rise to the window's end at ss is 0.50 ns (was 0.96).
+
+## Benches and CI cost (design review R10, R11, R13, R14, R16)
+- One runner (lirsam/spice.py) runs every command bench's ngspice: one thread, the kit's start-up file,
+  logs kept, a missed .ic fatal, the timestep retry, and each run's CPU seconds; every transient deck
+  the project runs itself has `.option klu`.
+- Trap: an .ic on a node that does not exist is only a warning in ngspice, and a B-source clamp on a
+  missing name makes a new node of its own that holds the pattern by itself. Fix: lirsam/nets.py names
+  col's inner nets from the netlist in use (schematic xcR.q, extracted xcR_q) and errs on a name the
+  netlist lacks; every bench checks at its first point that each .ic or clamp node sits at its level.
+- The function bench now stands by in the settled state of an unclamped DC solution (a DC sweep opens
+  the cell clamps; the wake run starts with .ic on every cell node, VM and the bitlines at the settled
+  values). At fs with L3 forced (by hand, LIRSAM_STANDBY_LEVEL=3) it loses 256 of 256 cells at VM
+  0.239 V and reads 128 bits wrong, as design review R13 found; at L2 it holds (VM 0.468 V).
+- The KLU solver reported a singular matrix in the standby DC sweep at ss, -20 C once the bitline
+  equaliser was in; that sweep now uses Sparse.
+- Failed (R11, the entry bench): entering standby at L2 from the access state at fs, 1.08 V, 85 C lost
+  128 cells, every cell that stores its '1' on the BL side, while the settled DC state holds all of
+  them. Cause: after entry the bitlines float and sink by leakage at different rates; with D low the
+  write driver's BL side is one off NMOS (its data device on), its BLB side two off in series, so BL
+  fell fast and BLB stayed high for microseconds (at 5 us BL0 0.02 V, BLB0 0.69 V) while VM had already
+  fallen to 0.49 V; the BL-side access device pulls Q down and the BLB-side one pushes QB up. A hand run
+  with D held at 1 lost none. Fix: see "Standby bitline equaliser" below.
+- Seen: at standby entry VM rises about 30 mV above VDDA and the bitlines to 1.21 V, from the gate edges
+  coupling in; at ss, -20 C VM is still above VDDA after 100 us.
+
+## Crossings
+The table and its findings are in "Lirsam: crossings outside the sign-off corners". Failures met there:
+- the block bench `sa` placed its last measure at the transient's last point, where ngspice says "out
+  of interval" and signoff voids the run. Fix: the transient runs past the last window.
+- `signoff sim` spreads mismatch samples over every core unless given `-j 1`, and runs every `at`
+  temperature of a bench's rows side by side unless `--at` names one.
