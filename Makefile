@@ -6,7 +6,7 @@
 #   make test   what CI runs: the Python tests, then `signoff run` over every bench and corner,
 #               then the list of what is still pending
 #   make write-corners  the write bench with mismatch (10 dies) at tt, ss, ff and fs, the corners
-#               that CI's row write_flips (sf) leaves out; about 15 CPU-minutes a die, so not in CI:
+#               that CI's row write_flips (sf) leaves out; about 5 CPU-minutes a die, 40 dies, so not in CI:
 #               its results are recorded in the README
 # Needs on PATH: ngspice (with d_cosim), iverilog/vvp, signoff, python3 with numpy and pytest;
 # .ci/run installs the Python packages into build/venv.
@@ -54,13 +54,14 @@ pending:
 
 test: pytest signoff-run pending
 
+WRITE_JOBS ?= $(JOBS)
 WRITE_CORNERS := tt ss ff fs
 
-write-corners: cosim
-	@for c in $(WRITE_CORNERS); do \
-	  echo "--- write, 10 mismatch dies at $$c ---"; \
-	  $(SIGNOFF) sim $(CONFIG) write --corner $$c --samples 10 || exit 1; \
-	done
+write-corners: cosim layout
+	@echo "--- write, 10 mismatch dies at each of $(WRITE_CORNERS) (log: build/write-corners.log) ---"
+	@mkdir -p build; rc=0; $(SIGNOFF) sim $(CONFIG) write --corner $(shell echo $(WRITE_CORNERS) | tr ' ' ,) \
+	  --samples 10 -j $(WRITE_JOBS) --out build/write-corners > build/write-corners.log 2>&1 || rc=$$?; \
+	  cat build/write-corners.log; exit $$rc
 
 clean:
 	rm -rf build

@@ -120,9 +120,13 @@ def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None):
 def prefix_cycles():
     """Reset with CS held high, a write request at the first edge after release (refused: CS(k-1)
     was cleared in reset and the sequencer's reset synchroniser keeps ARM low), two idle selected
-    cycles; the next edge (A_FIRST) is the first that may carry out a request."""
+    cycles; the next edge (A_FIRST) is the first that may carry out a request. WE is high in the
+    first reset cycle, so that every input latch of ctrl (the data latches are clocked only in
+    writes) is transparent at the operating point: closed, their state is undetermined, and at ss,
+    -20 C ngspice then found no operating point at all."""
     cb = checkerboard()
-    return [Cycle(rst_n=0, cs=0, note="reset"), Cycle(rst_n=0, cs=1, note="reset, CS high"),
+    return [Cycle(rst_n=0, cs=0, we=1, note="reset (WE high: input latches transparent)"),
+            Cycle(rst_n=0, cs=1, note="reset, CS high"),
             Cycle(cs=1, ce=1, we=1, a=0, d=word_value(cb[0]) ^ 0x5A5A, note="refused: first edge after reset"),
             Cycle(cs=1, ce=0, note="idle (sequencer leaving reset)"),
             Cycle(cs=1, ce=0, note="idle (sequencer to WAKE)")]
@@ -169,7 +173,7 @@ def phase_b_cycles(level, words=range(WORDS)):
     edge, then the wake edge (CS first sampled high) with a write request that must be refused, a
     read at the first allowed edge that must be carried out, then the other words read."""
     inv = checkerboard(True)
-    cyc = [Cycle(rst_n=0, cs=0, lvl=level, note="reset")]
+    cyc = [Cycle(rst_n=0, cs=0, we=1, lvl=level, note="reset (WE high: input latches transparent)")]
     for k in range(3):
         cyc.append(Cycle(cs=0, lvl=level, note="standby entry"))
     cyc.append(Cycle(cs=0, lvl=level, note="standby (clock resumes after the drift check)"))
@@ -351,7 +355,11 @@ def standby_dc(env, level, pattern, name):
          f".include {root}/cells/array.sp", f".include {root}/cells/lirsam.sp",
          "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}",
          f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 lirsam"]
-    for n in ["CLK", "RST_N", "CS", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]:
+    # WE high (in reset, with CS low, it starts nothing): ctrl's data latches are clocked only in
+    # writes (DCLK = CLKBN . WE), and closed at the operating point their state is undetermined,
+    # which left ngspice's gmin and source stepping without a solution at ss, -20 C
+    L.append("VWE WE 0 {vdd}")
+    for n in ["CLK", "RST_N", "CS", "CE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]:
         L.append(f"V{n} {n} 0 0")
     for n, v in standby_gates(env, level).items():
         L.append(f"V{n} {n} 0 {v:.4g}")
