@@ -44,9 +44,11 @@ build/gds/col.gds: layout/col.py
 layout-png: build/gds/col.gds layout/png.py
 	$(KLAYOUT) -zz -r layout/png.py
 
+# each run timed by GNU time (wall, user and system CPU seconds: the README's bench table)
+TIME ?= /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 signoff-run: cosim layout
-	$(SIGNOFF) run $(COLUMN) -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(TIME) $(SIGNOFF) run $(COLUMN) -j $(JOBS)
+	$(TIME) $(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
