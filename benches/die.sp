@@ -1,6 +1,7 @@
 * Lirsam die under test: the 16 x 16 core without its read and write periphery: 16 columns
 * (cells/col.sp: cells, header slice, VM line), their 16 precharge cells (cells/prech.sp) and
-* their 16 standby bitline clamps (cells/blclamp.sp, gated by bs_n as in the array).
+* their 16 standby bitline clamps (cells/blclamp.sp: BL tied to BLB while bs_n is high, as in
+* the array).
 * The header gates and PCH_N come from bench sources (what hdrdrv and ctrl would drive); every word
 * line is held low (no access). Used by lirsam/die.py for the trim's level test (hold, standby and
 * the planted-die tests) and for the standby bench's currents; it fills the @...@ fields.
@@ -12,7 +13,8 @@
 *    before. Bench clamps (the tester's write, not part of the macro) tie every cell node that
 *    holds a 0 to VSS, and every node that holds a 1 to VM, each with 10^-x S. At x = 4 they hold
 *    the data in place, so the operating point of the standby state (gates at the level, bitlines
-*    held at VSS by the clamps) has one solution: VM at its level, the bitlines at VSS. Over the
+*    floated, each pair tied together) has one solution: VM at its level, the bitlines at their
+*    floated level. Over the
 *    sweep the clamps open; at x = 16 (1e-16 S, 0.1 fA at 1 V) they are gone, and the last point
 *    is the settled standby of the written data: a cell that can't hold them at this VM has lost
 *    them there. VM falls only by leakage (25 us at tt, up to 1 ms cold), so the standby is never
