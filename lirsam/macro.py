@@ -371,9 +371,12 @@ def standby_dc(env, level, pattern, name):
             L.append(f"BO{w}_{c} {n1} xtop.vm I=(v({n1})-v(xtop.vm))*pow(10,-v(x))")
     L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
     # the same options as the transient decks (their operating point is this state); a sweep
-    # point gets 200 iterations before ngspice restarts it from scratch
+    # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU
+    # is for transients (design review R10), and on this sweep at ss, -20 C, with the standby
+    # bitline clamps in the array, KLU's first factorisation reports a singular matrix (an access
+    # device's PSP noise node at zero bias) before gmin stepping converges; Sparse gives no such
+    # line and the same state (VM within 20 uV; hand run, working tree of 2026-12-25 12:45)
     L.append(".option noopiter reltol=1e-3 itl2=200")
-    L.append(".option klu")
     L += [".control", "set wr_singlescale", "set wr_vecnames",
           f"dc vx {CLAMP_ON:g} {CLAMP_OFF:g} {CLAMP_STEP:g}", f"wrdata {name}.txt all", "quit 0",
           ".endc", ".end", ""]
