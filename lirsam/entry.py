@@ -44,7 +44,11 @@ from lirsam.read import crossing
 
 PERIOD = 4.0e-9
 LEVEL = 2              # the level that must retain on every die (design review R3)
-TSTOP = 30e-3          # s: R16 measured about 6 ms to within 5 mV at ss, -20 C (one column)
+TSTOP = 60e-3          # s: R16 measured about 6 ms to within 5 mV at ss, -20 C (one column);
+# with the standby bitline clamp (BL tied to BLB) the floated pair stays near 0.7 V at ss, -20 C and
+# VM takes 13.6 ms, so 30 ms left 10-30 ms (the last two thirds) still moving by 17.7 mV. 60 ms
+# costs about 60 more time points (hand run, working tree of 2026-12-25 12:48: 862 points, 107
+# CPU-s, VM 0.6155 V at 60 ms against its DC level 0.6156 V, no cell lost)
 TMAX = ("500u", "50u")  # step limits; the second is tried on 'timestep too small'
 SETTLE = 5e-3          # V: VM within this of its DC level
 MOVING = 1e-3          # V: VM's largest change over the run's last two thirds for "settled"
