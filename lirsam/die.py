@@ -11,8 +11,8 @@ A level test at L, for the checkerboard and then its inverse:
   1. standby at L (BS_N = VDDA, DCL_NL = 0, the other DCL_N = VDDA, PCH_N = VDDA: bitlines
      float, each column's pair tied together by its clamp on BS_N), the data written by bench
      clamps (0-nodes to VSS, 1-nodes to VM). VM falls only by leakage (25 us at tt, up to 1 ms
-     cold), so it is never simulated through: a DC sweep opens the clamps step by step from the written state, and its last point is the settled standby.
-     Every cell must still hold its data there: the right sign and |Q - QB| > VM / 2. (Where a
+     cold), so it is never simulated through: a DC sweep opens the clamps step by step from
+     the written state, and its last point is the settled standby. Every cell must still hold its data there: the right sign and |Q - QB| > VM / 2. (Where a
      cell loses its data, its branch of the solution may end; ngspice then restarts that point
      from scratch and the array comes out scrambled: still lost data, but a failing level's lost
      count and VM mean little);
