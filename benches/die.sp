@@ -16,10 +16,11 @@
 *    floated, each pair tied together) has one solution: VM at its level, the bitlines at their
 *    floated level. Over the sweep the clamps open; at x = 16 (1e-16 S, 0.1 fA at 1 V) they are
 *    gone, and the last point is the settled standby of the written data: a cell that can't
-*    hold them at this VM has lost them there. VM falls only by leakage (25 us at tt, up to 1 ms cold), so the standby is never
-*    simulated through. Where a cell loses its data on the way, its branch of the solution may
-*    end and ngspice start that point from scratch: the cells then come out scrambled, which
-*    still shows as lost data, but a failing level's count of lost cells and its VM mean little.
+*    hold them at this VM has lost them there. VM falls only by leakage (25 us at tt, up to 1 ms
+*    cold), so the standby is never simulated through. Where a cell loses its data on the way,
+*    its branch of the solution may end and ngspice start that point from scratch: the cells
+*    then come out scrambled, which still shows as lost data, but a failing level's count of
+*    lost cells and its VM mean little.
 *    A plain operating point can't be trusted here: with .nodeset it fell back to gmin stepping
 *    and lost the pattern, or converged on metastable cells (cold, 16 columns); the floated
 *    bitlines, defined by leakage only, start far from their solution; and the array has a

@@ -12,10 +12,11 @@ A level test at L, for the checkerboard and then its inverse:
      float, each column's pair tied together by its clamp on BS_N), the data written by bench
      clamps (0-nodes to VSS, 1-nodes to VM). VM falls only by leakage (25 us at tt, up to 1 ms
      cold), so it is never simulated through: a DC sweep opens the clamps step by step from
-     the written state, and its last point is the settled standby. Every cell must still hold its data there: the right sign and |Q - QB| > VM / 2. (Where a
-     cell loses its data, its branch of the solution may end; ngspice then restarts that point
-     from scratch and the array comes out scrambled: still lost data, but a failing level's lost
-     count and VM mean little);
+     the written state, and its last point is the settled standby. Every cell must still hold
+     its data there: the right sign and |Q - QB| > VM / 2. (Where a cell loses its data, its
+     branch of the solution may end; ngspice then restarts that point from scratch and the
+     array comes out scrambled: still lost data, but a failing level's lost count and VM mean
+     little);
   2. a transient from the clamped state, the clamps let go in its first 0.1 ns, unclocked: VM
      must drift by less than 5 mV in TDRIFT (else the level fails: its standby is not settled);
   3. wake: BS_N low, every DCL_N high, PCH_N low, a transient of TWAKE;
