@@ -2,8 +2,8 @@
 
 Each deliberate bug in tests/faults/ is a unified diff for `patch -p1`, applied to a temporary
 copy of cells/ only. The die (lirsam.die: 16 columns, their precharge cells and bitline clamps)
-is then simulated with our own tt header from the kit, in a temporary folder, and trimmed. ngspice, the kit and
-`patch` are required: without them these tests fail, they are never skipped.
+is then simulated with our own tt header from the kit, in a temporary folder, and trimmed.
+ngspice, the kit and `patch` are required: without them these tests fail, they are never skipped.
 About 3 minutes of CPU for the four dies.
 """
 import hashlib
