@@ -202,3 +202,34 @@ The table and its findings are in "Lirsam: crossings outside the sign-off corner
   of interval" and signoff voids the run. Fix: the transient runs past the last window.
 - `signoff sim` spreads mismatch samples over every core unless given `-j 1`, and runs every `at`
   temperature of a bench's rows side by side unless `--at` names one.
+
+## Standby bitline equaliser (row vm_startup, design review R11)
+- Failed: entering standby at L2 from the access state at fs lost 128 cells (see "Benches and CI
+  cost" above for the cause: the write driver leaves BL one off device from VSS and BLB two in
+  series, so the floated bitlines sink apart).
+- First fix tried: both bitlines clamped to VSS on BS_N. Entry lost no cell at fs, tt, ff and sf, but
+  the ff standby ratio rose to 0.5956 (390.7 nA against 273.5 nA; the row is 0.5): a floated bitline
+  settles a few tens of mV above VSS, which gives the '1'-nodes' access devices a negative VGS; held at
+  VSS exactly, the 256 access devices leak about 115 nA more.
+- Fix: `blclamp`, one 0.15/0.13 NMOS per column from BL to BLB, gate on BS_N (high exactly when Q1 is
+  off, in standby at L1-L3). The pair sinks as one, so no cell sees its two bitlines apart; the device
+  touches no rail, so there is no crowbar at the wake edge and no charge pulled at entry. L 0.13, since
+  sg13_lv NMOS off current rises with L (0.53 nA at 0.13, 1.6 at 0.2, 3.5 at 0.3 at ff, 85 C).
+  Results (`signoff sim signoff/lirsam.toml entry --corner C`, branch of 2026-12-25 13:05 UTC): 0
+  cells lost at every corner; standby ratio at ff 0.4279 (was 0.4272).
+- Side effects: at ss, -20 C the tied pair stays near 0.7 V for milliseconds and VM takes 13.6 ms to
+  come within 5 mV of its DC level (about 6 ms before), so the entry bench's window is 60 ms. With the
+  equalisers in, KLU reported a singular matrix in the macro's standby DC sweep at ss, -20 C; that
+  sweep runs on Sparse (same state, VM 0.615648 against 0.615664 V).
+
+## No operating point at ss, -20 C after the write-only data latches
+- Failed: once ctrl clocked its 16 data latches only in writes (DCLK = CLKBN . WE, for read energy),
+  the whole-macro read deck at ss, -20 C found no operating point (dynamic and true gmin stepping and
+  source stepping all failed; ngspice fell back to a transient operating point, which the runner
+  refuses), on the schematic column and the drawn one alike.
+- Cause: with WE low at t = 0 the data latches are closed, and a closed latch's state is undetermined
+  at DC; sixteen of them left the Newton iterations nowhere to go at the cold slow corner.
+- Fix (bench stimulus): WE is high in the first reset cycle (with RST_N low and CS low no access can
+  start), so every input latch is transparent at the operating point; the standby DC sweep holds WE
+  high too. The read deck at ss, -20 C then converges by dynamic gmin stepping (hand run of 12:59 UTC:
+  access 2.344 ns, 0 errors, on the drawn column).
