@@ -18,15 +18,15 @@ Icarus), and the trim procedure is Python.
    |    |   |   |              |  |   |                  |                        ^      ^
    v    v   v   v              v  v   v                  |                        |      |
  +--------------+  ARM     +----------------+  WLEN  +--------+ WL[15:0] +--------------------------+
- | seq  (SV,    |--------->| ctrl: CLK buf,  |------->| rowdec |--------->| 16 x col                 |
+ | seq  (SV,    |--------->| ctrl: CLK buf,  |------->| rowdec |--------->| 16 x col (drawn)         |
  | d_cosim)     |  PCH_EN  | input latches,  |        | NAND-  |          |  16 bitcells on BL/BLB   |
  |              |--------->| CS(k-1) flop,   |  PCH_N | NOR +  |          |  hdr slice: Q1, 1-2-3    |
  |              |  BS_N,   | replica bitline,|-----------------------+    |  diode paths -> VM line  |
  |              |  DCL_N3:1| SAE, WEN        |  SAE, WEN            |    +------------+-------------+
  +------+-------+          +--------+--------+----------------+   |                 | BL/BLB x16
         | BS_N, DCL_N  -> hdrdrv (buffers on VDDA) -> every col's header gates       v
-        +--> RDY                                         +------------------------------------+
-                                                         | 16 x prech, wdrv, sa, dout          |--> Q
+        +--> RDY                        (and blclamp)    +------------------------------------+
+                                                         | 16 x prech, blclamp, wdrv, sa, dout |--> Q
                                                          +------------------------------------+
 ```
 
@@ -34,19 +34,29 @@ Icarus), and the trim procedure is Python.
 |---|---|
 | bitcell_half, bitcell | 6T cell (driver 0.50/0.13, access 0.15/0.16, load 0.15/0.15); load sources on VM, n-well on VDDA |
 | hdr | one column's header slice: Q1 1.2/0.3 to VDDA, paths of 1, 2, 3 diode-connected 0.15/0.13 PMOS |
-| col | 16 cells, the header slice and the column's piece of the VM line |
-| prech | two precharge PMOS and an equaliser, long L (their off current counts in standby) |
+| col | 16 cells, the header slice and the column's piece of the VM line; drawn in layout/col.py (5.72 um pitch) and simulated extracted in every whole-macro bench |
+| prech | precharge PMOS per bitline (their off current counts in standby), with a compensated release so that the bitlines don't rise above VDDA when the precharge lets go |
+| blclamp | one NMOS tying BL to BLB while Q1 is off, so the floated bitlines sink together into standby (row vm_startup) |
 | wdrv | NMOS pull-downs gated by data and WEN |
 | sa | double-tail latch sense amplifier, bitlines on gates only |
 | dout | output latch holding Q between reads, Q driver into 20 fF |
 | rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, two-inverter word-line driver |
-| ctrl | clock buffer, input latches, CS(k-1) flop, access decision, replica bitline, self-timed WLEN/SAE/WEN/PCH_N |
+| ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline, self-timed PCH_N/WLEN/SAE/WEN |
 | hdrdrv | inverter buffers on VDDA for the header gates |
 | array, lirsam | the levels above (included by the decks, not leaf cells) |
 
 The sequencer `rtl/seq.sv` runs the modes STBY, WAKE and ACTIVE; `ctrl` carries out a request at edge
 k only if CE(k) = CS(k) = CS(k-1) = 1 and the sequencer's ARM is 1, so VM has one whole cycle to
-restore before any word line fires.
+restore before any word line fires. Inside a read, from CLK's rise: the precharge lets go, then the
+word line rises; the replica bitline ends the word line; the sense amplifiers fire only once the
+word line is falling (so their kickback meets no open cell), and the precharge returns after they
+let go; the access window ends at CLK's fall.
+
+The macro has no feedback amplifier. VM is its one self-biased node: in standby it is set by the
+array's leakage through the chosen diode path, and it has a second, collapsed DC solution. The row
+vm_startup shows its start-up: the bench `entry` enters standby at L2 from the access state in one
+transient, with the clock stopped and the step free to grow, until VM has settled within 5 mV of its
+DC level, and counts the cells lost.
 
 ## Results
 
