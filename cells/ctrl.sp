@@ -188,11 +188,13 @@ XAW2 ACCB ACC VDD VSS ctrl_inv
 * does not land on bitlines that the precharge has already restored (R8: 1.45 V at tt).
 * POFFB = not(CLKB . GO + SAE); PCH_N = not(PCH_EN . POFFB): PCH_N low = precharge only when
 * the sequencer enables it. Load: 16 prech cells (3 gates each) + replica precharge + wire, so a
-* 2x AOI, then the first cut's 1x NAND2, 2x and 6x inverters.
+* 2x AOI, then the first cut's 1x NAND2, a 2x and a 3x inverter: prech's gates on PCH_N are now
+* 0.27 um2 a column (two 0.4/0.2 precharge PMOS and its local inverter), against 0.57 in the first
+* cut, whose 6x last stage is halved (the driver's own load and energy, design review R9)
 XPO1 CLKB GO SAE POFFB VDD VSS ctrl_aoi21
 XPC1 PCH_EN POFFB PCX VDD VSS ctrl_nand2
 XPC2 PCX PCXB VDD VSS ctrl_inv wn=1.48u wp=2.24u
-XPC3 PCXB PCH_N VDD VSS ctrl_inv wn=4.44u wp=6.72u
+XPC3 PCXB PCH_N VDD VSS ctrl_inv wn=2.22u wp=3.36u
 * WEN = ACC . WE(k): 16 write drivers
 XWN1 ACC WEQ WENB VDD VSS ctrl_nand2
 XWN2 WENB WEN VDD VSS ctrl_inv wn=2.96u wp=4.48u
@@ -202,18 +204,19 @@ XWN2 WENB WEN VDD VSS ctrl_inv wn=2.96u wp=4.48u
 * input: it rises one gate before RWL falls, and SAE follows two gates later (the real word lines
 * fall with RWL). ACTR = ACT . /WE is settled long before the replica fires.
 * Load: 16 x 3.7 um of sense-amplifier gate (tail, reset and SAEB inverter) plus wire, about
-* 70 fF: a 4x NAND3 then a 12x inverter (the first cut's 16x into 100 fF; 12x saves about 0.1 pJ
-* a read at tt with the smaller sense amplifier, SAE 0.16 ns after RWLB at tt)
+* 70 fF: a 3x NAND3 then an 8x inverter (the first cut's 4x and 16x into 100 fF; 12x saved about
+* 0.1 pJ a read at tt with the smaller sense amplifier; 8x and 3x save the driver's own gate and
+* drain charge again (design review R9), at a slower SAE edge that the window has room for)
 XSR1 ACT WEB ACTRB VDD VSS ctrl_nand2
 XSR2 ACTRB ACTR VDD VSS ctrl_inv
-XSE1 RWLB RRID ACTR SAEB VDD VSS ctrl_nand3 wn=4.4u wp=4.48u
-XSE2 SAEB SAE VDD VSS ctrl_inv wn=8.88u wp=13.44u
+XSE1 RWLB RRID ACTR SAEB VDD VSS ctrl_nand3 wn=3.3u wp=3.36u
+XSE2 SAEB SAE VDD VSS ctrl_inv wn=5.92u wp=8.96u
 *
-* --- replica: a word-line path and a bitline like the array's, read by a '0' in 4 cells ---
+* --- replica: a word-line path and a bitline like the array's, read by a '0' in 8 cells ---
 * replica word line: the same gates as one row of rowdec, device for device (ctrl_rnand3,
 * ctrl_rrow below: rowdec's predecode NAND3 and row), its unused inputs tied on, loaded as a
 * real row: RP carries the three other rows' NOR inputs of a predecode line and its wire, RWL this
-* replica's 4 cells, a dummy row load and the word line's wire. With ctrl's own gates here the
+* replica's 8 cells, a dummy row load and the word line's wire. With ctrl's own gates here the
 * replica word line fell 0.06 ns after WL0 at tt, which SAE (timed from it) must not do late
 XRW1 VDD VDD WLEN RP VDD VSS ctrl_rnand3
 * three NOR inputs (1.5 um of gate each) and 3 fF of wire, as a predecode line
@@ -221,21 +224,23 @@ CRP RP VSS 7f
 XRW2 RP VSS RWL RWLB VDD VSS ctrl_rrow
 * the word line's wire (8 fF), as the array's
 CRWL RWL VSS 8f
-* replica bitline RBL: 4 half-cells that read a '0' (inverter input tied high, so their node is
-* held low: access plus driver in series, as a real cell) pull it down 4x faster than a real
-* cell pulls its bitline, and the sense inverter flips near VDD/2. The aim was a real bitline
+* replica bitline RBL: 8 half-cells that read a '0' (inverter input tied high, so their node is
+* held low: access plus driver in series, as a real cell) pull it down 8x faster than a real
+* cell pulls its bitline (the first cut's 4: RRI now trips sooner, so the word line closes at a
+* lower split, which saves the bitlines' restore energy (design review R9) and gives the window
+* back at ss), and the sense inverter flips near VDD/2. The aim was a real bitline
 * fallen by about (VDD/2)/4; measured, the split at SAE is 1.0-1.2 V at every corner (read bench),
 * since the replica's latency exceeds the light bitlines' discharge time (design notes).
-* 12 more half-cells, word line off, give the bitline the array's 16 junctions; prech gives it the
+* 8 more half-cells, word line off, give the bitline the array's 16 junctions; prech gives it the
 * array's precharge.
 XRC0 VDD RZ0 RBL RWL VDDA VDDA VSS bitcell_half
 XRC1 VDD RZ1 RBL RWL VDDA VDDA VSS bitcell_half
 XRC2 VDD RZ2 RBL RWL VDDA VDDA VSS bitcell_half
 XRC3 VDD RZ3 RBL RWL VDDA VDDA VSS bitcell_half
-XRC4 VDD RZ4 RBL VSS VDDA VDDA VSS bitcell_half
-XRC5 VDD RZ5 RBL VSS VDDA VDDA VSS bitcell_half
-XRC6 VDD RZ6 RBL VSS VDDA VDDA VSS bitcell_half
-XRC7 VDD RZ7 RBL VSS VDDA VDDA VSS bitcell_half
+XRC4 VDD RZ4 RBL RWL VDDA VDDA VSS bitcell_half
+XRC5 VDD RZ5 RBL RWL VDDA VDDA VSS bitcell_half
+XRC6 VDD RZ6 RBL RWL VDDA VDDA VSS bitcell_half
+XRC7 VDD RZ7 RBL RWL VDDA VDDA VSS bitcell_half
 XRC8 VDD RZ8 RBL VSS VDDA VDDA VSS bitcell_half
 XRC9 VDD RZ9 RBL VSS VDDA VDDA VSS bitcell_half
 XRC10 VDD RZ10 RBL VSS VDDA VDDA VSS bitcell_half
@@ -244,7 +249,7 @@ XRC12 VDD RZ12 RBL VSS VDDA VDDA VSS bitcell_half
 XRC13 VDD RZ13 RBL VSS VDDA VDDA VSS bitcell_half
 XRC14 VDD RZ14 RBL VSS VDDA VDDA VSS bitcell_half
 XRC15 VDD RZ15 RBL VSS VDDA VDDA VSS bitcell_half
-* dummy row load on RWL: the 28 other access gates a real word line carries (half-cells on a
+* dummy row load on RWL: the 24 other access gates a real word line carries (32 in all) (half-cells on a
 * bitline held at VDDA by the dummy precharge; their inputs are low, so their nodes sit at VDDA
 * and they draw nothing)
 XRD0 VSS RDZ0 RBLB RWL VDDA VDDA VSS bitcell_half
@@ -271,11 +276,7 @@ XRD20 VSS RDZ20 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD21 VSS RDZ21 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD22 VSS RDZ22 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD23 VSS RDZ23 RBLB RWL VDDA VDDA VSS bitcell_half
-XRD24 VSS RDZ24 RBLB RWL VDDA VDDA VSS bitcell_half
-XRD25 VSS RDZ25 RBLB RWL VDDA VDDA VSS bitcell_half
-XRD26 VSS RDZ26 RBLB RWL VDDA VDDA VSS bitcell_half
-XRD27 VSS RDZ27 RBLB RWL VDDA VDDA VSS bitcell_half
-XRP RBL RBLB PCH_N VDDA prech
+XRP RBL RBLB PCH_N VDDA VSS prech
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
 * replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2

@@ -22,7 +22,10 @@ XB2 Y YB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.6
 XB4 Y YB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 * reset device
 XB3 Y OUTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.288p as=0.288p pd=2.88u ps=2.88u
-* Q driver into 20 fF: fan-out about 4 from YB; PMOS 2.5 / NMOS 1.5 for near-equal edges at ss
-XPQ Q YB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.6p as=0.6p pd=5.48u ps=5.48u
-XNQ Q YB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
+* Q driver into 20 fF: PMOS 1.5 / NMOS 0.9 for near-equal edges at ss (first cut 2.5/1.5). Every
+* read moves YB, Y and Q of each bit that changes: the driver's gates on YB and drains on Q were
+* about 6 fF a bit, 0.14 pJ a read of 16 changing bits at tt (design review R9); the slower Q edge
+* costs access time, which has 1.7 ns to spare at ss (read bench)
+XPQ Q YB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
+XNQ Q YB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.216p as=0.216p pd=2.48u ps=2.48u
 .ends dout

@@ -1,19 +1,33 @@
-* prech: bitline precharge and equalise for one column of Lirsam.
-* Ports: BL BLB PCH_N VDDA. PCH_N low = precharge on. In standby PCH_N = VDDA and the bitlines
+* prech: bitline precharge for one column of Lirsam, with a compensated release.
+* Ports: BL BLB PCH_N VDDA VSS. PCH_N low = precharge on. In standby PCH_N = VDDA and the bitlines
 * float: they sink to about 0.1 V through the cells, so the off precharge PMOS hold the whole VDDA
-* and their off current counts in the standby current. Wells on VDDA.
-* benches/blocks/prech.sp, with the real column, sa, wdrv and this cell as the bitline's load
-* (11 fF a bitline at 1 MHz): after a write (BL at 0 V) both bitlines are back within 50 mV of
-* VDDA 0.44 ns after PCH_N falls at ss, -20 C (0.51 ns at fs, 85 C; 0.99 / 1.13 ns with 16 fF
-* more a bitline, so about 10 fF of extracted wire is still within the 1 ns); off current with
-* both bitlines at 0.1 V: 0.57 nA a column at ff, 1.32 V, 85 C, under 1 pA at ss, -20 C.
-.subckt prech BL BLB PCH_N VDDA
-* precharge: L 0.4, since PMOS off current falls with L (0.54 -> 0.40 nA/um from L 0.3 to 0.4 at
-* ff, 85 C) while narrow devices leak more per um (0.87 nA/um at W 0.3, L 0.3), so narrowing
-* buys little; W 0.6 for the restore time above
-XP1 BL PCH_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.4u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-XP2 BLB PCH_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.4u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-* equaliser: shares the written bitline's deficit with the other one; half width is enough.
-* L 0.3 keeps its off current small where one bitline floats high in standby (a column of ones)
-XEQ BL PCH_N BLB VDDA sg13_lv_pmos w=0.3u l=0.3u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+* and their off current counts in the standby current. Wells on VDDA. VSS only for the local
+* inverter below.
+* Release (design review R8: no overshoot above VDDA): as PCH_N rises, the precharge PMOS's gate
+* charge (channel and overlap) couples into bitlines floating at VDDA: +0.10 V at tt and +0.14 V
+* at ff with the first cut's 0.6/0.4 pair and 0.3/0.3 equaliser on the extracted column
+* (benches/blocks/prech.sp, over_mv). A slower PCH_N edge did not help (design notes). Here the
+* precharge devices are smaller (the charge goes with W.L, the overlap with W) and each bitline
+* carries a dummy PMOS, source and drain on the bitline, of half the precharge device (half its
+* W, same L: its channel takes back the half of the precharge channel that went to the bitline,
+* and its two overlaps the precharge device's one), whose gate PCH falls as PCH_N rises: a local
+* inverter on VDDA, so that the timing follows PCH_N at each column.
+.subckt prech BL BLB PCH_N VDDA VSS
+* precharge: W 0.4, L 0.2 (first cut 0.6/0.4): a third of the gate area, and restore after a write
+* still within 1 ns (benches/blocks/prech.sp on the extracted column: restore_ns 0.77 ns at ss,
+* -20 C and 0.80 ns at fs, 85 C without the equaliser); off current with both bitlines at 0.1 V
+* 1.1 nA a column at ff, 1.32 V, 85 C (first cut 0.57)
+XP1 BL PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+XP2 BLB PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+* no equaliser: each bitline is restored to VDDA by its own device (after a write, BL from 0 V,
+* within the time above); the first cut's 0.3/0.3 equaliser added 16% to PCH_N's load and a third
+* of the release kick
+* local inverter PCH = not PCH_N: NMOS 0.3/0.13 so that PCH falls with PCH_N's rise; PMOS
+* 0.15/0.3, off in standby (PCH_N = VDDA), long for its off current; its rise (precharge turning
+* on) is untimed
+XIP PCH PCH_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XIN PCH PCH_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+* dummies: half the precharge device's W at its L, source and drain on the bitline, gate on PCH
+XD1 BL PCH BL VDDA sg13_lv_pmos w=0.2u l=0.2u ad=0.048p as=0.048p pd=0.88u ps=0.88u
+XD2 BLB PCH BLB VDDA sg13_lv_pmos w=0.2u l=0.2u ad=0.048p as=0.048p pd=0.88u ps=0.88u
 .ends prech

@@ -103,7 +103,7 @@ def _array_text() -> str:
     wls = " ".join(["wl"] * ROWS)
     for c in range(COLS):
         lines.append(f"XCOL{c} bl{c} blb{c} {wls} vm vdda_col 0 bs_n dcl_n1 dcl_n2 dcl_n3 col")
-        lines.append(f"XPCH{c} bl{c} blb{c} pch_n vdda_pch prech")
+        lines.append(f"XPCH{c} bl{c} blb{c} pch_n vdda_pch 0 prech")
     return "\n".join(lines)
 
 

@@ -17,8 +17,8 @@ wl_after_pch_ns (the first word line rising through VDD/2 less PCH_N rising thro
 precharge is off before any cell opens; must be positive), sae_margin_ns (ACT, ctrl's access window,
 falling through VDD/2 less SAE rising through VDD/2: the sense fits in the window; must be
 positive), bl_one_min_v (the lowest '1'-side bitline while any word line is above VDD/2: what an
-open cell's '1' node sees) and bl_max_v (the highest bitline over the whole run: overshoot above
-VDDA).
+open cell's '1' node sees), bl_max_v (the highest bitline over the whole run) and bl_over_vdda_mv
+(that highest bitline less VDDA, in mV: the overshoot above VDDA, design review R8).
 """
 import sys
 
@@ -136,6 +136,7 @@ def main():
     print(f"sae_margin_ns = {min(timing['sae_margin']) * 1e9:.4f}")
     print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
     print(f"bl_max_v = {max(timing['bl_max']):.4f}")
+    print(f"bl_over_vdda_mv = {(max(timing['bl_max']) - macro.env_corner()['vdda']) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,29 +7,40 @@ prech: bitline restore after a write, bitline load, and standby leakage of one c
 *   cbl_ff     : bitline capacitance at VDDA from a 1 MHz ac run (a second, identical column)
 *   leak_na    : current from VDDA into one prech with PCH_N = VDDA and both bitlines floated down
 *                to 0.1 V (standby), where the off devices see the whole VDDA across them
+*   over_mv    : precharge release (design review R8): PCH_N rising (0.12 ns edge, as ctrl's driver
+*                gives in the read bench) onto a third, identical column held at VDDA; the highest
+*                bitline less VDDA until 0.13 ns after the edge (the overshoot the read bench's bl_over_vdda_mv
+*                sees before any word line opens)
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdda}
 * column 1: written, then precharged. Word lines off, Q1 on (VM = VDDA), level paths off.
 XCOL BL BLB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA col
-XPRE BL BLB PCH_N VDDA prech
+XPRE BL BLB PCH_N VDDA 0 prech
 XWD BL BLB VDD 0 VDD 0 wdrv
 XSA BL BLB 0 OUT OUTB VDD 0 sa
 VPCH PCH_N 0 PWL(0 {vdda} 0.2n {vdda} 0.25n 0)
 * column 2: same loads, bitline driven by the ac source for the capacitance
 XCOL2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM2 VDDA 0 0 VDDA VDDA VDDA col
-XPRE2 BL2 BLB2 VDDA VDDA prech
+XPRE2 BL2 BLB2 VDDA VDDA 0 prech
 XWD2 BL2 BLB2 VDD 0 VDD 0 wdrv
 XSA2 BL2 BLB2 0 OUT2 OUTB2 VDD 0 sa
 VAC BL2 0 DC {vdda} AC 1
 VBLB2 BLB2 0 {vdda}
+* column 3: precharged, then released
+XCOL3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM3 VDDA 0 0 VDDA VDDA VDDA col
+XPRE3 BL3 BLB3 PCH3 VDDA 0 prech
+XWD3 BL3 BLB3 VDD 0 VDD 0 wdrv
+XSA3 BL3 BLB3 0 OUT3 OUTB3 VDD 0 sa
+VPCH3 PCH3 0 PWL(0 0 0.5n 0 0.62n {vdda})
 * standby leakage: one prech on its own supply, bitlines at the floated level
-XPREL BLL BLBL VDDAL VDDAL prech
+XPREL BLL BLBL VDDAL VDDAL 0 prech
 VDDAL VDDAL 0 {vdda}
 VBLL BLL 0 0.1
 VBLBL BLBL 0 0.1
 * cells: checkerboard down the column (even rows Q = 1), every one set explicitly (a cell left
 * to the operating point can settle at its metastable point and load VM)
-.ic v(bl)=0 v(blb)={vdda}
+.ic v(bl)=0 v(blb)={vdda} v(bl3)={vdda} v(blb3)={vdda}
++ v(xcol3.xc0.q)={vdda} v(xcol3.xc0.qb)=0 v(xcol3.xc1.q)=0 v(xcol3.xc1.qb)={vdda}
 + v(xcol.xc0.q)={vdda} v(xcol.xc0.qb)=0 v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdda}
 + v(xcol.xc2.q)={vdda} v(xcol.xc2.qb)=0 v(xcol.xc3.q)=0 v(xcol.xc3.qb)={vdda}
 + v(xcol.xc4.q)={vdda} v(xcol.xc4.qb)=0 v(xcol.xc5.q)=0 v(xcol.xc5.qb)={vdda}
@@ -82,6 +93,12 @@ if (tbl gt 0) & (tpch gt 0) & (blbmin gt 0) & (tblb ge 0)
   let dip = (vda - blbmin)*1e3
   echo "restore_ns = $&restore"
   echo "blb_dip_mv = $&dip"
+end
+let bl3max = -1
+meas tran bl3max max v(bl3) from=0.5n to=0.75n
+if bl3max gt 0
+  let over = (bl3max - vda)*1e3
+  echo "over_mv = $&over"
 end
 .endc
 .end

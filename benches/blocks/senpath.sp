@@ -20,7 +20,7 @@ senpath: four reads through a real column, prech, sa and dout (Q into 20 fF), wd
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdda}
 XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA col
-XPRE BL BLB PCH_N VDDA prech
+XPRE BL BLB PCH_N VDDA 0 prech
 XWD BL BLB 0 0 VDD 0 wdrv
 XSA BL BLB SAE OUT OUTB VDD 0 sa
 XDO OUT OUTB Q VDD 0 dout

@@ -9,7 +9,7 @@ wdrv: write a 0 into row 0 and a 1 into row 1 of a real column, word line and WE
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdda}
 XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA col
-XPRE BL BLB PCH_N VDDA prech
+XPRE BL BLB PCH_N VDDA 0 prech
 XWD BL BLB D WEN VDD 0 wdrv
 XSA BL BLB 0 OUT OUTB VDD 0 sa
 * precharge until 0.3 ns, again 0.9-1.9 ns; writes at 0.4-0.8 ns (row 0, D = 0) and 2.0-2.4 ns
