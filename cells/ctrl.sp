@@ -228,7 +228,11 @@ CRWL RWL VSS 8f
 * held low: access plus driver in series, as a real cell) pull it down 8x faster than a real
 * cell pulls its bitline (the first cut's 4: RRI now trips sooner, so the word line closes at a
 * lower split, which saves the bitlines' restore energy (design review R9) and gives the window
-* back at ss), and the sense inverter flips near VDD/2. The aim was a real bitline
+* back at ss), and the sense inverter flips near VDD/2.
+* The four added cells (XRC4-XRC7) take /WE(k) as their inverter input: in a write their node is
+* high and they do not pull, so RBL falls as with the first cut's 4 cells and a write's word line,
+* ended by DONE from RBL, keeps its width (it would otherwise have ended sooner). WE(k) settles
+* while CLK is low, before the replica word line rises. The aim was a real bitline
 * fallen by about (VDD/2)/4; measured, the split at SAE is 1.0-1.2 V at every corner (read bench),
 * since the replica's latency exceeds the light bitlines' discharge time (design notes).
 * 8 more half-cells, word line off, give the bitline the array's 16 junctions; prech gives it the
@@ -237,10 +241,10 @@ XRC0 VDD RZ0 RBL RWL VDDA VDDA VSS bitcell_half
 XRC1 VDD RZ1 RBL RWL VDDA VDDA VSS bitcell_half
 XRC2 VDD RZ2 RBL RWL VDDA VDDA VSS bitcell_half
 XRC3 VDD RZ3 RBL RWL VDDA VDDA VSS bitcell_half
-XRC4 VDD RZ4 RBL RWL VDDA VDDA VSS bitcell_half
-XRC5 VDD RZ5 RBL RWL VDDA VDDA VSS bitcell_half
-XRC6 VDD RZ6 RBL RWL VDDA VDDA VSS bitcell_half
-XRC7 VDD RZ7 RBL RWL VDDA VDDA VSS bitcell_half
+XRC4 WEB RZ4 RBL RWL VDDA VDDA VSS bitcell_half
+XRC5 WEB RZ5 RBL RWL VDDA VDDA VSS bitcell_half
+XRC6 WEB RZ6 RBL RWL VDDA VDDA VSS bitcell_half
+XRC7 WEB RZ7 RBL RWL VDDA VDDA VSS bitcell_half
 XRC8 VDD RZ8 RBL VSS VDDA VDDA VSS bitcell_half
 XRC9 VDD RZ9 RBL VSS VDDA VDDA VSS bitcell_half
 XRC10 VDD RZ10 RBL VSS VDDA VDDA VSS bitcell_half
