@@ -35,8 +35,9 @@
 * Timing of a read, from CLK's rise (one read of word 0 in the read bench's deck, tt, 27 C, working
 * tree of 2026-12-25 11:25): PCH_N 0.36 ns, WL 0.57 ns, WL falls 1.00 ns, SAE 1.15 ns, ACT falls
 * 2.22 ns. Read bench (`signoff sim signoff/lirsam.toml read --corner tt --at temp=27`, and ss at
-* -20 C, working tree of 2026-12-25 11:30): WL after PCH_N 0.21 ns (ss 0.36), ACT's fall after SAE
-* 1.06 ns (ss 0.51). The data latches are clocked only for writes (DCLK), which saves their clock
+* -20 C, on the extracted column, commit d02e2d5 of 2026-12-25 13:00, the replica at 8 cells): WL
+* after PCH_N 0.25 ns (ss 0.41), ACT's fall after SAE 1.13 ns (ss 0.61), split at SAE 854 mV
+* (ss 758). The data latches are clocked only for writes (DCLK), which saves their clock
 * energy.
 * Latches and the flop are the kit's sg13g2_dlhq_1, sg13g2_dlhrq_1 and sg13g2_dfrbp_1 (transistor
 * netlists from the kit). Other gates are drawn here
