@@ -285,9 +285,12 @@ XRP RBL RBLB PCH_N VDDA VSS prech
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
 * replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2
-* (0.74 um NMOS against a 2.24 um series PMOS pair, as the first cut's 1.48/2.24 inverter). In a
-* read RRI ends the word line and DONE stays low, which saves the DONE chain's energy
-XRS RBL WEB RSENSE VDD VSS ctrl_nor2 wn=0.74u wp=2.24u
+* (NMOS against a 2.24 um series PMOS pair, as the first cut's 1.48/2.24 inverter). In a read RRI
+* ends the word line and DONE stays low, which saves the DONE chain's energy. NMOS 1.0 (was 0.74):
+* a slightly lower threshold, since with the replica's new precharge (smaller junctions) RBL fell a
+* little sooner and a write's word line was 7 ps shorter at sf (write bench, --samples 0: 0.785
+* against 0.792 ns before; 0.7925 ns with this NMOS, slowest flip 0.338 ns)
+XRS RBL WEB RSENSE VDD VSS ctrl_nor2 wn=1.0u wp=2.24u
 * read sense RRI = /RBL: an inverter skewed high (PMOS 2.24 against NMOS 0.3) so that it trips
 * early, while RBL is still well above VDD/2; it ends a read's word line through WLEN's gate and
 * arms SAE. Drives about 12 um of gate
