@@ -62,7 +62,8 @@ Vpb pb 0 DC 12
 @SAVES@
 
 * KLU for the transients (design review R10); one thread from the run folder's .spiceinit
-.option klu
+* Sparse, not KLU: with the extracted column KLU printed "singular matrix" at a floating header node
+* (xh_b2) in the wake transients of some mismatch dies (CI run of 2026-12-25 13:55 UTC)
 .options interp
 .control
 set wr_singlescale

@@ -3,24 +3,24 @@ Lirsam: design review table
 
 The one table of every finding made on Lirsam: the review of the plan (R1-R6), the cases of the
 second review of the plan (C1-C3), the review of the first cut (R7-R12) and the review of the plan
-for the drawn column, the model and the tester (R13-R17). The findings themselves are in the
+for the drawn column, the model and the tester (R13-R17). The findings themselves are told in the
 document "Lirsam: design review of the plan"; each row here gives the case, its severity, the fix
 (or the reason for none), the test or run that answers it, and its latest result with the run that
 made it.
 
 Runs named below:
 
-- **CI**: @CI_RUN@
-- **hand**: single benches run with ``signoff sim signoff/lirsam.toml BENCH --corner C`` while
-  designing, on the tree named with the figure.
+- **CI**: @CIRUN@
+- **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
+  tree named with the figure (a design run, not a sign-off).
 
-Severity: *bug* (the macro does the wrong thing), *risk* (a binding row or a margin at risk),
-*cost* (CI time), *test* (a check that could not see a fault), *open* (an item hidden from the
+Severity: *bug* (the macro does the wrong thing), *risk* (a binding row or its margin at risk),
+*test* (a check that could not see a fault), *cost* (CI time), *open* (an item hidden from the
 pending list).
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 18 6 22 20 30
+   :widths: 4 20 6 22 20 28
 
    * - id
      - case
@@ -28,4 +28,147 @@ pending list).
      - fix, or why none
      - test or run
      - latest result
-@ROWS@
+   * - R1
+     - first access after wake dropped, or its word line cut short
+     - bug
+     - ctrl decides CE(k) . CS(k) . CS(k-1) from its own latches and flop on one buffered clock; ARM
+       is a steady permission (1 in WAKE and ACTIVE)
+     - ``function`` (sequencer outputs at 0.5 ns, and at 0.1 ns at tt): a write request in the wake
+       cycle fires no word line and changes nothing, the read at the first allowed edge is carried
+       out; ``wake`` the same at every corner
+     - @R1@
+   * - R2
+     - standby ratio: precharge leakage uncounted, level step too small
+     - risk
+     - long-L precharge (now 0.4/0.2 with a compensated release, see R8), bitlines floated in
+       standby and tied together by ``blclamp``; level steps set by minimum diodes
+     - ``standby`` at ff, 1.32 V, 85 C: kept level, its VM, current by path, ratio
+     - @R2@
+   * - R3
+     - trim keeps levels that can't meet the standby row
+     - bug
+     - reject a die kept at L0, confirm the kept level, trim at 1.08 V and 85 C
+     - pytest cases of the trim with planted dies (patches applied to a copy): one failing every
+       level, one passing only at L1, one failing its confirmation; a sound die kept one step above
+       its lowest pass
+     - @R3@
+   * - R4
+     - VM settles only by leakage: benches that clock through standby never end
+     - cost
+     - every standby starts from the settled state of a DC solution; a drift check before the clock
+     - ``function`` and ``wake`` print VM's drift over the unclocked window; the README's bench table
+     - @R4@
+   * - R5
+     - bitline split against 4 sigma had no margin
+     - risk
+     - split budget 90 mV (ratio 6)
+     - ``read`` prints the split at every corner; ``saoffset`` at every corner (50 dies); goal
+       split_over_offset
+     - @R5@
+   * - R6
+     - read margin: drive/access of 1.8 too weak at fs
+     - risk
+     - driver 0.50/0.13 against access 0.15/0.16 (4.1 in W/L)
+     - ``rnm`` at every corner, 10 dies x 256 cells; nominal at fs
+     - @R6@
+   * - C1
+     - second review, case 1: nothing checked writing at the weak-write corner or with mismatch
+     - test
+     - the ``write`` bench writes the checkerboard and its inverse through the real write drivers
+       and the self-timed word line and checks every cell's nodes; load 0.15/0.15 for this margin
+     - project row write_flips, 10 dies at sf in CI; ``make write-corners`` for tt, ss, ff, fs
+     - @C1@
+   * - C2
+     - second review, case 2: the standby row trimmed at 1.32 V while production trims at 1.08 V
+     - bug
+     - ``standby`` trims at 1.08 V, 85 C (the production trim), then measures at 1.32 V
+     - ``standby`` at ff prints both kept levels
+     - @C2@
+   * - C3
+     - second review, case 3: leaving reset with CS high let a late ARM edge start a refused access
+     - bug
+     - ctrl takes RST_N and clears its CS(k-1) flop and decision latch; RDY low in reset
+     - ``function``: CS held high through reset, a write request at the first edge after release
+       must fire no word line and change nothing
+     - @C3@
+   * - R7
+     - precharge still on when the word line rises
+     - bug
+     - PCH_N rises from CLKB . GO, three gates ahead of ACT (ctrl)
+     - project row read_wl_after_pch: t(WL) - t(PCH_N), worst over the reads, > 0 at every corner
+     - @R7@
+   * - R8
+     - sense-amplifier kickback meets an open cell; bitlines kicked above VDDA
+     - risk
+     - SAE rises only once the replica word line is falling (bitlines float while the amplifier
+       decides); the precharge returns after SAE falls; the precharge release is compensated by a
+       half-size dummy PMOS per bitline on the complement of PCH_N
+     - ``read`` prints the lowest '1'-side bitline while a word line is high (bl_one_min_v) and the
+       highest bitline; project row read_bl_overshoot (highest bitline less VDDA, at most 20 mV,
+       every corner)
+     - @R8@
+   * - R9
+     - read energy 3.88 of 4 pJ before extraction
+     - risk
+     - data latches clocked only in writes, smaller SAE, PCH_N and Q drivers, 3 um sense pair,
+       8-cell replica (lower split), smaller precharge; each block's share measured
+     - row read_energy (``read`` at tt, extracted column); bench ``energy`` for the breakdown (design
+       notes, "Read energy and bitline overshoot")
+     - @R9@
+   * - R10
+     - CI cost: 376 core-minutes before the new rows and the extracted column
+     - cost
+     - one ngspice runner; KLU and one thread in every deck the project runs; the write bench in one
+       run per die; the function bench's 0.1 ns runs at tt alone
+     - GNU time over each ``signoff run`` and each command bench's cpu_s; the README's bench table
+     - @R10@
+   * - R11
+     - VM is a self-biased node with a second, collapsed solution; no run entered standby by transient
+     - test
+     - the ``entry`` bench; it found 128 cells lost at fs (bitlines sinking apart), fixed by
+       ``blclamp`` (BL tied to BLB while Q1 is off)
+     - row vm_startup, every corner
+     - @R11@
+   * - R12
+     - planted faults and the function row at every corner not on the pending list
+     - open
+     - every row, cell and fault not built stands on ``signoff/pending``
+     - the planted circuit fault (the cell's driver at the access width, row read_margin) and the
+       planted layout fault (a missing via, LVS); the model's and the sequencer's faults pending
+     - @R12@
+   * - R13
+     - function_corners at fs: a settled L3 loses every cell, while a clamped start reports 0
+     - test
+     - the function bench stands by at L2 (L3 at tt) in the settled state of an unclamped DC
+       solution (a DC sweep opens the cell clamps; the wake run starts from its values)
+     - rows function and function_corners; by hand at fs with L3 forced (``LIRSAM_STANDBY_LEVEL=3``)
+     - @R13@
+   * - R14
+     - extracted column renames inner nets; .ic and clamps on schematic names silently miss
+     - test
+     - ``lirsam/nets.py`` names col's inner nets from the netlist in use and errs on a missing one;
+       every bench checks at its first point that each .ic or clamp node sits at its level; a
+       missed .ic fails the runner
+     - pytest cases on small netlists (tests/cases/nets); every whole-macro and die bench in CI runs
+       on the extracted column
+     - @R14@
+   * - R15
+     - the access window ends at CLK's fall, not at 3.2 ns
+     - risk
+     - the repairs of R7 and R8 paid for by an earlier sense (8-cell replica), not by the window
+     - project row read_sae_margin: ACT's fall less SAE's rise, > 0 at every corner
+     - @R15@
+   * - R16
+     - vm_startup at ss needs milliseconds of transient; a 100 ps step cap makes it impossible
+     - cost
+     - the ``entry`` bench stops the clock after the standby edge and lets the step grow to 500 us
+       over 60 ms
+     - ``entry`` at every corner prints settle_ms, points and cpu_s
+     - @R16@
+   * - R17
+     - the tester on transistors with real waits needs 40-60 minutes a die
+     - cost
+     - none yet: the tester program comes with the model (the specification's third step); on
+       transistors each standby will start from its settled DC state
+     - none yet
+     - open (pending: trim-production)

@@ -106,19 +106,32 @@ pytest included, within the 45 minutes that the design review (R4) asks of the s
 ## Commands
 
 Everything is set up by two commands on a fresh machine of this project's kind (the EDA tools, the
-kit and `signoff` come with the machine image; `.ci/run` installs the Python packages):
+kit and `signoff` come with the machine image; `.ci/run` installs the Python packages and GNU time):
 
-- `make sim`: the whole macro at typical writes and reads the checkerboard and its inverse, sleeps
-  at the deepest level (three diodes) from its DC solution, wakes and reads every word; it prints
-  what it read and its figures.
-- `make test`: what CI runs (`.ci/run` calls it): the pytest cases, then `signoff run` over every
-  bench and corner, then the pending list.
+- `make sim`: the whole macro at typical writes and reads the checkerboard and its inverse, stands by
+  at the deepest level (three diodes) in the settled state of an unclamped DC solution, wakes and
+  reads every word; it prints what it read and its figures.
+- `make test`: what CI runs (`.ci/run` calls it): the pytest cases, then `signoff run` on the drawn
+  column (`signoff/column.toml`: DRC, LVS, extraction, column_vm_restore, the planted layout fault)
+  and on the macro (`signoff/lirsam.toml`, every bench and corner with 16 extracted columns), each
+  timed by GNU time, then the pending list.
+
+Outside CI:
+
+- `make layout` builds the drawn column, `build/gds/col.gds`, from `layout/col.py` (KLayout on the
+  kit's PCells); `make layout-png` draws `doc/col_layout.png` from it.
+- `make crossings` runs each block's shortest bench at six crossings of process, supply and
+  temperature and writes the table in `doc/crossings.md`.
+- `make write-corners` runs the write bench with 10 mismatch dies at tt, ss, ff and fs.
+- `python3 -m lirsam.cputable CI_LOG` prints the bench table below from a sign-off run.
 
 `signoff` is a tool this project needs (on the machine's PATH): it judges the benches against the
 specification's locked rows. Only its last line counts, and only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints.
 
 ## Repository
-`cells/` subcircuits, `rtl/` sequencer, `benches/` decks, cosim wrapper and RTL bench, `lirsam/`
-Python (bench commands, trim), `tests/` pytest, `signoff/` configuration and pending list,
-`doc/` design notes, the review table and the recorded attempts.
+`cells/` subcircuits, `layout/` the column's layout script and the project's own rule check,
+`rtl/` sequencer, `benches/` decks, cosim wrapper and RTL bench, `lirsam/` Python (bench commands,
+trim, crossings), `tests/` pytest (cases in `tests/cases/`, planted faults in `tests/faults/`),
+`signoff/` configurations and pending list, `doc/` design notes, review table, crossings, the
+layout's picture.
