@@ -10,7 +10,7 @@ made it.
 
 Runs named below:
 
-- **CI**: @CIRUN@
+- **CI**: ``bash .ci/run`` in a fresh clone of commit 21673a1, started 2026-12-25 13:55 UTC on 8 cores (50.7 minutes of wall; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on 18 hold runs stopped by a KLU warning, since mended: see R2's row and the README)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -36,14 +36,14 @@ pending list).
      - ``function`` (sequencer outputs at 0.5 ns, and at 0.1 ns at tt): a write request in the wake
        cycle fires no word line and changes nothing, the read at the first allowed edge is carried
        out; ``wake`` the same at every corner
-     - @R1@
+     - met: function at tt 0 bits wrong with sequencer outputs at 0.5 and 0.1 ns; the refused requests fired no word line (highest 6.5 mV at tt, 3.7-8.4 mV at the other corners); wake 0 errors at tt, ss, ff and sf; at fs the wake bench's settled L3 holds no cell (256 lost, 32 bits read wrong: the level that the trim never keeps there, R13), while its row vm_restore is met (CI)
    * - R2
      - standby ratio: precharge leakage uncounted, level step too small
      - risk
      - long-L precharge (now 0.4/0.2 with a compensated release, see R8), bitlines floated in
        standby and tied together by ``blclamp``; level steps set by minimum diodes
      - ``standby`` at ff, 1.32 V, 85 C: kept level, its VM, current by path, ratio
-     - @R2@
+     - met: ratio 0.4356 at ff (kept L2 by the 1.08 V and the 1.32 V trims; VM 0.944 V; 280.9 nA against 644.9 nA held; precharge path 21.6 nA in standby) (CI)
    * - R3
      - trim keeps levels that can't meet the standby row
      - bug
@@ -51,52 +51,52 @@ pending list).
      - pytest cases of the trim with planted dies (patches applied to a copy): one failing every
        level, one passing only at L1, one failing its confirmation; a sound die kept one step above
        its lowest pass
-     - @R3@
+     - met: 48 of 48 pytest cases pass, the three planted dies rejected for the expected reason and the sound die kept at L2 (CI)
    * - R4
      - VM settles only by leakage: benches that clock through standby never end
      - cost
      - every standby starts from the settled state of a DC solution; a drift check before the clock
      - ``function`` and ``wake`` print VM's drift over the unclocked window; the README's bench table
-     - @R4@
+     - met: every standby starts from the settled state of an unclamped DC solution; VM's drift over the unclocked check 0.000 mV (function, every corner) (CI); bench CPU table in the README
    * - R5
      - bitline split against 4 sigma had no margin
      - risk
      - split budget 90 mV (ratio 6)
      - ``read`` prints the split at every corner; ``saoffset`` at every corner (50 dies); goal
        split_over_offset
-     - @R5@
+     - met: split lowest 723 mV (sf) against the largest offset sigma 9.81 mV (ff): ratio 73.8 (CI)
    * - R6
      - read margin: drive/access of 1.8 too weak at fs
      - risk
      - driver 0.50/0.13 against access 0.15/0.16 (4.1 in W/L)
      - ``rnm`` at every corner, 10 dies x 256 cells; nominal at fs
-     - @R6@
+     - met: read margin lowest over 10 dies x 256 cells: fs 159.3 mV, the others 201-225 mV (CI)
    * - C1
      - second review, case 1: nothing checked writing at the weak-write corner or with mismatch
      - test
      - the ``write`` bench writes the checkerboard and its inverse through the real write drivers
        and the self-timed word line and checks every cell's nodes; load 0.15/0.15 for this margin
      - project row write_flips, 10 dies at sf in CI; ``make write-corners`` for tt, ss, ff, fs
-     - @C1@
+     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.355-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners`` on commit 824159a: tt and ss 10 dies each and ff 1 die, 0 cells wrong; ff's other dies and fs not run (pending: write-mismatch-corners)
    * - C2
      - second review, case 2: the standby row trimmed at 1.32 V while production trims at 1.08 V
      - bug
      - ``standby`` trims at 1.08 V, 85 C (the production trim), then measures at 1.32 V
      - ``standby`` at ff prints both kept levels
-     - @C2@
+     - met: both trims keep L2 at ff; ratio 0.4356 (CI)
    * - C3
      - second review, case 3: leaving reset with CS high let a late ARM edge start a refused access
      - bug
      - ctrl takes RST_N and clears its CS(k-1) flop and decision latch; RDY low in reset
      - ``function``: CS held high through reset, a write request at the first edge after release
        must fire no word line and change nothing
-     - @C3@
+     - met: no word line above 8.4 mV in the refused cycle at any corner, and the word kept its content (CI)
    * - R7
      - precharge still on when the word line rises
      - bug
      - PCH_N rises from CLKB . GO, three gates ahead of ACT (ctrl)
      - project row read_wl_after_pch: t(WL) - t(PCH_N), worst over the reads, > 0 at every corner
-     - @R7@
+     - met: tt 0.246, ss 0.411, ff 0.174, sf 0.319, fs 0.318 ns (CI; -0.07 to -0.12 ns before the fix)
    * - R8
      - sense-amplifier kickback meets an open cell; bitlines kicked above VDDA
      - risk
@@ -106,7 +106,7 @@ pending list).
      - ``read`` prints the lowest '1'-side bitline while a word line is high (bl_one_min_v) and the
        highest bitline; project row read_bl_overshoot (highest bitline less VDDA, at most 20 mV,
        every corner)
-     - @R8@
+     - met: lowest '1'-side bitline while a word line is high 1.157 V at tt (0.72 V before); highest bitline over VDDA tt 15.7, ss 15.8, ff 16.0, sf 17.3, fs 12.4 mV against 20 (CI; 0.10-0.25 V before)
    * - R9
      - read energy 3.88 of 4 pJ before extraction
      - risk
@@ -114,35 +114,35 @@ pending list).
        8-cell replica (lower split), smaller precharge; each block's share measured
      - row read_energy (``read`` at tt, extracted column); bench ``energy`` for the breakdown (design
        notes, "Read energy and bitline overshoot")
-     - @R9@
+     - met: 3.05 pJ at tt on the extracted column (CI; 3.88 pJ on the schematic before); the project's budget of 3.2 pJ met; by block (energy bench, commit 3eb5696): ctrl 1.17, sense amplifiers 0.83, output 0.55, precharge 0.34, row decoder 0.14 pJ
    * - R10
      - CI cost: 376 core-minutes before the new rows and the extracted column
      - cost
      - one ngspice runner; KLU and one thread in every deck the project runs; the write bench in one
        run per die; the function bench's 0.1 ns runs at tt alone
      - GNU time over each ``signoff run`` and each command bench's cpu_s; the README's bench table
-     - @R10@
+     - unmet: 50.7 minutes of wall and 316 core-minutes against 45 minutes (aim 30 and 240) (CI); attempt recorded; pending: ci-time
    * - R11
      - VM is a self-biased node with a second, collapsed solution; no run entered standby by transient
      - test
      - the ``entry`` bench; it found 128 cells lost at fs (bitlines sinking apart), fixed by
        ``blclamp`` (BL tied to BLB while Q1 is off)
      - row vm_startup, every corner
-     - @R11@
+     - met after the fix: 0 cells lost at every corner (CI); 128 lost at fs before ``blclamp``
    * - R12
      - planted faults and the function row at every corner not on the pending list
      - open
      - every row, cell and fault not built stands on ``signoff/pending``
      - the planted circuit fault (the cell's driver at the access width, row read_margin) and the
        planted layout fault (a missing via, LVS); the model's and the sequencer's faults pending
-     - @R12@
+     - met: the planted circuit fault fails read_margin (lowest 71.4 mV at fs in the fault run of 2026-12-25 11:05 UTC; the faults check passed in CI) and the planted layout fault fails LVS (column CI: faults passed); the model's and the sequencer's faults stand on the pending list
    * - R13
      - function_corners at fs: a settled L3 loses every cell, while a clamped start reports 0
      - test
      - the function bench stands by at L2 (L3 at tt) in the settled state of an unclamped DC
        solution (a DC sweep opens the cell clamps; the wake run starts from its values)
      - rows function and function_corners; by hand at fs with L3 forced (``LIRSAM_STANDBY_LEVEL=3``)
-     - @R13@
+     - met: 0 bits wrong and 0 cells lost at every corner, VM in standby tt 0.592 (L3), ss 0.616, ff 0.942, sf 0.820, fs 0.468 V (CI); at fs with L3 forced (hand run, branch bench of 2026-12-25 12:00 UTC): 256 of 256 cells lost at VM 0.239 V, 128 bits read wrong, as the finding said
    * - R14
      - extracted column renames inner nets; .ic and clamps on schematic names silently miss
      - test
@@ -151,20 +151,20 @@ pending list).
        missed .ic fails the runner
      - pytest cases on small netlists (tests/cases/nets); every whole-macro and die bench in CI runs
        on the extracted column
-     - @R14@
+     - met: the pytest cases pass (CI); every whole-macro bench in CI ran on the extracted column (its netlist names xc0_q) and checked its .ic nodes at t = 0; the CI run's hold failures were a solver warning, not a missed node
    * - R15
      - the access window ends at CLK's fall, not at 3.2 ns
      - risk
      - the repairs of R7 and R8 paid for by an earlier sense (8-cell replica), not by the window
      - project row read_sae_margin: ACT's fall less SAE's rise, > 0 at every corner
-     - @R15@
+     - met: tt 1.124, ss 0.605, ff 1.363, sf 0.898, fs 0.873 ns (CI; 0.96 ns at ss before the repairs, 0.50 ns after the first repair)
    * - R16
      - vm_startup at ss needs milliseconds of transient; a 100 ps step cap makes it impossible
      - cost
      - the ``entry`` bench stops the clock after the standby edge and lets the step grow to 500 us
        over 60 ms
      - ``entry`` at every corner prints settle_ms, points and cpu_s
-     - @R16@
+     - met: entry at every corner in 860-900 time points, 2.1-2.4 CPU minutes a run; VM within 5 mV in 0.005 ms (ff) to 13.5 ms (ss) (CI)
    * - R17
      - the tester on transistors with real waits needs 40-60 minutes a die
      - cost

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from lirsam import macro
+from lirsam import macro, spice
 
 PERIOD = 4.0e-9
 
@@ -137,6 +137,7 @@ def main():
     print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
     print(f"bl_max_v = {max(timing['bl_max']):.4f}")
     print(f"bl_over_vdda_mv = {(max(timing['bl_max']) - macro.env_corner()['vdda']) * 1e3:.1f}")
+    print(spice.cpu_figure())
 
 
 if __name__ == "__main__":

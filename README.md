@@ -60,48 +60,91 @@ DC level, and counts the cells lost.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` in a fresh clone of commit 7ddb0a7, started
-2026-12-25 07:07 UTC on this project's 8-core machine (`signoff run signoff/lirsam.toml -j 8`).
-All rows are judged on the schematic with estimated wire loads: no column is drawn yet (pending).
+Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
+21673a1, started 2026-12-25 13:55 UTC on this project's 8-core machine, with nothing else running
+(`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`). That run
+ended SIGNOFF FAIL: 18 of the 50 hold runs stopped on a "singular matrix" warning of the KLU solver
+in the die deck (a floating header node of the extracted column); the die deck now runs on Sparse
+(commit c6132ba), and the hold figures below are from `signoff sim signoff/lirsam.toml hold
+--corner tt,ss,ff,sf,fs --samples 10` on that commit (@HOLDRUN@). Every other row was met or is on
+the pending list.
+
+**Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
+whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,
+hdrdrv, prech, blclamp, wdrv, sa, dout) is simulated from its schematic with no wire load. The
+drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 25 ports), area
+329 um2 as signoff measures it (5.72 x 52.43 um pitch x height), 83.6 fF of wire; column_vm_restore
+0.000-0.087 mV at every corner (`signoff run signoff/column.toml`: SIGNOFF PASS).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3, wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 ns and at 0.1 ns) | met |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 1.919 ns (-20 C 1.9185, 85 C 1.9188); tt 1.218, ff 0.892, sf 1.528, fs 1.541 | met |
-| bitline split at sense enable | >= 90 mV | all | lowest 993 mV (sf); 1008-1151 at the others | met |
-| sense amplifier offset sigma, 50 dies | <= 15 mV | all | tt 7.7, ss 7.9, ff 9.2, sf 7.7, fs 8.3 mV | met |
-| split over offset sigma (goal) | >= 4 | worst | 993 / 9.2 = 108 | met |
-| VM at the first word line after a one-cycle select from L3 | within 30 mV of VDD | all | 0.9-1.8 mV (VM 0.234-0.735 V in standby before the wake) | met |
-| standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.427 (kept L2 by a trim at 1.08 V, 85 C and at 1.32 V alike; 274 nA against 642 nA) | met |
-| hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 286, ss 197, ff 316, sf 326, fs 249 mV (kept L2; fs L1) | met |
-| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 225, ss 221, ff 201, sf 224, fs 159 mV; nominal at fs 203 mV (aim 200; `signoff sim signoff/lirsam.toml rnm --corner fs --samples 0`, commit 7ddb0a7) | met |
-| read energy | <= 4 pJ | tt | 3.88 pJ | met (thin) |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, no cell lost) | met, extracted |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.291 ns (-20 C), 2.279 ns (85 C); tt 1.446, ff 1.065, sf 1.797, fs 1.849 | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 723 mV (sf); 755-895 at the others | met, extracted |
+| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | tt 8.68, ss 9.05, ff 9.81, sf 8.71, fs 9.19 mV | met |
+| split over offset sigma (goal) | >= 4 | worst | 723 / 9.81 = 73.8 | met |
+| VM at the first word line after a one-cycle select from L3 | within 30 mV of VDD | all | 2.6-3.6 mV (VM 0.239-0.739 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
+| standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.4356 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; VM 0.944 V; 280.9 nA against 644.9 nA; precharge path 21.6 nA) | met, extracted |
+| vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; VM settles within 5 mV in 0.005 ms (ff) to 13.5 ms (ss, -20 C) | met, extracted |
+| hold margin at the kept level, 10 dies | >= 40 mV | all | @HOLD@ | @HOLDSTATE@ |
+| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.5, ss 221.3, ff 201.1, sf 224.1, fs 159.3 mV | met |
+| read energy | <= 4 pJ | tt | 3.05 pJ (the project's budget for the extracted column, 3.2 pJ, met) | met, extracted |
 | model's access time against the transistors | within 15% | | no model yet | pending |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.218 ns (on the schematic) | met on the schematic; extracted pending |
-| stretch: standby ratio | <= 0.3 | ff | 0.427 | unmet (stretch) |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.450 ns | met, extracted |
+| stretch: standby ratio | <= 0.3 | ff | 0.4356 | unmet (stretch) |
 | sequencer RTL bench | 0 failures | | 0 | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | | no flow yet | pending |
-| project row: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.397-0.440 ns after its word line | met |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.355-0.394 ns after its word line; write word line 0.775-0.806 ns wide | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.246, ss 0.411, ff 0.174, sf 0.319, fs 0.318 ns | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.124, ss 0.605, ff 1.363, sf 0.898, fs 0.873 ns | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 15.7, ss 15.8, ff 16.0, sf 17.3, fs 12.4 mV | met, extracted |
 
-Bench CPU, per run (R4 of the design review): wall minutes per run in that CI run, all benches sharing 8
-cores (`-j 8`); function, read, fast and write run two single-thread simulations side by side, so
-their CPU time is up to twice the wall time.
+Read energy at tt by block (`signoff sim signoff/lirsam.toml energy --corner tt`, extracted column,
+branch read2 of 2026-12-25, commit 3eb5696): ctrl 1.173, sense amplifiers 0.830, output latches and
+Q drivers 0.545 (0.23 of it the 20 fF Q loads), precharge 0.344, row decoder 0.137, columns, write
+drivers and header drivers about 0; total 3.03 pJ (the read bench in CI: 3.05 pJ). At the high supply
+the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.00 pJ in CI); the row holds at typical only.
 
-| bench | corners x dies | minutes per run |
-|---|---|---|
-| function | tt | 18.0 |
-| read | ff, fs, sf, ss (-20 C twice: the corner and its `at` temperature), ss at 85 C, tt | 8.1-8.8; ss at 85 C 13.1 |
-| fast | tt | 8.0 |
-| wake | all five | 2.4-2.8 |
-| write | sf x 10 | 7.5 |
-| hold | all five x 10 | 0.7-1.1 |
-| rnm | all five x 10 | 0.1-0.2 |
-| standby | ff | 1.5 |
-| saoffset | all five x 50 | under 0.1 |
-| seqsim | none | under 0.1 |
+Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU):
+`make write-corners` on commit 824159a (the read path before the 8-cell replica; the write's word
+line was kept at its width since), started 2026-12-25 13:12 UTC: tt 10 dies and ss 10 dies, 0
+cells wrong on every die (slowest flip tt 0.247-0.273 ns, ss 0.410-0.458 ns; narrowest write word
+line tt 0.606 ns, ss 0.970 ns); ff 1 die, 0 cells wrong, and fs none: the run was stopped to leave
+the cores to the CI run. ff and fs stay on the pending list.
 
-The whole `signoff run` took 32 minutes (its spec check 1,914 s) and the whole `.ci/run` 38 minutes,
-pytest included, within the 45 minutes that the design review (R4) asks of the sign-off run.
+Crossings (each block's shortest bench at six crossings of process, supply and temperature): the
+table and its findings are in `doc/crossings.md` (run of commit 61e138d, before the read-path
+repairs were merged; not rerun since).
+
+## Bench CPU
+
+CPU minutes per bench in the CI run above, from each command bench's own `cpu_s` figure (its ngspice
+runs' user and system CPU) and GNU time over each whole `signoff run`; made by `python3 -m
+lirsam.cputable` from that run's log and folders (generated; the read bench printed no cpu_s then,
+so it is in the last line with the plain decks):
+
+| bench | runs | CPU minutes in all | CPU minutes per run |
+|---|---|---|---|
+| function | 5 | 93.7 | 16.6-23.3 |
+| write | 10 | 65.8 | 6.1-6.9 |
+| hold | 32 (of 50; 18 stopped early, see above) | 28.3 | 0.8-1.3 |
+| wake | 5 | 12.4 | 2.3-2.7 |
+| entry | 5 | 11.3 | 2.1-2.4 |
+| rnm | 50 | 8.5 | 0.1-0.2 |
+| fast | 1 | 7.4 | 7.4 |
+| standby | 1 | 1.4 | 1.4 |
+| read (7 runs: ss at -20 C twice), saoffset (250 runs), the planted fault's 50 rnm runs, signoff itself | | 83.8 | read about 7 a run |
+| whole `signoff run` of signoff/lirsam.toml | 1 | 312.5 | 47.0 minutes of wall |
+| whole `signoff run` of signoff/column.toml | 1 | 0.5 | 0.2 minutes of wall |
+| whole `.ci/run` (pytest 3.5 minutes of wall included) | 1 | 316.4 | 50.7 minutes of wall |
+
+**Over budget.** The design review (R10) asks `.ci/run` to stay under 45 minutes on 8 cores, aiming
+at 30 minutes and 240 core-minutes: this run took 50.7 minutes and 316 core-minutes, and with all 50
+hold runs completing it would take about 15 core-minutes more. Where it goes: the function bench at
+every corner (94), the 10 write dies (66) and the read bench (about 50). The write bench's 10 dies
+start last (signoff runs the project's own rows after the locked ones), so the run ends on a tail
+of a few processes. It stands on the pending list (ci-time), with what was tried.
 
 ## Commands
 

@@ -233,3 +233,32 @@ The table and its findings are in "Lirsam: crossings outside the sign-off corner
   start), so every input latch is transparent at the operating point; the standby DC sweep holds WE
   high too. The read deck at ss, -20 C then converges by dynamic gmin stepping (hand run of 12:59 UTC:
   access 2.344 ns, 0 errors, on the drawn column).
+
+## Read energy and bitline overshoot on the extracted column (design review R8, R9)
+Runs: `signoff sim signoff/lirsam.toml read --corner C --at temp=T` and `... energy --corner tt` on
+the extracted column, branch read2 of 2026-12-25 13:00-14:00 UTC (commits d02e2d5 to 3eb5696).
+- Seen: with the drawn column the read energy at tt rose to 3.30 pJ (bitlines of 18 fF, not 11) and
+  the bitlines still rose 0.10 V above VDDA at tt.
+- Cause of the overshoot: the precharge release alone. As PCH_N rises the floating bitlines go from
+  1.200 to 1.286 V within 90 ps, before any word line opens: the precharge PMOS's channel charge and
+  overlap coupling; the first cut's 0.6/0.4 pair and 0.3/0.3 equaliser put 0.10 V (tt) to 0.14 V (ff)
+  on an 18 fF bitline.
+- Failed: smaller precharge devices alone. 0.3/0.13 with a 0.15/0.13 equaliser left 29 mV at tt and
+  51 mV at ff, and leaked 3.0 nA a column at ff, 85 C (too much for the standby ratio); 0.4/0.2
+  without the equaliser left 35 and 64 mV.
+- Fix: precharge 0.4/0.2, no equaliser, and a 0.2/0.2 dummy PMOS per bitline (source and drain on the
+  bitline) on the complement of PCH_N, made by a local inverter in prech (which gains a VSS pin): 12-17
+  mV over VDDA at every corner (CI), against a project row of 20 mV.
+- Energy, 3.30 -> 3.03 pJ at tt: the replica pulls with 8 cells (was 4), which closes the word line at
+  a lower split (1013 -> 854 mV at tt); smaller Q, SAE and PCH_N drivers.
+- Failed: the faster replica shortened a write's word line by 7 ps at sf (0.785 against 0.792 ns).
+  Fix: the four added replica cells pull only in reads (their inverter input is /WE), and the
+  write-only replica sense's NMOS is 1.0 um (was 0.74), so it trips lower: 0.7925 ns.
+
+## The die deck on KLU in CI
+- Failed: in the CI run of 2026-12-25 13:55 UTC (fresh clone of commit 21673a1), 18 of the 50 hold
+  runs stopped: KLU printed "singular matrix: check node xcol0.xh_b2" (a header node of the extracted
+  column that floats in the active state) during the wake transient of some mismatch dies; the runner
+  refuses such a run. The hand runs had passed (nominal dies).
+- Fix: the die deck runs on Sparse (benches/die.sp), as the standby DC sweep already did; confirmed by
+  `signoff sim signoff/lirsam.toml hold --corner tt,ss,ff,sf,fs --samples 10` on commit c6132ba.
