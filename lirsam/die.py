@@ -250,6 +250,7 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets) -> StepResult
                       mean("vpch#branch", *before))
 
 
+# One thread: spice.run writes the kit's .spiceinit with `set num_threads=1` beside every deck.
 def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str) -> dict[str, StepResult]:
     """Simulate STEPS in one ngspice run; raise SimulationError if it fails or a file is missing."""
     rundir = Path(setup.rundir)

@@ -425,6 +425,7 @@ def seq_netlist(root):
     return open(path).read().replace("$ROOT", root)
 
 
+# One thread: spice.run writes the kit's .spiceinit with `set num_threads=1` beside every deck.
 def run(env, text, name, tmax=spice.TMAX_RETRY):
     """Run one deck in the bench's folder through the project's runner (lirsam.spice.run: the
     kit's .spiceinit with one thread, PDK set, logs kept, errors fatal); returns the saved

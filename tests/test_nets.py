@@ -71,6 +71,7 @@ def test_ic_on_flat_names_takes(tmp_path):
     setup = spice.Setup.from_kit("tt", tmp_path, ROOT / "cells", [])
     text = (CASES / "col_flat.sp").read_text()
     col = nets.ColNets(text)
+    # one thread: spice.run writes .spiceinit with `set num_threads=1` beside the deck
     spice.run(_column_deck(setup, text, col, col.cell), tmp_path, "flat_ic")
     data = spice.read_wrdata(tmp_path / "column.txt")
     for r in range(16):
