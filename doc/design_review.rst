@@ -121,7 +121,7 @@ pending list).
      - one ngspice runner; KLU and one thread in every deck the project runs; the write bench in one
        run per die; the function bench's 0.1 ns runs at tt alone
      - GNU time over each ``signoff run`` and each command bench's cpu_s; the README's bench table
-     - unmet: 50.7 minutes of wall and 316 core-minutes against 45 minutes (aim 30 and 240) (CI); attempt recorded; pending: ci-time
+     - unmet: 50.7 minutes of wall and 316 core-minutes against 45 minutes (aim 30 and 240) (CI); the die deck's move to Sparse since adds about 27 core-minutes; attempt recorded; pending: ci-time
    * - R11
      - VM is a self-biased node with a second, collapsed solution; no run entered standby by transient
      - test

@@ -66,7 +66,7 @@ Every figure below is from one run unless it names another: `bash .ci/run` in a 
 ended SIGNOFF FAIL: 18 of the 50 hold runs stopped on a "singular matrix" warning of the KLU solver
 in the die deck (a floating header node of the extracted column); the die deck now runs on Sparse
 (commit c6132ba), and the hold figures below are from `signoff sim signoff/lirsam.toml hold
---corner tt,ss,ff,sf,fs --samples 10` on that commit (@HOLDRUN@). Every other row was met or is on
+--corner tt,ss,ff,sf,fs --samples 10 -j 8` on commit 1b6c624 (started 2026-12-25 14:44 UTC; all 50 dies ran, 55.7 CPU minutes on Sparse against 28.3 for 32 dies on KLU). Every other row was met or is on
 the pending list.
 
 **Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
@@ -87,7 +87,7 @@ drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 2
 | VM at the first word line after a one-cycle select from L3 | within 30 mV of VDD | all | 2.6-3.6 mV (VM 0.239-0.739 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
 | standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.4356 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; VM 0.944 V; 280.9 nA against 644.9 nA; precharge path 21.6 nA) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; VM settles within 5 mV in 0.005 ms (ff) to 13.5 ms (ss, -20 C) | met, extracted |
-| hold margin at the kept level, 10 dies | >= 40 mV | all | @HOLD@ | @HOLDSTATE@ |
+| hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 290.0, ss 205.2, ff 317.2, sf 331.3, fs 247.5 mV; kept L2 on every die, L1 at fs (where the settled L3 loses 504-510 cells of 512); no die rejected | met, extracted (hold run named above) |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.5, ss 221.3, ff 201.1, sf 224.1, fs 159.3 mV | met |
 | read energy | <= 4 pJ | tt | 3.05 pJ (the project's budget for the extracted column, 3.2 pJ, met) | met, extracted |
 | model's access time against the transistors | within 15% | | no model yet | pending |
@@ -141,7 +141,7 @@ so it is in the last line with the plain decks):
 
 **Over budget.** The design review (R10) asks `.ci/run` to stay under 45 minutes on 8 cores, aiming
 at 30 minutes and 240 core-minutes: this run took 50.7 minutes and 316 core-minutes, and with all 50
-hold runs completing it would take about 15 core-minutes more. Where it goes: the function bench at
+hold runs completing on Sparse it would take about 27 core-minutes more (about 344 in all). Where it goes: the function bench at
 every corner (94), the 10 write dies (66) and the read bench (about 50). The write bench's 10 dies
 start last (signoff runs the project's own rows after the locked ones), so the run ends on a tail
 of a few processes. It stands on the pending list (ci-time), with what was tried.
