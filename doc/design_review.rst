@@ -10,7 +10,7 @@ made it.
 
 Runs named below:
 
-- **CI**: ``bash .ci/run`` in a fresh clone of commit 21673a1, started 2026-12-25 13:55 UTC on 8 cores (50.7 minutes of wall; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on 18 hold runs stopped by a KLU warning, since mended: see R2's row and the README)
+- **CI**: ``bash .ci/run`` in a fresh clone of commit 21673a1, started 2026-12-25 13:55 UTC on 8 cores (50.7 minutes of wall; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on 18 hold runs stopped by a KLU warning, since mended by running the die deck on Sparse; its rerun, ``signoff sim signoff/lirsam.toml hold --corner tt,ss,ff,sf,fs --samples 10`` on commit c6132ba at 14:48 UTC, met hold_margin on all 50 dies, lowest 205.2 mV at ss)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 

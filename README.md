@@ -66,7 +66,7 @@ Every figure below is from one run unless it names another: `bash .ci/run` in a 
 ended SIGNOFF FAIL: 18 of the 50 hold runs stopped on a "singular matrix" warning of the KLU solver
 in the die deck (a floating header node of the extracted column); the die deck now runs on Sparse
 (commit c6132ba), and the hold figures below are from `signoff sim signoff/lirsam.toml hold
---corner tt,ss,ff,sf,fs --samples 10 -j 8` on commit 1b6c624 (started 2026-12-25 14:44 UTC; all 50 dies ran, 55.7 CPU minutes on Sparse against 28.3 for 32 dies on KLU). Every other row was met or is on
+--corner tt,ss,ff,sf,fs --samples 10 -j 8` on commit c6132ba (started 2026-12-25 14:48 UTC; all 50 dies ran, 55.7 CPU minutes on Sparse against 28.3 for 32 dies on KLU). Every other row was met or is on
 the pending list.
 
 **Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
