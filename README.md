@@ -9,7 +9,8 @@ trim keeps each die one level above the lowest level at which it retains its dat
 
 Everything here is hand-written: the cells are ngspice subcircuits of sg13_lv transistors, the
 sequencer is synthesisable SystemVerilog cosimulated with the transistors (ngspice d_cosim on
-Icarus), and the trim procedure is Python.
+Icarus), the column's layout is a KLayout Python script that places the kit's PCells and draws the
+wires, and the trim procedure is Python.
 
 ## Block diagram
 
