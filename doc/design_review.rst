@@ -77,7 +77,7 @@ pending list).
      - the ``write`` bench writes the checkerboard and its inverse through the real write drivers
        and the self-timed word line and checks every cell's nodes; load 0.15/0.15 for this margin
      - project row write_flips, 10 dies at sf in CI; ``make write-corners`` for tt, ss, ff, fs
-     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.355-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners`` on commit 824159a: tt and ss 10 dies each and ff 1 die, 0 cells wrong; ff's other dies and fs not run (pending: write-mismatch-corners)
+     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.355-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners``, 10 dies a corner: 0 cells wrong at tt and ss (commit 824159a) and at ff and fs (commit 9244582); slowest flip 0.458 ns (ss)
    * - C2
      - second review, case 2: the standby row trimmed at 1.32 V while production trims at 1.08 V
      - bug

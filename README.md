@@ -107,12 +107,19 @@ Q drivers 0.545 (0.23 of it the 20 fF Q loads), precharge 0.344, row decoder 0.1
 drivers and header drivers about 0; total 3.03 pJ (the read bench in CI: 3.05 pJ). At the high supply
 the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.00 pJ in CI); the row holds at typical only.
 
-Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU):
-`make write-corners` on commit 824159a (the read path before the 8-cell replica; the write's word
-line was kept at its width since), started 2026-12-25 13:12 UTC: tt 10 dies and ss 10 dies, 0
-cells wrong on every die (slowest flip tt 0.247-0.273 ns, ss 0.410-0.458 ns; narrowest write word
-line tt 0.606 ns, ss 0.970 ns); ff 1 die, 0 cells wrong, and fs none: the run was stopped to leave
-the cores to the CI run. ff and fs stay on the pending list.
+Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 6 CPU
+minutes a die): `make write-corners`, 10 dies a corner, 0 cells wrong on every die at every corner:
+tt and ss on commit 824159a (started 2026-12-25 13:12 UTC; the read path before the 8-cell replica,
+whose write word line kept its width), ff and fs on commit 9244582 (`make write-corners
+WRITE_CORNERS="ff fs"`, started 14:56 UTC).
+
+| corner | dies | cells wrong | slowest flip after its word line | narrowest write word line |
+|---|---|---|---|---|
+| tt | 10 | 0 | 0.247-0.273 ns | 0.606 ns |
+| ss | 10 | 0 | 0.410-0.458 ns | 0.970 ns |
+| ff | 10 | 0 | 0.184-0.193 ns | 0.446 ns |
+| fs | 10 | 0 | 0.270-0.323 ns | 0.786 ns |
+| sf (CI, row write_flips) | 10 | 0 | 0.355-0.394 ns | 0.775 ns |
 
 Crossings (each block's shortest bench at six crossings of process, supply and temperature): the
 table and its findings are in `doc/crossings.md` (run of commit 61e138d, before the read-path
