@@ -340,7 +340,7 @@ def standby_dc(env, level, pattern, name):
     """The standby state of the whole macro at LEVEL holding PATTERN, settled from an unclamped
     DC solution (design review R13), as the die bench does: the sequencer's six nets held at
     their standby values by bench sources (no cosimulated sequencer: d_cosim allows one
-    transient a process, and this is a DC run), RST_N low, every other input low; bench clamps
+    transient a process, and this is a DC run), RST_N low, WE high, every other input low; bench clamps
     (the tester's write, not part of the macro) tie each cell's 0-node to VSS and its 1-node to
     VM with 10^-x S, and one DC sweep of x from 4 to 16 opens them, each point starting from the
     one before. Its last point is the settled standby: every cell node, VM and the bitlines.
