@@ -5,6 +5,10 @@
 #   make layout-png  doc/col_layout.png from that GDS
 #   make test   what CI runs: the Python tests, then `signoff run` over every bench and corner,
 #               then the list of what is still pending
+#   make datasheet RUN="..."  doc/datasheet.md and doc/plots/ from the last `make test` run's folders
+#               (lirsam/datasheet.py; RUN names that run: commit and date); installs matplotlib
+#               into build/venv
+#   make area   the drawn column's area (from the column's sign-off run) and the macro's estimate
 #   make write-corners  the write bench with mismatch (10 dies) at tt, ss, ff and fs, the corners
 #               that CI's row write_flips (sf) leaves out; about 5 CPU-minutes a die, 40 dies, so not in CI:
 #               its results are recorded in the README
@@ -21,7 +25,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all sim test pytest signoff-run pending write-corners clean layout layout-png
+.PHONY: all sim test pytest signoff-run pending write-corners clean layout layout-png datasheet area
 
 all: cosim
 
@@ -64,6 +68,23 @@ write-corners: cosim layout
 	@mkdir -p build; rc=0; $(SIGNOFF) sim $(CONFIG) write --corner $(shell echo $(WRITE_CORNERS) | tr ' ' ,) \
 	  --samples 10 -j $(WRITE_JOBS) --out build/write-corners > build/write-corners.log 2>&1 || rc=$$?; \
 	  cat build/write-corners.log; exit $$rc
+
+VENV_PY := build/venv/bin/python
+
+$(VENV_PY):
+	$(PYTHON) -m venv build/venv
+	$(VENV_PY) -m pip install -q numpy pytest
+
+build/venv/.matplotlib: $(VENV_PY)
+	$(VENV_PY) -m pip install -q matplotlib
+	touch $@
+
+datasheet: build/venv/.matplotlib
+	@test -n "$(RUN)" || { echo 'make datasheet: give RUN="the run that made the figures (commit, date)"'; exit 2; }
+	$(VENV_PY) -m lirsam.datasheet --run "$(RUN)"
+
+area:
+	$(PYTHON) -m lirsam.area
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
         raise ValueError("the wake starts from the inverse checkerboard's standby at its own level")
     cyc = macro.phase_b_cycles(level, words)
     saves = ["v(clk)", "v(xtop.vm)", "v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
-             "v(sarm)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
+             "v(sarm)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
     text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9),
                              settled=standby.values)
     w = macro.run(env, text, f"wake_{tag}")

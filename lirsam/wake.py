@@ -8,13 +8,27 @@ Prints: vm_gap_mv (|VDD - VM| when the first word line crosses VDD/2 after the w
 as vm_at_wl_v), drift_mv (VM's
 drift over the unclocked check; design review R4), vm_standby_v (VM at the wake edge), wake_wl_max_v
 (highest word line during the wake cycle, R1), lost_cells (cells lost in the settled standby),
-errors (bits wrong in the reads and the checks), cpu_s.
+errors (bits wrong in the reads and the checks), wake_energy_pj (the energy that waking costs: drawn
+from VDD and VDDA over the wake cycle, edge to edge, less the same over the clocked standby cycle
+before it; it recharges VM from L3 and the floated bitlines, the deepest level's worst case),
+cpu_s.
 """
 import sys
+
+import numpy as np
 
 from lirsam import macro, spice
 from lirsam.function import check_wake
 from lirsam.read import crossing
+
+
+def cycle_energy(w, edges, k, env):
+    """Energy drawn from VDD and VDDA between edges k and k+1 (the sources' currents flow into
+    their + node, so the supplied power is -V * I)."""
+    t = w["time"]
+    m = (t >= edges[k]) & (t <= edges[k + 1])
+    p = -(env["vdd"] * w["i(vvdd)"][m] + env["vdda"] * w["i(vvdda)"][m])
+    return float(np.trapezoid(p, t[m]))
 
 
 def main():
@@ -35,6 +49,7 @@ def main():
     # "within 30 mV of VDD" is a distance: VM can sit a little above VDD here (the header gate's
     # falling edge couples into VM), so the figure is |VDD - VM| and VM itself is printed beside it
     gap = abs(vdd - vm_at) * 1e3
+    e_wake = cycle_energy(w, edges, macro.B_WAKE, env) - cycle_energy(w, edges, macro.B_HOLD, env)
     for line in log:
         print("#", line)
     print(f"# first word line at VDD/2 {(first - edges[macro.B_WAKE + 1]) * 1e9:.3f} ns after the first allowed edge")
@@ -45,6 +60,7 @@ def main():
     print(f"errors = {errors}")
     print(f"vm_at_wl_v = {vm_at:.4f}")
     print(f"vm_gap_mv = {gap:.3f}")
+    print(f"wake_energy_pj = {e_wake * 1e12:.3f}")
     print(spice.cpu_figure())
 
 
