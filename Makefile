@@ -72,7 +72,7 @@ write-corners: cosim layout
 VENV_PY := build/venv/bin/python
 
 $(VENV_PY):
-	$(PYTHON) -m venv build/venv
+	$(PYTHON) -m venv --system-site-packages build/venv
 	$(VENV_PY) -m pip install -q numpy pytest
 
 build/venv/.matplotlib: $(VENV_PY)
