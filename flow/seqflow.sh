@@ -1,0 +1,68 @@
+#!/usr/bin/env bash
+# seqflow: the sequencer (rtl/seq.sv) from RTL to GDS on ihp-sg13g2 with OpenROAD-flow-scripts,
+# the kit's KLayout DRC on the final GDS, and the routed result timed by OpenSTA at the slow and
+# fast corners. Prints the bench's figures as "name = value"; exits non-zero if any step fails.
+#   usage: flow/seqflow.sh [FOLDER]   (default: $SIGNOFF_DIR under signoff, else build/flow)
+# Steps: synth, floorplan, place, cts, route, finish (make, from ORFS at $FLOW_HOME, used where it
+# lies), then DRC (main and extra rules, no density: a block without fill, one thread), then
+# flow/sta.tcl. Logs: FOLDER/logs, FOLDER/drc, FOLDER/sta.log.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+out=${1:-${SIGNOFF_DIR:-$root/build/flow}}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+: "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts) is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+python_kl=${PYTHON_EXE:-python3}            # needs the klayout module (DRC)
+
+res=$out/results/ihp-sg13g2/seq/base
+drc_dir=$out/drc
+# every run starts clean: no result of an earlier run can stand in for this one's
+rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$drc_dir" "$out/sta.log"
+
+echo "# seqflow: ORFS in $out (log: $out/flow.log)"
+( cd "$out" && make --no-print-directory -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=1 finish ) > "$out/flow.log" 2>&1 \
+  || { tail -n 40 "$out/flow.log"; echo "seqflow: the flow failed (see $out/flow.log)" >&2; exit 1; }
+for f in 6_final.odb 6_final.gds 6_final.spef; do
+  [ -s "$res/$f" ] || { echo "seqflow: the flow left no $f" >&2; exit 1; }
+done
+
+echo "# seqflow: KLayout DRC, the kit's deck on one thread (log: $drc_dir/drc.log)"
+mkdir -p "$drc_dir"
+rc=0
+"$python_kl" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$res/6_final.gds" \
+  --topcell=seq --run_dir="$drc_dir" --mp=1 --density_thr=1 --no_density > "$drc_dir/drc.log" 2>&1 || rc=$?
+# run_drc.py exits 1 on violations too: the count comes from its report, which must be there and
+# read; a missing or unreadable report fails the bench, it is never 0 violations
+"$python_kl" - "$drc_dir" "$rc" <<'PY'
+import glob, sys
+import klayout.rdb as rdb
+folder, rc = sys.argv[1], int(sys.argv[2])
+reports = sorted(glob.glob(folder + "/*_full.lyrdb")) or sorted(glob.glob(folder + "/*.lyrdb"))
+if len(reports) != 1:
+    sys.exit(f"seqflow: DRC left {len(reports)} reports in {folder} (exit {rc}), expected one")
+db = rdb.ReportDatabase("drc")
+db.load(reports[0])
+if db.num_items() == 0 and rc != 0:
+    sys.exit(f"seqflow: DRC exited {rc} with an empty report {reports[0]}")
+cats = {}
+for item in db.each_item():
+    name = db.category_by_id(item.category_id()).name()
+    cats[name] = cats.get(name, 0) + 1
+for name, n in sorted(cats.items()):
+    print(f"# drc {name}: {n}")
+print(f"drc_violations = {db.num_items()}")
+PY
+
+echo "# seqflow: OpenSTA on the routed result, slow and fast (log: $out/sta.log)"
+SEQ_RESULTS=$res SEQ_SDC="$root/flow/constraint.sdc" \
+  openroad -no_init -no_splash -exit "$root/flow/sta.tcl" > "$out/sta.log" 2>&1 \
+  || { tail -n 20 "$out/sta.log"; echo "seqflow: timing failed (see $out/sta.log)" >&2; exit 1; }
+grep -E '^(# |[a-z_]+ = )' "$out/sta.log"
+
+# CPU of every step above (this shell's finished children: make, openroad, yosys, klayout)
+times > "$out/times.txt"   # a builtin, redirected: not a subshell, so its children are ours
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/);
+  printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$out/times.txt"

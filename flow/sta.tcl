@@ -1,0 +1,55 @@
+# The bench's own timing of the routed sequencer (flow/seqflow.sh): OpenSTA in OpenROAD on the
+# final database with the flow's extracted parasitics (OpenRCX, the platform's rules), the kit's
+# slow and fast Liberty, and the committed SDC (5% derate, propagated clock).
+# Prints: setup_slack_ns and hold_slack_ns, the worst over both corners (recovery and removal of
+# the reset included), clk_to_out_ns (the latest CLK-to-output arrival at the slow corner, late
+# derate included), and the cell count.
+set res $::env(SEQ_RESULTS)
+set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+set sta_recovery_removal_checks_enabled 1
+
+define_corners slow fast
+read_liberty -corner slow $lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_db $res/6_final.odb
+read_sdc $::env(SEQ_SDC)
+set_propagated_clock [all_clocks]
+read_spef -corner slow $res/6_final.spef
+read_spef -corner fast $res/6_final.spef
+
+puts "--- check_setup"
+check_setup -verbose
+report_checks -corner slow -path_delay max -fields {slew cap fanout} -digits 3
+report_checks -corner fast -path_delay min -fields {slew cap fanout} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+proc fmt {x} { return [format %.3f $x] }
+foreach corner {slow fast} {
+  puts "# $corner: setup [fmt [worst_slack -corner $corner -max]] ns,\
+    hold [fmt [worst_slack -corner $corner -min]] ns"
+}
+puts "setup_slack_ns = [fmt [worst_slack -max]]"
+puts "hold_slack_ns = [fmt [worst_slack -min]]"
+
+# CLK to each output at the slow corner: the arrival at the port of its latest path
+set worst -1e9
+foreach port [get_ports -filter "direction == output" *] {
+  set name [get_full_name $port]
+  set paths [find_timing_paths -to $port -path_delay max -corner slow]
+  if { [llength $paths] != 1 } { error "no timed path to output $name" }
+  set t [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+  puts "# clk to $name at slow: [fmt $t] ns"
+  if { $t > $worst } { set worst $t }
+}
+puts "clk_to_out_ns = [fmt $worst]"
+
+# cells that do something (fill and physical-only cells aside)
+set n 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set m [$inst getMaster]
+  if { [$m isFiller] || [string match "*fill*" [$m getName]] } { continue }
+  incr n
+}
+set die [[ord::get_db_block] getDieArea]
+puts "cells = $n"
+puts "die_um2 = [format %.0f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
