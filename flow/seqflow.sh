@@ -57,10 +57,10 @@ print(f"drc_violations = {db.num_items()}")
 PY
 
 echo "# seqflow: OpenSTA on the routed result, slow and fast (log: $out/sta.log)"
-SEQ_RESULTS=$res SEQ_SDC="$root/flow/constraint.sdc" \
+SEQ_RESULTS=$res SEQ_OUT=$out SEQ_SDC="$root/flow/constraint.sdc" \
   openroad -no_init -no_splash -exit "$root/flow/sta.tcl" > "$out/sta.log" 2>&1 \
   || { tail -n 20 "$out/sta.log"; echo "seqflow: timing failed (see $out/sta.log)" >&2; exit 1; }
-grep -E '^(# |[a-z_]+ = )' "$out/sta.log"
+grep -E '^(# |[a-z0-9_]+ = )' "$out/sta.log"
 
 # CPU of every step above (this shell's finished children: make, openroad, yosys, klayout)
 times > "$out/times.txt"   # a builtin, redirected: not a subshell, so its children are ours

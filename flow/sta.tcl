@@ -1,6 +1,7 @@
 # The bench's own timing of the routed sequencer (flow/seqflow.sh): OpenSTA in OpenROAD on the
-# final database with the flow's extracted parasitics (OpenRCX, the platform's rules), the kit's
-# slow and fast Liberty, and the committed SDC (5% derate, propagated clock).
+# final database, the kit's slow and fast Liberty, and the committed SDC (5% derate, propagated
+# clock). Parasitics: OpenRCX with the platform's rules, scaled 11% up for the slow corner and 11%
+# down for the fast one, as sign-off takes IHP's RC corners (about 11% from nominal).
 # Prints: setup_slack_ns and hold_slack_ns, the worst over both corners (recovery and removal of
 # the reset included), clk_to_out_ns (the latest CLK-to-output arrival at the slow corner, late
 # derate included), and the cell count.
@@ -14,8 +15,14 @@ read_liberty -corner fast $lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $res/6_final.odb
 read_sdc $::env(SEQ_SDC)
 set_propagated_clock [all_clocks]
-read_spef -corner slow $res/6_final.spef
-read_spef -corner fast $res/6_final.spef
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+adjust_rc -res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11
+write_spef $::env(SEQ_OUT)/rc_max.spef
+adjust_rc -res_factor 0.89 -cc_factor 0.89 -gndc_factor 0.89
+write_spef $::env(SEQ_OUT)/rc_min.spef
+read_spef -corner slow $::env(SEQ_OUT)/rc_max.spef
+read_spef -corner fast $::env(SEQ_OUT)/rc_min.spef
 
 puts "--- check_setup"
 check_setup -verbose
