@@ -4,7 +4,7 @@
 # down for the fast one, as sign-off takes IHP's RC corners (about 11% from nominal).
 # Prints: setup_slack_ns and hold_slack_ns, the worst over both corners (recovery and removal of
 # the reset included), clk_to_out_ns (the latest CLK-to-output arrival at the slow corner, late
-# derate included), and the cell count.
+# derate included), the cell count, Liberty limit violations and the die area.
 set res $::env(SEQ_RESULTS)
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set sta_recovery_removal_checks_enabled 1
@@ -24,8 +24,9 @@ write_spef $::env(SEQ_OUT)/rc_min.spef
 read_spef -corner slow $::env(SEQ_OUT)/rc_max.spef
 read_spef -corner fast $::env(SEQ_OUT)/rc_min.spef
 
+# every endpoint timed, every clock and port constrained, no loop: check_setup returns 1 when clean
 puts "--- check_setup"
-check_setup -verbose
+if { ![check_setup -verbose] } { error "check_setup: the constraints leave paths untimed (above)" }
 report_checks -corner slow -path_delay max -fields {slew cap fanout} -digits 3
 report_checks -corner fast -path_delay min -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
@@ -59,4 +60,7 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 set die [[ord::get_db_block] getDieArea]
 puts "cells = $n"
+# Liberty's limits (IHP: fanout 8, clocks too), both corners
+puts "electrical_violations = [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]\
+  + [sta::max_fanout_violation_count]}]"
 puts "die_um2 = [format %.0f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
