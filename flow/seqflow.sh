@@ -4,8 +4,8 @@
 # fast corners. Prints the bench's figures as "name = value"; exits non-zero if any step fails.
 #   usage: flow/seqflow.sh [FOLDER]   (default: $SIGNOFF_DIR under signoff, else build/flow)
 # Steps: synth, floorplan, place, cts, route, finish (make, from ORFS at $FLOW_HOME, used where it
-# lies), then DRC (main and extra rules, no density: a block without fill, one thread), then
-# flow/sta.tcl. Logs: FOLDER/logs, FOLDER/drc, FOLDER/sta.log.
+# lies), then the RTL bench (benches/seqsim) on the routed netlist, then DRC (main and extra rules, no density: a block without fill, one thread), then
+# flow/sta.tcl. Logs: FOLDER/flow.log and logs/, gates/, drc/, sta.log.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -19,7 +19,7 @@ python_kl=${PYTHON_EXE:-python3}            # needs the klayout module (DRC)
 res=$out/results/ihp-sg13g2/seq/base
 drc_dir=$out/drc
 # every run starts clean: no result of an earlier run can stand in for this one's
-rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$drc_dir" "$out/sta.log"
+rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/gates" "$drc_dir" "$out/sta.log"
 
 echo "# seqflow: ORFS in $out (log: $out/flow.log)"
 ( cd "$out" && make --no-print-directory -f "$FLOW_HOME/Makefile" \
@@ -28,6 +28,21 @@ echo "# seqflow: ORFS in $out (log: $out/flow.log)"
 for f in 6_final.odb 6_final.gds 6_final.spef; do
   [ -s "$res/$f" ] || { echo "seqflow: the flow left no $f" >&2; exit 1; }
 done
+
+echo "# seqflow: the RTL bench on the routed netlist (Icarus, the kit's cell models, zero delay)"
+cells_v=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+mkdir -p "$out/gates"
+# -gno-specify: timing is OpenSTA's business below (Icarus says 'sorry' to the models' specify paths)
+iverilog -g2012 -gno-specify -s seq_tb -o "$out/gates/seq_tb.vvp" "$root/benches/seqsim/seq_tb.sv" \
+  "$res/6_final.v" "$cells_v/sg13g2_stdcell.v" "$cells_v/sg13g2_udp.v" > "$out/gates/compile.log" 2>&1 \
+  || { tail -n 20 "$out/gates/compile.log"; echo "seqflow: the routed netlist did not compile" >&2; exit 1; }
+vvp -n "$out/gates/seq_tb.vvp" > "$out/gates/sim.log" 2>&1 \
+  || { tail -n 20 "$out/gates/sim.log"; echo "seqflow: the gate-level bench did not run" >&2; exit 1; }
+gate_line=$(grep -E '^failures = [0-9]+$' "$out/gates/sim.log" || true)
+[ -n "$gate_line" ] || { echo "seqflow: the gate-level bench printed no failure count" >&2; exit 1; }
+echo "# routed netlist, RTL bench: $gate_line"
+[ "$gate_line" = "failures = 0" ] \
+  || { head -n 20 "$out/gates/sim.log"; echo "seqflow: the routed netlist fails the RTL bench" >&2; exit 1; }
 
 echo "# seqflow: KLayout DRC, the kit's deck on one thread (log: $drc_dir/drc.log)"
 mkdir -p "$drc_dir"
@@ -60,7 +75,7 @@ echo "# seqflow: OpenSTA on the routed result, slow and fast (log: $out/sta.log)
 SEQ_RESULTS=$res SEQ_OUT=$out SEQ_SDC="$root/flow/constraint.sdc" \
   openroad -no_init -no_splash -exit "$root/flow/sta.tcl" > "$out/sta.log" 2>&1 \
   || { tail -n 20 "$out/sta.log"; echo "seqflow: timing failed (see $out/sta.log)" >&2; exit 1; }
-grep -E '^(# |[a-z0-9_]+ = )' "$out/sta.log"
+grep -E '^(# |[a-z_]+ = )' "$out/sta.log"
 
 # CPU of every step above (this shell's finished children: make, openroad, yosys, klayout)
 times > "$out/times.txt"   # a builtin, redirected: not a subshell, so its children are ours

@@ -4,7 +4,7 @@
 # down for the fast one, as sign-off takes IHP's RC corners (about 11% from nominal).
 # Prints: setup_slack_ns and hold_slack_ns, the worst over both corners (recovery and removal of
 # the reset included), clk_to_out_ns (the latest CLK-to-output arrival at the slow corner, late
-# derate included), the cell count, Liberty limit violations and the die area.
+# derate included); as comments, the cell count, die size and Liberty limit violations.
 set res $::env(SEQ_RESULTS)
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set sta_recovery_removal_checks_enabled 1
@@ -59,8 +59,8 @@ foreach inst [[ord::get_db_block] getInsts] {
   incr n
 }
 set die [[ord::get_db_block] getDieArea]
-puts "cells = $n"
+puts "# cells: $n, die [format %.1f [ord::dbu_to_microns [$die dx]]] x\
+  [format %.1f [ord::dbu_to_microns [$die dy]]] um"
 # Liberty's limits (IHP: fanout 8, clocks too), both corners
-puts "electrical_violations = [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]\
-  + [sta::max_fanout_violation_count]}]"
-puts "die_um2 = [format %.0f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
+puts "# Liberty limit violations: slew [sta::max_slew_violation_count],\
+  capacitance [sta::max_capacitance_violation_count], fanout [sta::max_fanout_violation_count]"
