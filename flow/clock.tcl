@@ -11,8 +11,8 @@ foreach cell [get_cells *] {
   }
 }
 if { [llength $inner] != 5 } { error "clock.tcl: expected the 5 inner flops, found [llength $inner]" }
-set buf [insert_buffer -buffer_cell sg13g2_buf_4 -net clk -load_pins $inner \
-  -buffer_name clkbuf_core -net_name clk_core]
+insert_buffer -buffer_cell sg13g2_buf_4 -net clk -load_pins $inner \
+  -buffer_name clkbuf_core -net_name clk_core
 # insert_buffer makes the names unique (clk_core8): give them back the names CTS_ARGS uses
 set block [ord::get_db_block]
 foreach net [$block getNets] {
