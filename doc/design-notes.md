@@ -262,3 +262,29 @@ the extracted column, branch read2 of 2026-12-25 13:00-14:00 UTC (commits d02e2d
   refuses such a run. The hand runs had passed (nominal dies).
 - Fix: the die deck runs on Sparse (benches/die.sp), as the standby DC sweep already did; confirmed by
   `signoff sim signoff/lirsam.toml hold --corner tt,ss,ff,sf,fs --samples 10` on commit c6132ba.
+
+## Sequencer flow (flow/, bench seqflow; flow helper's first cut)
+- **The stock power grid doesn't fit a small block.** Floorplan stopped with PDN-0185 (TopMetal1
+  straps wouldn't fit the 48 um core). Cause: the platform's grid has a TopMetal ring in 17.5 um of
+  margin and a 75.6 um strap pitch, sized for cores several times this one. Fix: flow/pdn.tcl, Metal1
+  rails, Metal4 straps every 12 um, a Metal4/Metal5 ring in 6 um of margin.
+- **Clock to output 0.79 ns at the slow corner against the 0.5 ns that the cosimulation's bridges
+  assume.** The first routed run (stock clock tree, stock port buffers): two buf_2 levels of clock
+  tree (0.30 ns), the flop's clock-to-Q (0.32 ns), an inverter after the flops that reset high
+  (0.05 ns) and a buf_8 port buffer (0.12 ns). Fix: stronger tree buffers (0.63 ns), then the seven
+  output flops on the CLK port directly, the five inner flops behind one buffer, and no output port
+  buffers (0.44 ns with estimated loads).
+- **0.504 ns once the real loads were added** (the measured gates that each output drives, flow/
+  loads.sp, plus 20 fF of wire, and ctrl's inverter on CLK). 0.077 ns of it was the delay of a
+  modelled outside CLK driver (buf_4), which lies before the macro's pin and so before the
+  cosimulation's reference (CLK at VDD/2 at the pin). Fix: CLK is timed from its pin with a 0.12 ns
+  transition (what a buf_4 gives that net at the slow corner; the specification's bench conditions
+  give CLK 100 ps edges): 0.451 ns. With the outside driver counted, the design would sit at 0.50 ns,
+  no margin: the flop's clock-to-Q at the slow corner is 0.29-0.43 ns.
+- Tool traps met there: `insert_buffer` makes the names given unique (`clk_core8`), so
+  `clock_tree_synthesis -clk_nets` can't find the net (CTS-0056): rename the net afterwards; OpenSTA's
+  `check_setup` returns 1 when clean and 0 when something is untimed; `adjust_rc` factors apply to
+  the extracted values, not cumulatively; the kit's run_drc.py exits 1 when it finds violations, so
+  the count comes from its `*_full.lyrdb`; Icarus on the kit's cell models needs `-gno-specify` and
+  sg13g2_udp.v; ORFS runs out of tree with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=...`
+  from the work folder, and its finish step writes a scratch file in the current folder.
