@@ -100,11 +100,11 @@ class Bench:
     rows: tuple[str, ...] = ()  # rows of spec/values.csv to read (mismatch statistics)
 
 
-# Command benches that write their own decks name the cells' inner nets as in the schematic
-# (xcolN.xcW.q); the extracted column calls them xcW_q, so on the drawn column their .ic and clamps
-# miss (design review R14, being fixed elsewhere). Until then they simulate the schematic column.
-WHY_SCHEMATIC = ("the command benches' own decks name the column's inner nets as in the schematic "
-                 "(design review R14), so they simulate the schematic column")
+# Every bench runs on the netlists that sign-off uses: the drawn and extracted column where col has
+# its layout key. (The first run of this table simulated hold and read on the schematic column,
+# whose inner nets their decks then named; lirsam.nets names them for either netlist since, design
+# review R14.) A bench given schematic=True would run with --schematic, for the reason below.
+WHY_SCHEMATIC = "no bench needs the schematic column"
 
 BENCHES = [
     Bench("rnm", "signoff/lirsam.toml", True, ("snm_mv",),
@@ -112,8 +112,7 @@ BENCHES = [
     Bench("hold", "signoff/lirsam.toml", True,
           ("snm_mv", "kept_level", "vm_kept_v", "rejected", "vm_l3_v", "l3_pass", "vm_l2_v", "l2_pass",
            "vm_l1_v", "l1_pass"),
-          (Bar("snm_mv", "min", 40, "row hold_margin"), Bar("rejected", "eq", 0, "trim")),
-          schematic=True),
+          (Bar("snm_mv", "min", 40, "row hold_margin"), Bar("rejected", "eq", 0, "trim"))),
     Bench("column", "signoff/column.toml", True, ("vm_standby_v", "vm_gap_mv"),
           (Bar("vm_gap_mv", "max", 30, "row column_vm_restore"),), samples=None),
     Bench("wdrv", "signoff/lirsam.toml", True,
@@ -141,7 +140,7 @@ BENCHES = [
     Bench("read", "signoff/lirsam.toml", True, ("access_ns", "split_mv", "energy_pj", "errors"),
           (Bar("access_ns", "max", 3.2, "row read_access"), Bar("split_mv", "min", 90, "row bl_split, stretch"),
            Bar("errors", "eq", 0, "bench")),
-          samples=None, schematic=True, macro=True, last=2),
+          samples=None, macro=True, last=2),
 ]
 BY_NAME = {b.name: b for b in BENCHES}
 
