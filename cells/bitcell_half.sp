@@ -11,11 +11,7 @@ XMP OUT IN VM VDDA sg13_lv_pmos w=0.15u l=0.15u ad=0.036p as=0.036p pd=0.78u ps=
 * 3.3 in W, 4.1 in W/L (budget >= 2.5): nominal read margin 203 mV at fs, 1.08 V, 85 C (rnm
 * bench without mismatch: signoff sim signoff/lirsam.toml rnm --corner fs --samples 0).
 * L stays at 0.13: sg13_lv NMOS leak more at longer L (reverse short-channel effect).
-* Standby attempt (stretch row standby_ratio_30, attempt 2, schematic only): driver 0.30/0.13.
-* sg13_lv NMOS off current per um is least near W 0.2-0.5 (narrow-width effect: at ff, 1.32 V,
-* 85 C, VDS 0.944 V: 0.448 nA at W 0.15, 0.355 at 0.2, 0.431 at 0.3, 0.691 at 0.5), so W 0.3
-* cuts the driver's off current by 38% at the kept level; drive/access ratio 2.0 in W, 2.5 in W/L.
-XMN OUT IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+XMN OUT IN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
 * access: minimum width, L 0.16 for read margin (the plan's 0.16-0.18 range)
 XMA BL WL OUT VSS sg13_lv_nmos w=0.15u l=0.16u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 .ends bitcell_half

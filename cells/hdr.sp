@@ -18,15 +18,10 @@ XS3 A3 DCL_N3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u
 * Whole die (16 columns) at ff, 1.32 V, 85 C: L1/L2/L3 = 1.135 / 0.942 / 0.738 V (standby bench):
 * the plan's kept L2 <= 0.82 V is missed, the standby ratio is met (0.427). fs, 1.08 V, 85 C: L3
 * near 0.24 V loses cells, L2 retains on every die, so the trim keeps L1 there (hold bench).
-* Standby attempt (stretch row standby_ratio_30, attempt 3, second variant, schematic only): diodes
-* at L 1.0 (not 0.13; the first variant had L 0.3): a weaker diode drops more for the same array leakage (VSG grows with L/W through the
-* subthreshold slope, about n vT ln(7.7) = 90 mV a diode at 85 C, plus the longer device's
-* threshold), so each level sits lower and the kept L2 moves toward today's L3.
-* (combined run, third variant: the two diodes of path 2 alone at L 10, to place L2 nearer L3)
-XD11 VM VM A1 VDDA sg13_lv_pmos w=0.15u l=1.0u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XD21 B2 B2 A2 VDDA sg13_lv_pmos w=0.15u l=10u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XD22 VM VM B2 VDDA sg13_lv_pmos w=0.15u l=10u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XD31 B3 B3 A3 VDDA sg13_lv_pmos w=0.15u l=1.0u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XD32 C3 C3 B3 VDDA sg13_lv_pmos w=0.15u l=1.0u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XD33 VM VM C3 VDDA sg13_lv_pmos w=0.15u l=1.0u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD11 VM VM A1 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD21 B2 B2 A2 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD22 VM VM B2 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD31 B3 B3 A3 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD32 C3 C3 B3 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XD33 VM VM C3 VDDA sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 .ends hdr

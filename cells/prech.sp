@@ -17,15 +17,8 @@
 * still within 1 ns (benches/blocks/prech.sp on the extracted column: restore_ns 0.77 ns at ss,
 * -20 C and 0.80 ns at fs, 85 C without the equaliser); off current with both bitlines at 0.1 V
 * 1.1 nA a column at ff, 1.32 V, 85 C (first cut 0.57)
-* Standby attempt (stretch row standby_ratio_30, attempt 1): each precharge device is a stack of
-* two 0.8/0.2 PMOS, both on PCH_N: the same on-resistance as one 0.4/0.2 (twice W, twice L), and
-* in standby the off stack's middle node settles between VDDA and the bitline, so the upper device
-* sees a reverse VGS (gate at VDDA, source below it) and the two share the drop: off current cut
-* by the stack effect.
-XP1A P1M PCH_N VDDA VDDA sg13_lv_pmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
-XP1B BL PCH_N P1M VDDA sg13_lv_pmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
-XP2A P2M PCH_N VDDA VDDA sg13_lv_pmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
-XP2B BLB PCH_N P2M VDDA sg13_lv_pmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
+XP1 BL PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+XP2 BLB PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
 * no equaliser: each bitline is restored to VDDA by its own device (after a write, BL from 0 V,
 * within the time above); the first cut's 0.3/0.3 equaliser added 16% to PCH_N's load and a third
 * of the release kick
@@ -35,7 +28,6 @@ XP2B BLB PCH_N P2M VDDA sg13_lv_pmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u 
 XIP PCH PCH_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XIN PCH PCH_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 * dummies: half the precharge device's W at its L, source and drain on the bitline, gate on PCH
-* (attempt 1: half the bitline-side device of the stack, 0.4/0.2)
-XD1 BL PCH BL VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
-XD2 BLB PCH BLB VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+XD1 BL PCH BL VDDA sg13_lv_pmos w=0.2u l=0.2u ad=0.048p as=0.048p pd=0.88u ps=0.88u
+XD2 BLB PCH BLB VDDA sg13_lv_pmos w=0.2u l=0.2u ad=0.048p as=0.048p pd=0.88u ps=0.88u
 .ends prech
