@@ -56,11 +56,18 @@ the nominal die).
   gone in all but name: the die is kept practically at the lowest level that passed at 1.08 V,
   85 C. At fs the same L2 sits at 0.301 V against an L3 that loses its cells at 0.234 V.
 - The combination is a schematic figure: the driver and the diodes are devices of the drawn
-  column (a redraw), and the precharge stack fails the overshoot row (attempt 1).
+  column (a redraw), and the precharge stack more than doubles the release overshoot (attempt 1).
 
-Not run: hold margin of the last row's kept level at the other corners, vm_restore from the deeper
-L3 (0.58-0.62 V at ff instead of 0.74), vm_startup into the lower, weaker L2, read access at
-ss, -20 C with the 0.30 driver.
+The hold row on the last row's design, `signoff sim signoff/lirsam.toml hold --corner fs
+--schematic -j 2`, commit bec23a2, started 2026-12-25 17:10 UTC, stopped by hand once two dies had ended: die 1
+rejected (L2 at 0.295 V loses 240 cells, L3 506, only L1 passes: snm_mv -1000), die 2 stopped on a
+failed operating point (gmin and source stepping failed, "Transient op started"). So L2 placed near
+L3 does not retain on every die at fs: the row hold_margin fails, and the 0.3072 design is out.
+
+Not run: hold margin of 0936851's kept level (its fs L2, 0.475 V, is where today's is: 0.468 V in
+CI), vm_restore from the deeper L3 (0.58-0.62 V at ff instead of 0.74), vm_startup into the
+lower, weaker L2, read access at ss, -20 C with the 0.30 driver.
 
 Verdict: unmet. Best figure that keeps the plan's level steps: 0.3583 (schematic, commit 0936851);
-with the guard step collapsed: 0.3072 (schematic, commit bec23a2), still over 0.3.
+with the guard step collapsed: 0.3072 (schematic, commit bec23a2), still over 0.3, and it loses
+cells at L2 at fs (hold row fails). The cells are back to commit eb0d9df's in commit 74349fc.
