@@ -24,7 +24,8 @@ cell at VM 0.944 V: 0.737 against 1.942 nA) with a drive/access ratio of 1.3.
 ## Cost
 - Read margin: `signoff sim signoff/lirsam.toml rnm --corner fs --schematic --samples 0`
   (commit 1a43c9a): nominal 169.8 mV at fs, 1.08 V, 85 C (203 before; the plan aims at 200);
-  with the row's 10 dies (`... rnm --corner fs --schematic`): lowest 114.1 mV (159.3 in CI before),
+  with the row's 10 dies (`signoff sim signoff/lirsam.toml rnm --corner fs --schematic`, commit
+  1a43c9a): lowest 114.1 mV (159.3 in CI before),
   against the 100 mV bar: met, with 14 mV left.
 - Read current: the driver is in series with the access device in a read, so the bitline split is
   slower; not simulated (whole-macro read bench at ss, -20 C not run: the attempt misses the row).
