@@ -29,7 +29,7 @@ cell at VM 0.944 V: 0.737 against 1.942 nA) with a drive/access ratio of 1.3.
   against the 100 mV bar: met, with 14 mV left.
 - Read current: the driver is in series with the access device in a read, so the bitline split is
   slower; not simulated (whole-macro read bench at ss, -20 C not run: the attempt misses the row).
-- Write: easier (the driver does not fight the write). Area: the cell shrinks by 0.2 um of
+- Write: not weakened (the 0-node rises further against a weaker driver); not simulated. Area: the cell shrinks by 0.2 um of
   driver width a half-cell; the drawn column would need redrawing.
 
 Verdict: not adopted alone (0.40); its saving is kept in the combined run of attempt 3.
