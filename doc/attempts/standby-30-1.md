@@ -45,8 +45,8 @@ Cost (`signoff sim signoff/lirsam.toml prech --corner C`, block deck of one extr
 commit b98cf62 against dcb08ed, whose cells equal eb0d9df's): restore after a write 0.567 ns at ff
 (0.497 before), 0.878 ns at ss (0.782); release overshoot over_mv 78.6 mV at ff (31.0 before),
 59.5 mV at ss (17.6); blb_dip_mv 100.9 at ff (24.9): the dummies, half the bitline-side device as
-before, no longer cancel the stack's release charge. The row read_bl_overshoot (20 mV, 16.0 mV at ff in CI) is judged on the
-whole-macro read bench, not run here; with the block deck's overshoot 2.5x larger it would most
-likely fail without resized dummies. Four times the gate area on PCH_N.
+before, no longer cancel the stack's release charge. The row read_bl_overshoot (20 mV; 16.0 mV at
+ff in CI) is judged on the whole-macro read bench, not run here; with the block deck's overshoot
+2.5x larger it would most likely fail without resized dummies. Four times the gate area on PCH_N.
 
 Verdict: not adopted; the precharge path is not where the ratio is lost.
