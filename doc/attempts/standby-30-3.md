@@ -18,8 +18,9 @@ Per cell at ff, 1.32 V, 85 C, bitlines tied and floated, fed their share of the 
 table (the bench, with the header and the precharge, puts the second at 0.62 V: last rows below).
 The trim keeps one level above the lowest that passes at 1.08 V, and the levels move about one for
 one with VDD, so the kept level would sit near 0.3 V at 1.08 V and the level below it, a full step
-of guard lower, would have to retain at about 0.1 V at 1.08 V, 85 C; at fs the settled L3 already loses every cell at 0.24 V,
-and L2 must retain on every die at every corner (specification, "Bench conditions").
+of guard lower, would have to retain at about 0.1 V at 1.08 V, 85 C; at fs the settled L3 already
+loses every cell at 0.24 V, and L2 must retain on every die at every corner (specification, "Bench
+conditions").
 
 ## Tried (cell hdr, a device of the drawn column: schematic only)
 1. All six diodes at L 0.3 (were 0.15/0.13): each diode drops more for the same current. Commit
