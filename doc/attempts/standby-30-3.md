@@ -59,9 +59,9 @@ the nominal die).
 - The combination is a schematic figure: the driver and the diodes are devices of the drawn
   column (a redraw), and the precharge stack more than doubles the release overshoot (attempt 1).
 
-The hold row on the last row's design, `signoff sim signoff/lirsam.toml hold --corner fs
---schematic -j 2`, commit bec23a2, started 2026-12-25 17:10 UTC, stopped by hand once two dies
-had ended: die 1 rejected (L2 at 0.295 V loses 240 cells, L3 506, only L1 passes: snm_mv -1000), die 2 stopped on a
+The hold row on the last row's design, `signoff sim signoff/lirsam.toml hold --corner fs --schematic
+-j 2`, commit bec23a2, started 2026-12-25 17:10 UTC, stopped by hand once two dies had ended: die 1
+rejected (L2 at 0.295 V loses 240 cells, L3 506, only L1 passes: snm_mv -1000), die 2 stopped on a
 failed operating point (gmin and source stepping failed, "Transient op started"). So L2 placed near
 L3 does not retain on every die at fs: the row hold_margin fails, and the 0.3072 design is out.
 
