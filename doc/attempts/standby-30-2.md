@@ -8,7 +8,8 @@ The cell's driver NMOS 0.30/0.13 instead of 0.50/0.13 (cell bitcell_half; a devi
 column, so on the schematic only). A narrower sg13_lv NMOS leaks less down to W 0.2, below which
 the narrow-width effect turns it round (W 0.15 leaks more than 0.2), and longer L leaks more
 (design notes, "sg13_lv NMOS leak more at longer L"), so width is the one lever. Off current
-at ff, 85 C, VDS 0.944 V (hand run): W 0.15 0.448 nA, 0.2 0.355, 0.3 0.431, 0.36 0.502, 0.5 0.691, 1.0 1.486. Commit 1a43c9a, reverted in fd8c369.
+at ff, 85 C, VDS 0.944 V (hand run): W 0.15 0.448 nA, 0.2 0.355, 0.3 0.431, 0.36 0.502, 0.5
+0.691, 1.0 1.486. Commit 1a43c9a, reverted in fd8c369.
 
 ## Figure
 `signoff sim signoff/lirsam.toml standby --corner ff --schematic`, commit 1a43c9a, started
