@@ -288,3 +288,24 @@ the extracted column, branch read2 of 2026-12-25 13:00-14:00 UTC (commits d02e2d
   the count comes from its `*_full.lyrdb`; Icarus on the kit's cell models needs `-gno-specify` and
   sg13g2_udp.v; ORFS runs out of tree with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=...`
   from the work folder, and its finish step writes a scratch file in the current folder.
+
+## Standby ratio of 0.3 (stretch row standby_ratio_30): three attempts, out of reach
+The attempts are recorded one a file (doc/attempts/standby-30-1 to -3); the best, 0.3583 on the
+schematic column, can't be adopted. What they found (hand runs of one cell in plain ngspice at ff,
+1.32 V, 85 C, and the standby bench):
+- Where the 281 nA at L2 go, per cell: the off driver 0.691 nA (64%), the access device of the
+  1-node into the floated bitline 0.216 nA, the off load 0.089 nA; the precharge path 21.6 nA over
+  the die. sg13_lv NMOS at ff, 85 C have little DIBL: the driver leaks 0.863 nA at 1.32 V, 0.691 at
+  0.944 V and 0.469 at 0.5 V. The plan's budget (architecture, "Budgets") assumed a 1.8x cut at L2;
+  it is 1.25x. Even at VM 0.3 V one cell draws 0.25 of the held current: a floor near 0.3.
+- sg13_lv NMOS off current at ff, 85 C, VDS 0.944 V: 0.448 nA at W 0.15, 0.355 at 0.2, 0.431 at 0.3,
+  0.691 at 0.5, 1.486 at 1.0 (the narrow-width effect makes 0.15 leak more than 0.2).
+- Precharge PMOS off current goes about as W/L (0.4 wide at 1.22 V: 1.93 nA at L 0.13, 0.55 at 0.2,
+  0.30 at 0.3, 0.10 at 1.0). At equal on-resistance a stack of two saves little, the bitlines then
+  float lower and the cells' access devices leak more into them (5.8 nA less in the path, 2.4 nA
+  less in all), and the release dummies sized for one device no longer cancel its kick (overshoot
+  78.6 mV against 31.0 in the block deck at ff).
+- VM is very sensitive to the diode path's strength, the array's leakage being nearly flat in VM:
+  longer diodes give larger steps (ff L2 at 0.904 V with L 0.3, 0.836 V with L 1.0, against 0.944 V
+  at 0.13; cells/hdr.sp's comment that minimum-size diodes give the largest step per diode holds for
+  W, not for L). With path 2 at L 10, L2 fell to 0.656 V, 32 mV above L3, and lost cells at fs.
