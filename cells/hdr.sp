@@ -14,7 +14,9 @@ XQ1 VM BS_N VDDA VDDA sg13_lv_pmos w=1.2u l=0.3u ad=0.288p as=0.288p pd=2.88u ps
 XS1 A1 DCL_N1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 XS2 A2 DCL_N2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 XS3 A3 DCL_N3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
-* diodes: minimum size (0.15/0.13) gives the largest step per diode for the column's leakage.
+* diodes: minimum width (0.15) gives the largest step per diode for the column's leakage among widths; a longer L
+* gives larger steps still (L 1.0: ff L2 at 0.836 V against 0.944 V), but was not taken: the column is
+* drawn with 0.13 (see the design notes, standby ratio of 0.3).
 * Whole die (16 columns) at ff, 1.32 V, 85 C: L1/L2/L3 = 1.135 / 0.942 / 0.738 V (standby bench):
 * the plan's kept L2 <= 0.82 V is missed, the standby ratio is met (0.427). fs, 1.08 V, 85 C: L3
 * near 0.24 V loses cells, L2 retains on every die, so the trim keeps L1 there (hold bench).
