@@ -1,0 +1,388 @@
+"""Lirsam's production trim as a tester program over the macro's pins, and its two executors.
+
+The program (architecture, "Trim"; the decision from lirsam.trim): for each level test the
+trim asks for (L3, L2, L1 in search order, deepest first; then the kept level's confirmation),
+
+  reset (RST_N low, CS low), release with CS high (three edges: the sequencer's two-flop reset
+  release, then the wake edge), then for the checkerboard and then its inverse:
+    write the 16 words; CS low at LVL = L (the standby entry edge); stop the clock for the
+    standby wait; CS high (the wake edge, nothing requested); read the 16 words, each compared
+    with what was written; RDY compared at every edge (RDY = CS of the edge before).
+
+The test passes if every compare holds. The kept level is the lowest pass plus one step, confirmed
+by one more level test at it; the die is rejected if no level passes, if only L1 passes, or if
+the kept level fails its confirmation (lirsam.trim.next_action).
+
+The program is a list of pin operations: Cycle (the inputs of one clock cycle, changed at CLK's
+fall, and the Q and RDY expected just before the next rise), Wait (CLK held low) and Test (a
+level test starts). Two executors run it:
+
+- on the model (model/lirsam.sv, Icarus; benches/tester/tester_tb.sv plays the operations), with
+  the real standby wait, at the production trim's 1.08 V; each die is its 256 cells' retention
+  voltages (+vret file), drawn from a normal fit of the cells' retention voltage (`vret_fit`);
+- on the transistors (command bench `tester`, one die at its corner, through signoff): the
+  whole macro, each standby started from its settled DC state (lirsam.macro.standby_dc, holding
+  what the program's writes leave in the array) with a short unclocked wait (design review R17),
+  then the program's wake and reads through the whole macro, compared as the model executor does.
+
+The standby wait is set by VM's settling time at -20 C: 13.5 ms to within 5 mV (row vm_startup,
+ss, -20 C, L2, in the CI run that the README names), and about 10 ms on one column (design review
+R16); the tester waits 20 ms, half as much again (L3's settling at -20 C is not measured).
+
+Commands:
+  python3 -m lirsam.tester model --params TABLE [--dies 200] [--seed N] [--fit FILE]
+      the trim on the model for many dies (make tester-model)
+  python3 -m lirsam.tester die --params TABLE --vret FILE
+      the trim on the model for one die's retention voltages
+  signoff sim signoff/lirsam.toml tester --corner fs --samples 1
+      the transistors (command bench `tester`; make tester-transistors): the retention-voltage
+      fit of the die's 256 cells (a DC run), then the trim; LIRSAM_TESTER_PART=vret runs the fit
+      alone
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "benches" / "tester" / "tester_tb.sv"
+MODEL = ROOT / "model" / "lirsam.sv"
+SEQ = ROOT / "rtl" / "seq.sv"
+BUILD = ROOT / "build" / "tester"
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 4.0                 # 250 MHz
+WAIT_S = 20e-3                  # standby wait: 1.5 x the measured 13.5 ms settling at -20 C
+SHORT_WAIT_S = 20e-9            # on transistors, from the settled DC state (design review R17)
+PRODUCTION_VDD = 1.08           # the production trim's supply (architecture, "Trim")
+PRODUCTION_TEMP = 85.0
+
+
+# ------------------------------------------------------------------------------ the program
+@dataclass(frozen=True)
+class Cycle:
+    """One clock cycle on the pins: inputs changed at CLK's fall, then CLK rises; q and rdy are
+    compared just before the next rise (None: not compared)."""
+    rst_n: int = 1
+    cs: int = 1
+    ce: int = 0
+    we: int = 0
+    lvl: int = 0
+    a: int = 0
+    d: int = 0
+    q: int | None = None
+    rdy: int | None = None
+    note: str = ""
+
+
+@dataclass(frozen=True)
+class Wait:
+    """CLK held low for SECONDS, every input held."""
+    seconds: float
+    note: str = ""
+
+
+@dataclass(frozen=True)
+class Test:
+    """A level test starts: its compares are counted apart."""
+    name: str
+
+
+Op = Cycle | Wait | Test
+
+
+def checkerboard(inverse: bool = False) -> list[int]:
+    """The 16 words of the checkerboard: bit c of word w is (w + c) mod 2; the inverse flips it."""
+    words = []
+    for w in range(WORDS):
+        bits = [((w + c) % 2) ^ int(inverse) for c in range(BITS)]
+        words.append(sum(b << c for c, b in enumerate(bits)))
+    return words
+
+
+def level_test(level: int, purpose: str, wait_s: float = WAIT_S) -> list[Op]:
+    """The pin operations of one level test at LEVEL (1..3)."""
+    if level not in (1, 2, 3):
+        raise ValueError(f"a level test is at L1, L2 or L3, not {level!r}")
+    ops: list[Op] = [Test(f"L{level}_{purpose}")]
+    ops += [Cycle(rst_n=0, cs=0, lvl=level, rdy=0, note="reset")] * 2
+    # the sequencer leaves reset on the second edge with RST_N high; the third wakes (RDY 1)
+    ops += [Cycle(cs=1, lvl=level, rdy=0, note="release"), Cycle(cs=1, lvl=level, rdy=0, note="release"),
+            Cycle(cs=1, lvl=level, rdy=1, note="wake after reset")]
+    for tag, words in (("cb", checkerboard()), ("inv", checkerboard(True))):
+        ops += [Cycle(ce=1, we=1, lvl=level, a=w, d=words[w], rdy=1, note=f"write {tag} {w}")
+                for w in range(WORDS)]
+        ops.append(Cycle(cs=0, lvl=level, rdy=0, note=f"standby entry at L{level}"))
+        ops.append(Wait(wait_s, note=f"standby at L{level}"))
+        ops.append(Cycle(cs=1, lvl=level, rdy=1, note="wake"))
+        ops += [Cycle(ce=1, lvl=level, a=w, q=words[w], rdy=1, note=f"read {tag} {w}")
+                for w in range(WORDS)]
+    return ops
+
+
+def program_text(ops: list[Op]) -> str:
+    """The operations as tester_tb reads them, one a line."""
+    lines = []
+    for op in ops:
+        if isinstance(op, Test):
+            lines.append(f"T {op.name}")
+        elif isinstance(op, Wait):
+            lines.append(f"W {op.seconds * 1e9:.6g}")
+        else:
+            q = "-" if op.q is None else f"{op.q:04x}"
+            r = "-" if op.rdy is None else str(op.rdy)
+            lines.append(f"C {op.rst_n} {op.cs} {op.ce} {op.we} {op.lvl} {op.a:x} {op.d:04x} {q} {r}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------ the model
+class TesterError(RuntimeError):
+    """The executor could not run the program (a tool, file or parse failure): never a pass."""
+
+
+@dataclass
+class TestResult:
+    name: str
+    checks: int
+    fails: int
+    messages: list[str]
+
+    @property
+    def passed(self) -> bool:
+        return self.checks > 0 and self.fails == 0
+
+
+_TEST = re.compile(r"^TEST (\S+) checks = (\d+) fails = (\d+)$")
+_TOTAL = re.compile(r"^tester: checks = (\d+) fails = (\d+)$")
+_MODEL_ERROR = re.compile(r"\b(error|fatal)\b", re.I)
+
+
+def read_params(path: Path) -> dict[str, float]:
+    """The model's parameter table, "name value" a line ('#' comments)."""
+    out = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        try:
+            out[parts[0]] = float(parts[1])
+        except (IndexError, ValueError):
+            raise TesterError(f"{path} line {n}: not 'name value': {line!r}") from None
+    return out
+
+
+class ModelExecutor:
+    """Plays programs on the model in Icarus: compiled once, one vvp run a program."""
+
+    def __init__(self, params: Path, build: Path = BUILD, vdd: float = PRODUCTION_VDD,
+                 model: Path = MODEL):
+        self.params, self.build, self.vdd = Path(params).resolve(), Path(build), vdd
+        if not self.params.is_file():
+            raise TesterError(f"no parameter table {self.params}")
+        for path in (TB, model, SEQ):
+            if not Path(path).is_file():
+                raise TesterError(f"{path} is missing: the tester's model run needs it")
+        self.build.mkdir(parents=True, exist_ok=True)
+        self.vvp = self.build / "tester_tb.vvp"
+        cmd = ["iverilog", "-g2012", "-Wall", "-s", "tester_tb", "-I", str(Path(model).parent),
+               "-o", str(self.vvp), str(TB), str(model), str(SEQ)]
+        try:
+            proc = subprocess.run(cmd, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise TesterError("iverilog is not on PATH") from None
+        if proc.returncode != 0:
+            raise TesterError("iverilog failed on the tester's driver and the model:\n"
+                              + proc.stdout + proc.stderr)
+
+    def run(self, ops: list[Op], vret: Path | None, name: str) -> list[TestResult]:
+        prog = self.build / f"{name}.prog"
+        prog.write_text(program_text(ops))
+        cmd = ["vvp", "-n", str(self.vvp), f"+prog={prog}", f"+params={self.params}",
+               f"+vdd={self.vdd:g}"]
+        if vret is not None:
+            cmd.append(f"+vret={Path(vret).resolve()}")
+        proc = subprocess.run(cmd, capture_output=True, text=True, cwd=self.build)
+        out = proc.stdout + proc.stderr
+        (self.build / f"{name}.log").write_text(out)
+        if proc.returncode != 0:
+            raise TesterError(f"vvp exited {proc.returncode} on {prog}:\n{out[-2000:]}")
+        bad = [line for line in out.splitlines()
+               if _MODEL_ERROR.search(line) and not line.startswith(("FAIL", "TEST", "tester:"))]
+        if bad:
+            raise TesterError(f"the model reported an error on {prog}: " + "; ".join(bad[:3]))
+        total = [m for m in map(_TOTAL.match, out.splitlines()) if m]
+        if len(total) != 1:
+            raise TesterError(f"no summary line from the tester's driver on {prog}:\n{out[-2000:]}")
+        results, fails = [], [line for line in out.splitlines() if line.startswith("FAIL")]
+        for m in map(_TEST.match, out.splitlines()):
+            if m:
+                results.append(TestResult(m.group(1), int(m.group(2)), int(m.group(3)),
+                                          [f for f in fails if f.split()[1] == m.group(1)]))
+        want = [op.name for op in ops if isinstance(op, Test)]
+        if [r.name for r in results] != want:
+            raise TesterError(f"{prog}: the driver reported tests {[r.name for r in results]}, "
+                              f"the program has {want}")
+        return results
+
+
+@dataclass
+class DieTrim:
+    result: trim.TrimResult
+    tests: list[TestResult]
+
+
+def trim_die(test_level_ops, runner) -> DieTrim:
+    """The trim of one die: lirsam.trim.next_action decides, RUNNER(ops, name) plays one level
+    test and returns its TestResult."""
+    log: list[trim.Trial] = []
+    tests: list[TestResult] = []
+    while True:
+        action = trim.next_action(log)
+        if action.kind == "test":
+            ops = test_level_ops(action.level, action.purpose)
+            res = runner(ops, f"L{action.level}_{action.purpose}")
+            tests.append(res)
+            log.append(trim.Trial(action.level, res.passed, action.purpose))
+        elif action.kind == "keep":
+            return DieTrim(trim.TrimResult(action.level, "", tuple(log)), tests)
+        else:
+            return DieTrim(trim.TrimResult(None, action.reason, tuple(log)), tests)
+
+
+def trim_on_model(executor: ModelExecutor, vret: Path | None, name: str,
+                  wait_s: float = WAIT_S) -> DieTrim:
+    def runner(ops, test):
+        [res] = executor.run(ops, vret, f"{name}_{test}")
+        return res
+    return trim_die(lambda level, purpose: level_test(level, purpose, wait_s), runner)
+
+
+# ------------------------------------------------------------------------------ the dies
+def write_vret(path: Path, volts: np.ndarray) -> None:
+    """A die's retention voltages as the model reads them: 256 lines 'row col volts'."""
+    volts = np.asarray(volts, float).reshape(WORDS, BITS)
+    Path(path).write_text("".join(f"{r} {c} {volts[r, c]:.5f}\n"
+                                  for r in range(WORDS) for c in range(BITS)))
+
+
+def read_vret(path: Path) -> np.ndarray:
+    out = np.full((WORDS, BITS), np.nan)
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            r, c, v = line.split()
+            out[int(r), int(c)] = float(v)
+        except ValueError:
+            raise TesterError(f"{path} line {n}: not 'row col volts': {line!r}") from None
+    if np.isnan(out).any():
+        raise TesterError(f"{path}: {int(np.isnan(out).sum())} of 256 cells have no voltage")
+    return out
+
+
+@dataclass(frozen=True)
+class VretFit:
+    """A normal fit of the cells' retention voltage, and the run that made it."""
+    mean_v: float
+    sigma_v: float
+    source: str
+
+
+def read_fit(path: Path) -> VretFit:
+    data = tomllib.loads(Path(path).read_text())
+    try:
+        return VretFit(float(data["mean_v"]), float(data["sigma_v"]), str(data["source"]))
+    except KeyError as err:
+        raise TesterError(f"{path}: no {err.args[0]}") from None
+
+
+def draw_dies(fit: VretFit, dies: int, seed: int) -> np.ndarray:
+    """DIES dies of 256 retention voltages, independent normal draws (fixed seed)."""
+    rng = np.random.default_rng(seed)
+    return rng.normal(fit.mean_v, fit.sigma_v, size=(dies, WORDS, BITS))
+
+
+def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float = WAIT_S) -> int:
+    executor = ModelExecutor(params)
+    table = read_params(params)
+    levels = {k: table.get(f"vm_l{k}_v") for k in (1, 2, 3)}
+    draws = draw_dies(fit, dies, seed)
+    kept, rejected, lines = Counter(), Counter(), []
+    diedir = BUILD / "dies"
+    diedir.mkdir(parents=True, exist_ok=True)
+    for i, volts in enumerate(draws):
+        path = diedir / f"die{i:03d}.vret"
+        write_vret(path, volts)
+        res = trim_on_model(executor, path, f"die{i:03d}", wait_s).result
+        if res.accepted:
+            kept[res.kept] += 1
+        else:
+            rejected[res.reason] += 1
+        lines.append(f"# die {i:3d}: weakest cell {volts.max():.4f} V: {res.describe()}")
+    print(f"# the trim on the model: {dies} dies, seed {seed}, retention voltages N({fit.mean_v:.4f} V, "
+          f"{fit.sigma_v * 1e3:.2f} mV) a cell ({fit.source}); parameters {params}; "
+          f"VM by level " + ", ".join(f"L{k} {v} V" for k, v in sorted(levels.items())) +
+          f"; standby wait {wait_s * 1e3:g} ms; {PRODUCTION_VDD} V")
+    print("\n".join(lines))
+    for k in (3, 2, 1):
+        print(f"kept_l{k} = {kept[k]}")
+    for reason in trim.REASONS:
+        print(f"rejected_{reason} = {rejected[reason]}")
+    print(f"rejected = {sum(rejected.values())}")
+    return 0
+
+
+# ------------------------------------------------------------------------------ command line
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m lirsam.tester", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="what")
+    m = sub.add_parser("model", help="the trim on the model for many dies")
+    m.add_argument("--params", required=True, type=Path)
+    m.add_argument("--fit", type=Path, default=ROOT / "tests" / "cases" / "tester" / "vret_fit_fs.toml")
+    m.add_argument("--dies", type=int, default=200)
+    m.add_argument("--seed", type=int, default=20261225)
+    m.add_argument("--wait-ms", type=float, default=WAIT_S * 1e3)
+    d = sub.add_parser("die", help="the trim on the model for one die")
+    d.add_argument("--params", required=True, type=Path)
+    d.add_argument("--vret", type=Path)
+    d.add_argument("--wait-ms", type=float, default=WAIT_S * 1e3)
+    sub.add_parser("transistors", help="the transistors, under signoff (the bench `tester`)")
+    args = ap.parse_args(argv)
+    try:
+        if args.what == "model":
+            return model_many(args.params, read_fit(args.fit), args.dies, args.seed, args.wait_ms * 1e-3)
+        if args.what == "die":
+            if args.vret is not None:
+                read_vret(args.vret)
+            res = trim_on_model(ModelExecutor(args.params), args.vret, "die", args.wait_ms * 1e-3)
+            for t in res.tests:
+                print(f"# {t.name}: {t.checks} compares, {t.fails} failed")
+                for msg in t.messages:
+                    print(f"#   {msg}")
+            print(f"# {res.result.describe()}")
+            print(f"kept_level = {res.result.kept or 0}")
+            print(f"rejected = {int(not res.result.accepted)}")
+            return 0
+        if args.what in (None, "transistors"):
+            return transistors_main()
+        ap.error(f"unknown command {args.what}")
+    except TesterError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
