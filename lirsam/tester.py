@@ -57,7 +57,7 @@ from . import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "benches" / "tester" / "tester_tb.sv"
-MODEL = ROOT / "model" / "lirsam.sv"
+MODEL = Path(os.environ.get("LIRSAM_MODEL_SV", ROOT / "model" / "lirsam.sv"))  # the model (override: hand runs)
 SEQ = ROOT / "rtl" / "seq.sv"
 BUILD = ROOT / "build" / "tester"
 
@@ -342,6 +342,189 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
     for reason in trim.REASONS:
         print(f"rejected_{reason} = {rejected[reason]}")
     print(f"rejected = {sum(rejected.values())}")
+    return 0
+
+
+# ------------------------------------------------------------------------------ the transistors
+VRET_GRID = np.round(np.arange(0.05, 0.6001, 0.025), 4)    # V: VM of the hold-margin sweeps
+VRET_BL = 0.05        # V: the bitlines in standby, floated: the fs hold run's highest, 0.043-0.051 V
+
+
+def vret_of_cells(grid: np.ndarray, margins: np.ndarray) -> np.ndarray:
+    """Each cell's retention voltage: the VM at which its hold margin (the smaller lobe's, at
+    each VM of GRID; MARGINS is len(grid) x cells) first turns positive, linear between grid
+    points. A cell already holding at the lowest VM, or not at the highest, is an error: the
+    grid must bracket every cell."""
+    grid, margins = np.asarray(grid, float), np.asarray(margins, float)
+    out = np.empty(margins.shape[1])
+    for k in range(margins.shape[1]):
+        m = margins[:, k]
+        if m[0] > 0 or m[-1] <= 0:
+            raise TesterError(f"cell {k}: hold margin {m[0] * 1e3:.1f} mV at {grid[0]} V and "
+                              f"{m[-1] * 1e3:.1f} mV at {grid[-1]} V: the grid does not bracket it")
+        # the highest VM at which it does not hold, and the next point up
+        i = int(np.nonzero(m <= 0)[0].max())
+        out[k] = grid[i] + (grid[i + 1] - grid[i]) * (-m[i]) / (m[i + 1] - m[i])
+    return out
+
+
+def vret_fit_spice(setup) -> tuple[VretFit, np.ndarray, list[str]]:
+    """The retention voltage of the die's 256 cells from DC runs: the hold bench's butterfly deck
+    (lirsam.snm: 512 bitcell halves open loop, word line low, bitline at VRET_BL, VDDA at the
+    corner's supply; the same draws in every run, one seed) at each VM of VRET_GRID; then a
+    normal fit (mean, sample sigma) of the 256 voltages."""
+    from . import snm
+    margins = []
+    for vm in VRET_GRID:
+        cells = snm.run(setup, vdda=setup.vdda, vm=float(vm), wl=0.0, bl=VRET_BL,
+                        name=f"vret_{int(round(vm * 1000)):03d}mv", step=float(vm) / 200)
+        margins.append(cells.snm_v)
+    volts = vret_of_cells(VRET_GRID, np.array(margins))
+    fit = VretFit(float(volts.mean()), float(volts.std(ddof=1)),
+                  f"DC run at {setup.corner}, {setup.vdda:g} V, {setup.temp:g} C, seed {setup.seed}")
+    lines = [f"# retention voltage of 256 cells ({fit.source}): mean {fit.mean_v:.4f} V, sigma "
+             f"{fit.sigma_v * 1e3:.2f} mV, {volts.min():.4f}-{volts.max():.4f} V",
+             f"vret_mean_v = {fit.mean_v:.5f}", f"vret_sigma_v = {fit.sigma_v:.5f}",
+             f"vret_min_v = {volts.min():.5f}", f"vret_max_v = {volts.max():.5f}"]
+    return fit, volts, lines
+
+
+class TransistorExecutor:
+    """Plays a level test on the whole macro's transistors (lirsam.macro), one die at the corner
+    that signoff gives. Each Wait of the program becomes the settled standby state at its level
+    holding what the program's writes left in the array (macro.standby_dc: the writes and the
+    standby entry before the wait are not simulated, design review R17), then an unclocked
+    window of SHORT_WAIT_S (VM's drift under 5 mV, else the test fails), then the program's
+    cycles after the wait (wake, reads) through the whole macro with the cosimulated sequencer,
+    Q and RDY compared 0.05 ns before the next rise. The two standbys of a level test run side by
+    side (two ngspice processes)."""
+
+    TCO = 0.5e-9      # the sequencer's outputs after CLK (architecture, "Modes")
+
+    def __init__(self, env):
+        self.env = env
+
+    @staticmethod
+    def segments(ops: list[Op]):
+        """(level, words in the array, cycles after the wait) for each Wait of OPS."""
+        content: dict[int, int] = {}
+        out, last, i = [], None, 0
+        while i < len(ops):
+            op = ops[i]
+            if isinstance(op, Cycle):
+                if op.rst_n and op.cs and op.ce and op.we:
+                    content[op.a] = op.d
+                last = op
+            elif isinstance(op, Wait):
+                if last is None or last.cs != 0:
+                    raise TesterError("a wait that no standby entry (CS low) comes before")
+                if len(content) != WORDS:
+                    raise TesterError(f"a standby with {len(content)} of 16 words written")
+                after = []
+                j = i + 1
+                while j < len(ops) and isinstance(ops[j], Cycle) and ops[j].cs:
+                    after.append(ops[j])
+                    j += 1
+                out.append((last.lvl, [content[w] for w in range(WORDS)], after))
+            i += 1
+        return out
+
+    def _segment(self, level: int, words: list[int], after: list[Cycle], name: str):
+        from . import macro
+        env, vdd = self.env, self.env["vdd"]
+        bits = [[(words[w] >> c) & 1 for c in range(BITS)] for w in range(WORDS)]
+        standby = macro.standby_dc(env, level, bits, f"{name}_standby")
+        cyc = [macro.Cycle(rst_n=0, cs=0, we=1, lvl=level, note="reset (WE high: input latches transparent)")]
+        cyc += [macro.Cycle(cs=0, lvl=level, note="standby entry") for _ in range(3)]
+        cyc.append(macro.Cycle(cs=0, lvl=level, note="standby (the clock resumes after the short wait)"))
+        first = len(cyc)
+        cyc += [macro.Cycle(rst_n=op.rst_n, cs=op.cs, ce=op.ce, we=op.we, a=op.a, d=op.d, lvl=op.lvl,
+                            note=op.note) for op in after]
+        cyc.append(macro.Cycle(cs=1, ce=0, lvl=level, note="idle"))
+        saves = ["v(clk)", "v(xtop.vm)", "v(rdy)"] + [f"v(q{i})" for i in range(BITS)]
+        text, edges = macro.deck(env, cyc, PERIOD_NS * 1e-9, self.TCO, saves, phase_b_level=level,
+                                 hold=(macro.B_HOLD, SHORT_WAIT_S), settled=standby.values)
+        w = macro.run(env, text, f"{name}_wake")
+        checks, fails, msgs = 0, 0, []
+        t_hand = macro.hand_over(edges, self.TCO)
+        t0, t1 = t_hand + 0.5e-9, edges[macro.B_HOLD] - 0.5e-9
+        drift = abs(macro.at(w, "v(xtop.vm)", t1) - macro.at(w, "v(xtop.vm)", t0))
+        checks += 1
+        if drift >= 5e-3:
+            fails += 1
+            msgs.append(f"{name}: VM drifts {drift * 1e3:.2f} mV in the short wait: not settled")
+        for k, op in enumerate(after, start=first):
+            t = edges[k + 1] - 0.05e-9
+            if op.q is not None:
+                checks += 1
+                got = macro.word_at(w, t, vdd)
+                want = [(op.q >> c) & 1 for c in range(BITS)]
+                if got != want:
+                    fails += 1
+                    msgs.append(f"{name}: {op.note}: Q = "
+                                + "".join("x" if b < 0 else str(b) for b in reversed(got))
+                                + f", expected {op.q:016b}")
+            if op.rdy is not None:
+                checks += 1
+                v = macro.at(w, "v(rdy)", t)
+                got_r = 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else -1
+                if got_r != op.rdy:
+                    fails += 1
+                    msgs.append(f"{name}: {op.note}: RDY at {v:.3f} V, expected {op.rdy}")
+        info = (f"{name}: standby at L{level} settled from an unclamped DC solution: VM {standby.vm:.4f} V, "
+                f"{standby.lost} of 256 cells lost; drift {drift * 1e3:.3f} mV in {SHORT_WAIT_S * 1e9:g} ns")
+        return checks, fails, msgs, info
+
+    def run(self, ops: list[Op], name: str) -> TestResult:
+        from . import macro
+        segs = self.segments(ops)
+        jobs = [lambda s=s, i=i: self._segment(s[0], s[1], s[2], f"{name}_{i}")
+                for i, s in enumerate(segs)]
+        parts = macro.in_parallel(jobs, workers=2)
+        checks = sum(p[0] for p in parts)
+        fails = sum(p[1] for p in parts)
+        msgs = [m for p in parts for m in p[2]]
+        for p in parts:
+            print(f"# {p[3]}", flush=True)
+        tests = [op.name for op in ops if isinstance(op, Test)]
+        return TestResult(tests[0] if tests else name, checks, fails, msgs)
+
+
+def transistors_main() -> int:
+    """The command bench `tester`: one die at signoff's corner."""
+    from . import macro, spice
+    part = os.environ.get("LIRSAM_TESTER_PART", "all")
+    if part not in ("all", "vret", "trim"):
+        print(f"error: LIRSAM_TESTER_PART={part!r}: all, vret or trim", file=sys.stderr)
+        return 2
+    try:
+        setup = spice.Setup.from_signoff()
+        lines = []
+        if part in ("all", "vret"):
+            fit, volts, flines = vret_fit_spice(setup)
+            lines += flines
+            path = Path(setup.rundir) / "die.vret"
+            write_vret(path, volts)
+            print(f"# the die's retention voltages: {path}")
+        if part in ("all", "trim"):
+            env = macro.env_corner()
+            ex = TransistorExecutor(env)
+            res = trim_die(lambda level, purpose: level_test(level, purpose), ex.run)
+            for t in res.tests:
+                print(f"# {t.name}: {t.checks} compares, {t.fails} failed")
+                for msg in t.messages[:20]:
+                    print(f"#   {msg}")
+            print(f"# trim on the transistors at {env['corner']}, {env['vdd']:g} V: {res.result.describe()}")
+            for t, trial in zip(res.tests, res.result.log):
+                lines.append(f"l{trial.level}_{trial.purpose}_fails = {t.fails}")
+            lines.append(f"kept_level = {res.result.kept or 0}")
+            lines.append(f"rejected = {int(not res.result.accepted)}")
+            lines.append(f"trim_tests = {len(res.result.log)}")
+    except (spice.SimulationError, TesterError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(spice.cpu_figure())
     return 0
 
 
