@@ -1,4 +1,4 @@
-// model_tb: the sequencer's bench around the macro's model (model/lirsam.sv, which instantiates
+// seq_model_tb: the sequencer's bench around the macro's model (model/lirsam.sv, which instantiates
 // rtl/seq.sv): the sequencer judged by what the macro does on its pins.
 //
 // Driven through reset, standby at each level 0..3 with the tester's wait, wake, and the refused
@@ -12,12 +12,12 @@
 //   the level's VM (vm_lL_v of the +params table) once VM has settled; L0 keeps VM at VDDA.
 // A read of a lost cell must not give the written bit (the model reads it X or wrong); every
 // other Q bit must be the reference's, and RDY too: any X or Z fails, from the first instant of
-// reset on (the reset test). Prints "model_tb: failures = N" after any failure messages.
+// reset on (the reset test). Prints "seq_model_tb: failures = N" after any failure messages.
 // Inputs: +params=FILE (the model's table), +vret=FILE (256 lines "row col volts").
 
 `timescale 1ns / 1ps
 
-module model_tb;
+module seq_model_tb;
 
   localparam real TCK = 4.0;  // ns: 250 MHz
   localparam real TCHECK = 1.95;  // ns after CLK's fall: just before the next rise
@@ -52,44 +52,44 @@ module model_tb;
 
   task automatic fail(input string what);
     failures++;
-    if (failures <= MAXMSG) $display("FAIL model_tb %.2f ns [%s]: %s", $realtime, phase, what);
+    if (failures <= MAXMSG) $display("FAIL seq_model_tb %.2f ns [%s]: %s", $realtime, phase, what);
   endtask
 
   // ---------------------------------------------------------------- the die: levels and cells
   real vm_lvl[1:3];
   real vret[0:15][0:15];
-  string fname, pname;
+  string fname, pname, line;
   int fd, n, r, c;
   real v;
 
   task automatic read_tables();
     for (int k = 1; k <= 3; k++) vm_lvl[k] = -1.0;
-    if (!$value$plusargs("params=%s", fname)) $fatal(1, "model_tb: no +params=FILE");
+    if (!$value$plusargs("params=%s", fname)) $fatal(1, "seq_model_tb: no +params=FILE");
     fd = $fopen(fname, "r");
-    if (fd == 0) $fatal(1, "model_tb: cannot open %s", fname);
-    while (!$feof(fd)) begin
-      n = $fscanf(fd, "%s %f\n", pname, v);
-      if (n != 2) break;
+    if (fd == 0) $fatal(1, "seq_model_tb: cannot open %s", fname);
+    while ($fgets(line, fd) > 0) begin
+      n = $sscanf(line, "%s %f", pname, v);
+      if (n != 2 || pname.substr(0, 0) == "#") continue;  // a comment or a blank line
       if (pname == "vm_l1_v") vm_lvl[1] = v;
       else if (pname == "vm_l2_v") vm_lvl[2] = v;
       else if (pname == "vm_l3_v") vm_lvl[3] = v;
     end
     $fclose(fd);
     for (int k = 1; k <= 3; k++)
-      if (vm_lvl[k] < 0.0) $fatal(1, "model_tb: %s has no vm_l%0d_v", fname, k);
+      if (vm_lvl[k] < 0.0) $fatal(1, "seq_model_tb: %s has no vm_l%0d_v", fname, k);
     for (int i = 0; i < 16; i++) for (int j = 0; j < 16; j++) vret[i][j] = -1.0;
-    if (!$value$plusargs("vret=%s", fname)) $fatal(1, "model_tb: no +vret=FILE");
+    if (!$value$plusargs("vret=%s", fname)) $fatal(1, "seq_model_tb: no +vret=FILE");
     fd = $fopen(fname, "r");
-    if (fd == 0) $fatal(1, "model_tb: cannot open %s", fname);
-    while (!$feof(fd)) begin
-      n = $fscanf(fd, "%d %d %f\n", r, c, v);
-      if (n != 3) break;
+    if (fd == 0) $fatal(1, "seq_model_tb: cannot open %s", fname);
+    while ($fgets(line, fd) > 0) begin
+      n = $sscanf(line, "%d %d %f", r, c, v);
+      if (n != 3 || r < 0 || r > 15 || c < 0 || c > 15) continue;  // the model rejects such lines
       vret[r][c] = v;
     end
     $fclose(fd);
     for (int i = 0; i < 16; i++)
       for (int j = 0; j < 16; j++)
-        if (vret[i][j] < 0.0) $fatal(1, "model_tb: %s has no voltage for cell %0d %0d", fname, i, j);
+        if (vret[i][j] < 0.0) $fatal(1, "seq_model_tb: %s has no voltage for cell %0d %0d", fname, i, j);
   endtask
 
   // ---------------------------------------------------------------- the reference
@@ -266,7 +266,7 @@ module model_tb;
     idle(1'b1, 2'd0);
     #(TCHECK) check();
     #1;
-    $display("model_tb: failures = %0d", failures);
+    $display("seq_model_tb: failures = %0d", failures);
     $finish(0);
   end
 
