@@ -27,6 +27,7 @@ all: cosim
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/tester.mk
 include mk/model.mk
 
 sim: cosim

@@ -135,12 +135,12 @@ module seq_model_tb;
 
   task automatic check();
     if ($isunknown(rdy)) fail($sformatf("RDY is %b", rdy));
-    else if (rdy !== e_rdy) fail($sformatf("RDY = %b, expected %b (edges out of reset %0d)", rdy, e_rdy, rel));
+    else if (rdy !== e_rdy) fail($sformatf("RDY %b, expected %b (edges out of reset %0d)", rdy, e_rdy, rel));
     for (int k = 0; k < 16; k++) begin
       if (e_lost[k]) begin
-        if (q[k] === e_q[k]) fail($sformatf("Q[%0d] = %b from a lost cell: the written bit", k, q[k]));
+        if (q[k] === e_q[k]) fail($sformatf("Q[%0d] %b from a lost cell: the written bit", k, q[k]));
       end else if ($isunknown(q[k])) fail($sformatf("Q[%0d] is %b", k, q[k]));
-      else if (q[k] !== e_q[k]) fail($sformatf("Q[%0d] = %b, expected %b", k, q[k], e_q[k]));
+      else if (q[k] !== e_q[k]) fail($sformatf("Q[%0d] %b, expected %b", k, q[k], e_q[k]));
     end
   endtask
 
