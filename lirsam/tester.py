@@ -337,7 +337,7 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
           f"VM by level " + ", ".join(f"L{k} {v} V" for k, v in sorted(levels.items())) +
           f"; standby wait {wait_s * 1e3:g} ms; {PRODUCTION_VDD} V")
     print("\n".join(lines))
-    for k in (3, 2, 1):
+    for k in (2, 1):      # the kept level is one step above a pass: never L3
         print(f"kept_l{k} = {kept[k]}")
     for reason in trim.REASONS:
         print(f"rejected_{reason} = {rejected[reason]}")
@@ -346,15 +346,19 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
 
 
 # ------------------------------------------------------------------------------ the transistors
-VRET_GRID = np.round(np.arange(0.05, 0.6001, 0.025), 4)    # V: VM of the hold-margin sweeps
+# V: VM of the hold-margin sweeps. A cell's margin jumps from about zero (one lobe) to some mV
+# within a few mV of VM, so the grid is fine (5 mV) and a cell's voltage is the middle of its
+# bracket, +-2.5 mV; a first grid of 25 mV put every cell of 4 dies at fs in 0.225-0.325 V
+VRET_GRID = np.round(np.arange(0.17, 0.3701, 0.005), 4)
 VRET_BL = 0.05        # V: the bitlines in standby, floated: the fs hold run's highest, 0.043-0.051 V
 
 
 def vret_of_cells(grid: np.ndarray, margins: np.ndarray) -> np.ndarray:
     """Each cell's retention voltage: the VM at which its hold margin (the smaller lobe's, at
-    each VM of GRID; MARGINS is len(grid) x cells) first turns positive, linear between grid
-    points. A cell already holding at the lowest VM, or not at the highest, is an error: the
-    grid must bracket every cell."""
+    each VM of GRID; MARGINS is len(grid) x cells) turns positive for good, taken as the middle
+    between the highest grid VM at which it does not hold and the next one up (the margin is no
+    straight line there: it jumps from about zero to some mV). A cell already holding at the
+    lowest VM, or not at the highest, is an error: the grid must bracket every cell."""
     grid, margins = np.asarray(grid, float), np.asarray(margins, float)
     out = np.empty(margins.shape[1])
     for k in range(margins.shape[1]):
@@ -364,7 +368,7 @@ def vret_of_cells(grid: np.ndarray, margins: np.ndarray) -> np.ndarray:
                               f"{m[-1] * 1e3:.1f} mV at {grid[-1]} V: the grid does not bracket it")
         # the highest VM at which it does not hold, and the next point up
         i = int(np.nonzero(m <= 0)[0].max())
-        out[k] = grid[i] + (grid[i + 1] - grid[i]) * (-m[i]) / (m[i + 1] - m[i])
+        out[k] = 0.5 * (grid[i] + grid[i + 1])
     return out
 
 
