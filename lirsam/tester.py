@@ -410,7 +410,7 @@ class TransistorExecutor:
 
     @staticmethod
     def segments(ops: list[Op]):
-        """(level, words in the array, cycles after the wait) for each Wait of OPS."""
+        """(level, words in the array, the wake and reads after the wait) for each Wait of OPS."""
         content: dict[int, int] = {}
         out, last, i = [], None, 0
         while i < len(ops):
@@ -426,7 +426,10 @@ class TransistorExecutor:
                     raise TesterError(f"a standby with {len(content)} of 16 words written")
                 after = []
                 j = i + 1
-                while j < len(ops) and isinstance(ops[j], Cycle) and ops[j].cs:
+                # the wake and the reads: up to the next standby entry or the next write (the
+                # writes before a standby are what its settled state stands for)
+                while (j < len(ops) and isinstance(ops[j], Cycle) and ops[j].cs
+                       and not (ops[j].ce and ops[j].we)):
                     after.append(ops[j])
                     j += 1
                 out.append((last.lvl, [content[w] for w in range(WORDS)], after))
