@@ -337,6 +337,9 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
           f"VM by level " + ", ".join(f"L{k} {v} V" for k, v in sorted(levels.items())) +
           f"; standby wait {wait_s * 1e3:g} ms; {PRODUCTION_VDD} V")
     print("\n".join(lines))
+    weak = draws.reshape(dies, -1).max(axis=1)
+    print(f"# weakest cell of a die: {weak.min():.4f}-{weak.max():.4f} V (median {np.median(weak):.4f} V); "
+          + ", ".join(f"L{k}'s VM {v} V" for k, v in sorted(levels.items())))
     for k in (2, 1):      # the kept level is one step above a pass: never L3
         print(f"kept_l{k} = {kept[k]}")
     for reason in trim.REASONS:
