@@ -20,8 +20,9 @@ $(TESTER_PARAMS):
 
 tester-model: $(TESTER_PARAMS)
 	@mkdir -p build/tester
-	$(PYTHON) -m lirsam.tester model --params $(TESTER_PARAMS) --fit $(TESTER_FIT) \
-	  --dies $(TESTER_DIES) --seed $(TESTER_SEED) | tee build/tester/model.log
+	@rc=0; $(PYTHON) -m lirsam.tester model --params $(TESTER_PARAMS) --fit $(TESTER_FIT) \
+	  --dies $(TESTER_DIES) --seed $(TESTER_SEED) > build/tester/model.log 2>&1 || rc=$$?; \
+	  cat build/tester/model.log; exit $$rc
 
 tester-vret: cosim layout
 	LIRSAM_TESTER_PART=vret $(SIGNOFF) sim $(CONFIG) tester --corner fs --samples 4 -j 2 \
