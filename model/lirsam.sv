@@ -16,6 +16,7 @@
 //   tau_restore_ns           VM's time constant towards VDDA once BS_N is low (Q1 on)
 //   vm_l1_v, vm_l2_v, vm_l3_v  settled VM in standby through 1, 2, 3 diodes (at vdda_v)
 //   tau_fall_ms              VM's time constant towards the level in standby (leakage only)
+//   tau_fall_l1_ms .. l3_ms  optional: the same for one level (default tau_fall_ms)
 //   vret_v                   nominal cell retention voltage (hold margin zero), every cell
 //   i_stby_l1_na .. l3_na    optional: standby VDDA current by level (reported, not used)
 // Per-die retention voltages: +vret=FILE, 256 lines "row col volts" (row = word, col = bit),
@@ -26,7 +27,7 @@
 //       VM(t) = Vend + (V0 - Vend) exp(-(t - t0) / tau)
 //   with V0 = VM at the event t0 and
 //       BS_N = 0:              Vend = VDDA,                          tau = tau_restore
-//       BS_N = 1, DCL_Nk = 0:  Vend = vm_lk_v + (VDDA - vdda_v),     tau = tau_fall
+//       BS_N = 1, DCL_Nk = 0:  Vend = vm_lk_v + (VDDA - vdda_v),     tau = tau_fall (of level k)
 //                              (VM moves one-for-one with the supply: architecture, "Trim")
 //       every path off:        Vend = 0 (VM leaks to VSS),           tau = tau_fall
 //   It is never stepped: the time at which VM falls through a cell's retention voltage is
@@ -82,21 +83,22 @@ module lirsam (
   );
 
   // ---- parameter table ---------------------------------------------------------------------
-  real t_clk_wl_ns, t_wl_sae_ns, t_sae_q_ns, tau_restore_ns, tau_fall_ns;
+  real t_clk_wl_ns, t_wl_sae_ns, t_sae_q_ns, tau_restore_ns, tau_fall_ns, tau_fall_lvl_ns[1:3];
   real vm_lvl_v[1:3], vret_v, vdd_v, vdda_v;
   real vret[0:15][0:15];  // per cell: [word][bit]
   bit  loaded = 0;
   int  errors = 0;
 
   // the table as read: value and presence by the index of its name
-  localparam int NPAR = 14;
+  localparam int NPAR = 17;
   real ptab[0:NPAR-1];
   bit  pgot[0:NPAR-1];
 
-  // names 11..13 are optional and only reported
+  // names 11..13 are optional and only reported; 14..16 optional, default tau_fall_ms
   string pname[0:NPAR-1] = '{"vdd_v", "vdda_v", "t_clk_wl_ns", "t_wl_sae_ns", "t_sae_q_ns",
                              "tau_restore_ns", "vm_l1_v", "vm_l2_v", "vm_l3_v", "tau_fall_ms",
-                             "vret_v", "i_stby_l1_na", "i_stby_l2_na", "i_stby_l3_na"};
+                             "vret_v", "i_stby_l1_na", "i_stby_l2_na", "i_stby_l3_na",
+                             "tau_fall_l1_ms", "tau_fall_l2_ms", "tau_fall_l3_ms"};
 
   function automatic int index_of(input string name);
     for (int i = 0; i < NPAR; i++) if (pname[i] == name) return i;
@@ -142,8 +144,10 @@ module lirsam (
     vm_lvl_v[2]    = need("vm_l2_v", file);
     vm_lvl_v[3]    = need("vm_l3_v", file);
     tau_fall_ns    = need("tau_fall_ms", file) * NS_PER_MS;
+    for (int k = 1; k <= 3; k++) tau_fall_lvl_ns[k] = pgot[13 + k] ? ptab[13 + k] * NS_PER_MS : tau_fall_ns;
     vret_v         = need("vret_v", file);
-    if (t_clk_wl_ns < 0 || t_wl_sae_ns < 0 || t_sae_q_ns < 0 || tau_restore_ns <= 0 || tau_fall_ns <= 0)
+    if (t_clk_wl_ns < 0 || t_wl_sae_ns < 0 || t_sae_q_ns < 0 || tau_restore_ns <= 0 || tau_fall_ns <= 0 ||
+        tau_fall_lvl_ns[1] <= 0 || tau_fall_lvl_ns[2] <= 0 || tau_fall_lvl_ns[3] <= 0)
       $fatal(1, "lirsam model: %s: delays must be >= 0 and time constants > 0", file);
   endtask
 
@@ -191,8 +195,12 @@ module lirsam (
       vm_tau_ns = tau_restore_ns;
     end else begin
       vm_end = 0.0;  // every path off: VM leaks to VSS
-      for (int k = 1; k <= 3; k++) if (dcl_n[k] === 1'b0) vm_end = vm_lvl_v[k] + (VDDA - vdda_v);
       vm_tau_ns = tau_fall_ns;
+      for (int k = 1; k <= 3; k++)
+        if (dcl_n[k] === 1'b0) begin
+          vm_end = vm_lvl_v[k] + (VDDA - vdda_v);
+          vm_tau_ns = tau_fall_lvl_ns[k];
+        end
     end
     ->vm_segment;
   endtask

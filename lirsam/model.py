@@ -1,0 +1,474 @@
+"""Bench `model` (row model_access): the macro's real-number model against its transistors.
+
+At the corner that signoff gives, the bench
+1. simulates the blocks that give the model's parameters (cells from $SIGNOFF_NETLIST, corner from
+   $SIGNOFF_HEADER; no stored results):
+   - path: ctrl and rowdec with their real loads: 16 extracted columns on the word lines (their
+     bitlines held at VDDA by the bench), and 16 precharge cells, write drivers and sense
+     amplifiers on PCH_N, WEN and SAE (bitline inputs held by the bench). Reset, one selected idle
+     cycle, reads of words 0 and 1, with the read bench's CLK and input timing. Gives
+     t_clk_wl_ns (CLK rising through VDD/2 to the word line rising through VDD/2) and
+     t_wl_sae_ns (word line to SAE, both VDD/2), the slower of the two reads, and the waveforms
+     of WL0, WL1, PCH_N, SAE and WEN for the next deck;
+   - column: one column's slice on its own (extracted col, prech, blclamp, wdrv, sa, dout, 20 fF on
+     Q), driven by those waveforms, its cells holding the checkerboard (word 0 holds 0, word 1
+     holds 1 in column 0), Q starting at 1: the first read takes Q down, the second up. Gives
+     t_sae_q_ns: SAE rising through VDD/2 to Q within 10% of VDD of its new level and staying
+     there, the slower of fall and rise;
+   - standby: one column (extracted col, prech, blclamp) from the access state (VM at VDDA,
+     bitlines precharged) into standby at each level (BS_N high, DCL_Nk low, PCH_N high: bitlines
+     float), one transient each with the step free to grow, until VM has settled (it must move
+     less than 1 mV over the run's last fifth). Gives vm_lk_v (VM at the end: settled, a level
+     that loses its cells shows it), tau_fall_lk_ms (time to fall 1 - 1/e of the way from VDDA
+     to vm_lk), i_stby_lk_na (the VDDA current of the 16 columns, 16 times this column's, at the
+     end; the header drivers' and periphery's leakage are not in it) for k = 1, 2, 3; tau_fall_ms
+     is L2's, the level that must retain on every die (the model falls with it at every level
+     unless tau_fall_lk_ms is given). L3's run then wakes: BS_N falls (100 ps), and
+     tau_restore_ns is the time from BS_N through VDDA/2 until VM has risen 1 - 1/e of the way
+     from its settled L3 level to VDDA (the header block alone, with its column's VM load);
+   - retention: vret_v, the VM at which the nominal cell's hold static noise margin goes to zero
+     (lirsam.snm: one cell's butterfly, word line at 0, bitlines at VDDA, VM bisected to 1 mV;
+     the lowest VM with a positive margin);
+2. writes the parameter table `model_params.txt` in $SIGNOFF_DIR;
+3. runs the model's own read bench in Icarus (model/model_tb.sv: reset, the checkerboard and its
+   inverse written and read, every word) with that table: model_access_ns;
+4. runs one short whole-macro read on the transistors (lirsam.macro, as lirsam.read: the prefix,
+   then 4 words of the checkerboard and 4 of its inverse, the array starting with them; every bit
+   of Q moves in every read), its access time measured by lirsam.read's own analysis
+   (transistor_access_ns: CLK rising through VDD/2 to the last Q bit within 10% of VDD, worst over
+   the 8 reads); the transistor read runs beside the block decks (two ngspice processes at most).
+
+Prints model_access_ns, transistor_access_ns, error_pct (|model - transistors| / transistors *
+100; row model_access), model_errors (bits read wrong by the model's bench, and its own reports),
+transistor_errors (bits read wrong on the transistors), the parameters, and cpu_s. Exits non-zero
+if any simulation fails or a figure can't be measured.
+Run: signoff sim signoff/lirsam.toml model --corner tt
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lirsam import macro, nets, read, snm, spice
+
+PERIOD = 4.0e-9
+T_FIRST = 2.0e-9
+ROWS = COLS = 16
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SRC = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "lirsam.sv", ROOT / "rtl" / "seq.sv"]
+TABLE = "model_params.txt"
+
+# standby transients: the window, and the settling test over its last fifth
+T_SWITCH = 1e-9             # the gates switch from access to standby here
+T_STANDBY = 200e-3          # s: run length (ss, -20 C settles in about 14 ms at L2)
+SETTLED_V = 1e-3            # V: VM's largest move over the last fifth of the run
+T_WAKE = 3e-9               # s: L3's wake transient after the standby
+T_MAX_STANDBY = 500e-6      # s: the standby's step limit (tstep 1 ns is the output step only;
+                            # without a limit ngspice holds the step near tstep)
+
+
+class BenchError(RuntimeError):
+    """A figure that can't be measured: the bench exits non-zero."""
+
+
+def crossing(t, v, level, t0, t1, rising=True):
+    """First crossing of LEVEL in [t0, t1] (linear between points), or None."""
+    return read.crossing(t, v, level, t0, t1, rising)
+
+
+def need(value, what):
+    if value is None:
+        raise BenchError(f"no {what}")
+    return value
+
+
+def cell_ics(cols: nets.ColNets, inst: str, col: int, words, v_one: float) -> list[str]:
+    """.ic on every cell of column instance INST (array column COL) holding the checkerboard:
+    the 0-node at 0 V, the 1-node at V_ONE."""
+    out = []
+    for w in words:
+        bit = (w + col) % 2
+        one, zero = ("q", "qb") if bit else ("qb", "q")
+        out.append(f".ic v({cols.cell(inst, w, zero)})=0 v({cols.cell(inst, w, one)})={v_one:.6g}")
+    return out
+
+
+def pwl_of(name, node, t, v, t_end):
+    """A PWL source replaying a simulated waveform (every saved point up to t_end)."""
+    m = t <= t_end
+    pts = " ".join(f"{a:.6e} {b:.5g}" for a, b in zip(t[m], v[m]))
+    return f"V{name} {node} 0 PWL({pts})"
+
+
+# ---------------------------------------------------------------------------------------------
+# path: ctrl + rowdec with the array's loads
+
+def path_cycles():
+    return [macro.Cycle(rst_n=0, cs=0, we=1, note="reset (WE high: input latches transparent)"),
+            macro.Cycle(rst_n=0, cs=1, note="reset, CS high"),
+            macro.Cycle(cs=1, ce=0, note="idle: CS(k-1) set"),
+            macro.Cycle(cs=1, ce=1, we=0, a=0, note="read 0"),
+            macro.Cycle(cs=1, ce=1, we=0, a=1, note="read 1"),
+            macro.Cycle(cs=1, ce=0, note="idle")]
+
+
+PATH_READS = (3, 4)
+
+
+def wl_wire_cap(netlist: str) -> dict[int, float]:
+    """Each word line's wire capacitance in one column (F): the sum of every capacitor of the
+    extracted `col` from WLk to any other net (signoff's C-only extraction), read from the
+    netlist. The schematic col holds none: 0."""
+    sub = nets.subcircuit(Path(netlist).read_text(), "col")
+    if sub is None:
+        raise BenchError(f"{netlist} holds no subcircuit col")
+    caps = {k: 0.0 for k in range(ROWS)}
+    for line in sub[1]:
+        tokens = line.split()
+        if not tokens[0].lower().startswith("c") or len(tokens) < 4:
+            continue
+        for node in tokens[1:3]:
+            m = re.fullmatch(r"wl(\d+)", node.lower())
+            if m:
+                caps[int(m.group(1))] += macro.spice_number(tokens[3])
+    return caps
+
+
+def path_deck(env, cols: nets.ColNets):
+    """ctrl and rowdec with the array's loads on what they drive: each word line carries 16
+    columns' wire (the extracted column's capacitors from that word line, grounded) and, for the
+    two word lines that fire (WL0, WL1), 16 columns' access devices: per column one bitcell half
+    whose node holds 0 (driver on) and one whose node holds 1, bitlines held at VDDA by the bench;
+    PCH_N, WEN and SAE carry 16 precharge cells, write drivers and sense amplifiers, whose
+    bitline inputs the bench holds (BL at VDDA, BLB 0.3 V under it, so the sense amplifiers
+    resolve as in a read)."""
+    vdd, vdda = env["vdd"], env["vdda"]
+    cyc = path_cycles()
+    waves, edges = macro.input_waves(cyc, PERIOD, T_FIRST, vdd)
+    tstop = edges[-1] + PERIOD / 2
+    a = " ".join(f"A{i}" for i in range(4))
+    d = " ".join(f"D{i}" for i in range(16))
+    aq = " ".join(f"AQ{i}" for i in range(4))
+    dq = " ".join(f"DQ{i}" for i in range(16))
+    wl = " ".join(f"WL{i}" for i in range(ROWS))
+    cw = wl_wire_cap(env["netlist"])
+    L = ["* model bench, path: ctrl and rowdec with the array's loads on WL, PCH_N, WEN and SAE",
+         f".include {env['header']}", f".include {env['netlist']}",
+         "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}",
+         # the sequencer's permissions, steady in the reads (it is not what is timed here)
+         "VARM ARM 0 {vdd}", "VPCHEN PCH_EN 0 {vdd}",
+         "VBLH BLH 0 {vdda}", "VBLL BLL 0 {vdda-0.3}",
+         f"XCTRL CLK RST_N CE WE CS {a} {d} ARM PCH_EN WLEN PCH_N SAE WEN {aq} {dq} VDD VDDA 0 ctrl",
+         f"XDEC {aq} WLEN {wl} VDD 0 rowdec"]
+    for r in range(ROWS):
+        L.append(f"CWL{r} WL{r} 0 {COLS * cw[r]:.6g}")
+    for r in (0, 1):
+        for c in range(COLS):
+            # bitcell_half: IN OUT BL WL VM VDDA VSS; IN high holds OUT at 0, IN low at VM
+            L.append(f"XLZ{r}_{c} VDDA LZ{r}_{c} BLH WL{r} VDDA VDDA 0 bitcell_half")
+            L.append(f"XLO{r}_{c} 0 LO{r}_{c} BLH WL{r} VDDA VDDA 0 bitcell_half")
+    for c in range(COLS):
+        L.append(f"XPC{c} BLH BLL PCH_N VDDA 0 prech")
+        L.append(f"XWD{c} BLH BLL DQ{c} WEN VDD 0 wdrv")
+        L.append(f"XSA{c} BLH BLL SAE SO{c} SOB{c} VDD 0 sa")
+    L += waves
+    saves = ["v(clk)", "v(wl0)", "v(wl1)", "v(pch_n)", "v(sae)", "v(wen)"]
+    L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
+          "set wr_vecnames", "option numdgt=7", "save " + " ".join(saves),
+          f"tran 10p {tstop:.4g} 0 100p", "wrdata path.dat " + " ".join(saves), "quit 0", ".endc",
+          ".end", ""]
+    return "\n".join(L), edges, tstop, cw
+
+
+def run_path(env, cols):
+    text, edges, tstop, cw = path_deck(env, cols)
+    rundir = Path(env["dir"])
+    (rundir / "path.dat").unlink(missing_ok=True)
+    spice.run(text, rundir, "path")
+    w = spice.read_wrdata(rundir / "path.dat")
+    if w["time"][-1] < 0.999 * tstop:
+        raise BenchError("the path transient stopped short of its end")
+    t, vdd = w["time"], env["vdd"]
+    clk_wl, wl_sae = [], []
+    for k, wl in zip(PATH_READS, ("v(wl0)", "v(wl1)")):
+        t0, t1 = edges[k], edges[k + 1]
+        tclk = need(crossing(t, w["v(clk)"], vdd / 2, t0 - 0.2e-9, t0 + 0.2e-9), f"CLK edge {k}")
+        twl = need(crossing(t, w[wl], vdd / 2, t0, t1), f"word line in the read at edge {k}")
+        tsae = need(crossing(t, w["v(sae)"], vdd / 2, t0, t1), f"SAE in the read at edge {k}")
+        clk_wl.append(twl - tclk)
+        wl_sae.append(tsae - twl)
+    return {"t_clk_wl": max(clk_wl), "t_wl_sae": max(wl_sae), "wl_wire_ff": COLS * cw[0] * 1e15}, w, edges, tstop
+
+
+# ---------------------------------------------------------------------------------------------
+# column: one column's slice, driven by the path's waveforms
+
+def column_deck(env, cols, w, edges, tstop):
+    vdda = env["vdda"]
+    t = w["time"]
+    wl = " ".join(f"WL{i}" for i in range(ROWS))
+    L = ["* model bench, column: one column (extracted col, prech, blclamp, wdrv, sa, dout, 20 fF)",
+         "* driven by the path deck's WL0, WL1, PCH_N, SAE and WEN",
+         f".include {env['header']}", f".include {env['netlist']}",
+         "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}", "VBSN BS_N 0 0", "VDCL DCL_N VDDA 0",
+         "VDQ DQ 0 0",
+         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N DCL_N DCL_N col",
+         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         "XWD BL BLB DQ WEN VDD 0 wdrv", "XSA BL BLB SAE OUT OUTB VDD 0 sa",
+         "XDO OUT OUTB Q VDD 0 dout", "CQ Q 0 20f"]
+    for i in range(2, ROWS):
+        L.append(f"VWL{i} WL{i} 0 0")
+    for name, node in (("WL0", "WL0"), ("WL1", "WL1"), ("PCHN", "PCH_N"), ("SAE", "SAE"), ("WEN", "WEN")):
+        L.append(pwl_of(name, node, t, w[f"v({node.lower()})"], tstop))
+    L += cell_ics(cols, "xcol", 0, range(ROWS), vdda)
+    # Q starts at 1 (the output latch's '0' side held for the operating point): word 0 (a 0 in
+    # column 0) takes it down, word 1 up
+    L.append(".ic v(xdo.yb)=0")
+    saves = ["v(q)", "v(sae)", "v(bl)", "v(blb)"]
+    L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
+          "set wr_vecnames", "option numdgt=7", "save " + " ".join(saves),
+          f"tran 10p {tstop:.4g} 0 50p", "wrdata column.dat " + " ".join(saves), "quit 0", ".endc",
+          ".end", ""]
+    return "\n".join(L)
+
+
+def settle_time(t, v, target, band, t0, t1):
+    """Time after which V stays within BAND of TARGET in [t0, t1); None if it is out at t1."""
+    m = (t >= t0) & (t < t1)
+    out = np.abs(v[m] - target) > band
+    if not out.any():
+        return t0
+    last = np.nonzero(out)[0][-1]
+    if last == np.count_nonzero(m) - 1:
+        return None
+    return float(t[m][last + 1])
+
+
+def run_column(env, cols, w, edges, tstop):
+    rundir = Path(env["dir"])
+    (rundir / "column.dat").unlink(missing_ok=True)
+    spice.run(column_deck(env, cols, w, edges, tstop), rundir, "column")
+    c = spice.read_wrdata(rundir / "column.dat")
+    if c["time"][-1] < 0.999 * tstop:
+        raise BenchError("the column transient stopped short of its end")
+    t, vdd = c["time"], env["vdd"]
+    out = {}
+    for k, level, tag in ((PATH_READS[0], 0.0, "fall"), (PATH_READS[1], vdd, "rise")):
+        t0, t1 = edges[k], edges[k + 1]
+        tsae = need(crossing(t, c["v(sae)"], vdd / 2, t0, t1), f"SAE in the column's read at edge {k}")
+        tq = need(settle_time(t, c["v(q)"], level, 0.1 * vdd, tsae, t1), f"Q settling ({tag})")
+        out[tag] = tq - tsae
+        out[f"split_{tag}"] = abs(macro.at(c, "v(bl)", tsae) - macro.at(c, "v(blb)", tsae))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# standby: one column into each level, and L3's wake
+
+def standby_deck(env, cols, level, name):
+    vdda = env["vdda"]
+    wl = " ".join(["WL"] * ROWS)
+    ts, te = T_SWITCH, T_SWITCH + 0.1e-9
+
+    def gate(node, v_access, v_standby, wake=None):
+        pts = f"0 {v_access:.4g} {ts:.4g} {v_access:.4g} {te:.4g} {v_standby:.4g}"
+        if wake is not None:
+            pts += f" {wake:.12g} {v_standby:.4g} {wake + 0.1e-9:.12g} {v_access:.4g}"
+        return f"V{node} {node} 0 PWL({pts})"
+
+    wake = T_STANDBY if level == 3 else None
+    tstop = T_STANDBY + (T_WAKE if wake else 0.0)
+    L = [f"* model bench, standby: one column from the access state into L{level}"
+         + (", then the wake" if wake else ""),
+         f".include {env['header']}", f".include {env['netlist']}",
+         "VVDDA VDDA 0 {vdda}", "VCOL VDDA VDDA_COL 0", "VWL WL 0 0",
+         f"XCOL BL BLB {wl} VM VDDA_COL 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
+         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         gate("BS_N", 0.0, vdda, wake), gate("PCH_N", 0.0, vdda, wake)]
+    for k in (1, 2, 3):
+        L.append(gate(f"DCL_N{k}", vdda, 0.0 if k == level else vdda, wake))
+    L += cell_ics(cols, "xcol", 0, range(ROWS), vdda)
+    saves = ["v(vm)", "v(bs_n)", "i(vcol)"]
+    # the step is free to grow (no limit) through the standby; the wake's edges set their own
+    L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
+          "set wr_vecnames", "option numdgt=15", "save " + " ".join(saves),
+          f"tran 1n {tstop:.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
+          "quit 0", ".endc",
+          ".end", ""]
+    return "\n".join(L), tstop
+
+
+def run_standby(env, cols, level):
+    name = f"standby_l{level}"
+    text, tstop = standby_deck(env, cols, level, name)
+    rundir = Path(env["dir"])
+    (rundir / f"{name}.dat").unlink(missing_ok=True)
+    spice.run(text, rundir, name)
+    s = spice.read_wrdata(rundir / f"{name}.dat")
+    t, vm = s["time"], s["v(vm)"]
+    if t[-1] < 0.999 * tstop:
+        raise BenchError(f"{name}: the transient stopped short of its end")
+    vdda = env["vdda"]
+    m = t <= T_STANDBY
+    ts, vs = t[m], vm[m]
+    last = ts >= 0.8 * T_STANDBY
+    move = float(vs[last].max() - vs[last].min())
+    if move > SETTLED_V:
+        raise BenchError(f"{name}: VM moved {move * 1e3:.2f} mV over the last fifth of "
+                         f"{T_STANDBY * 1e3:g} ms: not settled")
+    v_end = float(vs[-1])
+    i_end = float(s["i(vcol)"][m][-1])
+    target = v_end + (vdda - v_end) / math.e
+    t_fall = crossing(ts, vs, target, T_SWITCH, T_STANDBY, rising=False)
+    res = {"vm": v_end, "i_na": 16 * i_end * 1e9,
+           "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
+    if level == 3:
+        tb = need(crossing(t, s["v(bs_n)"], vdda / 2, T_STANDBY, tstop, rising=False), "BS_N's fall")
+        goal = v_end + (vdda - v_end) * (1 - 1 / math.e)
+        tr = need(crossing(t, vm, goal, T_STANDBY, tstop), f"VM's restore through {goal:.4f} V")
+        res["tau_restore_ns"] = (tr - tb) * 1e9
+        res["vm_wake_end"] = float(vm[-1])
+    return res
+
+
+# ---------------------------------------------------------------------------------------------
+# retention: the VM at which the nominal cell's hold margin goes to zero
+
+def hold_snm(setup, vdda, mv: int):
+    """The nominal cell's hold margin (V) at VM = MV millivolts (the sweep's 0.5 mV step divides
+    it, so the sweep ends on VM exactly)."""
+    cell = snm.run(setup, vdda=vdda, vm=mv * 1e-3, wl=0.0, bl=vdda, name="vret_snm",
+                   step=0.5e-3, cells=1)
+    return cell.weakest
+
+
+def run_vret(setup, vdda):
+    """Bisection in whole millivolts: the lowest VM with a positive hold margin."""
+    lo, hi = 20, int(round(vdda * 1e3))
+    if hold_snm(setup, vdda, hi) <= 0:
+        raise BenchError("the cell has no hold margin at VM = VDDA")
+    if hold_snm(setup, vdda, lo) > 0:
+        return lo * 1e-3
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if hold_snm(setup, vdda, mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return hi * 1e-3
+
+
+# ---------------------------------------------------------------------------------------------
+# the model in Icarus
+
+def run_model(env, table: Path):
+    rundir = Path(env["dir"])
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    vvp = rundir / "model_tb.vvp"
+    vvp.unlink(missing_ok=True)
+    comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(vvp)]
+                          + [str(p) for p in MODEL_SRC], capture_output=True, text=True)
+    if comp.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"iverilog failed: {comp.stdout}{comp.stderr}")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+params={table}", f"+vdd={env['vdd']:.6g}"],
+                         capture_output=True, text=True, cwd=rundir)
+    (rundir / "model_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^(ERROR|FATAL)", run.stdout + run.stderr, re.M):
+        raise BenchError(f"the model's bench failed (exit {run.returncode}); see {rundir}/model_tb.log")
+    figs = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    try:
+        return float(figs["access_ns"]), int(figs["errors"]) + int(figs["model_errors"]), int(figs["reads"])
+    except KeyError as err:
+        raise BenchError(f"the model's bench printed no {err}; see {rundir}/model_tb.log") from None
+
+
+# ---------------------------------------------------------------------------------------------
+# the transistors: one short whole-macro read
+
+def transistor_read(env):
+    """The prefix, then words 0-3 of the checkerboard and 5, 4, 7, 6 of its inverse (so that every
+    bit of Q moves in every read), the array starting with those words in place."""
+    cb, inv = macro.checkerboard(), macro.checkerboard(True)
+    start = [inv[w] if 4 <= w < 8 else cb[w] for w in range(ROWS)]
+    cyc = macro.prefix_cycles()
+    cyc += macro.reads(cb, [0, 1, 2, 3], "cb") + macro.reads(inv, [5, 4, 7, 6], "inv")
+    cyc.append(macro.Cycle(ce=0, note="idle"))
+    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, read.saves(), start=start,
+                             q_init=macro.complement(cb[0]))
+    w = macro.run(env, text, "macro_read")
+    access, splits, energies, errors, timing = read.analyse(env, w, edges, cyc)
+    return max(access), errors, len(access)
+
+
+# ---------------------------------------------------------------------------------------------
+
+def blocks(env, setup, cols):
+    p = {}
+    path, w, edges, tstop = run_path(env, cols)
+    col = run_column(env, cols, w, edges, tstop)
+    p["t_clk_wl_ns"] = path["t_clk_wl"] * 1e9
+    p["t_wl_sae_ns"] = path["t_wl_sae"] * 1e9
+    p["t_sae_q_ns"] = max(col["fall"], col["rise"]) * 1e9
+    info = {"wl0_wire_ff": path["wl_wire_ff"], "t_sae_q_fall_ns": col["fall"] * 1e9, "t_sae_q_rise_ns": col["rise"] * 1e9,
+            "column_split_mv": min(col["split_fall"], col["split_rise"]) * 1e3}
+    levels = {k: run_standby(env, cols, k) for k in (1, 2, 3)}
+    p["tau_restore_ns"] = levels[3]["tau_restore_ns"]
+    for k in (1, 2, 3):
+        p[f"vm_l{k}_v"] = levels[k]["vm"]
+    p["tau_fall_ms"] = levels[2]["tau_fall_ms"]
+    for k in (1, 2, 3):
+        p[f"tau_fall_l{k}_ms"] = levels[k]["tau_fall_ms"]
+        p[f"i_stby_l{k}_na"] = levels[k]["i_na"]
+    p["vret_v"] = run_vret(setup, env["vdda"])
+    info["vm_after_wake_v"] = levels[3]["vm_wake_end"]
+    return p, info
+
+
+def write_table(env, p, path: Path):
+    lines = [f"# Lirsam model parameters at corner {env['corner']} ({env['vdd']:g} V, "
+             f"{os.environ.get('SIGNOFF_TEMP', '?')} C), from block simulations of the model bench",
+             f"vdd_v {env['vdd']:.6g}", f"vdda_v {env['vdda']:.6g}"]
+    lines += [f"{k} {v:.6g}" for k, v in p.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main() -> int:
+    env = macro.env_corner()
+    try:
+        setup = spice.Setup.from_signoff()
+        cols = nets.ColNets.from_file(env["netlist"])
+        (p, info), (t_access, t_errors, t_reads) = macro.in_parallel(
+            [lambda: blocks(env, setup, cols), lambda: transistor_read(env)])
+        table = Path(env["dir"]) / TABLE
+        write_table(env, p, table)
+        m_access, m_errors, m_reads = run_model(env, table)
+    except (spice.SimulationError, nets.NetError, BenchError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    t_ns = t_access * 1e9
+    print(f"# parameter table: {table}")
+    print(f"# model: {m_reads} reads; transistors: {t_reads} reads")
+    for k, v in info.items():
+        print(f"# {k} = {v:.4f}")
+    print(spice.figure("model_access_ns", m_access, "{:.4f}"))
+    print(spice.figure("transistor_access_ns", t_ns, "{:.4f}"))
+    print(spice.figure("error_pct", abs(m_access - t_ns) / t_ns * 100, "{:.2f}"))
+    print(spice.figure("model_errors", m_errors, "{:d}"))
+    print(spice.figure("transistor_errors", t_errors, "{:d}"))
+    for k, v in p.items():
+        print(spice.figure(k, v, "{:.5g}"))
+    print(spice.cpu_figure())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
