@@ -34,10 +34,12 @@ Commands:
       the trim on the model for many dies (make tester-model)
   python3 -m lirsam.tester die --params TABLE --vret FILE
       the trim on the model for one die's retention voltages
-  signoff sim signoff/lirsam.toml tester --corner fs --samples 1
-      the transistors (command bench `tester`; make tester-transistors): the retention-voltage
-      fit of the die's 256 cells (a DC run), then the trim; LIRSAM_TESTER_PART=vret runs the fit
-      alone
+  signoff sim signoff/lirsam.toml tester --corner fs
+      the transistors (command bench `tester`): the retention voltage of the die's 256 cells (DC
+      runs), then the trim; LIRSAM_TESTER_PART=vret runs the first alone (make tester-vret: 4
+      mismatch dies at fs, whose fit tests/cases/tester/vret_fit_fs.toml records), =trim the
+      second (make tester-transistors: the nominal die at fs, 1.08 V, 85 C; signoff takes no
+      --samples 1)
 """
 from __future__ import annotations
 
