@@ -27,8 +27,9 @@ At the corner that signoff gives, the bench
      tau_restore_ns is the time from BS_N through VDDA/2 until VM has risen 1 - 1/e of the way
      from its settled L3 level to VDDA (the header block alone, with its column's VM load);
    - retention: vret_v, the VM at which the nominal cell's hold static noise margin goes to zero
-     (lirsam.snm: one cell's butterfly, word line at 0, bitlines at VDDA, VM bisected to 1 mV;
-     the lowest VM with a positive margin);
+     (lirsam.snm: one cell's butterfly, word line at 0, bitlines at the floated level of L2's
+     standby run, as the hold bench takes them; VM bisected to 1 mV: the lowest VM with a
+     positive margin);
 2. writes the parameter table `model_params.txt` in $SIGNOFF_DIR;
 3. runs the model's own read bench in Icarus (model/model_tb.sv: reset, the checkerboard and its
    inverse written and read, every word) with that table: model_access_ns;
@@ -295,7 +296,7 @@ def standby_deck(env, cols, level, name):
     for k in (1, 2, 3):
         L.append(gate(f"DCL_N{k}", vdda, 0.0 if k == level else vdda, wake))
     L += cell_ics(cols, "xcol", 0, range(ROWS), vdda)
-    saves = ["v(vm)", "v(bs_n)", "i(vcol)"]
+    saves = ["v(vm)", "v(bs_n)", "i(vcol)", "v(bl)", "v(blb)"]
     # the step is free to grow (no limit) through the standby; the wake's edges set their own
     L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=15", "save " + " ".join(saves),
@@ -327,7 +328,8 @@ def run_standby(env, cols, level):
     i_end = float(s["i(vcol)"][m][-1])
     target = v_end + (vdda - v_end) / math.e
     t_fall = crossing(ts, vs, target, T_SWITCH, T_STANDBY, rising=False)
-    res = {"vm": v_end, "i_na": 16 * i_end * 1e9,
+    bl = max(float(s["v(bl)"][m][-1]), float(s["v(blb)"][m][-1]))
+    res = {"vm": v_end, "i_na": 16 * i_end * 1e9, "bl_float": bl,
            "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
     if level == 3:
         tb = need(crossing(t, s["v(bs_n)"], vdda / 2, T_STANDBY, tstop, rising=False), "BS_N's fall")
@@ -341,24 +343,29 @@ def run_standby(env, cols, level):
 # ---------------------------------------------------------------------------------------------
 # retention: the VM at which the nominal cell's hold margin goes to zero
 
-def hold_snm(setup, vdda, mv: int):
-    """The nominal cell's hold margin (V) at VM = MV millivolts (the sweep's 0.5 mV step divides
-    it, so the sweep ends on VM exactly)."""
-    cell = snm.run(setup, vdda=vdda, vm=mv * 1e-3, wl=0.0, bl=vdda, name="vret_snm",
-                   step=0.5e-3, cells=1)
+def hold_snm(setup, vdda, bl, mv: int):
+    """The nominal cell's hold margin (V) at VM = MV millivolts, word line at 0, bitlines at BL
+    (the sweep's 0.5 mV step divides VM, so the sweep ends on VM exactly). Transfer curves that
+    share no range of the turned coordinate (lirsam.snm) hold no lobe: the cell is not bistable
+    there, a margin of zero."""
+    try:
+        cell = snm.run(setup, vdda=vdda, vm=mv * 1e-3, wl=0.0, bl=bl, name="vret_snm",
+                       step=0.5e-3, cells=1)
+    except ValueError:
+        return 0.0
     return cell.weakest
 
 
-def run_vret(setup, vdda):
+def run_vret(setup, vdda, bl):
     """Bisection in whole millivolts: the lowest VM with a positive hold margin."""
     lo, hi = 20, int(round(vdda * 1e3))
-    if hold_snm(setup, vdda, hi) <= 0:
+    if hold_snm(setup, vdda, bl, hi) <= 0:
         raise BenchError("the cell has no hold margin at VM = VDDA")
-    if hold_snm(setup, vdda, lo) > 0:
+    if hold_snm(setup, vdda, bl, lo) > 0:
         return lo * 1e-3
     while hi - lo > 1:
         mid = (lo + hi) // 2
-        if hold_snm(setup, vdda, mid) > 0:
+        if hold_snm(setup, vdda, bl, mid) > 0:
             hi = mid
         else:
             lo = mid
@@ -428,7 +435,8 @@ def blocks(env, setup, cols):
     for k in (1, 2, 3):
         p[f"tau_fall_l{k}_ms"] = levels[k]["tau_fall_ms"]
         p[f"i_stby_l{k}_na"] = levels[k]["i_na"]
-    p["vret_v"] = run_vret(setup, env["vdda"])
+    p["vret_v"] = run_vret(setup, env["vdda"], min(levels[2]["bl_float"], env["vdda"]))
+    info["bl_float_l2_v"] = levels[2]["bl_float"]
     info["vm_after_wake_v"] = levels[3]["vm_wake_end"]
     return p, info
 
