@@ -15,17 +15,19 @@ At the corner that signoff gives, the bench
      holds 1 in column 0), Q starting at 1: the first read takes Q down, the second up. Gives
      t_sae_q_ns: SAE rising through VDD/2 to Q within 10% of VDD of its new level and staying
      there, the slower of fall and rise;
-   - standby: one column (extracted col, prech, blclamp) from the access state (VM at VDDA,
+   - standby: one column (extracted col, prech, blclamp) with hdrdrv on its header gates (loaded
+     with the 15 other columns' header slices and gate wire), from the access state (VM at VDDA,
      bitlines precharged) into standby at each level (BS_N high, DCL_Nk low, PCH_N high: bitlines
      float), one transient each with the step free to grow, until VM has settled (it must move
      less than 1 mV over the run's last fifth). Gives vm_lk_v (VM at the end: settled, a level
      that loses its cells shows it), tau_fall_lk_ms (time to fall 1 - 1/e of the way from VDDA
-     to vm_lk), i_stby_lk_na (the VDDA current of the 16 columns, 16 times this column's, at the
-     end; the header drivers' and periphery's leakage are not in it) for k = 1, 2, 3; tau_fall_ms
-     is L2's, the level that must retain on every die (the model falls with it at every level
-     unless tau_fall_lk_ms is given). L3's run then wakes: BS_N falls (100 ps), and
-     tau_restore_ns is the time from BS_N through VDDA/2 until VM has risen 1 - 1/e of the way
-     from its settled L3 level to VDDA (the header block alone, with its column's VM load);
+     to vm_lk), i_stby_lk_na (VDDA current at the end: 16 times the column's and its precharge
+     cell's, plus the header drivers'; ctrl, rowdec and the read periphery are not in it) for
+     k = 1, 2, 3; tau_fall_ms is L2's, the level that must retain on every die (the model falls
+     with it at every level unless tau_fall_lk_ms is given). L3's run then wakes (the
+     sequencer's outputs switch, 100 ps edges), and tau_restore_ns is the time from BS_N_I (the
+     sequencer's output) through VDD/2 until VM has risen 1 - 1/e of the way from its settled
+     L3 level to VDDA: the header drivers' delay and the header slice charging its column's VM;
    - retention: vret_v, the VM at which the nominal cell's hold static noise margin goes to zero
      (lirsam.snm: one cell's butterfly, word line at 0, bitlines at the floated level of L2's
      standby run, as the hold bench takes them; VM bisected to 1 mV: the lowest VM with a
@@ -123,23 +125,28 @@ def path_cycles():
 PATH_READS = (3, 4)
 
 
-def wl_wire_cap(netlist: str) -> dict[int, float]:
-    """Each word line's wire capacitance in one column (F): the sum of every capacitor of the
-    extracted `col` from WLk to any other net (signoff's C-only extraction), read from the
-    netlist. The schematic col holds none: 0."""
+def net_caps(netlist: str, pattern: str) -> dict[str, float]:
+    """Wire capacitance (F) in one column of each port net whose name matches PATTERN: the sum of
+    every capacitor of the extracted `col` from that net to any other (signoff's C-only
+    extraction), read from the netlist. The schematic col holds none: 0."""
     sub = nets.subcircuit(Path(netlist).read_text(), "col")
     if sub is None:
         raise BenchError(f"{netlist} holds no subcircuit col")
-    caps = {k: 0.0 for k in range(ROWS)}
+    caps = {p.upper(): 0.0 for p in sub[0] if re.fullmatch(pattern, p.lower())}
     for line in sub[1]:
         tokens = line.split()
         if not tokens[0].lower().startswith("c") or len(tokens) < 4:
             continue
         for node in tokens[1:3]:
-            m = re.fullmatch(r"wl(\d+)", node.lower())
-            if m:
-                caps[int(m.group(1))] += macro.spice_number(tokens[3])
+            if node.upper() in caps:
+                caps[node.upper()] += macro.spice_number(tokens[3])
     return caps
+
+
+def wl_wire_cap(netlist: str) -> dict[int, float]:
+    """Each word line's wire capacitance in one column (F), by row."""
+    caps = net_caps(netlist, r"wl\d+")
+    return {int(n[2:]): c for n, c in caps.items()}
 
 
 def path_deck(env, cols: nets.ColNets):
@@ -274,7 +281,13 @@ def run_column(env, cols, w, edges, tstop):
 # standby: one column into each level, and L3's wake
 
 def standby_deck(env, cols, level, name):
-    vdda = env["vdda"]
+    """One column (extracted col, prech, blclamp) from the access state into standby at LEVEL,
+    its header gates driven by hdrdrv (on VDDA) from ideal sequencer outputs (0..VDD, 100 ps
+    edges, as the cosimulation's bridges) and loaded as in the macro: the 15 other columns'
+    header slices (their VM held at VDDA: gate load only) and their wire on the header gates (the
+    extracted column's capacitors from each gate net, grounded). For L3 the run ends in a wake
+    (BS_N_I falling, every DCL_N_I rising, PCH_N falling)."""
+    vdd, vdda = env["vdd"], env["vdda"]
     wl = " ".join(["WL"] * ROWS)
     ts, te = T_SWITCH, T_SWITCH + 0.1e-9
 
@@ -286,23 +299,31 @@ def standby_deck(env, cols, level, name):
 
     wake = T_STANDBY if level == 3 else None
     tstop = T_STANDBY + (T_WAKE if wake else 0.0)
+    cw = net_caps(env["netlist"], r"(bs_n|dcl_n[123])")
     L = [f"* model bench, standby: one column from the access state into L{level}"
          + (", then the wake" if wake else ""),
          f".include {env['header']}", f".include {env['netlist']}",
-         "VVDDA VDDA 0 {vdda}", "VCOL VDDA VDDA_COL 0", "VWL WL 0 0",
-         f"XCOL BL BLB {wl} VM VDDA_COL 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
-         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
-         gate("BS_N", 0.0, vdda, wake), gate("PCH_N", 0.0, vdda, wake)]
+         # VARR senses the column and its precharge cell (16 times this in the macro); hdrdrv
+         # and the header loads draw from VVDDA directly
+         "VVDDA VDDA 0 {vdda}", "VARR VDDA VDDA_ARR 0", "VWL WL 0 0",
+         f"XCOL BL BLB {wl} VM VDDA_ARR 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
+         "XPC BL BLB PCH_N VDDA_ARR 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         "XHD BS_N_I DCL_N1_I DCL_N2_I DCL_N3_I BS_N DCL_N1 DCL_N2 DCL_N3 VDDA 0 hdrdrv",
+         gate("BS_N_I", 0.0, vdd, wake), gate("PCH_N", 0.0, vdda, wake)]
     for k in (1, 2, 3):
-        L.append(gate(f"DCL_N{k}", vdda, 0.0 if k == level else vdda, wake))
+        L.append(gate(f"DCL_N{k}_I", vdd, 0.0 if k == level else vdd, wake))
+    for c in range(1, COLS):
+        L.append(f"XHL{c} VDDA VDDA BS_N DCL_N1 DCL_N2 DCL_N3 hdr")
+    for net, c in cw.items():
+        L.append(f"CW{net} {net} 0 {(COLS - 1) * c:.6g}")
     L += cell_ics(cols, "xcol", 0, range(ROWS), vdda)
-    saves = ["v(vm)", "v(bs_n)", "i(vcol)", "v(bl)", "v(blb)"]
-    # the step is free to grow (no limit) through the standby; the wake's edges set their own
+    saves = ["v(vm)", "v(bs_n_i)", "v(bs_n)", "i(varr)", "i(vvdda)", "v(bl)", "v(blb)"]
+    # the step is free to grow through the standby (limit T_MAX_STANDBY); the wake's edges set
+    # their own; 15 digits keep the wake's times apart at 200 ms
     L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=15", "save " + " ".join(saves),
           f"tran 1n {tstop:.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
-          "quit 0", ".endc",
-          ".end", ""]
+          "quit 0", ".endc", ".end", ""]
     return "\n".join(L), tstop
 
 
@@ -316,7 +337,7 @@ def run_standby(env, cols, level):
     t, vm = s["time"], s["v(vm)"]
     if t[-1] < 0.999 * tstop:
         raise BenchError(f"{name}: the transient stopped short of its end")
-    vdda = env["vdda"]
+    vdd, vdda = env["vdd"], env["vdda"]
     m = t <= T_STANDBY
     ts, vs = t[m], vm[m]
     last = ts >= 0.8 * T_STANDBY
@@ -325,18 +346,24 @@ def run_standby(env, cols, level):
         raise BenchError(f"{name}: VM moved {move * 1e3:.2f} mV over the last fifth of "
                          f"{T_STANDBY * 1e3:g} ms: not settled")
     v_end = float(vs[-1])
-    i_end = float(s["i(vcol)"][m][-1])
+    # VDDA current at the end of the standby: 16 columns with their precharge cells, and the
+    # header drivers (a source delivering current reads negative)
+    i_arr = float(s["i(varr)"][m][-1])
+    i_all = -float(s["i(vvdda)"][m][-1])
     target = v_end + (vdda - v_end) / math.e
     t_fall = crossing(ts, vs, target, T_SWITCH, T_STANDBY, rising=False)
     bl = max(float(s["v(bl)"][m][-1]), float(s["v(blb)"][m][-1]))
-    res = {"vm": v_end, "i_na": 16 * i_end * 1e9, "bl_float": bl,
+    res = {"vm": v_end, "i_na": (COLS * i_arr + (i_all - i_arr)) * 1e9, "bl_float": bl,
            "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
     if level == 3:
-        tb = need(crossing(t, s["v(bs_n)"], vdda / 2, T_STANDBY, tstop, rising=False), "BS_N's fall")
+        # from the sequencer's output (BS_N_I through VDD/2) to VM 1 - 1/e of the way to VDDA
+        tb = need(crossing(t, s["v(bs_n_i)"], vdd / 2, T_STANDBY, tstop, rising=False), "BS_N_I's fall")
         goal = v_end + (vdda - v_end) * (1 - 1 / math.e)
         tr = need(crossing(t, vm, goal, T_STANDBY, tstop), f"VM's restore through {goal:.4f} V")
         res["tau_restore_ns"] = (tr - tb) * 1e9
         res["vm_wake_end"] = float(vm[-1])
+        res["bs_n_delay_ns"] = (need(crossing(t, s["v(bs_n)"], vdda / 2, tb, tstop, rising=False),
+                                     "BS_N's fall") - tb) * 1e9
     return res
 
 
@@ -438,6 +465,7 @@ def blocks(env, setup, cols):
     p["vret_v"] = run_vret(setup, env["vdda"], min(levels[2]["bl_float"], env["vdda"]))
     info["bl_float_l2_v"] = levels[2]["bl_float"]
     info["vm_after_wake_v"] = levels[3]["vm_wake_end"]
+    info["bs_n_delay_ns"] = levels[3]["bs_n_delay_ns"]
     return p, info
 
 

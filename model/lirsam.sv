@@ -13,7 +13,8 @@
 //   t_clk_wl_ns              CLK rising (VDD/2) to the word line rising (VDD/2)
 //   t_wl_sae_ns              word line rising to SAE rising (both VDD/2)
 //   t_sae_q_ns               SAE rising to the last Q bit within 10% of VDD of its new level
-//   tau_restore_ns           VM's time constant towards VDDA once BS_N is low (Q1 on)
+//   tau_restore_ns           VM's time constant towards VDDA once the sequencer's BS_N falls (the
+//                            header drivers' delay folded in)
 //   vm_l1_v, vm_l2_v, vm_l3_v  settled VM in standby through 1, 2, 3 diodes (at vdda_v)
 //   tau_fall_ms              VM's time constant towards the level in standby (leakage only)
 //   tau_fall_l1_ms .. l3_ms  optional: the same for one level (default tau_fall_ms)
