@@ -3,8 +3,9 @@
 Planted dies (tests/cases/tester/): 256 retention voltages each, every cell at 0.15 V (below L3's
 VM in the table) but one weak cell placed between two levels' VM, and one die whose table copy
 has a planted defect (the two-diode path open: VM at L2 sinks to 0.10 V). The table
-(tests/cases/tester/params.txt) is the model's, at fs (1.08 V, 85 C); the test first checks that
-each weak cell lies where its die needs it, so a changed table fails here rather than silently.
+(tests/cases/tester/params.txt) is in the model's names, written by hand at fs (1.08 V, 85 C);
+the test checks that each weak cell lies where its die needs it, so a changed table fails here
+rather than silently.
 Each die is about three vvp runs of the model with the real 20 ms waits: seconds in all.
 """
 from pathlib import Path
