@@ -32,6 +32,8 @@ all: cosim
 include mk/seq.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/tester.mk
+include mk/model.mk
 
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
