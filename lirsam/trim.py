@@ -11,7 +11,7 @@ level is confirmed by one more pass at it. The die is rejected
 
 In production the trim runs at 1.08 V and 85 C (VM moves one-for-one with VDD, so a die trimmed
 at a higher supply would lose its guard step at 1.08 V), with the standby wait set by the -20 C
-settling time (about 1 ms). The benches run it at their corner, as their rows say.
+settling time (13.5 ms for L2 at ss, -20 C in the row vm_startup; the tester waits 20 ms). The benches run it at their corner, as their rows say.
 
 `next_action` is the pure decision: from the log of level tests done so far it returns the next
 level to test, or the outcome. `trim` drives it with any `test_level(level) -> bool`: the
