@@ -207,6 +207,11 @@ def parse_figures(text: str, bench: str, process: str) -> list[dict[str, float]]
         if not line.startswith(f"{bench} {process}") or ": " not in line:
             continue
         body = line.split(": ", 1)[1]
+        # signoff shortens a long summary line: "..., q_ns_5=0.2997 and 1 more"; the figures it
+        # left out are read from the run's own log (load)
+        m_more = re.search(r" and (\d+) more$", body)
+        if m_more:
+            body = body[:m_more.start()]
         figs = {}
         for item in body.split(", "):
             if "=" not in item:
@@ -222,8 +227,31 @@ def parse_figures(text: str, bench: str, process: str) -> list[dict[str, float]]
                 if m[3]:
                     figs[f"{k}.sigma"] = float(m[3])
         if figs:
+            if m_more:
+                figs["_left_out"] = float(m_more.group(1))
             runs.append(figs)
     return runs
+
+
+def fill_left_out(runs: list[dict[str, float]], out: Path, b: "Bench") -> list[str]:
+    """Figures that signoff's summary line left out, from the one run's own log; an error if the
+    run has more than one log (which run they belong to is then unknown) or they aren't there."""
+    errs = []
+    for figs in runs:
+        n = int(figs.pop("_left_out", 0))
+        if not n:
+            continue
+        logs = sorted(out.glob("spec/**/run.log")) + sorted(out.glob("spec/**/command.log"))
+        if len(logs) != 1:
+            errs.append(f"signoff's summary left out {n} figures and the run has {len(logs)} logs")
+            continue
+        found = {m[1]: float(m[2]) for m in re.finditer(rf"^(\w+) = ({_F})\s*$",
+                                                         logs[0].read_text(errors="replace"), re.M)}
+        extra = {k: v for k, v in found.items() if k in b.figures and k not in figs}
+        if len(extra) < n:
+            errs.append(f"signoff's summary left out {n} figures; {len(extra)} found in {logs[0]}")
+        figs.update(extra)
+    return errs
 
 
 def check_conditions(out: Path, b: Bench, c: Cond) -> list[str]:
@@ -302,6 +330,7 @@ def analyse(b: Bench, c: Cond, base: dict) -> dict:
     text = (BUILD / b.name / f"{c.key}.log").read_text(errors="replace")
     res = dict(base, errors=[])
     runs = parse_figures(text, b.name, c.process)
+    res["errors"] += fill_left_out(runs, out, b)
     judged = [(m[1], m[2], m[3]) for m in ROW_LINE.finditer(text)]
     res["signoff_rows"] = judged
     missed = [j for j in judged if j[1] == "missed"]

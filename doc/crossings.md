@@ -52,70 +52,72 @@ Run: `make crossings` (or `python3 -m lirsam.crossings`; `--only BENCH,...` for 
 `--report` for the table alone). The table below is written by that script from the runs' printed
 figures and spec/values.csv; each run is named in the list under it.
 
-## Findings of the run of 2026-12-25
+## Findings of the runs of 2026-12-25
 
-From `make crossings` on commit 61e138d (started 11:42 UTC, 26 minutes wall, 51.9 CPU minutes, 2
-ngspice processes at most), the table below rewritten from its logs by `python3 -m lirsam.crossings
---reparse` (the same runs, read by the script of the commit that holds this page). ctrl, sa, prech and
-the read bench are those of commit d7cf903 (the lead's tree then); changes to them made since on other
-branches are not in it.
+From `make crossings` on commit 1ee7a34 (started 16:24 UTC, 2 ngspice processes at most; every
+bench), then `make crossings CROSSINGS_ONLY=read,hold` on commit cea35e1 (started 16:59 UTC: hold
+and read again, now on the drawn and extracted column as sign-off runs them), the table rewritten by
+`python3 -m lirsam.crossings --reparse` with the script of the commit that holds this page (which
+reads the figures that signoff's summary line leaves out from the run's own log). Each run is named
+with its commit in the list under the table; 66.7 CPU minutes in all. The design of those commits is
+the design of this page's commit: the cells changed since only in comments.
 
-- Every block meets every bar that its bench or a locked row sets, at all six crossings, except as
-  follows. The thinnest: hdrdrv's wake edge of BS_N, 0.147 ns against the plan's 0.15 ns at
-  slow-hot, low supply (0.141 ns at the ss corner itself); the nominal read margin, 204 mV at
-  fast-hot, low supply (bar 100 mV; the ten-die row is not run here).
-- Read energy at the high supply: 4.59 pJ at ss, 1.32 V, 85 C and 4.85 pJ at ff, 1.32 V, -20 C,
-  over the 4 pJ of the row read_energy, which the specification states at typical, 1.2 V, 27 C only
-  (2.95-3.25 pJ at 1.08 V). Energy from the supplies goes with VDD squared: (1.32 / 1.2)^2 = 1.21
-  times the typical figure. No row is missed; the lead decides whether the datasheet states it.
-- The `sa` bench fails at every crossing, and at tt as well (`signoff sim signoff/lirsam.toml sa
-  --corner tt`): the sixth read's window ends at 7.2 ns, the transient's last point, where `meas tran
-  qe find v(q) at=7.2e-09` is "out of interval"; signoff voids the run because other figures rest on
-  qe. A fault of the bench, not of the circuit: before it, all six reads were right (right_k = 1) at
-  every crossing, with the slowest decision 0.209 ns (10 mV, slow-cold). Fix in the deck: run the
-  transient past the last window (for example `tran 2p 7.3n`).
-- hold and read run on the schematic column (`--schematic`): on the drawn column their own decks name
-  the cells' inner nets as in the schematic (xcolN.xcW.q; the extraction has xcW_q, design review
-  R14). Seen on this branch: `hold` stops at tt and at ff, 1.32 V, -20 C (the two tried) ("Timestep too small ...
-  trouble with node xcol0.xc13_q" at 10.4 ns: its clamps hang on nodes that nothing else touches);
-  `read` at ff, 1.08 V, 85 C reads 256 bits wrong (access 4 ns), since its .ic lines miss and the
-  cells start anywhere. The column bench (`signoff/column.toml`), prech and wdrv, which signoff
-  renames, simulate the extracted column.
+- Every block meets every bar that its bench or a locked row sets, at all six crossings, except the
+  `sa` block bench at slow-cold (ss, 1.08 V, -20 C, the ss sign-off corner's own point): in its four
+  reads with a 10 mV input (right_2 to right_5) the winning output peaks at 0.92-0.97 V within SAE's
+  0.45 ns, short of the bench's 90% of VDD (0.972 V), although Q comes out right in every one of them
+  (qe); the 90 mV reads are right. At slow-hot, low supply the same reads pass with 0.215 ns
+  decisions. Not mended: the macro's bitline split at SAE is at least 723 mV at every corner (CI, row
+  bl_split), 72 times the 10 mV of this case; the case stays in the bench as a listed miss
+  (signoff/pending: crossings-sa-10mv).
+- The thinnest margins: hdrdrv's wake edge of BS_N, 0.147 ns against the plan's 0.15 ns at
+  slow-hot, low supply (0.141 ns at slow-cold); precharge restore 0.882 ns against the plan's 1 ns at
+  slow-hot, low supply; the nominal read margin, 204 mV at fast-hot, low supply (bar 100 mV; the
+  ten-die row is not run here).
+- Read energy at the high supply: 3.66 pJ at ss, 1.32 V, 85 C and 3.83 pJ at ff, 1.32 V, -20 C, under
+  the 4 pJ of the row read_energy, which the specification states at typical only (4.59 and 4.85 pJ
+  in the first run of this table, before the read path's energy repairs).
+- hold and read ran on the schematic column in the first run of this table, because their decks
+  named the cells' inner nets as in the schematic (design review R14); lirsam.nets names them for
+  the netlist in use since, and both now run on the extracted column: the read's figures at
+  slow-cold equal CI's at the ss corner (access 2.291 ns, split 755 mV), and the highest bitline
+  stays within the project row read_bl_overshoot at every crossing (on the schematic column, which
+  has no bitline wire load, it was 28-36 mV over VDDA).
 
 <!-- BEGIN generated by lirsam/crossings.py (make crossings): do not edit by hand -->
 
 | block | condition | figures | bars |
 |---|---|---|---|
-| bitcell, bitcell_half | slow-cold: ss, 1.08 V, -20 C | `rnm`: snm_mv 267.2<br>`hold`: snm_mv 236.1, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| bitcell, bitcell_half | fast-hot, low supply: ff, 1.08 V, 85 C | `rnm`: snm_mv 204.2<br>`hold`: snm_mv 278.4, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| bitcell, bitcell_half | slow-hot, low supply: ss, 1.08 V, 85 C | `rnm`: snm_mv 250.9<br>`hold`: snm_mv 266.7, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| bitcell, bitcell_half | slow-hot, high supply: ss, 1.32 V, 85 C | `rnm`: snm_mv 310.2<br>`hold`: snm_mv 362.2, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| bitcell, bitcell_half | fast-cold, low supply: ff, 1.08 V, -20 C | `rnm`: snm_mv 230.2<br>`hold`: snm_mv 327.6, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| bitcell, bitcell_half | fast-cold, high supply: ff, 1.32 V, -20 C | `rnm`: snm_mv 281.5<br>`hold`: snm_mv 396.6, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | slow-cold: ss, 1.08 V, -20 C | `column`: vm_standby_v 0.4558, vm_gap_mv 0<br>`hold`: kept_level 2, vm_kept_v 0.6065, vm_l3_v 0.4353, l3_pass 1, vm_l2_v 0.6065, l2_pass 1, vm_l1_v 0.8187, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | fast-hot, low supply: ff, 1.08 V, 85 C | `column`: vm_standby_v 0.5773, vm_gap_mv 0.087<br>`hold`: kept_level 2, vm_kept_v 0.7169, vm_l3_v 0.5255, l3_pass 1, vm_l2_v 0.7169, l2_pass 1, vm_l1_v 0.9017, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | slow-hot, low supply: ss, 1.08 V, 85 C | `column`: vm_standby_v 0.5203, vm_gap_mv 0.006<br>`hold`: kept_level 2, vm_kept_v 0.6839, vm_l3_v 0.5131, l3_pass 1, vm_l2_v 0.6839, l2_pass 1, vm_l1_v 0.8786, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | slow-hot, high supply: ss, 1.32 V, 85 C | `column`: vm_standby_v 0.707, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.8971, vm_l3_v 0.7028, l3_pass 1, vm_l2_v 0.8971, l2_pass 1, vm_l1_v 1.105, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | fast-cold, low supply: ff, 1.08 V, -20 C | `column`: vm_standby_v 0.6476, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.7706, vm_l3_v 0.6261, l3_pass 1, vm_l2_v 0.7706, l2_pass 1, vm_l1_v 0.9199, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| hdr, col (drawn) | fast-cold, high supply: ff, 1.32 V, -20 C | `column`: vm_standby_v 0.8276, vm_gap_mv 0.004<br>`hold`: kept_level 2, vm_kept_v 0.9683, vm_l3_v 0.8136, l3_pass 1, vm_l2_v 0.9683, l2_pass 1, vm_l1_v 1.135, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
-| prech | slow-cold: ss, 1.08 V, -20 C | `prech`: restore_ns 0.7115, blb_dip_mv 99.25, cbl_ff 19.21, leak_na 0.0002254 | `prech` met (1 of 1) |
-| prech | fast-hot, low supply: ff, 1.08 V, 85 C | `prech`: restore_ns 0.6705, blb_dip_mv 123.6, cbl_ff 19.08, leak_na 0.5543 | `prech` met (1 of 1) |
-| prech | slow-hot, low supply: ss, 1.08 V, 85 C | `prech`: restore_ns 0.8636, blb_dip_mv 107.3, cbl_ff 19.24, leak_na 0.03739 | `prech` met (1 of 1) |
-| prech | slow-hot, high supply: ss, 1.32 V, 85 C | `prech`: restore_ns 0.6752, blb_dip_mv 146.6, cbl_ff 19.08, leak_na 0.04061 | `prech` met (1 of 1) |
-| prech | fast-cold, low supply: ff, 1.08 V, -20 C | `prech`: restore_ns 0.5614, blb_dip_mv 116, cbl_ff 19.11, leak_na 0.005107 | `prech` met (1 of 1) |
-| prech | fast-cold, high supply: ff, 1.32 V, -20 C | `prech`: restore_ns 0.4627, blb_dip_mv 156.9, cbl_ff 18.96, leak_na 0.006668 | `prech` met (1 of 1) |
-| wdrv | slow-cold: ss, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1909, bl_fall_ns_1 0.1857, flip_ns_0 0.2662, flip_ns_1 0.2557, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| wdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.1666, bl_fall_ns_1 0.1619, flip_ns_0 0.1767, flip_ns_1 0.1705, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| wdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.2037, bl_fall_ns_1 0.1953, flip_ns_0 0.2713, flip_ns_1 0.2583, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| wdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `wdrv`: bl_fall_ns_0 0.1514, bl_fall_ns_1 0.1478, flip_ns_0 0.1892, flip_ns_1 0.1823, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| wdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1518, bl_fall_ns_1 0.1485, flip_ns_0 0.1671, flip_ns_1 0.1619, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| wdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `wdrv`: bl_fall_ns_0 0.1204, bl_fall_ns_1 0.1175, flip_ns_0 0.1206, flip_ns_1 0.117, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
-| sa, dout | slow-cold: ss, 1.08 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sc/spec/sa/ss_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.1393, glitch_mv_0 159.2, q_ns_0 0.2631, right_0 1, sa_ns_1 0.129, glitch_mv_1 176.6, q_ns_1 0.3182, right_1 1, sa_ns_2 0.2089, glitch_mv_2 458.3, right_2 1, sa_ns_3 0.2013, glitch_mv_3 445.3, q_ns_3 0.4406, right_3 1, sa_ns_4 0.2091, glitch_mv_4 458.5, right_4 1, sa_ns_5 0.2015, glitch_mv_5 445, q_ns_5 0.4911, right_5 1<br>`saoffset`: offset_mv -15.04 to 17.97 over 50 dies, sa_offset_sigma 7.886 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fh/spec/sa/ff_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.1132, glitch_mv_0 216.8, q_ns_0 0.1742, right_0 1, sa_ns_1 0.1086, glitch_mv_1 217.2, q_ns_1 0.2086, right_1 1, sa_ns_2 0.1487, glitch_mv_2 470.7, right_2 1, sa_ns_3 0.1451, glitch_mv_3 459.7, q_ns_3 0.2419, right_3 1, sa_ns_4 0.1485, glitch_mv_4 469.3, right_4 1, sa_ns_5 0.1461, glitch_mv_5 460.9, q_ns_5 0.2738, right_5 1<br>`saoffset`: offset_mv -17.45 to 16.98 over 50 dies, sa_offset_sigma 8.242 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_lo/spec/sa/ss_temp_85.0_vdd_1.08_vdda_1.08/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.1508, glitch_mv_0 178.8, q_ns_0 0.2678, right_0 1, sa_ns_1 0.1402, glitch_mv_1 185.9, q_ns_1 0.3194, right_1 1, sa_ns_2 0.2067, glitch_mv_2 465.9, right_2 1, sa_ns_3 0.2018, glitch_mv_3 455.6, q_ns_3 0.4065, right_3 1, sa_ns_4 0.2067, glitch_mv_4 465.6, right_4 1, sa_ns_5 0.2025, glitch_mv_5 455.8, q_ns_5 0.4535, right_5 1<br>`saoffset`: offset_mv -15.48 to 17.42 over 50 dies, sa_offset_sigma 7.841 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/sh_hi/spec/sa/ss_temp_85.0_vdd_1.32_vdda_1.32/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.114, glitch_mv_0 261.3, q_ns_0 0.1782, right_0 1, sa_ns_1 0.1073, glitch_mv_1 261.9, q_ns_1 0.2092, right_1 1, sa_ns_2 0.147, glitch_mv_2 574.8, right_2 1, sa_ns_3 0.1433, glitch_mv_3 560.5, q_ns_3 0.2424, right_3 1, sa_ns_4 0.147, glitch_mv_4 573.5, right_4 1, sa_ns_5 0.1443, glitch_mv_5 561.4, q_ns_5 0.2706, right_5 1<br>`saoffset`: offset_mv -15.95 to 16.04 over 50 dies, sa_offset_sigma 7.725 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_lo/spec/sa/ff_temp_-20.0_vdd_1.08_vdda_1.08/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.1006, glitch_mv_0 203.5, q_ns_0 0.1711, right_0 1, sa_ns_1 0.09514, glitch_mv_1 208.1, q_ns_1 0.2067, right_1 1, sa_ns_2 0.1364, glitch_mv_2 474.1, right_2 1, sa_ns_3 0.1321, glitch_mv_3 460.8, q_ns_3 0.2534, right_3 1, sa_ns_4 0.1364, glitch_mv_4 473.6, right_4 1, sa_ns_5 0.1326, glitch_mv_5 461.3, q_ns_5 0.2867, right_5 1<br>`saoffset`: offset_mv -16.22 to 16.74 over 50 dies, sa_offset_sigma 7.83 | `sa` **fail**<br>`saoffset` met (1 of 1) |
-| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | `sa` run failed: signoff sim exited 1: the measure qe found nothing, and other figures rest on it; see build/crossings/sa/fc_hi/spec/sa/ff_temp_-20.0_vdd_1.32_vdda_1.32/run.log; no figures printed; printed before the failure (not judged): sa_ns_0 0.07874, glitch_mv_0 296.9, q_ns_0 0.1164, right_0 1, sa_ns_1 0.0751, glitch_mv_1 294.8, q_ns_1 0.1385, right_1 1, sa_ns_2 0.1017, glitch_mv_2 584.8, right_2 1, sa_ns_3 0.09789, glitch_mv_3 565.2, q_ns_3 0.1563, right_3 1, sa_ns_4 0.1016, glitch_mv_4 583.1, right_4 1, sa_ns_5 0.09864, glitch_mv_5 566.4, q_ns_5 0.177, right_5 1<br>`saoffset`: offset_mv -17.62 to 15.78 over 50 dies, sa_offset_sigma 7.989 | `sa` **fail**<br>`saoffset` met (1 of 1) |
+| bitcell, bitcell_half | slow-cold: ss, 1.08 V, -20 C | `rnm`: snm_mv 267.2<br>`hold`: snm_mv 240.8, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-hot, low supply: ff, 1.08 V, 85 C | `rnm`: snm_mv 204.2<br>`hold`: snm_mv 279.2, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | slow-hot, low supply: ss, 1.08 V, 85 C | `rnm`: snm_mv 250.9<br>`hold`: snm_mv 267, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | slow-hot, high supply: ss, 1.32 V, 85 C | `rnm`: snm_mv 310.2<br>`hold`: snm_mv 362.8, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-cold, low supply: ff, 1.08 V, -20 C | `rnm`: snm_mv 230.2<br>`hold`: snm_mv 329.4, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| bitcell, bitcell_half | fast-cold, high supply: ff, 1.32 V, -20 C | `rnm`: snm_mv 281.5<br>`hold`: snm_mv 397.9, kept_level 2 | `rnm` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-cold: ss, 1.08 V, -20 C | `column`: vm_standby_v 0.4558, vm_gap_mv 0<br>`hold`: kept_level 2, vm_kept_v 0.6156, vm_l3_v 0.4533, l3_pass 1, vm_l2_v 0.6156, l2_pass 1, vm_l1_v 0.8217, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-hot, low supply: ff, 1.08 V, 85 C | `column`: vm_standby_v 0.5773, vm_gap_mv 0.087<br>`hold`: kept_level 2, vm_kept_v 0.719, vm_l3_v 0.5295, l3_pass 1, vm_l2_v 0.719, l2_pass 1, vm_l1_v 0.9025, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-hot, low supply: ss, 1.08 V, 85 C | `column`: vm_standby_v 0.5203, vm_gap_mv 0.006<br>`hold`: kept_level 2, vm_kept_v 0.6845, vm_l3_v 0.5136, l3_pass 1, vm_l2_v 0.6845, l2_pass 1, vm_l1_v 0.879, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | slow-hot, high supply: ss, 1.32 V, 85 C | `column`: vm_standby_v 0.707, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.8984, vm_l3_v 0.7043, l3_pass 1, vm_l2_v 0.8984, l2_pass 1, vm_l1_v 1.106, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-cold, low supply: ff, 1.08 V, -20 C | `column`: vm_standby_v 0.6476, vm_gap_mv 0.002<br>`hold`: kept_level 2, vm_kept_v 0.7747, vm_l3_v 0.633, l3_pass 1, vm_l2_v 0.7747, l2_pass 1, vm_l1_v 0.9216, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| hdr, col (drawn) | fast-cold, high supply: ff, 1.32 V, -20 C | `column`: vm_standby_v 0.8276, vm_gap_mv 0.004<br>`hold`: kept_level 2, vm_kept_v 0.9721, vm_l3_v 0.8205, l3_pass 1, vm_l2_v 0.9721, l2_pass 1, vm_l1_v 1.137, l1_pass 1, rejected 0 | `column` met (1 of 1)<br>`hold` met (1 of 1) |
+| prech | slow-cold: ss, 1.08 V, -20 C | `prech`: restore_ns 0.7817, blb_dip_mv 22.88, cbl_ff 18.36, leak_na 0.0006551 | `prech` met (1 of 1) |
+| prech | fast-hot, low supply: ff, 1.08 V, 85 C | `prech`: restore_ns 0.6202, blb_dip_mv 22.91, cbl_ff 18.2, leak_na 1.286 | `prech` met (1 of 1) |
+| prech | slow-hot, low supply: ss, 1.08 V, 85 C | `prech`: restore_ns 0.882, blb_dip_mv 23.45, cbl_ff 18.4, leak_na 0.04231 | `prech` met (1 of 1) |
+| prech | slow-hot, high supply: ss, 1.32 V, 85 C | `prech`: restore_ns 0.6583, blb_dip_mv 26.34, cbl_ff 18.25, leak_na 0.04939 | `prech` met (1 of 1) |
+| prech | fast-cold, low supply: ff, 1.08 V, -20 C | `prech`: restore_ns 0.5562, blb_dip_mv 21.93, cbl_ff 18.25, leak_na 0.01975 | `prech` met (1 of 1) |
+| prech | fast-cold, high supply: ff, 1.32 V, -20 C | `prech`: restore_ns 0.4321, blb_dip_mv 23.05, cbl_ff 18.11, leak_na 0.04039 | `prech` met (1 of 1) |
+| wdrv | slow-cold: ss, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1741, bl_fall_ns_1 0.1712, flip_ns_0 0.2513, flip_ns_1 0.243, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-hot, low supply: ff, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.1526, bl_fall_ns_1 0.1492, flip_ns_0 0.1659, flip_ns_1 0.1608, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | slow-hot, low supply: ss, 1.08 V, 85 C | `wdrv`: bl_fall_ns_0 0.1858, bl_fall_ns_1 0.1826, flip_ns_0 0.2561, flip_ns_1 0.248, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `wdrv`: bl_fall_ns_0 0.1385, bl_fall_ns_1 0.1358, flip_ns_0 0.1791, flip_ns_1 0.1731, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `wdrv`: bl_fall_ns_0 0.1388, bl_fall_ns_1 0.1359, flip_ns_0 0.1567, flip_ns_1 0.152, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| wdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `wdrv`: bl_fall_ns_0 0.1112, bl_fall_ns_1 0.1084, flip_ns_0 0.1138, flip_ns_1 0.1102, flipped_0 1, flipped_1 1 | `wdrv` met (6 of 6) |
+| sa, dout | slow-cold: ss, 1.08 V, -20 C | `sa`: sa_ns_0 0.146, sa_ns_1 0.1443, sa_ns_2 0.234, sa_ns_3 0.2213, sa_ns_4 0.2346, sa_ns_5 0.2212, q_ns_0 0.3303, q_ns_1 0.3706, q_ns_3 0.5848, q_ns_5 0.5787, glitch_mv_0 241.6, glitch_mv_1 276.4, glitch_mv_2 506.3, glitch_mv_3 488.1, glitch_mv_4 506.9, glitch_mv_5 487.6, right_0 1, right_1 1, right_2 0, right_3 0, right_4 0, right_5 0<br>`saoffset`: offset_mv -17.94 to 20.2 over 50 dies, sa_offset_sigma 9.05 | `sa` **miss**: right_2 = 1 (bench): 0; right_3 = 1 (bench): 0; right_4 = 1 (bench): 0; right_5 = 1 (bench): 0<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-hot, low supply: ff, 1.08 V, 85 C | `sa`: sa_ns_0 0.1106, sa_ns_1 0.1078, sa_ns_2 0.1479, sa_ns_3 0.1436, sa_ns_4 0.1477, sa_ns_5 0.1446, q_ns_0 0.2066, q_ns_1 0.2305, q_ns_3 0.2777, q_ns_5 0.2989, glitch_mv_0 262.5, glitch_mv_1 265.8, glitch_mv_2 486.4, glitch_mv_3 474.5, glitch_mv_4 485, glitch_mv_5 475.6, right_0 1, right_1 1, right_2 1, right_3 1, right_4 1, right_5 1<br>`saoffset`: offset_mv -19.35 to 18.27 over 50 dies, sa_offset_sigma 9.068 | `sa` met (6 of 6)<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, low supply: ss, 1.08 V, 85 C | `sa`: sa_ns_0 0.1521, sa_ns_1 0.1468, sa_ns_2 0.2151, sa_ns_3 0.2086, sa_ns_4 0.2153, sa_ns_5 0.2092, q_ns_0 0.3286, q_ns_1 0.3601, q_ns_3 0.4831, q_ns_5 0.5089, glitch_mv_0 241.6, glitch_mv_1 257.4, glitch_mv_2 494.8, glitch_mv_3 482.3, glitch_mv_4 494.6, glitch_mv_5 482.4, right_0 1, right_1 1, right_2 1, right_3 1, right_4 1, right_5 1<br>`saoffset`: offset_mv -17.71 to 19.06 over 50 dies, sa_offset_sigma 8.81 | `sa` met (6 of 6)<br>`saoffset` met (1 of 1) |
+| sa, dout | slow-hot, high supply: ss, 1.32 V, 85 C | `sa`: sa_ns_0 0.1113, sa_ns_1 0.1071, sa_ns_2 0.1474, sa_ns_3 0.1427, sa_ns_4 0.1473, sa_ns_5 0.1436, q_ns_0 0.2163, q_ns_1 0.2322, q_ns_3 0.2838, q_ns_5 0.2964, glitch_mv_0 320.3, glitch_mv_1 326.9, glitch_mv_2 596.2, glitch_mv_3 580.1, glitch_mv_4 594.9, glitch_mv_5 581, right_0 1, right_1 1, right_2 1, right_3 1, right_4 1, right_5 1<br>`saoffset`: offset_mv -17.91 to 17.39 over 50 dies, sa_offset_sigma 8.632 | `sa` met (6 of 6)<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, low supply: ff, 1.08 V, -20 C | `sa`: sa_ns_0 0.1017, sa_ns_1 0.09899, sa_ns_2 0.1414, sa_ns_3 0.1356, sa_ns_4 0.1414, sa_ns_5 0.136, q_ns_0 0.2067, q_ns_1 0.231, q_ns_3 0.2958, q_ns_5 0.3165, glitch_mv_0 264.6, glitch_mv_1 276.3, glitch_mv_2 499, glitch_mv_3 483, glitch_mv_4 498.5, glitch_mv_5 483.3, right_0 1, right_1 1, right_2 1, right_3 1, right_4 1, right_5 1<br>`saoffset`: offset_mv -18.68 to 18.27 over 50 dies, sa_offset_sigma 8.774 | `sa` met (6 of 6)<br>`saoffset` met (1 of 1) |
+| sa, dout | fast-cold, high supply: ff, 1.32 V, -20 C | `sa`: sa_ns_0 0.0771, sa_ns_1 0.07479, sa_ns_2 0.102, sa_ns_3 0.09715, sa_ns_4 0.1019, sa_ns_5 0.09783, q_ns_0 0.1392, q_ns_1 0.1523, q_ns_3 0.1806, q_ns_5 0.192, glitch_mv_0 352.9, glitch_mv_1 356.5, glitch_mv_2 604, glitch_mv_3 582.1, glitch_mv_4 602.4, glitch_mv_5 583.2, right_0 1, right_1 1, right_2 1, right_3 1, right_4 1, right_5 1<br>`saoffset`: offset_mv -19.91 to 17.04 over 50 dies, sa_offset_sigma 8.873 | `sa` met (6 of 6)<br>`saoffset` met (1 of 1) |
 | rowdec | slow-cold: ss, 1.08 V, -20 C | `rowdec`: wl_rise_ns 0.2904, wl_fall_ns 0.3054, a_to_pre_ns 0.2009, errors 0 | `rowdec` met (1 of 1) |
 | rowdec | fast-hot, low supply: ff, 1.08 V, 85 C | `rowdec`: wl_rise_ns 0.1873, wl_fall_ns 0.1907, a_to_pre_ns 0.1297, errors 0 | `rowdec` met (1 of 1) |
 | rowdec | slow-hot, low supply: ss, 1.08 V, 85 C | `rowdec`: wl_rise_ns 0.2892, wl_fall_ns 0.3044, a_to_pre_ns 0.2029, errors 0 | `rowdec` met (1 of 1) |
@@ -128,12 +130,12 @@ branches are not in it.
 | hdrdrv | slow-hot, high supply: ss, 1.32 V, 85 C | `hdrdrv`: bs_fall_ns 0.109, bs_rise_ns 0.4918, dcl_rise_ns 0.5312, dcl_fall_ns 0.3963, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.4404 | `hdrdrv` met (1 of 1) |
 | hdrdrv | fast-cold, low supply: ff, 1.08 V, -20 C | `hdrdrv`: bs_fall_ns 0.1063, bs_rise_ns 0.4486, dcl_rise_ns 0.4858, dcl_fall_ns 0.3535, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.2239 | `hdrdrv` met (1 of 1) |
 | hdrdrv | fast-cold, high supply: ff, 1.32 V, -20 C | `hdrdrv`: bs_fall_ns 0.08032, bs_rise_ns 0.3219, dcl_rise_ns 0.3609, dcl_fall_ns 0.2575, bs_high_mv 0, dcl_high_mv 0, i_stby_na 0.3665 | `hdrdrv` met (1 of 1) |
-| ctrl (whole macro) | slow-cold: ss, 1.08 V, -20 C | `read`: access_ns 1.899, split_mv 1100, energy_pj 2.968, errors 0<br>split over offset sigma 139.5 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
-| ctrl (whole macro) | fast-hot, low supply: ff, 1.08 V, 85 C | `read`: access_ns 1.244, split_mv 1071, energy_pj 3.255, errors 0<br>split over offset sigma 130.0 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
-| ctrl (whole macro) | slow-hot, low supply: ss, 1.08 V, 85 C | `read`: access_ns 1.917, split_mv 1111, energy_pj 2.947, errors 0<br>split over offset sigma 141.8 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
-| ctrl (whole macro) | slow-hot, high supply: ss, 1.32 V, 85 C | `read`: access_ns 1.247, split_mv 1328, energy_pj 4.585, errors 0<br>split over offset sigma 171.9 | `read` **miss**: row read_energy (signoff): 4.5855 pJ (at most 4) at ss temp=85.0 vdd=1.32 vdda=1.32; the row holds at typical only<br>met: goal split_over_offset >= 4 |
-| ctrl (whole macro) | fast-cold, low supply: ff, 1.08 V, -20 C | `read`: access_ns 1.219, split_mv 1119, energy_pj 3.188, errors 0<br>split over offset sigma 142.9 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
-| ctrl (whole macro) | fast-cold, high supply: ff, 1.32 V, -20 C | `read`: access_ns 0.8367, split_mv 1331, energy_pj 4.853, errors 0<br>split over offset sigma 166.6 | `read` **miss**: row read_energy (signoff): 4.8528 pJ (at most 4) at ff temp=-20.0 vdd=1.32 vdda=1.32; the row holds at typical only<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | slow-cold: ss, 1.08 V, -20 C | `read`: access_ns 2.291, split_mv 755.2, energy_pj 2.359, errors 0<br>split over offset sigma 83.4 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | fast-hot, low supply: ff, 1.08 V, 85 C | `read`: access_ns 1.468, split_mv 776.5, energy_pj 2.611, errors 0<br>split over offset sigma 85.6 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | slow-hot, low supply: ss, 1.08 V, 85 C | `read`: access_ns 2.279, split_mv 726.3, energy_pj 2.388, errors 0<br>split over offset sigma 82.4 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | slow-hot, high supply: ss, 1.32 V, 85 C | `read`: access_ns 1.476, split_mv 848.9, energy_pj 3.658, errors 0<br>split over offset sigma 98.3 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | fast-cold, low supply: ff, 1.08 V, -20 C | `read`: access_ns 1.46, split_mv 826, energy_pj 2.526, errors 0<br>split over offset sigma 94.1 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
+| ctrl (whole macro) | fast-cold, high supply: ff, 1.32 V, -20 C | `read`: access_ns 0.9805, split_mv 939.6, energy_pj 3.83, errors 0<br>split over offset sigma 105.9 | `read` met (3 of 3)<br>met: goal split_over_offset >= 4 |
 
 Bars judged in the column 'bars' (each bench's, at every crossing):
 
@@ -152,69 +154,67 @@ Runs (command, what ran, CPU seconds of signoff and its ngspice):
 
 | bench | condition | command | ran on | CPU s |
 |---|---|---|---|---|
-| rnm | sc | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/rnm/sc` | commit 61e138d | 9 |
-| rnm | fh | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/rnm/fh` | commit 61e138d | 9 |
-| rnm | sh_lo | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/rnm/sh_lo` | commit 61e138d | 10 |
-| rnm | sh_hi | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 0 --out build/crossings/rnm/sh_hi` | commit 61e138d | 11 |
-| rnm | fc_lo | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_lo` | commit 61e138d | 9 |
-| rnm | fc_hi | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_hi` | commit 61e138d | 10 |
-| hold | sc | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/sc` | commit 61e138d | 41 |
-| hold | fh | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --schematic --out build/crossings/hold/fh` | commit 61e138d | 42 |
-| hold | sh_lo | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --schematic --out build/crossings/hold/sh_lo` | commit 61e138d | 41 |
-| hold | sh_hi | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 0 --schematic --out build/crossings/hold/sh_hi` | commit 61e138d | 40 |
-| hold | fc_lo | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/fc_lo` | commit 61e138d | 35 |
-| hold | fc_hi | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --schematic --out build/crossings/hold/fc_hi` | commit 61e138d | 37 |
-| column | sc | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/column/sc` | commit 61e138d | 3 |
-| column | fh | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/fh` | commit 61e138d | 3 |
-| column | sh_lo | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/sh_lo` | commit 61e138d | 3 |
-| column | sh_hi | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/column/sh_hi` | commit 61e138d | 3 |
-| column | fc_lo | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/column/fc_lo` | commit 61e138d | 3 |
-| column | fc_hi | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/column/fc_hi` | commit 61e138d | 3 |
-| wdrv | sc | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/sc` | commit 61e138d | 3 |
-| wdrv | fh | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/wdrv/fh` | commit 61e138d | 4 |
-| wdrv | sh_lo | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/wdrv/sh_lo` | commit 61e138d | 3 |
-| wdrv | sh_hi | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/wdrv/sh_hi` | commit 61e138d | 4 |
-| wdrv | fc_lo | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/fc_lo` | commit 61e138d | 3 |
-| wdrv | fc_hi | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/wdrv/fc_hi` | commit 61e138d | 3 |
-| rowdec | sc | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/sc` | commit 61e138d | 57 |
-| rowdec | fh | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/fh` | commit 61e138d | 55 |
-| rowdec | sh_lo | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/sh_lo` | commit 61e138d | 61 |
-| rowdec | sh_hi | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.32 --at temp=85 --out build/crossings/rowdec/sh_hi` | commit 61e138d | 58 |
-| rowdec | fc_lo | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/fc_lo` | commit 61e138d | 57 |
-| rowdec | fc_hi | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.32 --at temp=-20 --out build/crossings/rowdec/fc_hi` | commit 61e138d | 56 |
-| hdrdrv | sc | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/hdrdrv/sc` | commit 61e138d | 9 |
-| hdrdrv | fh | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/fh` | commit 61e138d | 10 |
-| hdrdrv | sh_lo | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/sh_lo` | commit 61e138d | 10 |
-| hdrdrv | sh_hi | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/hdrdrv/sh_hi` | commit 61e138d | 9 |
-| hdrdrv | fc_lo | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/hdrdrv/fc_lo` | commit 61e138d | 10 |
-| hdrdrv | fc_hi | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/hdrdrv/fc_hi` | commit 61e138d | 10 |
-| prech | sc | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/prech/sc` | commit 61e138d | 5 |
-| prech | fh | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/prech/fh` | commit 61e138d | 4 |
-| prech | sh_lo | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/prech/sh_lo` | commit 61e138d | 5 |
-| prech | sh_hi | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/prech/sh_hi` | commit 61e138d | 5 |
-| prech | fc_lo | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/prech/fc_lo` | commit 61e138d | 4 |
-| prech | fc_hi | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/prech/fc_hi` | commit 61e138d | 4 |
-| sa | sc | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/sa/sc` | commit 61e138d | 2 |
-| sa | fh | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/sa/fh` | commit 61e138d | 2 |
-| sa | sh_lo | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/sa/sh_lo` | commit 61e138d | 2 |
-| sa | sh_hi | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/sa/sh_hi` | commit 61e138d | 2 |
-| sa | fc_lo | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/sa/fc_lo` | commit 61e138d | 2 |
-| sa | fc_hi | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/sa/fc_hi` | commit 61e138d | 2 |
-| saoffset | sc | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/sc` | commit 61e138d | 36 |
-| saoffset | fh | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/fh` | commit 61e138d | 33 |
-| saoffset | sh_lo | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_lo` | commit 61e138d | 39 |
-| saoffset | sh_hi | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_hi` | commit 61e138d | 37 |
-| saoffset | fc_lo | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_lo` | commit 61e138d | 33 |
-| saoffset | fc_hi | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_hi` | commit 61e138d | 33 |
-| read | sc | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --schematic --out build/crossings/read/sc` | commit 61e138d | 354 |
-| read | fh | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --schematic --out build/crossings/read/fh` | commit 61e138d | 348 |
-| read | sh_lo | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --schematic --out build/crossings/read/sh_lo` | commit 61e138d | 313 |
-| read | sh_hi | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --schematic --out build/crossings/read/sh_hi` | commit 61e138d | 376 |
-| read | fc_lo | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --schematic --out build/crossings/read/fc_lo` | commit 61e138d | 364 |
-| read | fc_hi | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --schematic --out build/crossings/read/fc_hi` | commit 61e138d | 376 |
+| rnm | sc | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/rnm/sc` | commit 1ee7a34 | 8 |
+| rnm | fh | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/rnm/fh` | commit 1ee7a34 | 9 |
+| rnm | sh_lo | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/rnm/sh_lo` | commit 1ee7a34 | 10 |
+| rnm | sh_hi | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 0 --out build/crossings/rnm/sh_hi` | commit 1ee7a34 | 11 |
+| rnm | fc_lo | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_lo` | commit 1ee7a34 | 9 |
+| rnm | fc_hi | `signoff sim -j 1 signoff/lirsam.toml rnm --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --out build/crossings/rnm/fc_hi` | commit 1ee7a34 | 11 |
+| hold | sc | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/hold/sc` | commit cea35e1 | 60 |
+| hold | fh | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/hold/fh` | commit cea35e1 | 58 |
+| hold | sh_lo | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 0 --out build/crossings/hold/sh_lo` | commit cea35e1 | 57 |
+| hold | sh_hi | `signoff sim -j 1 signoff/lirsam.toml hold --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 0 --out build/crossings/hold/sh_hi` | commit cea35e1 | 58 |
+| hold | fc_lo | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 0 --out build/crossings/hold/fc_lo` | commit cea35e1 | 57 |
+| hold | fc_hi | `signoff sim -j 1 signoff/lirsam.toml hold --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 0 --out build/crossings/hold/fc_hi` | commit cea35e1 | 56 |
+| column | sc | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/column/sc` | commit 1ee7a34 | 3 |
+| column | fh | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/fh` | commit 1ee7a34 | 4 |
+| column | sh_lo | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/column/sh_lo` | commit 1ee7a34 | 4 |
+| column | sh_hi | `signoff sim -j 1 signoff/column.toml column --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/column/sh_hi` | commit 1ee7a34 | 4 |
+| column | fc_lo | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/column/fc_lo` | commit 1ee7a34 | 4 |
+| column | fc_hi | `signoff sim -j 1 signoff/column.toml column --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/column/fc_hi` | commit 1ee7a34 | 4 |
+| wdrv | sc | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/sc` | commit 1ee7a34 | 4 |
+| wdrv | fh | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/wdrv/fh` | commit 1ee7a34 | 4 |
+| wdrv | sh_lo | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/wdrv/sh_lo` | commit 1ee7a34 | 4 |
+| wdrv | sh_hi | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/wdrv/sh_hi` | commit 1ee7a34 | 3 |
+| wdrv | fc_lo | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/wdrv/fc_lo` | commit 1ee7a34 | 3 |
+| wdrv | fc_hi | `signoff sim -j 1 signoff/lirsam.toml wdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/wdrv/fc_hi` | commit 1ee7a34 | 3 |
+| rowdec | sc | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/sc` | commit 1ee7a34 | 67 |
+| rowdec | fh | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/fh` | commit 1ee7a34 | 62 |
+| rowdec | sh_lo | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.08 --at temp=85 --out build/crossings/rowdec/sh_lo` | commit 1ee7a34 | 69 |
+| rowdec | sh_hi | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ss --at vdd=1.32 --at temp=85 --out build/crossings/rowdec/sh_hi` | commit 1ee7a34 | 65 |
+| rowdec | fc_lo | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.08 --at temp=-20 --out build/crossings/rowdec/fc_lo` | commit 1ee7a34 | 61 |
+| rowdec | fc_hi | `signoff sim -j 1 signoff/lirsam.toml rowdec --corner ff --at vdd=1.32 --at temp=-20 --out build/crossings/rowdec/fc_hi` | commit 1ee7a34 | 62 |
+| hdrdrv | sc | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/hdrdrv/sc` | commit 1ee7a34 | 10 |
+| hdrdrv | fh | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/fh` | commit 1ee7a34 | 10 |
+| hdrdrv | sh_lo | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/hdrdrv/sh_lo` | commit 1ee7a34 | 10 |
+| hdrdrv | sh_hi | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/hdrdrv/sh_hi` | commit 1ee7a34 | 10 |
+| hdrdrv | fc_lo | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/hdrdrv/fc_lo` | commit 1ee7a34 | 10 |
+| hdrdrv | fc_hi | `signoff sim -j 1 signoff/lirsam.toml hdrdrv --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/hdrdrv/fc_hi` | commit 1ee7a34 | 11 |
+| prech | sc | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/prech/sc` | commit 1ee7a34 | 7 |
+| prech | fh | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/prech/fh` | commit 1ee7a34 | 7 |
+| prech | sh_lo | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/prech/sh_lo` | commit 1ee7a34 | 8 |
+| prech | sh_hi | `signoff sim -j 1 signoff/lirsam.toml prech --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/prech/sh_hi` | commit 1ee7a34 | 7 |
+| prech | fc_lo | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/prech/fc_lo` | commit 1ee7a34 | 7 |
+| prech | fc_hi | `signoff sim -j 1 signoff/lirsam.toml prech --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/prech/fc_hi` | commit 1ee7a34 | 6 |
+| sa | sc | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/sa/sc` | commit 1ee7a34 | 2 |
+| sa | fh | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/sa/fh` | commit 1ee7a34 | 2 |
+| sa | sh_lo | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/sa/sh_lo` | commit 1ee7a34 | 2 |
+| sa | sh_hi | `signoff sim -j 1 signoff/lirsam.toml sa --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/sa/sh_hi` | commit 1ee7a34 | 2 |
+| sa | fc_lo | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/sa/fc_lo` | commit 1ee7a34 | 2 |
+| sa | fc_hi | `signoff sim -j 1 signoff/lirsam.toml sa --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/sa/fc_hi` | commit 1ee7a34 | 2 |
+| saoffset | sc | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/sc` | commit 1ee7a34 | 44 |
+| saoffset | fh | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/fh` | commit 1ee7a34 | 41 |
+| saoffset | sh_lo | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_lo` | commit 1ee7a34 | 46 |
+| saoffset | sh_hi | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --samples 50 --out build/crossings/saoffset/sh_hi` | commit 1ee7a34 | 43 |
+| saoffset | fc_lo | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_lo` | commit 1ee7a34 | 43 |
+| saoffset | fc_hi | `signoff sim -j 1 signoff/lirsam.toml saoffset --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --samples 50 --out build/crossings/saoffset/fc_hi` | commit 1ee7a34 | 42 |
+| read | sc | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/read/sc` | commit cea35e1 | 464 |
+| read | fh | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/read/fh` | commit cea35e1 | 449 |
+| read | sh_lo | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85 --out build/crossings/read/sh_lo` | commit cea35e1 | 414 |
+| read | sh_hi | `signoff sim -j 1 signoff/lirsam.toml read --corner ss --at vdd=1.32 --at vdda=1.32 --at temp=85 --out build/crossings/read/sh_hi` | commit cea35e1 | 469 |
+| read | fc_lo | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.08 --at vdda=1.08 --at temp=-20 --out build/crossings/read/fc_lo` | commit cea35e1 | 466 |
+| read | fc_hi | `signoff sim -j 1 signoff/lirsam.toml read --corner ff --at vdd=1.32 --at vdda=1.32 --at temp=-20 --out build/crossings/read/fc_hi` | commit cea35e1 | 532 |
 
-CPU time of all runs: 51.9 minutes.
-
-Benches run with --schematic: hold, read; the command benches' own decks name the column's inner nets as in the schematic (design review R14), so they simulate the schematic column.
+CPU time of all runs: 66.7 minutes.
 
 <!-- END generated by lirsam/crossings.py -->
