@@ -205,8 +205,9 @@ The table and its findings are in "Lirsam: crossings outside the sign-off corner
 - signoff's one-line summary of a run ends "... and N more" when it is long: the table's parser lost
   the sa bench's last two figures (q_ns_5, right_5) and reported them missing. Fix: the figures left
   out are read from the run's own log (lirsam/crossings.py, fill_left_out).
-- The sa bench's 10 mV reads at ss, 1.08 V, -20 C (the second run, after the read-path repairs gave
-  the sense amplifier a 3 um input pair): the winning output peaks at 0.92-0.97 V within SAE's 0.45
+- The sa bench's 10 mV reads at ss, 1.08 V, -20 C, first seen in the second run (after the read-path
+  repairs, which changed the sense amplifier, its input pair to 3 um among them; the first run read
+  them right, the cause is not isolated): the winning output peaks at 0.92-0.97 V within SAE's 0.45
   ns, short of the bench's 90% of VDD, with Q right; listed, not mended (the macro's split is 723 mV
   or more).
 
