@@ -61,9 +61,12 @@ Vpb pb 0 DC 12
 .save v(vm) i(vdda) i(vcol) i(vpch)
 @SAVES@
 
-* KLU for the transients (design review R10); one thread from the run folder's .spiceinit
-* Sparse, not KLU: with the extracted column KLU printed "singular matrix" at a floating header node
-* (xh_b2) in the wake transients of some mismatch dies (CI run of 2026-12-25 13:55 UTC)
+* KLU (design review R10); one thread from the run folder's .spiceinit. With the extracted column
+* KLU finds the matrix singular at a header node (xh_b2, between two off diode-connected devices) in
+* the first Newton step of some operating points; ngspice then solves them by gmin stepping, which
+* the runner accepts (lirsam.spice: the singular matrix of an operating point that gmin stepping
+* then solves). The same dies on Sparse gave the same figures (hold at ff and ss, 10 dies each).
+.option klu
 .options interp
 .control
 set wr_singlescale

@@ -174,7 +174,17 @@ def _ngspice(deck_text: str, rundir: Path, name: str, log_name: str) -> tuple[in
     return proc.returncode, log_path.read_text(errors="replace")
 
 
+# KLU can find an operating point's first Newton matrix singular where a node hangs between two
+# off devices; ngspice then starts gmin stepping, and if that completes, the point is solved. Such
+# a warning, followed by the start and the completion of gmin stepping, is no failure; any other
+# singular matrix (in a transient step, or with gmin stepping that fails) is.
+_SINGULAR_SOLVED = re.compile(r"(?:warning: singular matrix:[^\n]*\n\s*\n)+"
+                              r"note: starting dynamic gmin stepping\nnote: dynamic gmin stepping completed$",
+                              re.I | re.M)
+
+
 def _check(code: int, log: str, deck: Path, log_path: Path) -> None:
+    log = _SINGULAR_SOLVED.sub("", log)
     bad = [line.strip() for line in log.splitlines() if _ERROR.match(line.strip())]
     if code != 0 or bad:
         raise SimulationError(f"ngspice {deck} failed (exit {code}): "

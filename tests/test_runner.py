@@ -70,3 +70,23 @@ def test_settle_time():
     assert entry.settle_time(t, vm, 0.600, 0.5) == pytest.approx(2.5)
     assert entry.settle_time(t, vm, 0.500, 0.5) is None
     assert entry.settle_time(t, vm, 0.600, 3.5) == 0.0
+
+
+SOLVED = ("Reference value :  1.30780e-08\nWarning: singular matrix:  check node xcol0.xh_b2\n\n"
+          "Warning: singular matrix:  check node xcol0.xh_b2\n\n"
+          "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_singular_operating_point_solved_by_gmin_stepping_passes(tmp_path):
+    spice._check(0, SOLVED, tmp_path / "d.sp", tmp_path / "d.log")
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node x\n\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\n",
+    "Warning: singular matrix:  check node x\n",
+    SOLVED + "Warning: singular matrix:  check node y\n",
+])
+def test_any_other_singular_matrix_fails(tmp_path, log):
+    with pytest.raises(spice.SimulationError, match="singular"):
+        spice._check(0, log, tmp_path / "d.sp", tmp_path / "d.log")
