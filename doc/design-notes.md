@@ -317,3 +317,14 @@ schematic column, can't be adopted. What they found (hand runs of one cell in pl
   longer diodes give larger steps (ff L2 at 0.904 V with L 0.3, 0.836 V with L 1.0, against 0.944 V
   at 0.13; cells/hdr.sp's comment that minimum-size diodes give the largest step per diode holds for
   W, not for L). With path 2 at L 10, L2 fell to 0.656 V, 32 mV above L3, and lost cells at fs.
+
+## The die deck on KLU again
+The KLU warnings that stopped 18 hold runs in CI (2026-12-25 13:55 UTC) came at the start of an
+operating point (the first DC point after an `alter`): KLU found the first Newton matrix singular at
+xh_b2, a header node between two off diode-connected devices, and ngspice then solved the point by
+gmin stepping, as each log shows ("Starting dynamic gmin stepping", "completed"). The runner now
+accepts exactly that sequence (lirsam.spice, with pytest cases: a singular matrix with failed gmin
+stepping, or anywhere else, still fails), and the die deck is on KLU again. Hold at ff and ss, 10 dies
+each (`signoff sim signoff/lirsam.toml hold --corner ff,ss --samples 10 -j 3`, 2026-12-25 17:45 UTC):
+the same hold margins as on Sparse to 0.01 mV on all 20 dies, 1102 CPU-s against 1313 (16% less).
+`.option rshunt=1e15` was tried first: it left one warning of four.
