@@ -4,7 +4,10 @@ ESTIMATED from it and the periphery's devices.
 Only the column (16 cells, its header slice and its piece of the VM line) is drawn. The rest is
 estimated, and every figure that this module prints says so:
 
-  array       = 16 x the drawn column's area (the columns abut at their 5.72 um pitch);
+  array       = 16 columns abutted at their 5.72 um pitch: the drawn column's area over its drawn
+                width (the pitch plus the halves of the shared VSS lines on both edges, 0.28 um
+                each, which neighbours share) gives its height; the array is (16 x pitch + 0.56) x
+                that height;
   periphery   = sum over the periphery's devices of a device footprint, divided by the drawn
                 column's own density (hand-drawn periphery at the density, wiring and ties included,
                 of the hand-drawn column):
@@ -43,6 +46,8 @@ END = 0.18e-6     # m, each side of W
 SD = 0.48e-6      # m, each side of L (source or drain with its contact)
 ROW_UTIL = 0.7    # standard cells in rows with their routing (assumption)
 COLUMNS = 16
+PITCH = 5.72e-6   # layout/col.py: the column pitch W
+EDGE = 0.28e-6    # layout/col.py: the VSS lines centred on both edges reach this far past the pitch
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15}
 
@@ -185,10 +190,11 @@ def estimate(col_um2: float, sequencer_um2: float | None = None, folder: Path = 
         else:
             raise KeyError(f"{path}: {model} is not in the kit's standard-cell LEF")
         per_um2[block] = per_um2.get(block, 0.0) + a
-    array_um2 = COLUMNS * col_um2
+    height_um = col_um2 / ((PITCH + 2 * EDGE) * 1e6)
+    array_um2 = (COLUMNS * PITCH + 2 * EDGE) * 1e6 * height_um
     periph_um2 = sum(per_um2.values())
     total = array_um2 + periph_um2 + (sequencer_um2 or 0.0)
-    return {"col_um2": col_um2, "col_devices": len(col_dev), "density": density,
+    return {"col_um2": col_um2, "col_height_um": height_um, "col_devices": len(col_dev), "density": density,
             "array_um2": array_um2, "periphery_devices": len(periphery),
             "periphery_um2": periph_um2, "blocks_um2": per_um2,
             "sequencer_um2": sequencer_um2, "total_um2": total}

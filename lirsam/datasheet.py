@@ -331,16 +331,23 @@ def main(argv=None):
         col_um2 = None
         run.missing.append("the column's area")
     if col_um2 is not None:
-        seq = run.printed("seqflow", "tt").get("core_area_um2")
+        seq = None
+        flowlog = run.dir / "spec" / "seqflow" / "tt" / "command.log"
+        m = re.search(r"^# cells: (\d+), die ([\d.]+) x\s*([\d.]+) um", flowlog.read_text(), re.M) \
+            if flowlog.is_file() else None
+        if m:
+            seq = float(m.group(2)) * float(m.group(3))
+        else:
+            run.missing.append("the routed sequencer's die size (seqflow)")
         e = area.estimate(col_um2, seq)
         L += [f"- Drawn column (16 cells, header slice, VM line), as signoff measures it: **{col_um2:.1f} um2** "
               f"(5.72 um pitch).",
-              f"- Array, 16 drawn columns abutted: {e['array_um2']:.0f} um2.",
+              f"- Array, 16 drawn columns abutted at the pitch ({e['col_height_um']:.2f} um high): {e['array_um2']:.0f} um2.",
               f"- Periphery (sense amplifiers, write drivers, precharge, clamps, output latches, row "
               f"decoder, control, header drivers): **{e['periphery_um2']:.0f} um2, an ESTIMATE** "
               "(lirsam.area: device footprints at the drawn column's density; ctrl's standard cells "
               "at their LEF size over a 0.7 row utilisation). Not drawn.",
-              f"- Sequencer: {f'{seq:.0f} um2 (the routed flow)' if seq is not None else 'not in this run'}.",
+              f"- Sequencer: {f'{seq:.0f} um2, the routed block standing alone (its die from the flow, at 30% utilisation)' if seq is not None else 'not in this run'}.",
               f"- Macro: **about {e['total_um2']:.0f} um2, an ESTIMATE** (no floorplan drawn)."]
     L += ["", "## Plots", ""]
     for pth, cap in zip(plots, ["Read access over corners and temperature",

@@ -9,8 +9,10 @@ trim keeps each die one level above the lowest level at which it retains its dat
 
 Everything here is hand-written: the cells are ngspice subcircuits of sg13_lv transistors, the
 sequencer is synthesisable SystemVerilog cosimulated with the transistors (ngspice d_cosim on
-Icarus), the column's layout is a KLayout Python script that places the kit's PCells and draws the
-wires, and the trim procedure is Python.
+Icarus) and taken through the kit's OpenROAD flow (`flow/`), the column's layout is a KLayout Python
+script that places the kit's PCells and draws the wires, the macro's real-number SystemVerilog model
+(`model/lirsam.sv`) takes its parameters from block simulations at each corner, and the trim
+procedure and its tester program are Python. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -74,7 +76,7 @@ the pending list.
 whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,
 hdrdrv, prech, blclamp, wdrv, sa, dout) is simulated from its schematic with no wire load. The
 drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 25 ports), area
-329 um2 as signoff measures it (5.72 x 52.43 um pitch x height), 83.6 fF of wire; column_vm_restore
+329 um2 as signoff measures it (6.28 x 52.43 um: the 5.72 um pitch and the shared edge lines), 83.6 fF of wire; column_vm_restore
 0.000-0.087 mV at every corner (`signoff run signoff/column.toml`: SIGNOFF PASS).
 
 | row (specification) | bar | corners | figure | state |
@@ -122,8 +124,61 @@ WRITE_CORNERS="ff fs"`, started 14:56 UTC).
 | sf (CI, row write_flips) | 10 | 0 | 0.355-0.394 ns | 0.775 ns |
 
 Crossings (each block's shortest bench at six crossings of process, supply and temperature): the
-table and its findings are in `doc/crossings.md` (run of commit 61e138d, before the read-path
-repairs were merged; not rerun since).
+table and its findings are in `doc/crossings.md` (`make crossings` on commit 1ee7a34, then hold and
+read again on the extracted column on commit cea35e1, 2026-12-25). Every block meets every bar there
+except the `sa` block bench's 10 mV reads at slow-cold, a listed miss (pending: crossings-sa-10mv).
+
+**Sequencer flow.** `make seqflow` (and the bench `seqflow` under signoff) runs `flow/seqflow.sh`:
+`rtl/seq.sv` through OpenROAD-flow-scripts on ihp-sg13g2 (Yosys with the slang front end, floorplan
+with the block's own small power grid, placement, clock tree, routing, fill and GDS, with
+`flow/config.mk` and the work folder `build/flow`), then the RTL bench on the routed netlist, the
+kit's KLayout DRC (main and extra rules, one thread) and OpenSTA on the routed result. Timing uses
+the kit's slow Liberty (1.08 V, 125 C, RC +11%) and fast Liberty (1.32 V, -40 C, RC -11%), with a 5%
+derate at 250 MHz. Constraints (`flow/constraint.sdc`): CS and LVL are sampled at CLK; RST_N is
+asynchronous, bounded by one period; every output must settle within 0.5 ns of CLK at the macro's
+pin (the cosimulation's output bridges assume 0.5 ns) and not before 0.1 ns, into the gates it
+drives (`flow/loads.sp`) plus 20 fF of wire; CLK is timed from its pin with a 0.12 ns transition
+(the specification's bench conditions give 100 ps edges). The seven output flops take CLK from the
+port; the five inner flops sit behind one buffer. Hand run (`signoff sim signoff/lirsam.toml
+seqflow`, commit 0020695, started 2026-12-25 16:45 UTC): 36 cells (12 flops) on a 60.8 x 60.8 um
+die; setup slack 0.049 ns (slow), hold slack 0.071 ns (fast), DRC 0, CLK to output 0.451 ns at slow
+(the latest, BS_N); the routed netlist passes the RTL bench; 102.6 CPU-s. With the delay of an
+outside CLK driver counted (a buf_4 model), it would be 0.504 ns: the 0.5 ns bridges have no margin
+beyond the pin.
+
+**Production trim as a tester program** (`lirsam/tester.py`; design review R17): write the
+checkerboard and its inverse, stand by at each level lowest VM first with a 20 ms wait (1.5 x the
+13.5 ms that L2 takes to settle at ss, -20 C in the row vm_startup; L3's settling time at -20 C is not
+measured), wake, read; keep the lowest passing level plus one step, confirm it; reject a die where
+no level passes, only L1 passes, or the confirmation fails (lirsam.trim decides). The same pin
+program runs on two executors:
+- on the model (`make tester-model`: the model bench's table at fs, the production trim's 1.08 V and
+  85 C; 200 dies, seed 20261225, each cell's retention voltage drawn from N(0.2766 V, 13.9 mV), the
+  DC fit of `make tester-vret` over 4 mismatch dies at fs, 1024 cells, 0.2375-0.3275 V; commit
+  cd02b33 on branch tester, 2026-12-25 17:21 UTC): kept at L1 200, at L2 0, rejected 0; every die
+  fails its L3 search (VM 0.240 V lies below almost every cell's retention voltage), passes L2 and is
+  confirmed at L1. 1 minute 50 s of wall.
+- on the transistors, one nominal die at fs, 1.08 V, 85 C (`make tester-transistors`, commit c7e2711
+  on branch tester, 2026-12-25 16:46 UTC; each standby from its settled DC state with a 20 ns wait):
+  L3 fails (VM 0.239 V, 256 of 256 cells lost), L2 passes (VM 0.468 V), L1 confirmed (VM 0.786 V),
+  kept L1; 25.9 CPU minutes, 15 minutes of wall; not in CI. No mismatch die: signoff draws mismatch
+  for two samples or more only, and each would cost as much again.
+- Its pytest cases run on the model in Icarus (seconds, in CI): a die that fails at every level, one
+  that passes only at L1 and one that fails its confirmation are rejected (the last from a copy of the
+  table with the two-diode path open, since retention voltages alone can't make a die pass L3 and fail
+  L2); a sound die is kept one step above its lowest pass.
+- The sequencer's bench (`make -s seqsim`, row sequencer_bench) runs the sequencer alone and inside
+  the model: reset, standby at each level with the 20 ms wait, wake, refused requests (CS low, the
+  wake cycle, the first edge after reset), data read back, Q and RDY checked at every edge, any X or Z
+  a failure. The planted sequencer fault (the standby paths decoded in the wrong bit order, so LVL 1
+  opens the three-diode path) gives 442 failures.
+
+**Area.** The drawn column: 329.26 um2 as signoff measures it (6.28 x 52.43 um: the 5.72 um pitch plus the halves of the VSS lines shared with the neighbours). The macro's
+area is an estimate (`make area`, lirsam/area.py): 16 columns abutted at the pitch 4,828 um2; the periphery's
+devices at the drawn column's density (device footprints over its area), ctrl's standard cells at
+their LEF size over a 0.7 row utilisation: about 8,174 um2; in all about 13,000 um2, and the routed
+sequencer's own die (60.8 x 60.8 um at 30% utilisation, 3,697 um2) beside it. Only the column is
+drawn; the figures are from the column's sign-off report of the CI run named above.
 
 ## Bench CPU
 
@@ -174,6 +229,14 @@ Outside CI:
 - `make crossings` runs each block's shortest bench at six crossings of process, supply and
   temperature and writes the table in `doc/crossings.md`.
 - `make write-corners` runs the write bench with 10 mismatch dies at tt, ss, ff and fs.
+- `make seqflow` takes the sequencer through the flow (the bench `seqflow` runs the same script).
+- `make model-sim PARAMS=...` runs the model's own Icarus read bench with a parameter table (the
+  model bench writes one a corner, `model_params.txt`, in its run folder).
+- `make tester-model`, `make tester-vret`, `make tester-transistors`: the production trim as a
+  tester program on the model (200 dies), the retention-voltage fit it draws them from, and the same
+  program on the transistors for one die.
+- `make area` prints the drawn column's area and the macro's estimate; `make datasheet RUN="..."`
+  writes `doc/datasheet.md` and its plots from the last sign-off run's folders.
 - `python3 -m lirsam.cputable CI_LOG` prints the bench table below from a sign-off run.
 
 `signoff` is a tool this project needs (on the machine's PATH): it judges the benches against the
@@ -182,7 +245,8 @@ SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`,
 
 ## Repository
 `cells/` subcircuits, `layout/` the column's layout script and the project's own rule check,
-`rtl/` sequencer, `benches/` decks, cosim wrapper and RTL bench, `lirsam/` Python (bench commands,
-trim, crossings), `tests/` pytest (cases in `tests/cases/`, planted faults in `tests/faults/`),
+`rtl/` sequencer, `model/` the macro's real-number model and its read bench, `flow/` the
+sequencer's OpenROAD flow, `benches/` decks, cosim wrapper, RTL benches and the tester's player,
+`lirsam/` Python (bench commands, trim, tester program, crossings, area, datasheet), `tests/` pytest (cases in `tests/cases/`, planted faults in `tests/faults/`),
 `signoff/` configurations and pending list, `doc/` design notes, review table, crossings, the
 layout's picture.
