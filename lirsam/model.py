@@ -15,19 +15,21 @@ At the corner that signoff gives, the bench
      holds 1 in column 0), Q starting at 1: the first read takes Q down, the second up. Gives
      t_sae_q_ns: SAE rising through VDD/2 to Q within 10% of VDD of its new level and staying
      there, the slower of fall and rise;
-   - standby: one column (extracted col, prech, blclamp) with hdrdrv on its header gates (loaded
-     with the 15 other columns' header slices and gate wire), from the access state (VM at VDDA,
-     bitlines precharged) into standby at each level (BS_N high, DCL_Nk low, PCH_N high: bitlines
-     float), one transient each with the step free to grow, until VM has settled (it must move
-     less than 1 mV over the run's last fifth). Gives vm_lk_v (VM at the end: settled, a level
-     that loses its cells shows it), tau_fall_lk_ms (time to fall 1 - 1/e of the way from VDDA
-     to vm_lk), i_stby_lk_na (VDDA current at the end: 16 times the column's and its precharge
-     cell's, plus the header drivers'; ctrl, rowdec and the read periphery are not in it) for
-     k = 1, 2, 3; tau_fall_ms is L2's, the level that must retain on every die (the model falls
-     with it at every level unless tau_fall_lk_ms is given). L3's run then wakes (the
-     sequencer's outputs switch, 100 ps edges), and tau_restore_ns is the time from BS_N_I (the
-     sequencer's output) through VDD/2 until VM has risen 1 - 1/e of the way from its settled
-     L3 level to VDDA: the header drivers' delay and the header slice charging its column's VM;
+   - standby: one column (extracted col, prech, blclamp), its header and precharge gates from
+     bench sources, from the access state (VM at VDDA, bitlines precharged) into standby at each
+     level (BS_N high, DCL_Nk low, PCH_N high: bitlines float), one transient each with the step
+     free to grow, until VM has settled (it must move less than 1 mV over the run's last fifth).
+     Gives vm_lk_v (VM at the end: settled, a level that loses its cells shows it),
+     tau_fall_lk_ms (time to fall 1 - 1/e of the way from VDDA to vm_lk), i_stby_lk_na (VDDA
+     current at the end: 16 times the column's and its precharge cell's; the header drivers,
+     ctrl, rowdec and the read periphery are not in it) for k = 1, 2, 3; tau_fall_ms is L2's,
+     the level that must retain on every die (the model falls with it at every level unless
+     tau_fall_lk_ms is given);
+   - wake: the same column from L3's settled state (.ic), its header gates driven by hdrdrv and
+     loaded with the 15 other columns' header slices and gate wire; the sequencer's outputs
+     switch (100 ps edges). tau_restore_ns is the time from BS_N_I (the sequencer's output)
+     through VDD/2 until VM has risen 1 - 1/e of the way from L3 to VDDA: the header drivers'
+     delay and the header slice charging its column's VM;
    - retention: vret_v, the VM at which the nominal cell's hold static noise margin goes to zero
      (lirsam.snm: one cell's butterfly, word line at 0, bitlines at the floated level of L2's
      standby run, as the hold bench takes them; VM bisected to 1 mV: the lowest VM with a
@@ -72,7 +74,7 @@ TABLE = "model_params.txt"
 T_SWITCH = 1e-9             # the gates switch from access to standby here
 T_STANDBY = 200e-3          # s: run length (ss, -20 C settles in about 14 ms at L2)
 SETTLED_V = 1e-3            # V: VM's largest move over the last fifth of the run
-T_WAKE = 3e-9               # s: L3's wake transient after the standby
+T_WAKE = 3e-9               # s: the wake transient after the switch
 T_MAX_STANDBY = 500e-6      # s: the standby's step limit (tstep 1 ns is the output step only;
                             # without a limit ngspice holds the step near tstep)
 
@@ -281,50 +283,32 @@ def run_column(env, cols, w, edges, tstop):
 # standby: one column into each level, and L3's wake
 
 def standby_deck(env, cols, level, name):
-    """One column (extracted col, prech, blclamp) from the access state into standby at LEVEL,
-    its header gates driven by hdrdrv (on VDDA) from ideal sequencer outputs (0..VDD, 100 ps
-    edges, as the cosimulation's bridges) and loaded as in the macro: the 15 other columns'
-    header slices (their VM held at VDDA: gate load only) and their wire on the header gates (the
-    extracted column's capacitors from each gate net, grounded). For L3 the run ends in a wake
-    (BS_N_I falling, every DCL_N_I rising, PCH_N falling)."""
-    vdd, vdda = env["vdd"], env["vdda"]
+    """One column (extracted col, prech, blclamp) from the access state into standby at LEVEL, its
+    header and precharge gates from bench sources (0.1 ns edges at T_SWITCH). VARR senses the
+    column and its precharge cell."""
+    vdda = env["vdda"]
     wl = " ".join(["WL"] * ROWS)
     ts, te = T_SWITCH, T_SWITCH + 0.1e-9
 
-    def gate(node, v_access, v_standby, wake=None):
-        pts = f"0 {v_access:.4g} {ts:.4g} {v_access:.4g} {te:.4g} {v_standby:.4g}"
-        if wake is not None:
-            pts += f" {wake:.12g} {v_standby:.4g} {wake + 0.1e-9:.12g} {v_access:.4g}"
-        return f"V{node} {node} 0 PWL({pts})"
+    def gate(node, v_access, v_standby):
+        return f"V{node} {node} 0 PWL(0 {v_access:.4g} {ts:.4g} {v_access:.4g} {te:.4g} {v_standby:.4g})"
 
-    wake = T_STANDBY if level == 3 else None
-    tstop = T_STANDBY + (T_WAKE if wake else 0.0)
-    cw = net_caps(env["netlist"], r"(bs_n|dcl_n[123])")
-    L = [f"* model bench, standby: one column from the access state into L{level}"
-         + (", then the wake" if wake else ""),
+    L = [f"* model bench, standby: one column from the access state into L{level}",
          f".include {env['header']}", f".include {env['netlist']}",
-         # VARR senses the column and its precharge cell (16 times this in the macro); hdrdrv
-         # and the header loads draw from VVDDA directly
          "VVDDA VDDA 0 {vdda}", "VARR VDDA VDDA_ARR 0", "VWL WL 0 0",
          f"XCOL BL BLB {wl} VM VDDA_ARR 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
          "XPC BL BLB PCH_N VDDA_ARR 0 prech", "XBC BL BLB BS_N 0 blclamp",
-         "XHD BS_N_I DCL_N1_I DCL_N2_I DCL_N3_I BS_N DCL_N1 DCL_N2 DCL_N3 VDDA 0 hdrdrv",
-         gate("BS_N_I", 0.0, vdd, wake), gate("PCH_N", 0.0, vdda, wake)]
+         gate("BS_N", 0.0, vdda), gate("PCH_N", 0.0, vdda)]
     for k in (1, 2, 3):
-        L.append(gate(f"DCL_N{k}_I", vdd, 0.0 if k == level else vdd, wake))
-    for c in range(1, COLS):
-        L.append(f"XHL{c} VDDA VDDA BS_N DCL_N1 DCL_N2 DCL_N3 hdr")
-    for net, c in cw.items():
-        L.append(f"CW{net} {net} 0 {(COLS - 1) * c:.6g}")
+        L.append(gate(f"DCL_N{k}", vdda, 0.0 if k == level else vdda))
     L += cell_ics(cols, "xcol", 0, range(ROWS), vdda)
-    saves = ["v(vm)", "v(bs_n_i)", "v(bs_n)", "i(varr)", "i(vvdda)", "v(bl)", "v(blb)"]
-    # the step is free to grow through the standby (limit T_MAX_STANDBY); the wake's edges set
-    # their own; 15 digits keep the wake's times apart at 200 ms
+    saves = ["v(vm)", "i(varr)", "v(bl)", "v(blb)"]
+    # the step is free to grow through the standby (limit T_MAX_STANDBY)
     L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=15", "save " + " ".join(saves),
-          f"tran 1n {tstop:.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
+          f"tran 1n {T_STANDBY:.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
           "quit 0", ".endc", ".end", ""]
-    return "\n".join(L), tstop
+    return "\n".join(L), T_STANDBY
 
 
 def run_standby(env, cols, level):
@@ -337,34 +321,80 @@ def run_standby(env, cols, level):
     t, vm = s["time"], s["v(vm)"]
     if t[-1] < 0.999 * tstop:
         raise BenchError(f"{name}: the transient stopped short of its end")
-    vdd, vdda = env["vdd"], env["vdda"]
-    m = t <= T_STANDBY
-    ts, vs = t[m], vm[m]
-    last = ts >= 0.8 * T_STANDBY
-    move = float(vs[last].max() - vs[last].min())
+    vdda = env["vdda"]
+    last = t >= 0.8 * T_STANDBY
+    move = float(vm[last].max() - vm[last].min())
     if move > SETTLED_V:
         raise BenchError(f"{name}: VM moved {move * 1e3:.2f} mV over the last fifth of "
                          f"{T_STANDBY * 1e3:g} ms: not settled")
-    v_end = float(vs[-1])
-    # VDDA current at the end of the standby: 16 columns with their precharge cells, and the
-    # header drivers (a source delivering current reads negative)
-    i_arr = float(s["i(varr)"][m][-1])
-    i_all = -float(s["i(vvdda)"][m][-1])
+    v_end = float(vm[-1])
     target = v_end + (vdda - v_end) / math.e
-    t_fall = crossing(ts, vs, target, T_SWITCH, T_STANDBY, rising=False)
-    bl = max(float(s["v(bl)"][m][-1]), float(s["v(blb)"][m][-1]))
-    res = {"vm": v_end, "i_na": (COLS * i_arr + (i_all - i_arr)) * 1e9, "bl_float": bl,
-           "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
-    if level == 3:
-        # from the sequencer's output (BS_N_I through VDD/2) to VM 1 - 1/e of the way to VDDA
-        tb = need(crossing(t, s["v(bs_n_i)"], vdd / 2, T_STANDBY, tstop, rising=False), "BS_N_I's fall")
-        goal = v_end + (vdda - v_end) * (1 - 1 / math.e)
-        tr = need(crossing(t, vm, goal, T_STANDBY, tstop), f"VM's restore through {goal:.4f} V")
-        res["tau_restore_ns"] = (tr - tb) * 1e9
-        res["vm_wake_end"] = float(vm[-1])
-        res["bs_n_delay_ns"] = (need(crossing(t, s["v(bs_n)"], vdda / 2, tb, tstop, rising=False),
-                                     "BS_N's fall") - tb) * 1e9
-    return res
+    t_fall = crossing(t, vm, target, T_SWITCH, T_STANDBY, rising=False)
+    return {"vm": v_end, "i_na": COLS * float(s["i(varr)"][-1]) * 1e9,
+            "bl_float": max(float(s["v(bl)"][-1]), float(s["v(blb)"][-1])),
+            "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
+
+
+def wake_deck(env, cols, l3):
+    """The wake from L3's settled state: one column (extracted col, prech, blclamp) with hdrdrv
+    on its header gates, loaded as in the macro by the 15 other columns' header slices (their VM
+    held at VDDA: gate load only) and their wire on the header gates (the extracted column's
+    capacitors from each gate net, grounded). VM, the cells' nodes (1-nodes at VM) and the
+    bitlines start at L3's settled values (.ic); the sequencer's outputs (0..VDD, 100 ps edges)
+    switch from standby to access at T_SWITCH."""
+    vdd, vdda = env["vdd"], env["vdda"]
+    wl = " ".join(["WL"] * ROWS)
+    ts, te = T_SWITCH, T_SWITCH + 0.1e-9
+    cw = net_caps(env["netlist"], r"(bs_n|dcl_n[123])")
+
+    def gate(node, v_standby, v_access):
+        return f"V{node} {node} 0 PWL(0 {v_standby:.4g} {ts:.4g} {v_standby:.4g} {te:.4g} {v_access:.4g})"
+
+    L = ["* model bench, wake: one column from its settled L3 state, header gates through hdrdrv",
+         f".include {env['header']}", f".include {env['netlist']}",
+         "VVDDA VDDA 0 {vdda}", "VWL WL 0 0",
+         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
+         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         "XHD BS_N_I DCL_N1_I DCL_N2_I DCL_N3_I BS_N DCL_N1 DCL_N2 DCL_N3 VDDA 0 hdrdrv",
+         gate("BS_N_I", vdd, 0.0), gate("PCH_N", vdda, 0.0),
+         gate("DCL_N1_I", vdd, vdd), gate("DCL_N2_I", vdd, vdd), gate("DCL_N3_I", 0.0, vdd)]
+    for c in range(1, COLS):
+        L.append(f"XHL{c} VDDA VDDA BS_N DCL_N1 DCL_N2 DCL_N3 hdr")
+    for net, c in cw.items():
+        L.append(f"CW{net} {net} 0 {(COLS - 1) * c:.6g}")
+    L.append(f".ic v(vm)={l3['vm']:.6g} v(bl)={l3['bl_float']:.6g} v(blb)={l3['bl_float']:.6g}")
+    for w in range(ROWS):
+        one, zero = ("q", "qb") if w % 2 else ("qb", "q")
+        L.append(f".ic v({cols.cell('xcol', w, zero)})=0 v({cols.cell('xcol', w, one)})={l3['vm']:.6g}")
+    saves = ["v(vm)", "v(bs_n_i)", "v(bs_n)"]
+    L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
+          "set wr_vecnames", "option numdgt=7", "save " + " ".join(saves),
+          f"tran 1p {T_SWITCH + T_WAKE:.6g} 0 20p", "wrdata wake.dat " + " ".join(saves),
+          "quit 0", ".endc", ".end", ""]
+    return "\n".join(L), T_SWITCH + T_WAKE
+
+
+def run_wake(env, cols, l3):
+    """tau_restore: from BS_N_I (the sequencer's output) through VDD/2 until VM has risen 1 - 1/e
+    of the way from its L3 level to VDDA."""
+    text, tstop = wake_deck(env, cols, l3)
+    rundir = Path(env["dir"])
+    (rundir / "wake.dat").unlink(missing_ok=True)
+    spice.run(text, rundir, "wake")
+    s = spice.read_wrdata(rundir / "wake.dat")
+    t, vm = s["time"], s["v(vm)"]
+    if t[-1] < 0.999 * tstop:
+        raise BenchError("wake: the transient stopped short of its end")
+    vdd, vdda = env["vdd"], env["vdda"]
+    v0 = float(np.interp(T_SWITCH, t, vm))
+    if abs(v0 - l3["vm"]) > 5e-3:
+        raise BenchError(f"wake: VM at {v0:.4f} V before the wake, not at L3's {l3['vm']:.4f} V")
+    tb = need(crossing(t, s["v(bs_n_i)"], vdd / 2, 0, tstop, rising=False), "BS_N_I's fall")
+    goal = v0 + (vdda - v0) * (1 - 1 / math.e)
+    tr = need(crossing(t, vm, goal, tb, tstop), f"VM's restore through {goal:.4f} V")
+    tbs = need(crossing(t, s["v(bs_n)"], vdda / 2, tb, tstop, rising=False), "BS_N's fall")
+    return {"tau_restore_ns": (tr - tb) * 1e9, "vm_wake_end": float(vm[-1]),
+            "bs_n_delay_ns": (tbs - tb) * 1e9}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -455,7 +485,8 @@ def blocks(env, setup, cols):
     info = {"wl0_wire_ff": path["wl_wire_ff"], "t_sae_q_fall_ns": col["fall"] * 1e9, "t_sae_q_rise_ns": col["rise"] * 1e9,
             "column_split_mv": min(col["split_fall"], col["split_rise"]) * 1e3}
     levels = {k: run_standby(env, cols, k) for k in (1, 2, 3)}
-    p["tau_restore_ns"] = levels[3]["tau_restore_ns"]
+    wake = run_wake(env, cols, levels[3])
+    p["tau_restore_ns"] = wake["tau_restore_ns"]
     for k in (1, 2, 3):
         p[f"vm_l{k}_v"] = levels[k]["vm"]
     p["tau_fall_ms"] = levels[2]["tau_fall_ms"]
@@ -464,8 +495,8 @@ def blocks(env, setup, cols):
         p[f"i_stby_l{k}_na"] = levels[k]["i_na"]
     p["vret_v"] = run_vret(setup, env["vdda"], min(levels[2]["bl_float"], env["vdda"]))
     info["bl_float_l2_v"] = levels[2]["bl_float"]
-    info["vm_after_wake_v"] = levels[3]["vm_wake_end"]
-    info["bs_n_delay_ns"] = levels[3]["bs_n_delay_ns"]
+    info["vm_after_wake_v"] = wake["vm_wake_end"]
+    info["bs_n_delay_ns"] = wake["bs_n_delay_ns"]
     return p, info
 
 
