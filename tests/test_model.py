@@ -111,3 +111,14 @@ def test_bad_retention_file_is_fatal(vvp, tmp_path):
     path.write_text("".join(f"{r} {c} 0.3\n" for r in range(16) for c in range(16) if (r, c) != (5, 5)))
     code, text, _ = run(vvp, f"+params={TABLE}", f"+vret={path}")
     assert code != 0 and "gives 255 cells, not 256" in text
+
+
+def test_access_at_unrestored_vm_is_reported(vvp, tmp_path):
+    # a header ten times too slow (tau_restore 3 ns): at the first allowed read after the wake,
+    # 5.15 ns after BS_N falls, VM is still about 110 mV under VDDA; the model reports each read
+    # and reads X
+    path = table(tmp_path, drop="tau_restore_ns", extra="tau_restore_ns 3.0\n")
+    code, text, fig = run(vvp, f"+params={path}", "+wait_ms=1", "+lvl=3")
+    assert code == 0, text
+    assert fig["model_errors"] >= 1 and "below VDDA (needs <= 30 mV)" in text
+    assert fig["lost_bits"] >= 1
