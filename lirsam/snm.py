@@ -81,7 +81,9 @@ def run(setup: spice.Setup, vdda: float, vm: float, wl: float, bl: float, name: 
         raise spice.SimulationError(f"{name}: the sweep wrote no data")
     data = spice.read_wrdata(path)
     vin = data["in"]
-    if vin.size < 10 or abs(vin[-1] - vm) > step:
+    # ngspice's sweep ends at the last whole step at or below VM, one step short at most when VM is
+    # not a multiple of STEP and the summed steps round below it: allow up to two steps
+    if vin.size < 10 or abs(vin[-1] - vm) > 2 * step:
         raise spice.SimulationError(f"{name}: the sweep stopped at {vin[-1]:.3f} V of {vm:.3f} V")
     margins = np.array([snm(vin, data[f"out{2 * k}"], data[f"out{2 * k + 1}"])
                         for k in range(cells)])

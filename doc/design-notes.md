@@ -328,3 +328,24 @@ stepping, or anywhere else, still fails), and the die deck is on KLU again. Hold
 each (`signoff sim signoff/lirsam.toml hold --corner ff,ss --samples 10 -j 3`, 2026-12-25 17:45 UTC):
 the same hold margins as on Sparse to 0.01 mV on all 20 dies, 1102 CPU-s against 1313 (16% less).
 `.option rshunt=1e15` was tried first: it left one warning of four.
+
+## The model bench (model helper's first cut)
+- The first path deck used 16 extracted columns as the word line's load: 185 CPU-s. Now the
+  extracted word-line capacitance plus the access transistors of the rows that fire: 24 CPU-s.
+- With no step limit, ngspice held the standby transient's step near the output step (5.7 us of
+  simulated time in 9 minutes). Now `tran 1n ... 500u`, as the entry bench: 0.8 CPU-s.
+- `wrdata` with `numdgt=7` merged time points at 200 ms, so the L3 run's wake at the end of a 200 ms
+  run had no edges to measure. Now 15 digits.
+- Not understood: with hdrdrv driving the header gates, one column without write drivers or sense
+  amplifiers settled at ss L2 with VM 0.423 V and bitlines at 0.085 V; with bench-driven gates, at VM
+  0.616 V and bitlines 0.44 V, as the whole macro shows (sf alike). The levels now come from
+  bench-driven gates. It may be VM's second (collapsed) solution (design review R11); not
+  investigated further.
+- Icarus 13: string-indexed arrays don't work, `case` on strings miscompares, `$isunknown` on a
+  concatenation returns 1; the model uses plain loops.
+- The first planted model fault (precharge PMOS 4 um wide) raised the standby ratio only to 0.4776;
+  replaced by the dummy PMOS's source on VDDA (0.6571).
+- lirsam/snm.py: `snm()` raises a ValueError when the two curves share no range of s (seen at ff and
+  fs with the bitlines at VDDA); the model bench treats that as no margin. `run()`'s end check failed
+  a sweep whose last point fell one step short of a VM that is not a multiple of the step: it now
+  allows two steps.
