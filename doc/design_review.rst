@@ -168,7 +168,10 @@ pending list).
    * - R17
      - the tester on transistors with real waits needs 40-60 minutes a die
      - cost
-     - none yet: the tester program comes with the model (the specification's third step); on
-       transistors each standby will start from its settled DC state
-     - none yet
-     - open (pending: trim-production)
+     - the trim as one tester program over the macro's pins (lirsam/tester.py) with two executors:
+       on the model, the real 20 ms waits; on the transistors, each standby started from its settled
+       DC state (the whole macro's unclamped DC solution) with a 20 ns unclocked wait, then the
+       program's wake and reads through the whole macro
+     - ``make tester-transistors`` (one die, fs, 1.08 V, 85 C); ``make tester-model`` (200 dies);
+       pytest cases of the tester on the model (planted dies)
+     - met: on the transistors one nominal die in 25.9 CPU minutes (15 minutes of wall), L3 fails with 256 cells lost, L2 passes, L1 confirmed, kept L1 (commit c7e2711, 2026-12-25 16:46 UTC); on the model 200 dies with 20 ms waits in 1 minute 50 s, all kept at L1 (commit cd02b33, 17:21 UTC); the tester's pytest cases pass (CI)
