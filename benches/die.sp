@@ -61,12 +61,12 @@ Vpb pb 0 DC 12
 .save v(vm) i(vdda) i(vcol) i(vpch)
 @SAVES@
 
-* KLU (design review R10); one thread from the run folder's .spiceinit. With the extracted column
-* KLU finds the matrix singular at a header node (xh_b2, between two off diode-connected devices) in
-* the first Newton step of some operating points; ngspice then solves them by gmin stepping, which
-* the runner accepts (lirsam.spice: the singular matrix of an operating point that gmin stepping
-* then solves). The same dies on Sparse gave the same figures (hold at ff and ss, 10 dies each).
-.option klu
+* Sparse, not KLU. With the extracted column KLU finds the matrix singular at a header node (xh_b2,
+* between two off diode-connected devices) in the first Newton step of some operating points. Mostly
+* ngspice then solves the point by gmin stepping, which the runner accepts (lirsam.spice), and the
+* figures equal Sparse's (hold at ff and ss, 10 dies each); but in CI (2026-12-25 17:58 UTC) one die
+* at tt needed source stepping after gmin stepping failed, and the run stopped there. Sparse never
+* met the singular matrix in 50 dies (CI rerun of 14:48 UTC): 16% more CPU, kept for its certainty.
 .options interp
 .control
 set wr_singlescale
