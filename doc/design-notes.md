@@ -318,7 +318,7 @@ schematic column, can't be adopted. What they found (hand runs of one cell in pl
   at 0.13; cells/hdr.sp's comment that minimum-size diodes give the largest step per diode holds for
   W, not for L). With path 2 at L 10, L2 fell to 0.656 V, 32 mV above L3, and lost cells at fs.
 
-## The die deck on KLU again
+## The die deck on KLU: tried again, back on Sparse
 The KLU warnings that stopped 18 hold runs in CI (2026-12-25 13:55 UTC) came at the start of an
 operating point (the first DC point after an `alter`): KLU found the first Newton matrix singular at
 xh_b2, a header node between two off diode-connected devices, and ngspice then solved the point by
@@ -327,7 +327,12 @@ accepts exactly that sequence (lirsam.spice, with pytest cases: a singular matri
 stepping, or anywhere else, still fails), and the die deck is on KLU again. Hold at ff and ss, 10 dies
 each (`signoff sim signoff/lirsam.toml hold --corner ff,ss --samples 10 -j 3`, 2026-12-25 17:45 UTC):
 the same hold margins as on Sparse to 0.01 mV on all 20 dies, 1102 CPU-s against 1313 (16% less).
-`.option rshunt=1e15` was tried first: it left one warning of four.
+`.option rshunt=1e15` was tried first: it left one warning of four. In the next CI run (commit
+8c1c6d5, 2026-12-25 17:58 UTC) one die of 50 (tt, sample 5) met the singular matrix inside gmin
+stepping, which failed, then true gmin stepping, which failed, and only source stepping solved the
+point: the run stopped (signoff: SIGNOFF FAIL on hold_margin alone). Fix: the die deck is on Sparse
+again (commit 581c964), which met no singular matrix in 50 dies; the runner keeps its narrower rule
+(a singular matrix that gmin stepping then solves), which no deck now needs.
 
 ## The model bench (model helper's first cut)
 - The first path deck used 16 extracted columns as the word line's load: 185 CPU-s. Now the
