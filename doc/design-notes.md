@@ -332,7 +332,7 @@ the same hold margins as on Sparse to 0.01 mV on all 20 dies, 1102 CPU-s against
 stepping, which failed, then true gmin stepping, which failed, and only source stepping solved the
 point: the run stopped (signoff: SIGNOFF FAIL on hold_margin alone). Fix: the die deck is on Sparse
 again (commit 581c964), which met no singular matrix in 50 dies; the runner keeps its narrower rule
-(a singular matrix that gmin stepping then solves), which no deck now needs.
+(a singular matrix that gmin stepping then solves) for the decks on KLU.
 
 ## The model bench (model helper's first cut)
 - The first path deck used 16 extracted columns as the word line's load: 185 CPU-s. Now the
