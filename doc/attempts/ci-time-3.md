@@ -15,9 +15,9 @@ signoff/lirsam.toml` 48.8 minutes and 344.5 core-minutes; SIGNOFF PASS for both 
 
 Where it goes (lirsam.cputable on that run): function 86.7, write 79.6, hold 55.9 (Sparse), read 51.7,
 model 15.7, wake 11.2, entry 10.9, rnm 8.0, fast 7.6, seqflow 1.7, standby 1.5, plain decks, faults
-and signoff 14.0 core-minutes. The run's timeline (run folders' times): function and read from the
-start to minute 21, hold 22-29, model, fast and seqflow 29-35, the ten write dies 29-44, the faults
-44-48.8 (signoff runs them after every row).
+and signoff 14.0 core-minutes. The run's timeline (the run folders' times, minutes from the sign-off
+run's start): function and read 0-20, hold 21-29, model, fast and seqflow 29-36, the ten write dies
+29-44.5, the faults 44.5-48.8 (signoff runs them after every row).
 
 Analysis: the CPU alone, 348.7 core-minutes, needs 43.6 minutes on 8 cores with perfect packing,
 before pytest runs ahead of sign-off and before signoff's order (the project's rows, the write dies
