@@ -64,13 +64,12 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-21673a1, started 2026-12-25 13:55 UTC on this project's 8-core machine, with nothing else running
-(`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`). That run
-ended SIGNOFF FAIL: 18 of the 50 hold runs stopped on a "singular matrix" warning of the KLU solver
-in the die deck (a floating header node of the extracted column); the die deck now runs on Sparse
-(commit c6132ba), and the hold figures below are from `signoff sim signoff/lirsam.toml hold
---corner tt,ss,ff,sf,fs --samples 10 -j 8` on commit c6132ba (started 2026-12-25 14:48 UTC; all 50 dies ran, 55.7 CPU minutes on Sparse against 28.3 for 32 dies on KLU). Every other row was met or is on
-the pending list.
+581c964, started 2026-12-25 18:56 UTC on this project's 8-core machine, with nothing else running
+and HOME empty (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`):
+pytest 86 passed; **SIGNOFF PASS** for the column and **SIGNOFF PASS** for the macro (every row of
+the specification met, the stretch row standby_ratio_30 printed as missed: it gates nothing, and it
+is on the pending list with its attempts). 52.9 minutes of wall: over the 45 minutes that CI may
+take (pending: ci-time, with three recorded attempts).
 
 **Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
 whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,
@@ -90,15 +89,16 @@ drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 2
 | VM at the first word line after a one-cycle select from L3 | within 30 mV of VDD | all | 2.6-3.6 mV (VM 0.239-0.739 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
 | standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.4356 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; VM 0.944 V; 280.9 nA against 644.9 nA; precharge path 21.6 nA) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; VM settles within 5 mV in 0.005 ms (ff) to 13.5 ms (ss, -20 C) | met, extracted |
-| hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 290.0, ss 205.2, ff 317.2, sf 331.3, fs 247.5 mV; kept L2 on every die, L1 at fs (where the settled L3 loses 504-510 cells of 512); no die rejected | met, extracted (hold run named above) |
+| hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 290.0, ss 205.2, ff 317.2, sf 331.3, fs 247.5 mV; kept L2 on every die, L1 at fs (where the settled L3 loses 504-510 cells of 512); no die rejected | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.5, ss 221.3, ff 201.1, sf 224.1, fs 159.3 mV | met |
 | read energy | <= 4 pJ | tt | 3.05 pJ (the project's budget for the extracted column, 3.2 pJ, met) | met, extracted |
-| model's access time against the transistors | within 15% | | no model yet | pending |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 0.66, ss 1.26, ff 1.38, sf 0.85, fs 0.54% (model 1.456 / 2.262 / 1.050 / 1.812 / 1.840 ns against the transistors' 1.446 / 2.291 / 1.065 / 1.797 / 1.850 ns) | met: model against a short extracted read |
 | stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.450 ns | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4356 | unmet (stretch) |
-| sequencer RTL bench | 0 failures | | 0 | met |
-| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | | no flow yet | pending |
-| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.355-0.394 ns after its word line; write word line 0.775-0.806 ns wide | met, extracted |
+| sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted sequencer fault: 442) | met |
+| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.049 ns, 0.071 ns, 0 | met, routed |
+| project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.451 ns | met, routed |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.353-0.394 ns after its word line; write word line 0.775-0.806 ns wide | met, extracted |
 | project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.246, ss 0.411, ff 0.174, sf 0.319, fs 0.318 ns | met, extracted |
 | project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.124, ss 0.605, ff 1.363, sf 0.898, fs 0.873 ns | met, extracted |
 | project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 15.7, ss 15.8, ff 16.0, sf 17.3, fs 12.4 mV | met, extracted |
@@ -182,32 +182,40 @@ drawn; the figures are from the column's sign-off report of the CI run named abo
 
 ## Bench CPU
 
-CPU minutes per bench in the CI run above, from each command bench's own `cpu_s` figure (its ngspice
-runs' user and system CPU) and GNU time over each whole `signoff run`; made by `python3 -m
-lirsam.cputable` from that run's log and folders (generated; the read bench printed no cpu_s then,
-so it is in the last line with the plain decks):
+CPU minutes per bench in the CI run named above (commit 581c964), from each command bench's own
+`cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
+made by `python3 -m lirsam.cputable` from that run's log and folders (generated):
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 93.7 | 16.6-23.3 |
-| write | 10 | 65.8 | 6.1-6.9 |
-| hold | 32 (of 50; 18 stopped early, see above) | 28.3 | 0.8-1.3 |
-| wake | 5 | 12.4 | 2.3-2.7 |
-| entry | 5 | 11.3 | 2.1-2.4 |
-| rnm | 50 | 8.5 | 0.1-0.2 |
-| fast | 1 | 7.4 | 7.4 |
-| standby | 1 | 1.4 | 1.4 |
-| read (7 runs: ss at -20 C twice), saoffset (250 runs), the planted fault's 50 rnm runs, signoff itself | | 83.8 | read about 7 a run |
-| whole `signoff run` of signoff/lirsam.toml | 1 | 312.5 | 47.0 minutes of wall |
-| whole `signoff run` of signoff/column.toml | 1 | 0.5 | 0.2 minutes of wall |
-| whole `.ci/run` (pytest 3.5 minutes of wall included) | 1 | 316.4 | 50.7 minutes of wall |
+| function | 5 | 86.7 | 15.5-21.2 |
+| write | 10 | 79.6 | 7.4-8.4 |
+| hold | 50 | 55.9 | 0.8-1.7 |
+| read | 7 | 51.7 | 6.6-8.0 |
+| model | 5 | 15.7 | 3.0-3.2 |
+| wake | 5 | 11.2 | 2.1-2.4 |
+| entry | 5 | 10.9 | 2.1-2.3 |
+| rnm | 50 | 8.0 | 0.1-0.2 |
+| fast | 1 | 7.6 | 7.6-7.6 |
+| seqflow | 1 | 1.7 | 1.7-1.7 |
+| standby | 1 | 1.5 | 1.5-1.5 |
+| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.4 | wall 0.2 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 344.5 | wall 48.8 min |
+| of which no bench printed its CPU (plain decks: saoffset's 250 runs; the three planted faults; signoff itself) | | 14.0 | |
+| whole `.ci/run` (GNU time; pytest 3.8 minutes of wall included) | 1 | 348.7 | wall 52.9 min |
 
-**Over budget.** The design review (R10) asks `.ci/run` to stay under 45 minutes on 8 cores, aiming
-at 30 minutes and 240 core-minutes: this run took 50.7 minutes and 316 core-minutes, and with all 50
-hold runs completing on Sparse it would take about 27 core-minutes more (about 344 in all). Where it goes: the function bench at
-every corner (94), the 10 write dies (66) and the read bench (about 50). The write bench's 10 dies
-start last (signoff runs the project's own rows after the locked ones), so the run ends on a tail
-of a few processes. It stands on the pending list (ci-time), with what was tried.
+**Over budget.** CI may take 45 minutes on 8 cores (the specification aims at 30 and 240
+core-minutes): this run took 52.9 minutes and 348.7 core-minutes. The CPU alone needs 43.6 minutes on
+8 cores with perfect packing; signoff runs the project's rows (the ten write dies) after the locked
+ones and the faults after every row, and pytest runs ahead of it. It stands on the pending list
+(ci-time) with its three attempts (doc/attempts/ci-time-1 to -3). On a machine with N cores, expect
+about 349 / N minutes plus the tail.
+
+**Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all caught in the
+run above): the cell's driver at the access width fails read_margin; the layout's missing via fails
+the column's LVS; the precharge dummy's source on VDDA (a slip that moves the model bench's standby
+current: 280.9 to 423.8 nA at L2, ff) fails standby_ratio; the sequencer's standby paths decoded in
+the wrong bit order fail the sequencer's bench.
 
 ## Commands
 
