@@ -10,7 +10,11 @@ made it.
 
 Runs named below:
 
-- **CI**: ``bash .ci/run`` in a fresh clone of commit 21673a1, started 2026-12-25 13:55 UTC on 8 cores (50.7 minutes of wall; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on 18 hold runs stopped by a KLU warning, since mended by running the die deck on Sparse; its rerun, ``signoff sim signoff/lirsam.toml hold --corner tt,ss,ff,sf,fs --samples 10`` on commit c6132ba at 14:48 UTC, met hold_margin on all 50 dies, lowest 205.2 mV at ss)
+- **CI**: ``bash .ci/run`` in a fresh clone of commit 581c964, started 2026-12-25 18:56 UTC on 8
+  cores (52.9 minutes of wall, 348.7 core-minutes; pytest 86 passed; SIGNOFF PASS for the column
+  and for the macro). Its figures equal, where both have them, those of the earlier CI run of commit
+  21673a1 (13:55 UTC) and of its hold rerun on commit c6132ba (14:48 UTC), except the write bench's
+  slowest flips (0.353-0.394 ns, its dies now in two runs each)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -51,7 +55,7 @@ pending list).
      - pytest cases of the trim with planted dies (patches applied to a copy): one failing every
        level, one passing only at L1, one failing its confirmation; a sound die kept one step above
        its lowest pass
-     - met: 48 of 48 pytest cases pass, the three planted dies rejected for the expected reason and the sound die kept at L2 (CI)
+     - met: the trim's pytest cases pass, the three planted dies rejected for the expected reason and the sound die kept at L2; the tester's own cases on the model likewise (86 of 86 pytest cases, CI)
    * - R4
      - VM settles only by leakage: benches that clock through standby never end
      - cost
@@ -77,7 +81,7 @@ pending list).
      - the ``write`` bench writes the checkerboard and its inverse through the real write drivers
        and the self-timed word line and checks every cell's nodes; load 0.15/0.15 for this margin
      - project row write_flips, 10 dies at sf in CI; ``make write-corners`` for tt, ss, ff, fs
-     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.355-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners``, 10 dies a corner: 0 cells wrong at tt and ss (commit 824159a) and at ff and fs (commit 9244582); slowest flip 0.458 ns (ss)
+     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.353-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners``, 10 dies a corner: 0 cells wrong at tt and ss (commit 824159a) and at ff and fs (commit 9244582); slowest flip 0.458 ns (ss)
    * - C2
      - second review, case 2: the standby row trimmed at 1.32 V while production trims at 1.08 V
      - bug
@@ -118,10 +122,12 @@ pending list).
    * - R10
      - CI cost: 376 core-minutes before the new rows and the extracted column
      - cost
-     - one ngspice runner; KLU and one thread in every deck the project runs; the write bench in one
-       run per die; the function bench's 0.1 ns runs at tt alone
-     - GNU time over each ``signoff run`` and each command bench's cpu_s; the README's bench table
-     - unmet: 50.7 minutes of wall and 316 core-minutes against 45 minutes (aim 30 and 240) (CI); the die deck's move to Sparse since adds about 27 core-minutes; attempt recorded; pending: ci-time
+     - one ngspice runner; KLU and one thread in every deck the project runs (the die deck on Sparse:
+       KLU stopped one die of 50 in CI); the function bench's 0.1 ns runs at tt alone; the write
+       bench's die in two runs side by side (its ten dies come last)
+     - GNU time over each ``signoff run`` and over ``.ci/run``, each command bench's cpu_s; the
+       README's bench table; three attempts (doc/attempts/ci-time-1 to -3)
+     - unmet: 52.9 minutes of wall and 348.7 core-minutes against 45 minutes (aim 30 and 240) (CI), with the third step's benches added (model, seqflow, two planted faults); the CPU alone needs 43.6 minutes on 8 cores; pending: ci-time, out of reach after three attempts
    * - R11
      - VM is a self-biased node with a second, collapsed solution; no run entered standby by transient
      - test
@@ -132,10 +138,12 @@ pending list).
    * - R12
      - planted faults and the function row at every corner not on the pending list
      - open
-     - every row, cell and fault not built stands on ``signoff/pending``
-     - the planted circuit fault (the cell's driver at the access width, row read_margin) and the
-       planted layout fault (a missing via, LVS); the model's and the sequencer's faults pending
-     - met: the planted circuit fault fails read_margin (lowest 71.4 mV at fs in the fault run of 2026-12-25 11:05 UTC; the faults check passed in CI) and the planted layout fault fails LVS (column CI: faults passed); the model's and the sequencer's faults stand on the pending list
+     - every row, cell and fault not built stood on ``signoff/pending`` until built
+     - four planted faults, each a patch that signoff applies to a copy: the cell's driver at the
+       access width (row read_margin), the layout's missing via (LVS), the precharge dummy's source on
+       VDDA (moves the model bench's standby current; row standby_ratio), the sequencer's standby paths
+       in the wrong bit order (row sequencer_bench)
+     - met: every planted fault caught (CI: faults 3 of 3 for the macro, 1 of 1 for the column); the pending list holds only the unmet stretch standby ratio, CI time, and a listed miss of the sa block bench at slow-cold
    * - R13
      - function_corners at fs: a settled L3 loses every cell, while a clamped start reports 0
      - test
