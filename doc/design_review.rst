@@ -159,7 +159,7 @@ pending list).
        missed .ic fails the runner
      - pytest cases on small netlists (tests/cases/nets); every whole-macro and die bench in CI runs
        on the extracted column
-     - met: the pytest cases pass (CI); every whole-macro bench in CI ran on the extracted column (its netlist names xc0_q) and checked its .ic nodes at t = 0; the CI run's hold failures were a solver warning, not a missed node
+     - met: the pytest cases pass (CI); every whole-macro bench in CI ran on the extracted column (its netlist names xc0_q) and checked its .ic nodes at t = 0
    * - R15
      - the access window ends at CLK's fall, not at 3.2 ns
      - risk
