@@ -128,6 +128,20 @@ table and its findings are in `doc/crossings.md` (`make crossings` on commit 1ee
 read again on the extracted column on commit cea35e1, 2026-12-25). Every block meets every bar there
 except the `sa` block bench's 10 mV reads at slow-cold, a listed miss (pending: crossings-sa-10mv).
 
+**Model.** `model/lirsam.sv` is the macro in real-number SystemVerilog: the sequencer's own RTL
+inside, VM a real that restores toward VDDA with tau_restore and falls to the level's voltage with
+the level's fall time, computed exactly between events (so millisecond waits cost nothing), each
+cell lost when VM falls below its retention voltage (it then reads X), a read's Q after the sum of
+the stage delays (CLK to word line, word line to SAE, SAE to Q), the access rule as the transistors
+apply it. The bench `model` (row model_access, every corner) simulates the blocks that give the
+parameters on the transistors at its corner (a path deck of ctrl, rowdec and the word line's
+extracted load for the delays, one column slice for SAE to Q, one column into each standby level for
+the levels, fall times and standby current, a wake through hdrdrv for tau_restore, the nominal
+cell's hold margin for the retention voltage), writes the table `model_params.txt` in its run
+folder, runs the model's read bench in Icarus and a short whole-macro read on the transistors (4
+words of each pattern), and prints the error. In the CI run: 0.54-1.38% at every corner (table
+above); 3.0-3.2 CPU minutes a corner. Its figures by corner are also in the datasheet.
+
 **Sequencer flow.** `make seqflow` (and the bench `seqflow` under signoff) runs `flow/seqflow.sh`:
 `rtl/seq.sv` through OpenROAD-flow-scripts on ihp-sg13g2 (Yosys with the slang front end, floorplan
 with the block's own small power grid, placement, clock tree, routing, fill and GDS, with
