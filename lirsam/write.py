@@ -6,8 +6,10 @@ Two runs side by side (two ngspice processes, the same die): in one the array st
 inverse checkerboard and, after reset, the macro writes the checkerboard into all 16 words (every
 cell must flip); in the other it starts holding the checkerboard and writes its inverse (every cell
 must flip the other way), at 250 MHz. Two runs of 22 cycles cost one reset prefix more than one run
-of 38 (about 16% more CPU), but halve the bench's wall time: its ten dies come last in a sign-off
-run, and one run of 38 cycles a die left CI waiting on their tail (design review R10). At the end
+of 38, and were meant to halve the bench's wall time, since its ten dies come last in a sign-off run
+(design review R10). Measured in CI (commit 581c964 against 21673a1): 79.6 CPU minutes against 65.8
+(21% more), and the ten dies still took 15 minutes of wall (14.3 before), sharing the cores with
+the model, fast and seqflow benches: no gain (doc/attempts/ci-time-3). At the end
 of each write cycle the written cells' storage nodes are read directly (Q above QB by VDDA/2, or the
 reverse); their names follow the netlist in use (lirsam.nets).
 
