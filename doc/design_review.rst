@@ -124,7 +124,7 @@ pending list).
      - cost
      - one ngspice runner; KLU and one thread in every deck the project runs (the die deck on Sparse:
        KLU stopped one die of 50 in CI); the function bench's 0.1 ns runs at tt alone; the write
-       bench's die in two runs side by side (its ten dies come last)
+       bench's die in two runs side by side (21% more CPU, no gain in wall: attempt 3)
      - GNU time over each ``signoff run`` and over ``.ci/run``, each command bench's cpu_s; the
        README's bench table; three attempts (doc/attempts/ci-time-1 to -3)
      - unmet: 52.9 minutes of wall and 348.7 core-minutes against 45 minutes (aim 30 and 240) (CI), with the third step's benches added (model, seqflow, two planted faults); the CPU alone needs 43.6 minutes on 8 cores; pending: ci-time, out of reach after three attempts
