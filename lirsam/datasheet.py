@@ -117,6 +117,15 @@ def rows_table(run: Run, spec: dict) -> list[str]:
     return out
 
 
+def save(fig, plt, name: str) -> str:
+    """Lay out, write doc/plots/NAME and close one figure; its path."""
+    fig.tight_layout()
+    path = PLOTS / name
+    fig.savefig(path)
+    plt.close(fig)
+    return str(path)
+
+
 def plot_access(run: Run, plt) -> str | None:
     labels, vals = [], []
     for w in ["tt", "ss_temp_-20", "ss_temp_85", "ff", "sf", "fs"]:
@@ -137,11 +146,7 @@ def plot_access(run: Run, plt) -> str | None:
     ax.set_title("Read access over corners and temperature", fontsize=9)
     for i, v in enumerate(vals):
         ax.text(i, v + 0.05, f"{v:.2f}", ha="center", fontsize=7)
-    fig.tight_layout()
-    path = PLOTS / "access.png"
-    fig.savefig(path)
-    plt.close(fig)
-    return str(path)
+    return save(fig, plt, "access.png")
 
 
 def plot_wake(run: Run, plt) -> str | None:
@@ -172,11 +177,7 @@ def plot_wake(run: Run, plt) -> str | None:
     ax.set_ylabel("VM (V)")
     ax.set_title("VM at wake from the settled L3 standby", fontsize=9)
     ax.legend(fontsize=7)
-    fig.tight_layout()
-    path = PLOTS / "vm_wake.png"
-    fig.savefig(path)
-    plt.close(fig)
-    return str(path)
+    return save(fig, plt, "vm_wake.png")
 
 
 def plot_standby(run: Run, plt) -> str | None:
@@ -195,11 +196,7 @@ def plot_standby(run: Run, plt) -> str | None:
         ax.text(i, v + 5, f"{v:.0f}", ha="center", fontsize=7)
     ax.set_ylabel("array current from VDDA (nA)")
     ax.set_title("Standby current by level, ff, 1.32 V, 85 C", fontsize=9)
-    fig.tight_layout()
-    path = PLOTS / "standby.png"
-    fig.savefig(path)
-    plt.close(fig)
-    return str(path)
+    return save(fig, plt, "standby.png")
 
 
 STATIC = """\
