@@ -3,8 +3,8 @@
 #               prints what it read and its figures (the function bench under signoff)
 #   make layout the drawn column: build/gds/col.gds from layout/col.py (KLayout on the kit's PCells)
 #   make layout-png  doc/col_layout.png from that GDS
-#   make test   what CI runs: the Python tests, then `signoff run` over every bench and corner,
-#               then the list of what is still pending
+#   make test   what CI runs: `signoff run` over every bench and corner with the Python tests
+#               beside it, then the tests' log and the list of what is still pending
 #   make datasheet RUN="..."  doc/datasheet.md and doc/plots/ from the last `make test` run's folders
 #               (lirsam/datasheet.py; RUN names that run: commit and date); installs matplotlib
 #               into build/venv
@@ -61,7 +61,18 @@ pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
-test: pytest signoff-run pending
+# pytest runs beside the sign-off run (its cases are single-threaded and short: about 4 CPU
+# minutes), not ahead of it: its log is printed after sign-off, and a failing case fails the target
+# as before. cosim and layout are built first, so the two never build the same file at once.
+test: cosim layout
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	  rc=0; $(MAKE) --no-print-directory signoff-run || rc=$$?; \
+	  prc=0; wait $$pid || prc=$$?; \
+	  echo "--- pytest (run beside sign-off; build/pytest.log) ---"; cat build/pytest.log; \
+	  $(MAKE) --no-print-directory pending; \
+	  if [ $$prc -ne 0 ]; then echo "make test: pytest failed (exit $$prc)" >&2; exit $$prc; fi; \
+	  exit $$rc
 
 WRITE_JOBS ?= $(JOBS)
 WRITE_CORNERS := tt ss ff fs

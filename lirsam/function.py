@@ -33,6 +33,10 @@ import numpy as np
 from lirsam import macro, spice
 
 PERIOD = 4.0e-9
+# This bench counts wrong bits: trapezoidal integration, 24-31% less CPU than gear on the function
+# and write benches with the same bits (doc/attempts/ci-time-4). The wake bench, which measures VM
+# at a word line's crossing through check_wake, passes gear.
+METHOD = "trap"
 
 
 def wl_saves():
@@ -59,11 +63,11 @@ def check_reads(w, edges, cyc, vdd, tag, log):
     return errors
 
 
-def check_operate(env, cyc, tco, tag):
+def check_operate(env, cyc, tco, tag, method=METHOD):
     """One run from reset: the refused request after reset, then every read against its word."""
     log = []
     saves = ["v(clk)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
-    text, edges = macro.deck(env, cyc, PERIOD, tco, saves)
+    text, edges = macro.deck(env, cyc, PERIOD, tco, saves, method=method)
     w = macro.run(env, text, f"operate_{tag}")
     vdd = env["vdd"]
     errors = 0
@@ -76,7 +80,7 @@ def check_operate(env, cyc, tco, tag):
     return errors, wlmax, log
 
 
-def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None):
+def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None, method=METHOD):
     """Standby at `level` from its settled state (`standby`, from macro.standby_dc; solved here
     if not given), drift check, wake, reads."""
     log = []
@@ -88,7 +92,7 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
     saves = ["v(clk)", "v(xtop.vm)", "v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
              "v(sarm)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
     text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9),
-                             settled=standby.values)
+                             settled=standby.values, method=method)
     w = macro.run(env, text, f"wake_{tag}")
     vdd = env["vdd"]
     errors = 0

@@ -254,7 +254,7 @@ def t0_misses(text, log):
 
 
 def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold=None, tstep=50e-12,
-         q_init=0, start=None, settled=None, tstop=None):
+         q_init=0, start=None, settled=None, tstop=None, method="gear"):
     """One transient deck. phase_b_level: standby level whose DC state the run starts from
     (None: start from reset, as phase A). hold = (k, gap) keeps CLK low before edge k.
     start: the array's content at time 0 (default: the inverse checkerboard), each cell's '0'
@@ -295,8 +295,11 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     L += waves
     # the operating point of ~3,000 devices with latches: Newton from zero stalls, gmin stepping
     # (straight away) converges in seconds. reltol 1e-3 here (1e-4 in the project's [spice]
-    # options) took a 16 ns window from 138 s to 94 s (hand run); not yet compared on a whole run
-    L.append(".option noopiter reltol=1e-3")
+    # options) took a 16 ns window from 138 s to 94 s (hand run); not yet compared on a whole run.
+    # method: gear (the default) for benches that measure times and peaks; trap for the benches that
+    # count wrong bits (function, write): 24-31% less CPU there, no bit changed (doc/attempts/ci-time-4),
+    # but it misses bitline peaks (read at ss, 85 C: overshoot 11.5 mV against gear's 15.0)
+    L.append(f".option noopiter reltol=1e-3 method={method}")
     # KLU: about 20% less CPU than Sparse 1.3 on a 30 ns window of this deck, same steps and
     # figures (design review R10); one thread comes from the run folder's .spiceinit
     L.append(".option klu")
@@ -429,8 +432,8 @@ def seq_netlist(root):
 def run(env, text, name, tmax=spice.TMAX_RETRY):
     """Run one deck in the bench's folder through the project's runner (lirsam.spice.run: the
     kit's .spiceinit with one thread, PDK set, logs kept, errors fatal); returns the saved
-    waveforms as a dict of arrays. Gear integration with a 100 ps step limit; if ngspice stops
-    on 'timestep too small', the same deck is run again with 40 ps, then 15 ps (TMAX). At t = 0
+    waveforms as a dict of arrays. The deck's own integration method, a 100 ps step limit; if ngspice
+    stops on 'timestep too small', the same deck is run again with 40 ps, then 15 ps (TMAX). At t = 0
     every .ic node must sit at its value and every T0 check hold (read from ngspice's initial
     transient solution; design review R14). A run that fails, misses a start level, writes no
     waveforms, or stops short of its end exits the bench with an error."""

@@ -2,7 +2,7 @@
 
 One ngspice run at signoff's corner and sample: 512 `bitcell_half` instances open loop
 (benches/butterfly.sp), word line, bitline, VM and VDDA all at the corner's vdd (a read with both
-bitlines precharged), every input swept together from 0 to vdd in 5 mV steps. Each cell's margin
+bitlines precharged), every input swept together from 0 to vdd in 10 mV steps. Each cell's margin
 is the larger square of the smaller lobe of its butterfly (lirsam.snm).
 
 Prints: snm_mv (the die's weakest cell), snm_median_mv. Exits non-zero if a simulation fails.
@@ -14,8 +14,11 @@ import sys
 
 from . import snm, spice
 
-# V: sweep step. Nominal fs, 1.08 V, 85 C: 203.4 mV at 1 mV steps, 203.2 mV at 10 mV steps.
-STEP = 0.005
+# V: sweep step. Nominal fs, 1.08 V, 85 C: 203.4 mV at 1 mV steps, 203.2 mV at 10 mV steps. The ten
+# fs dies (signoff sim rnm --corner fs, commit 5b65a16 at 5 mV against its working tree at 10 mV,
+# 2026-12-25 21:55 UTC): each 0.01-0.23 mV lower at 10 mV, never higher; 8.6-9.7 -> 6.0-6.4 CPU-s
+# a die (design review R10: the planted fault driver_narrow reruns all 50 dies after every row)
+STEP = 0.010
 
 
 def main() -> int:

@@ -35,7 +35,7 @@ def main():
     env = macro.env_corner()
     standby = macro.standby_dc(env, 3, macro.checkerboard(True), "standby_l3")
     errors, drift, wlmax, log, w, edges = check_wake(env, 0.5e-9, "wake", words=[0, 5, 10, 15], keep=True,
-                                                     standby=standby)
+                                                     standby=standby, method="gear")
     vdd = env["vdd"]
     t = w["time"]
     first = None

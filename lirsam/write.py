@@ -2,16 +2,14 @@
 ways by the real write drivers and the self-timed word line, at the bench's corner, on the die that
 signoff draws.
 
-Two runs side by side (two ngspice processes, the same die): in one the array starts holding the
-inverse checkerboard and, after reset, the macro writes the checkerboard into all 16 words (every
-cell must flip); in the other it starts holding the checkerboard and writes its inverse (every cell
-must flip the other way), at 250 MHz. Two runs of 22 cycles cost one reset prefix more than one run
-of 38, and were meant to halve the bench's wall time, since its ten dies come last in a sign-off run
-(design review R10). Measured in CI (commit 581c964 against 21673a1): 79.6 CPU minutes against 65.8
-(21% more), and the ten dies still took 15 minutes of wall (14.3 before), sharing the cores with
-the model, fast and seqflow benches: no gain (doc/attempts/ci-time-3). At the end
-of each write cycle the written cells' storage nodes are read directly (Q above QB by VDDA/2, or the
-reverse); their names follow the netlist in use (lirsam.nets).
+One run (one ngspice process): the array starts holding the inverse checkerboard; after reset the
+macro writes the checkerboard into all 16 words (every cell must flip), then its inverse into all
+16 words (every cell must flip back), at 250 MHz: 38 cycles, one reset prefix. Two runs side by
+side (each pattern over its complement, 22 cycles each) were tried to halve the bench's wall time
+at the end of a sign-off run (design review R10) and cost 21% more CPU for no wall gain in CI
+(doc/attempts/ci-time-3), so the die is one run again. At the end of each write cycle the written
+cells' storage nodes are read directly (Q above QB by VDDA/2, or the reverse); their names follow
+the netlist in use (lirsam.nets).
 
 Prints: errors (cells that did not take their new value, both passes), min_node_gap_v (the smallest
 |Q - QB| right after the cell's own write cycle), flip_ns_max (the slowest cell: its word line
@@ -28,19 +26,23 @@ from lirsam import macro, spice
 from lirsam.read import crossing
 
 PERIOD = 4.0e-9
+# The row counts cells that did not flip: trapezoidal integration, about a quarter less CPU than gear,
+# no bit changed; its flip times come out 0.01-0.03 ns slower than gear's (sf, dies 1-3,
+# doc/attempts/ci-time-4), on the pessimistic side
+METHOD = "trap"
 
 
-def write_run(env, tag):
-    """Write pattern TAG ("cb" or "inv") over its complement, held in the array at the start."""
+def write_run(env):
     cb, inv = macro.checkerboard(), macro.checkerboard(True)
+    cyc = (macro.prefix_cycles() + macro.writes(cb, tag="cb") + macro.writes(inv, tag="inv")
+           + [macro.Cycle(ce=0, note="idle")])
     patterns = {"cb": cb, "inv": inv}
-    start = inv if tag == "cb" else cb
-    cyc = macro.prefix_cycles() + macro.writes(patterns[tag], tag=tag) + [macro.Cycle(ce=0, note="idle")]
     node = {(w, c, n): f"v({macro.cell_node(env, w, c, n)})"
             for w in range(16) for c in range(16) for n in ("q", "qb")}
     wls = [f"v(xtop.wl{i})" for i in range(16)]
-    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, ["v(clk)"] + wls + list(node.values()), start=start)
-    w = macro.run(env, text, f"write_{tag}")
+    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, ["v(clk)"] + wls + list(node.values()), start=inv,
+                             method=METHOD)
+    w = macro.run(env, text, "write")
     errors, gaps, flips, widths, log = 0, [], [], [], []
     tt = w["time"]
     vdd = env["vdd"]
@@ -76,13 +78,7 @@ def write_run(env, tag):
 
 def main():
     env = macro.env_corner()
-    errors, gaps, flips, widths, log = 0, [], [], [], []
-    for part in macro.in_parallel([lambda: write_run(env, "cb"), lambda: write_run(env, "inv")]):
-        errors += part[0]
-        gaps += part[1]
-        flips += part[2]
-        widths += part[3]
-        log += part[4]
+    errors, gaps, flips, widths, log = write_run(env)
     for line in log:
         print("#", line)
     print(f"# {len(flips)} of 512 writes flipped their cell inside the write cycle")

@@ -239,10 +239,11 @@ kit and `signoff` come with the machine image; `.ci/run` installs the Python pac
 - `make sim`: the whole macro at typical writes and reads the checkerboard and its inverse, stands by
   at the deepest level (three diodes) in the settled state of an unclamped DC solution, wakes and
   reads every word; it prints what it read and its figures.
-- `make test`: what CI runs (`.ci/run` calls it): the pytest cases, then `signoff run` on the drawn
-  column (`signoff/column.toml`: DRC, LVS, extraction, column_vm_restore, the planted layout fault)
-  and on the macro (`signoff/lirsam.toml`, every bench and corner with 16 extracted columns), each
-  timed by GNU time, then the pending list.
+- `make test`: what CI runs (`.ci/run` calls it): `signoff run` on the drawn column
+  (`signoff/column.toml`: DRC, LVS, extraction, column_vm_restore, the planted layout fault) and on
+  the macro (`signoff/lirsam.toml`, every bench and corner with 16 extracted columns), each timed by
+  GNU time, with the pytest cases run beside them (their log, build/pytest.log, printed after), then
+  the pending list; a failing pytest case or sign-off fails it.
 
 Outside CI:
 

@@ -66,8 +66,9 @@ bench, and is not a sign-off figure.
   OSDI, about 30 ms per Newton iteration); a continuous write-read run of 70 cycles takes 20 minutes.
 - Cause and fixes: the cells first sat at their metastable point (nodesets lost in gmin stepping),
   which also slowed the run: cells now start by .ic on their '0' nodes. XSPICE devices lower trtol
-  to 1: `set xtrtol=7` restores the usual value. reltol 1e-3 in these decks. Read, write and
-  fast benches run two halves (one per pattern) side by side.
+  to 1: `set xtrtol=7` restores the usual value. reltol 1e-3 in these decks. Read and fast
+  benches run two halves (one per pattern) side by side; the write bench's die is one run (two
+  halves cost 21% more CPU: doc/attempts/ci-time-3).
 
 ## Sense amplifier (periphery helper's first cut)
 - StrongARM first cut: offset sigma 33 mV at tt and 0.29 ns to resolve at ss; the latch NMOS alone
@@ -195,6 +196,13 @@ Figures from the read and energy benches on the schematic column, branch of 2026
   with D held at 1 lost none. Fix: see "Standby bitline equaliser" below.
 - Seen: at standby entry VM rises about 30 mV above VDDA and the bitlines to 1.21 V, from the gate edges
   coupling in; at ss, -20 C VM is still above VDDA after 100 us.
+- Integration method (doc/attempts/ci-time-4): trapezoidal integration at xtrtol 7 costs about 30% less
+  CPU than gear in the whole-macro decks, and the function and write benches, which count wrong
+  bits, use it. It reads the bitline's overshoot 4.9 mV low at ss, 85 C (11.5 mV against 16.4 mV
+  from a tight reference: trap, reltol 1e-4, xtrtol 1, 20 ps step limit), so the read bench stays
+  on gear. Seen there: gear at the CI's tolerances also reads the peak low, by 1.4 mV (15.0 mV), and
+  the access time 3.1% high; trap at xtrtol 3 came closer on every figure (15.6 mV, +2.5%) for
+  about the same CPU. Not yet adopted: it needs the read bench at every corner on it first.
 
 ## Crossings
 The table and its findings are in "Lirsam: crossings outside the sign-off corners". Failures met there:
