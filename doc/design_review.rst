@@ -10,11 +10,12 @@ made it.
 
 Runs named below:
 
-- **CI**: ``bash .ci/run`` in a fresh clone of commit 581c964, started 2026-12-25 18:56 UTC on 8
-  cores (52.9 minutes of wall, 348.7 core-minutes; pytest 86 passed; SIGNOFF PASS for the column
-  and for the macro). Its figures equal, where both have them, those of the earlier CI run of commit
-  21673a1 (13:55 UTC) and of its hold rerun on commit c6132ba (14:48 UTC), except the write bench's
-  slowest flips (0.353-0.394 ns, its dies now in two runs each)
+- **CI**: ``bash .ci/run`` in a fresh clone of commit 40720f7, started 2026-12-25 22:25 UTC on 8
+  cores (40.8 minutes of wall, 281.2 core-minutes; pytest 86 passed; SIGNOFF PASS for the column
+  and for the macro). Its row figures (the datasheet's, compared line by line) equal those of the
+  CI run of commit 581c964 (18:56 UTC) except read_margin (the rnm sweep at 10 mV steps: its lowest 0-0.1 mV
+  lower); the write bench's slowest flips moved with its integration method (0.365-0.418 ns against
+  0.353-0.394 ns)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -74,14 +75,14 @@ pending list).
      - risk
      - driver 0.50/0.13 against access 0.15/0.16 (4.1 in W/L)
      - ``rnm`` at every corner, 10 dies x 256 cells; nominal at fs
-     - met: read margin lowest over 10 dies x 256 cells: fs 159.3 mV, the others 201-225 mV (CI)
+     - met: read margin lowest over 10 dies x 256 cells: fs 159.2 mV, the others 201-225 mV (CI)
    * - C1
      - second review, case 1: nothing checked writing at the weak-write corner or with mismatch
      - test
      - the ``write`` bench writes the checkerboard and its inverse through the real write drivers
        and the self-timed word line and checks every cell's nodes; load 0.15/0.15 for this margin
      - project row write_flips, 10 dies at sf in CI; ``make write-corners`` for tt, ss, ff, fs
-     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.353-0.394 ns, write word line 0.775-0.806 ns (CI); ``make write-corners``, 10 dies a corner: 0 cells wrong at tt and ss (commit 824159a) and at ff and fs (commit 9244582); slowest flip 0.458 ns (ss)
+     - met at sf: 0 cells wrong on 10 dies, slowest flip 0.365-0.418 ns, write word line 0.774-0.808 ns (CI, trapezoidal integration); ``make write-corners``, 10 dies a corner: 0 cells wrong at tt and ss (commit 824159a) and at ff and fs (commit 9244582); slowest flip 0.458 ns (ss)
    * - C2
      - second review, case 2: the standby row trimmed at 1.32 V while production trims at 1.08 V
      - bug
@@ -124,10 +125,13 @@ pending list).
      - cost
      - one ngspice runner; KLU and one thread in every deck the project runs (the die deck on Sparse:
        KLU stopped one die of 50 in CI); the function bench's 0.1 ns runs at tt alone; the write
-       bench's die in two runs side by side (21% more CPU, no gain in wall: attempt 3)
+       bench's die in two runs side by side (21% more CPU, no gain in wall: attempt 3), then one run
+       again; trapezoidal integration for the function and write benches, which count bits (gear
+       kept where times and peaks are measured: trap read the bitline's overshoot 4.9 mV low); rnm
+       at 10 mV steps; pytest beside sign-off (attempt 4)
      - GNU time over each ``signoff run`` and over ``.ci/run``, each command bench's cpu_s; the
-       README's bench table; three attempts (doc/attempts/ci-time-1 to -3)
-     - unmet: 52.9 minutes of wall and 348.7 core-minutes against 45 minutes (aim 30 and 240) (CI), with the third step's benches added (model, seqflow, two planted faults); the CPU alone needs 43.6 minutes on 8 cores; pending: ci-time, out of reach after three attempts
+       README's bench table; four attempts (doc/attempts/ci-time-1 to -4)
+     - met the 45-minute bar: 40.8 minutes of wall and 281.2 core-minutes (CI); the aim of 30 minutes and 240 core-minutes not reached (the CPU alone needs 35.2 minutes on 8 cores); pending: ci-time-aim
    * - R11
      - VM is a self-biased node with a second, collapsed solution; no run entered standby by transient
      - test

@@ -33,9 +33,10 @@ import numpy as np
 from lirsam import macro, spice
 
 PERIOD = 4.0e-9
-# This bench counts wrong bits: trapezoidal integration, 24-31% less CPU than gear on the function
-# and write benches with the same bits (doc/attempts/ci-time-4). The wake bench, which measures VM
-# at a word line's crossing through check_wake, passes gear.
+# This bench counts wrong bits: trapezoidal integration, with the same bits as gear and less CPU
+# (a hand run at fs 929 -> 643 CPU-s; in CI the bench's five corners 86.7 -> 65.0 CPU minutes:
+# doc/attempts/ci-time-4). The wake bench, which measures VM at a word line's crossing through
+# check_wake, passes gear.
 METHOD = "trap"
 
 

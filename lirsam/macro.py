@@ -297,8 +297,9 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     # (straight away) converges in seconds. reltol 1e-3 here (1e-4 in the project's [spice]
     # options) took a 16 ns window from 138 s to 94 s (hand run); not yet compared on a whole run.
     # method: gear (the default) for benches that measure times and peaks; trap for the benches that
-    # count wrong bits (function, write): 24-31% less CPU there, no bit changed (doc/attempts/ci-time-4),
-    # but it misses bitline peaks (read at ss, 85 C: overshoot 11.5 mV against gear's 15.0)
+    # count wrong bits (function, write): a quarter to a third less CPU there, no bit changed, but it
+    # misses bitline peaks (read at ss, 85 C: overshoot 11.5 mV, gear 15.0, a tight reference 16.4;
+    # doc/attempts/ci-time-4)
     L.append(f".option noopiter reltol=1e-3 method={method}")
     # KLU: about 20% less CPU than Sparse 1.3 on a 30 ns window of this deck, same steps and
     # figures (design review R10); one thread comes from the run folder's .spiceinit

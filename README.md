@@ -64,12 +64,13 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-581c964, started 2026-12-25 18:56 UTC on this project's 8-core machine, with nothing else running
+40720f7, started 2026-12-25 22:25 UTC on this project's 8-core machine, with nothing else running
 and HOME empty (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`):
 pytest 86 passed; **SIGNOFF PASS** for the column and **SIGNOFF PASS** for the macro (every row of
 the specification met, the stretch row standby_ratio_30 printed as missed: it gates nothing, and it
-is on the pending list with its attempts). 52.9 minutes of wall: over the 45 minutes that CI may
-take (pending: ci-time, with three recorded attempts).
+is on the pending list with its attempts). 40.8 minutes of wall and 281.2 core-minutes: under the 45
+minutes that CI may take, short of the aim of 30 minutes and 240 core-minutes (pending: ci-time-aim,
+with four recorded attempts).
 
 **Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
 whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,
@@ -90,7 +91,7 @@ drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 2
 | standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.4356 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; VM 0.944 V; 280.9 nA against 644.9 nA; precharge path 21.6 nA) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; VM settles within 5 mV in 0.005 ms (ff) to 13.5 ms (ss, -20 C) | met, extracted |
 | hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 290.0, ss 205.2, ff 317.2, sf 331.3, fs 247.5 mV; kept L2 on every die, L1 at fs (where the settled L3 loses 504-510 cells of 512); no die rejected | met, extracted |
-| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.5, ss 221.3, ff 201.1, sf 224.1, fs 159.3 mV | met |
+| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (10 mV sweep steps) | met |
 | read energy | <= 4 pJ | tt | 3.05 pJ (the project's budget for the extracted column, 3.2 pJ, met) | met, extracted |
 | model's access time against the transistors (row model_access) | within 15% | all | tt 0.66, ss 1.26, ff 1.38, sf 0.85, fs 0.54% (model 1.456 / 2.262 / 1.050 / 1.812 / 1.840 ns against the transistors' 1.446 / 2.291 / 1.065 / 1.797 / 1.850 ns) | met: model against a short extracted read |
 | stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.450 ns | met, extracted |
@@ -98,7 +99,7 @@ drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 2
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted sequencer fault: 442) | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.049 ns, 0.071 ns, 0 | met, routed |
 | project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.451 ns | met, routed |
-| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.353-0.394 ns after its word line; write word line 0.775-0.806 ns wide | met, extracted |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.365-0.418 ns after its word line; write word line 0.774-0.808 ns wide (trapezoidal integration: doc/attempts/ci-time-4) | met, extracted |
 | project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.246, ss 0.411, ff 0.174, sf 0.319, fs 0.318 ns | met, extracted |
 | project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.124, ss 0.605, ff 1.363, sf 0.898, fs 0.873 ns | met, extracted |
 | project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 15.7, ss 15.8, ff 16.0, sf 17.3, fs 12.4 mV | met, extracted |
@@ -109,11 +110,13 @@ Q drivers 0.545 (0.23 of it the 20 fF Q loads), precharge 0.344, row decoder 0.1
 drivers and header drivers about 0; total 3.03 pJ (the read bench in CI: 3.05 pJ). At the high supply
 the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.00 pJ in CI); the row holds at typical only.
 
-Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 6 CPU
-minutes a die): `make write-corners`, 10 dies a corner, 0 cells wrong on every die at every corner:
-tt and ss on commit 824159a (started 2026-12-25 13:12 UTC; the read path before the 8-cell replica,
-whose write word line kept its width), ff and fs on commit 9244582 (`make write-corners
-WRITE_CORNERS="ff fs"`, started 14:56 UTC).
+Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 5 CPU
+minutes a die: 4.7-5.0 at sf in CI): `make write-corners`, 10 dies a corner, 0 cells wrong on every
+die at every corner: tt and ss on commit 824159a (started 2026-12-25 13:12 UTC; the read path before
+the 8-cell replica, whose write word line kept its width), ff and fs on commit 9244582 (`make
+write-corners WRITE_CORNERS="ff fs"`, started 14:56 UTC). Those four ran on gear integration, before
+the write bench moved to trapezoidal (doc/attempts/ci-time-4), which reads the flips 0.01-0.03 ns
+slower; sf is from the CI run above, on trapezoidal.
 
 | corner | dies | cells wrong | slowest flip after its word line | narrowest write word line |
 |---|---|---|---|---|
@@ -121,7 +124,7 @@ WRITE_CORNERS="ff fs"`, started 14:56 UTC).
 | ss | 10 | 0 | 0.410-0.458 ns | 0.970 ns |
 | ff | 10 | 0 | 0.184-0.193 ns | 0.446 ns |
 | fs | 10 | 0 | 0.270-0.323 ns | 0.786 ns |
-| sf (CI, row write_flips) | 10 | 0 | 0.355-0.394 ns | 0.775 ns |
+| sf (CI, row write_flips) | 10 | 0 | 0.365-0.418 ns | 0.774 ns |
 
 Crossings (each block's shortest bench at six crossings of process, supply and temperature): the
 table and its findings are in `doc/crossings.md` (`make crossings` on commit 1ee7a34, then hold and
@@ -196,34 +199,35 @@ drawn; the figures are from the column's sign-off report of the CI run named abo
 
 ## Bench CPU
 
-CPU minutes per bench in the CI run named above (commit 581c964), from each command bench's own
+CPU minutes per bench in the CI run named above (commit 40720f7), from each command bench's own
 `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
-made by `python3 -m lirsam.cputable` from that run's log and folders (generated):
+made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last
+row from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's
+250 runs; the faults are the three planted ones:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 86.7 | 15.5-21.2 |
-| write | 10 | 79.6 | 7.4-8.4 |
-| hold | 50 | 55.9 | 0.8-1.7 |
-| read | 7 | 51.7 | 6.6-8.0 |
-| model | 5 | 15.7 | 3.0-3.2 |
-| wake | 5 | 11.2 | 2.1-2.4 |
-| entry | 5 | 10.9 | 2.1-2.3 |
-| rnm | 50 | 8.0 | 0.1-0.2 |
-| fast | 1 | 7.6 | 7.6-7.6 |
-| seqflow | 1 | 1.7 | 1.7-1.7 |
+| function | 5 | 65.0 | 11.2-16.5 |
+| read | 7 | 51.0 | 6.4-7.8 |
+| hold | 50 | 50.2 | 0.7-1.7 |
+| write | 10 | 48.4 | 4.7-5.0 |
+| model | 5 | 13.8 | 2.6-2.9 |
+| wake | 5 | 12.2 | 2.3-2.6 |
+| entry | 5 | 10.4 | 2.0-2.2 |
+| fast | 1 | 6.8 | 6.8-6.8 |
+| rnm | 50 | 5.1 | 0.1-0.1 |
 | standby | 1 | 1.5 | 1.5-1.5 |
+| seqflow | 1 | 1.3 | 1.3-1.3 |
 | whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.4 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 344.5 | wall 48.8 min |
-| of which no bench printed its CPU (plain decks: saoffset's 250 runs; the three planted faults; signoff itself) | | 14.0 | |
-| whole `.ci/run` (GNU time; pytest 3.8 minutes of wall included) | 1 | 348.7 | wall 52.9 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 277.1 | wall 40.6 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 11.4 | |
+| whole `.ci/run` (GNU time; pytest, 86 cases, run beside sign-off, included) | 1 | 281.2 | wall 40.8 min |
 
-**Over budget.** CI may take 45 minutes on 8 cores (the specification aims at 30 and 240
-core-minutes): this run took 52.9 minutes and 348.7 core-minutes. The CPU alone needs 43.6 minutes on
-8 cores with perfect packing; signoff runs the project's rows (the ten write dies) after the locked
-ones and the faults after every row, and pytest runs ahead of it. It stands on the pending list
-(ci-time) with its three attempts (doc/attempts/ci-time-1 to -3). On a machine with N cores, expect
-about 349 / N minutes plus the tail.
+CI may take 45 minutes on 8 cores: this run took 40.8 minutes and 281.2 core-minutes, short of the
+specification's aim of 30 minutes and 240 core-minutes (pending: ci-time-aim, with four recorded
+attempts, doc/attempts/ci-time-1 to -4). The CPU alone needs 35.2 minutes on 8 cores with perfect
+packing; signoff runs the project's rows (the ten write dies) after the locked ones and the faults
+after every row. On a machine with N cores, expect about 281 / N minutes plus the tail.
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all caught in the
 run above): the cell's driver at the access width fails read_margin; the layout's missing via fails
