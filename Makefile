@@ -66,7 +66,7 @@ pending:
 # as before. cosim and layout are built first, so the two never build the same file at once.
 test: cosim layout
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & pid=$$!; \
 	  rc=0; $(MAKE) --no-print-directory signoff-run || rc=$$?; \
 	  prc=0; wait $$pid || prc=$$?; \
 	  echo "--- pytest (run beside sign-off; build/pytest.log) ---"; cat build/pytest.log; \
