@@ -70,7 +70,10 @@ pytest 86 passed; **SIGNOFF PASS** for the column and **SIGNOFF PASS** for the m
 the specification met, the stretch row standby_ratio_30 printed as missed: it gates nothing, and it
 is on the pending list with its attempts). 40.8 minutes of wall and 281.2 core-minutes: under the 45
 minutes that CI may take, short of the aim of 30 minutes and 240 core-minutes (pending: ci-time-aim,
-with four recorded attempts).
+with four recorded attempts). A second fresh-clone run, of commit b0b1682 (the same benches: since
+40720f7 only comments, documents and `make test` changed), started 2026-12-26 00:54 UTC, took 41.2 minutes of wall and 284.3 core-minutes
+and ended the same way (pytest 86 passed, SIGNOFF PASS for both); only its totals and verdicts
+were read, not its figures.
 
 **Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
 whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,

@@ -56,3 +56,9 @@ needs 35.2 minutes on 8 cores with perfect packing. What is left: the read bench
 at xtrtol 3 (closer to the reference than gear for about the same CPU, so no gain in time), the die
 deck (hold, 50 runs) on KLU again (16% less in a hand run, but one die of 50 stopped on KLU in CI),
 and signoff's order, which runs the write dies last (not the project's to change).
+
+Repeat: `bash .ci/run` in a fresh clone of commit b0b1682 (since 40720f7 only comments,
+documents and `make test` changed),
+started 2026-12-26 00:54 UTC, 8 cores, nothing else running, HOME empty (GNU time -v): 41.2 minutes of
+wall, 284.3 core-minutes; `signoff run signoff/lirsam.toml` 40.9 minutes and 279.7 core-minutes;
+pytest 86 passed (8.2 minutes beside sign-off); SIGNOFF PASS for both configurations; exit 0.
