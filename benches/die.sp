@@ -1,7 +1,9 @@
-* Lirsam die under test: the 16 x 16 core without its read and write periphery: 16 columns
-* (cells/col.sp: cells, header slice, VM line), their 16 precharge cells (cells/prech.sp) and
-* their 16 standby bitline clamps (cells/blclamp.sp: BL tied to BLB while bs_n is high, as in
-* the array).
+* Lirsam die under test: the 16 x 16 core and its spare without the read and write periphery: 17
+* columns (cells/col.sp: cells, header slice with its cut-off, the column's own VM), their 17
+* precharge cells (cells/prech.sp) and their 17 standby bitline clamps (cells/blclamp.sp: BL tied
+* to BLB while bs_n is high, as in the array); the cut-off column (the spare, or the column the
+* repair replaces) has KILL high. For the standby rows the deck also holds hdrdrv and ctrl, every
+* other block on VDDA (lirsam.die, Die.periphery).
 * The header gates and PCH_N come from bench sources (what hdrdrv and ctrl would drive); every word
 * line is held low (no access). Used by lirsam/die.py for the trim's level test (hold, standby and
 * the planted-die tests) and for the standby bench's currents; it fills the @...@ fields.
@@ -41,6 +43,7 @@
 Vdda vdda 0 {vs}
 Vcol vdda vdda_col 0
 Vpch vdda vdda_pch 0
+Vpchk vdda vdda_pchk 0
 Vwl wl 0 0
 
 * x: the clamps' exponent (swept; 4 outside the sweep); xr: their release in the transient
@@ -58,7 +61,7 @@ Vpa pa 0 DC 0
 Vpb pb 0 DC 12
 @CLAMPS@
 
-.save v(vm) i(vdda) i(vcol) i(vpch)
+.save i(vdda) i(vcol) i(vpch) i(vpchk)
 @SAVES@
 
 * Sparse, not KLU. With the extracted column KLU finds the matrix singular at a header node (xh_b2,

@@ -254,7 +254,7 @@ XRC12 VDD RZ12 RBL VSS VDDA VDDA VSS bitcell_half
 XRC13 VDD RZ13 RBL VSS VDDA VDDA VSS bitcell_half
 XRC14 VDD RZ14 RBL VSS VDDA VDDA VSS bitcell_half
 XRC15 VDD RZ15 RBL VSS VDDA VDDA VSS bitcell_half
-* dummy row load on RWL: the 24 other access gates a real word line carries (32 in all) (half-cells on a
+* dummy row load on RWL: the 26 other access gates a real word line carries (34 in all: 17 columns) (half-cells on a
 * bitline held at VDDA by the dummy precharge; their inputs are low, so their nodes sit at VDDA
 * and they draw nothing)
 XRD0 VSS RDZ0 RBLB RWL VDDA VDDA VSS bitcell_half
@@ -281,7 +281,9 @@ XRD20 VSS RDZ20 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD21 VSS RDZ21 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD22 VSS RDZ22 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD23 VSS RDZ23 RBLB RWL VDDA VDDA VSS bitcell_half
-XRP RBL RBLB PCH_N VDDA VSS prech
+XRD24 VSS RDZ24 RBLB RWL VDDA VDDA VSS bitcell_half
+XRD25 VSS RDZ25 RBLB RWL VDDA VDDA VSS bitcell_half
+XRP RBL RBLB PCH_N VSS VDDA VSS prech
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
 * replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2

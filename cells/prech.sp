@@ -1,5 +1,7 @@
 * prech: bitline precharge for one column of Lirsam, with a compensated release.
-* Ports: BL BLB PCH_N VDDA VSS. PCH_N low = precharge on. In standby PCH_N = VDDA and the bitlines
+* Ports: BL BLB PCH_N KILL VDDA VSS. PCH_N low = precharge on, unless KILL is high: KILL (the
+* column's cut-off from the repair decode, on VDD = VDDA) opens the precharge's supply, so a
+* cut-off column's bitlines float and a defect on them draws nothing from VDDA (design review R26). In standby PCH_N = VDDA and the bitlines
 * float: they sink to about 0.1 V through the cells, so the off precharge PMOS hold the whole VDDA
 * and their off current counts in the standby current. Wells on VDDA. VSS only for the local
 * inverter below.
@@ -12,13 +14,19 @@
 * W, same L: its channel takes back the half of the precharge channel that went to the bitline,
 * and its two overlaps the precharge device's one), whose gate PCH falls as PCH_N rises: a local
 * inverter on VDDA, so that the timing follows PCH_N at each column.
-.subckt prech BL BLB PCH_N VDDA VSS
+.subckt prech BL BLB PCH_N KILL VDDA VSS
+* cut-off: one PMOS between VDDA and both precharge sources (rail PR), on (gate at VSS) in every
+* live column, so no timed edge passes through it. W/L 2.0/0.13 = 15 against 2 for one precharge
+* device: the restore of one bitline after a write sees about 13% more resistance (prech block
+* bench: restore_ns). In standby both are off in a cut column (two in series: less leakage); in
+* a live one it is on and the precharge devices' off current is as before.
+XK PR KILL VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 * precharge: W 0.4, L 0.2 (first cut 0.6/0.4): a third of the gate area, and restore after a write
 * still within 1 ns (benches/blocks/prech.sp on the extracted column: restore_ns 0.77 ns at ss,
 * -20 C and 0.80 ns at fs, 85 C without the equaliser); off current with both bitlines at 0.1 V
 * 1.1 nA a column at ff, 1.32 V, 85 C (first cut 0.57)
-XP1 BL PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
-XP2 BLB PCH_N VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+XP1 BL PCH_N PR VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
+XP2 BLB PCH_N PR VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
 * no equaliser: each bitline is restored to VDDA by its own device (after a write, BL from 0 V,
 * within the time above); the first cut's 0.3/0.3 equaliser added 16% to PCH_N's load and a third
 * of the release kick

@@ -84,15 +84,16 @@ XG1_0 A3B A2B P1N0 VDD VSS rowdec_nand2
 XG1_1 A3B A2  P1N1 VDD VSS rowdec_nand2
 XG1_2 A3  A2B P1N2 VDD VSS rowdec_nand2
 XG1_3 A3  A2  P1N3 VDD VSS rowdec_nand2
-* wire load: each predecode line runs along the 16 rows (about 30 um), 3 fF until drawn
-CP00 P0N0 VSS 3f
-CP01 P0N1 VSS 3f
-CP02 P0N2 VSS 3f
-CP03 P0N3 VSS 3f
-CP10 P1N0 VSS 3f
-CP11 P1N1 VSS 3f
-CP12 P1N2 VSS 3f
-CP13 P1N3 VSS 3f
+* wire load (design review R19): each predecode line runs along the 16 rows at the cells' row
+* pitch of 2.8 um, 45 um, at 0.2 fF/um (as the array's estimated lines): 9 fF until drawn
+CP00 P0N0 VSS 9f
+CP01 P0N1 VSS 9f
+CP02 P0N2 VSS 9f
+CP03 P0N3 VSS 9f
+CP10 P1N0 VSS 9f
+CP11 P1N1 VSS 9f
+CP12 P1N2 VSS 9f
+CP13 P1N3 VSS 9f
 * row i = 4 A[3:2] + A[1:0]
 XR0  P0N0 P1N0 WL0  VDD VSS rowdec_row
 XR1  P0N1 P1N0 WL1  VDD VSS rowdec_row

@@ -39,7 +39,9 @@ import numpy as np
 from . import nets, spice
 
 ROWS = 16
-COLS = 16
+COLS = 17             # 16 data columns and the spare (column 16)
+BITS = 16
+SPARE = 16
 TDRIFT = 10e-9        # standby transient before the wake: VM drift window
 TWAKE = 4e-9          # wake transient before the read
 TREL = 0.1e-9         # the transient's clamps let go over 0.1 ns
@@ -72,6 +74,7 @@ class Step:
     after: dict
     tw: float              # the gates switch from BEFORE to AFTER here
     tstop: float
+    defects_on: bool = False   # a switched defect of the die is in the deck in this step
 
 
 def level_steps(level: int, vs: float) -> list[Step]:
@@ -80,8 +83,78 @@ def level_steps(level: int, vs: float) -> list[Step]:
                  TDRIFT, TDRIFT + TWAKE) for pat in (0, 1)]
 
 
-def cell_bit(row: int, col: int, pat: int) -> int:
-    return ((row + col) % 2) ^ pat
+def cell_bit(row: int, bit: int, pat: int) -> int:
+    """Bit BIT of word ROW in the pattern PAT (0: checkerboard, 1: its inverse)."""
+    return ((row + bit) % 2) ^ pat
+
+
+@dataclass(frozen=True)
+class Die:
+    """What the deck holds besides the product: the repair setting (REP_COL, or None: the spare is
+    cut off), a defective die's resistors, and whether every other block on VDDA is in the deck
+    (hdrdrv on the header gates, ctrl with its replica and the replica's precharge: the standby
+    rows are judged at the macro's VDDA pin, design review R20).
+    A defect is (kind, column, ohms): kind "vm" (the column's VM to VSS) or "bl" (its BL to
+    VSS); a bench resistor of this die, never part of a product netlist. A defect with
+    `switched` is out of the deck (1e15 ohm) until a step puts it in (Step.defects_on)."""
+    rep: int | None = None
+    defects: tuple = ()
+    periphery: bool = False
+
+    def cut(self) -> int:
+        return SPARE if self.rep is None else self.rep
+
+    def col(self, bit: int) -> int:
+        """The column that holds bit BIT."""
+        return bit if self.rep is None or bit < self.rep else bit + 1
+
+    def live(self) -> list[int]:
+        return [self.col(b) for b in range(BITS)]
+
+
+SOUND = Die()
+
+
+def parse_options(argv: list[str], bench: str) -> tuple[Die, bool]:
+    """A bench's options for a defective or repaired die: --repair K (REP_EN = 1, REP_COL = K),
+    --defect KIND:COL:OHMS (a resistor of this die from column COL's VM or BL to VSS; kind vm or
+    bl; OHMS may end in k or meg), --switched (the last defect is out of the deck but for the steps
+    that put it in). Bad options exit with a message naming them."""
+    rep, defects, switched = None, [], False
+    args = list(argv)
+    try:
+        while args:
+            a = args.pop(0)
+            if a == "--repair":
+                rep = int(args.pop(0))
+                if not 0 <= rep <= 15:
+                    raise ValueError(a)
+            elif a == "--defect":
+                kind, col, ohms = args.pop(0).split(":")
+                if kind not in ("vm", "bl") or not 0 <= int(col) < COLS:
+                    raise ValueError(a)
+                defects.append((kind, int(col), ohms_value(ohms)))
+            elif a == "--switched":
+                switched = True
+            else:
+                raise ValueError(a)
+    except (ValueError, IndexError):
+        raise SystemExit(f"{bench}: bad options {' '.join(argv)!r} (known: --repair K, "
+                         "--defect KIND:COL:OHMS with KIND vm or bl, --switched)") from None
+    if switched:
+        if not defects:
+            raise SystemExit(f"{bench}: --switched needs a --defect")
+        defects[-1] = defects[-1] + (True,)
+    return Die(rep=rep, defects=tuple(defects)), switched
+
+
+def ohms_value(text: str) -> float:
+    """'100k' -> 1e5, '1meg' -> 1e6, '470' -> 470."""
+    t = text.lower()
+    for suffix, mult in (("meg", 1e6), ("k", 1e3)):
+        if t.endswith(suffix):
+            return float(t[: -len(suffix)]) * mult
+    return float(t)
 
 
 # clamped start (the sweep's first point): each clamped node within this of its clamp's level
@@ -89,7 +162,8 @@ CLAMP_TOL = 0.02      # V
 
 
 def node(cols: nets.ColNets, row: int, col: int, name: str) -> str:
-    """Cell (row, col)'s storage net NAME (q or qb), named for the netlist in use (R14)."""
+    """Cell (row, col)'s storage net NAME (q or qb) of column COL, named for the netlist in use
+    (R14)."""
     return cols.cell(f"xcol{col}", row, name)
 
 
@@ -101,33 +175,66 @@ def col_nets(setup: spice.Setup) -> nets.ColNets:
         raise spice.SimulationError(str(err)) from None
 
 
-def _array_text() -> str:
+def _array_text(die: Die, vs: float) -> str:
+    """17 columns, each with its own VM (vmC), its precharge and clamp; KILL high on the cut
+    one (a bench source at VDDA: the sequencer's static decode). The cut column's precharge takes
+    VDDA through its own sense source (vdda_pchk), so its off current shows alone."""
     lines = []
     wls = " ".join(["wl"] * ROWS)
     for c in range(COLS):
-        lines.append(f"XCOL{c} bl{c} blb{c} {wls} vm vdda_col 0 bs_n dcl_n1 dcl_n2 dcl_n3 col")
-        lines.append(f"XPCH{c} bl{c} blb{c} pch_n vdda_pch 0 prech")
+        kill = "kill_on" if c == die.cut() else "0"
+        pch = "vdda_pchk" if c == die.cut() else "vdda_pch"
+        lines.append(f"XCOL{c} bl{c} blb{c} {wls} vm{c} vdda_col 0 bs_n dcl_n1 dcl_n2 dcl_n3 {kill} col")
+        lines.append(f"XPCH{c} bl{c} blb{c} pch_n {kill} {pch} 0 prech")
         lines.append(f"XBCL{c} bl{c} blb{c} bs_n 0 blclamp")
+    lines.append(f"Vkill kill_on 0 {vs:.6g}")
+    for i, (kind, c, ohms, *switched) in enumerate(die.defects):
+        net = {"vm": f"vm{c}", "bl": f"bl{c}"}[kind]
+        value = 1e15 if switched else ohms
+        lines.append(f"* defect of this die (bench): {kind} of column {c} to VSS, {ohms:g} ohm"
+                     + (" (out of the deck until a step puts it in)" if switched else ""))
+        lines.append(f"Rdef{i} {net} 0 {value:g}")
     return "\n".join(lines)
 
 
-def _clamps(cols: nets.ColNets) -> str:
+def _periphery_text() -> str:
+    """Every other block on VDDA, each through its own 0 V sense source: hdrdrv (its inputs are the
+    gate sources, 0..VDD = VDDA, its outputs the columns' header gates) and ctrl (its replica
+    cells and the replica's precharge on VDDA; its VDD side on a supply of its own), with ctrl's
+    inputs held as in standby: CLK, CS, CE low, WE high (its input latches transparent, as the
+    whole-macro decks start them), RST_N low, ARM and PCH_EN from the gate sources."""
+    a = " ".join(f"ca{i}" for i in range(4)); d = " ".join(f"cd{i}" for i in range(16))
+    aq = " ".join(f"caq{i}" for i in range(4)); dq = " ".join(f"cdq{i}" for i in range(16))
+    return "\n".join([
+        "Vhdd vdda vdda_hd 0",
+        "Vctl vdda vdda_ctl 0",
+        "Vvddp vddp 0 {vs}",
+        "XHD bs_n_i dcl_n1_i dcl_n2_i dcl_n3_i bs_n dcl_n1 dcl_n2 dcl_n3 vdda_hd 0 hdrdrv",
+        f"XCTRL 0 0 0 vddp 0 {a} {d} arm pch_en cwlen cpch_n csae cwen {aq} {dq} vddp vdda_ctl 0 ctrl",
+    ] + [f"Vca{i} ca{i} 0 0" for i in range(4)] + [f"Vcd{i} cd{i} 0 0" for i in range(16)])
+
+
+def _clamps(cols: nets.ColNets, die: Die) -> str:
     lines = []
-    for c in range(COLS):
+    for b in range(BITS):
+        c = die.col(b)
         for r in range(ROWS):
             # checkerboard bit 1: Q high, QB low; the inverse swaps them
-            zero, one = ("qb", "q") if cell_bit(r, c, 0) else ("q", "qb")
+            zero, one = ("qb", "q") if cell_bit(r, b, 0) else ("q", "qb")
             for tag, z, o, p in (("A", zero, one, "pa"), ("B", one, zero, "pb")):
                 g = f"pow(10,-(v(x)+12*v(xr)+v({p})))"
                 nz, no = node(cols, r, c, z), node(cols, r, c, o)
                 lines.append(f"BZ{tag}{c}_{r} {nz} 0 I=v({nz})*{g}")
-                lines.append(f"BO{tag}{c}_{r} {no} vm I=(v({no})-v(vm))*{g}")
+                lines.append(f"BO{tag}{c}_{r} {no} vm{c} I=(v({no})-v(vm{c}))*{g}")
     return "\n".join(lines)
 
 
-def _saves(cols: nets.ColNets) -> str:
-    lines = [".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in range(COLS))]
-    for c in range(COLS):
+def _saves(cols: nets.ColNets, die: Die) -> str:
+    lines = [".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in die.live()),
+             ".save " + " ".join(f"v(vm{c})" for c in range(COLS))]
+    if die.periphery:
+        lines.append(".save i(vhdd) i(vctl)")
+    for c in die.live():
         lines.append(".save " + " ".join(f"v({node(cols, r, c, 'q')}) v({node(cols, r, c, 'qb')})"
                                          for r in range(ROWS)))
     return "\n".join(lines)
@@ -136,6 +243,11 @@ def _saves(cols: nets.ColNets) -> str:
 # bench source of each gate, and its net
 GATES = {"bsn": ("vbsn", "bs_n"), "dcl1": ("vdcl1", "dcl_n1"), "dcl2": ("vdcl2", "dcl_n2"),
          "dcl3": ("vdcl3", "dcl_n3"), "pch": ("vpchn", "pch_n")}
+# with the periphery in the deck, the same sources drive hdrdrv's inputs (the sequencer's
+# outputs), and PCH_N also ctrl's PCH_EN, its complement (ctrl makes PCH_N from it); ARM is 0
+# in standby and 1 when selected, as PCH_EN
+GATES_PERIPHERY = {"bsn": ("vbsn", "bs_n_i"), "dcl1": ("vdcl1", "dcl_n1_i"), "dcl2": ("vdcl2", "dcl_n2_i"),
+                   "dcl3": ("vdcl3", "dcl_n3_i"), "pch": ("vpchn", "pch_n")}
 
 
 def _pwl(step: Step, gate: str) -> str:
@@ -143,10 +255,13 @@ def _pwl(step: Step, gate: str) -> str:
     return f"0 {v0:.6g} {step.tw:.6g} {v0:.6g} {step.tw + 0.1e-9:.6g} {v1:.6g}"
 
 
-def _control(steps: list[Step]) -> str:
+def _control(steps: list[Step], die: Die) -> str:
     lines = []
     for i, step in enumerate(steps):
         lines.append(f"* step {i}: {step.name}")
+        for k, (kind, c, ohms, *switched) in enumerate(die.defects):
+            if switched:
+                lines.append(f"alter rdef{k} = {ohms if step.name in step_defects_on(step) else 1e15:g}")
         for gate, (source, _) in GATES.items():
             lines.append(f"alter {source} dc = {step.before[gate]:.6g}")
             lines.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
@@ -163,13 +278,24 @@ def _control(steps: list[Step]) -> str:
     return "\n".join(lines)
 
 
-def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets) -> str:
+def step_defects_on(step: Step) -> tuple:
+    """The names of the steps in which a switched defect is in the deck."""
+    return (step.name,) if step.defects_on else ()
+
+
+def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, die: Die = SOUND) -> str:
     first = steps[0]
+    gates = GATES_PERIPHERY if die.periphery else GATES
     sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
-               for gate, (source, net) in GATES.items()]
+               for gate, (source, net) in gates.items()]
+    array = _array_text(die, vs)
+    if die.periphery:
+        # PCH_EN = not PCH_N and ARM with it: B sources on the bench's own PCH_N source
+        sources += ["Bpchen pch_en 0 V = {vs} - v(pch_n)", "Barm arm 0 V = {vs} - v(pch_n)"]
+        array += "\n" + _periphery_text()
     return spice.fill("die.sp", includes=setup.includes(), vs=f"{vs:.6g}", trel=f"{TREL:.6g}",
-                      gates="\n".join(sources), array=_array_text(), clamps=_clamps(cols),
-                      saves=_saves(cols), steps=_control(steps))
+                      gates="\n".join(sources), array=array, clamps=_clamps(cols, die),
+                      saves=_saves(cols, die), steps=_control(steps, die))
 
 
 @dataclass
@@ -177,60 +303,71 @@ class StepResult:
     """What one step of the run shows."""
     name: str
     pat: int
-    vm_dc: float           # VM at the settled standby (the sweep's last point)
-    vm_op: float           # VM at the transient's DC point (clamps closed)
-    drift: float           # VM(TDRIFT) - VM(0) in the transient
+    vm_dc: float           # lowest live column's VM at the settled standby (the sweep's last point)
+    vm_op: float           # that column's VM at the transient's DC point (clamps closed)
+    drift: float           # largest VM(TDRIFT) - VM(0) of the live columns, by magnitude
     bl_max: float          # highest bitline at the settled standby (floated in standby)
     bl_min: float
     lost: int              # cells not holding their data at the settled standby
     errors: int            # cells whose Q/QB at the end of the transient disagree with the pattern
     i_vdda: float          # VDDA current, mean over the last 40% before tw (A)
     i_col: float           # through the columns' VDDA pins
-    i_pch: float           # through the precharge cells' VDDA pins
+    i_pch: float           # through the live columns' precharge cells' VDDA pins
+    i_pchk: float = 0.0    # through the cut column's precharge cell
+    i_hd: float = 0.0      # through hdrdrv (with the periphery in the deck)
+    i_ctl: float = 0.0     # through ctrl's VDDA pin (its replica and the replica's precharge)
+    vms: dict = field(default_factory=dict)       # {column: settled VM} of the live columns
+    fail_cols: tuple = ()  # columns with a lost or wrong cell
 
 
-def _cells(data: dict, index: int, pat: int, limit: float, cols: nets.ColNets) -> int:
-    """Cells whose Q - QB at row INDEX has the wrong sign or is under LIMIT."""
-    bad = 0
-    for c in range(COLS):
+def _cells(data: dict, index: int, pat: int, limit, cols: nets.ColNets, die: Die) -> dict:
+    """{column: cells} whose Q - QB at row INDEX has the wrong sign or is under LIMIT (a number,
+    or a function of the column)."""
+    bad = {}
+    for b in range(BITS):
+        c = die.col(b)
+        lim = limit(c) if callable(limit) else limit
         for r in range(ROWS):
             d = data[node(cols, r, c, "q")][index] - data[node(cols, r, c, "qb")][index]
-            want = 1 if cell_bit(r, c, pat) else -1
-            if not (d * want > limit):
-                bad += 1
+            want = 1 if cell_bit(r, b, pat) else -1
+            if not (d * want > lim):
+                bad[c] = bad.get(c, 0) + 1
     return bad
 
 
-def clamp_misses(data: dict, index: int, pat: int, cols: nets.ColNets) -> list[str]:
+def clamp_misses(data: dict, index: int, pat: int, cols: nets.ColNets, die: Die = SOUND) -> list[str]:
     """Clamped nodes that are not at their clamp's level at row INDEX (R14): 0-nodes at VSS,
-    1-nodes at VM, within CLAMP_TOL."""
-    vm = data["vm"][index]
+    1-nodes at their column's VM, within CLAMP_TOL."""
     bad = []
-    for c in range(COLS):
+    for b in range(BITS):
+        c = die.col(b)
+        vm = data[f"vm{c}"][index]
         for r in range(ROWS):
-            one, zero = ("q", "qb") if cell_bit(r, c, pat) else ("qb", "q")
+            one, zero = ("q", "qb") if cell_bit(r, b, pat) else ("qb", "q")
             wanted = {node(cols, r, c, zero): 0.0, node(cols, r, c, one): vm}
             values = {n: float(data[n][index]) for n in wanted if n in data}
             bad += nets.check_levels(values, wanted, CLAMP_TOL, "clamped start")
     return bad
 
 
-def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets) -> StepResult:
+def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets, die: Die = SOUND) -> StepResult:
     sweep = spice.read_wrdata(rundir / f"{step.name}_dc.txt")
     x_end = sweep["v-sweep"][-1]
     if abs(x_end - X_OFF) > 1e-6:
         raise spice.SimulationError(f"{step.name}: the standby sweep stopped at x = {x_end:g}")
-    missed = clamp_misses(sweep, 0, step.pat, cols)
+    missed = clamp_misses(sweep, 0, step.pat, cols, die)
     if missed:
         raise spice.SimulationError(f"{step.name}: {len(missed)} clamped nodes are not at their "
                                     f"level at the sweep's first point: " + "; ".join(missed[:4]))
-    vm_dc = float(sweep["vm"][-1])
-    bls = np.array([sweep[f"{b}{c}"][-1] for c in range(COLS) for b in ("bl", "blb")])
-    lost = _cells(sweep, -1, step.pat, vm_dc / 2, cols)
+    vms = {c: float(sweep[f"vm{c}"][-1]) for c in die.live()}
+    low = min(vms, key=vms.get)
+    vm_dc = vms[low]
+    bls = np.array([sweep[f"{b}{c}"][-1] for c in die.live() for b in ("bl", "blb")])
+    lost_by = _cells(sweep, -1, step.pat, lambda c: vms[c] / 2, cols, die)
 
     data = spice.read_wrdata(rundir / f"{step.name}.txt")
     time = data["time"]
-    vm = data["vm"]
+    vm = data[f"vm{low}"]
 
     def at(t: float) -> int:
         return min(int(np.searchsorted(time, t - 1e-13)), len(time) - 1)
@@ -240,29 +377,37 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets) -> StepResult
         return float(np.mean(data[name][sel])) if sel.any() else float("nan")
 
     before = (0.6 * step.tw, step.tw)
-    # a source delivering current counts it negative through Vdda; the sense sources Vcol and
-    # Vpch (vdda -> cells) count it positive
-    return StepResult(step.name, step.pat, vm_dc, float(vm[0]),
-                      float(vm[at(min(TDRIFT, step.tw))] - vm[0]),
-                      float(bls.max()), float(bls.min()), lost,
-                      _cells(data, -1, step.pat, vs / 2, cols),
+    k = at(min(TDRIFT, step.tw))
+    drift = max((float(data[f"vm{c}"][k] - data[f"vm{c}"][0]) for c in die.live()), key=abs)
+    err_by = _cells(data, -1, step.pat, vs / 2, cols, die)
+    fail = tuple(sorted(set(lost_by) | set(err_by)))
+    # a source delivering current counts it negative through Vdda; the sense sources (vdda ->
+    # blocks) count it positive
+    extra = {}
+    if die.periphery:
+        extra = {"i_hd": mean("vhdd#branch", *before), "i_ctl": mean("vctl#branch", *before)}
+    return StepResult(step.name, step.pat, vm_dc, float(vm[0]), drift,
+                      float(bls.max()), float(bls.min()), sum(lost_by.values()),
+                      sum(err_by.values()),
                       -mean("vdda#branch", *before), mean("vcol#branch", *before),
-                      mean("vpch#branch", *before))
+                      mean("vpch#branch", *before), mean("vpchk#branch", *before),
+                      vms=vms, fail_cols=fail, **extra)
 
 
 # One thread: spice.run writes the kit's .spiceinit with `set num_threads=1` beside every deck.
-def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str) -> dict[str, StepResult]:
+def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str,
+              die: Die = SOUND) -> dict[str, StepResult]:
     """Simulate STEPS in one ngspice run; raise SimulationError if it fails or a file is missing."""
     rundir = Path(setup.rundir)
     files = [rundir / f"{step.name}{end}.txt" for step in steps for end in ("", "_dc")]
     for path in files:
         path.unlink(missing_ok=True)
     cols = col_nets(setup)
-    spice.run(deck(setup, vs, steps, cols), rundir, name)
+    spice.run(deck(setup, vs, steps, cols, die), rundir, name)
     for path in files:
         if not path.is_file():
             raise spice.SimulationError(f"{name}: no data in {path.name}")
-    return {step.name: _read(rundir, step, vs, cols) for step in steps}
+    return {step.name: _read(rundir, step, vs, cols, die) for step in steps}
 
 
 @dataclass
@@ -275,6 +420,8 @@ class LevelResult:
     lost: int              # cells not holding their data in the settled standby, both patterns
     errors: int            # cells read wrong after the wake, both patterns
     settled: bool          # both drifts under DRIFT_LIMIT
+    fail_cols: tuple = ()  # columns with a lost or wrong cell, either pattern
+    vms: dict = field(default_factory=dict)   # {column: lower of the two patterns' settled VM}
 
 
 @dataclass
@@ -289,6 +436,10 @@ class DieRun:
     def test_level(self, level: int) -> bool:
         return self.levels[level].passed
 
+    def failing_columns(self, level: int) -> tuple:
+        """The columns with a lost or wrong cell at LEVEL (empty if it passes)."""
+        return () if self.levels[level].passed else self.levels[level].fail_cols
+
     @property
     def max_drift(self) -> float:
         """Largest VM drift of the levels that pass (of all levels if none does): a failing
@@ -298,7 +449,7 @@ class DieRun:
 
 
 def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels",
-               extra: list[Step] | None = None) -> DieRun:
+               extra: list[Step] | None = None, die: Die = SOUND) -> DieRun:
     """Level tests at every level in LEVELS on one die, in one ngspice run.
 
     All levels are simulated (the trim then asks for the ones it needs: L3 and L2 always, L1
@@ -310,14 +461,16 @@ def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels
     first = steps[0]
     steps.append(Step("repeat_" + first.name, first.pat, first.before, first.before,
                       1e-9, 1e-9))
-    res = run_steps(setup, vs, steps, name)
+    res = run_steps(setup, vs, steps, name, die)
     out = {}
     for level in levels:
         pair = [res[s.name] for s in tests[level]]
         drift = max(abs(p.drift) for p in pair)
         settled = drift < DRIFT_LIMIT
         ok = settled and all(p.errors == 0 and p.lost == 0 for p in pair)
+        fail = tuple(sorted(set(pair[0].fail_cols) | set(pair[1].fail_cols)))
+        vms = {c: min(p.vms[c] for p in pair) for c in pair[0].vms}
         out[level] = LevelResult(level, ok, min(p.vm_dc for p in pair), drift,
                                  max(p.bl_max for p in pair), sum(p.lost for p in pair),
-                                 sum(p.errors for p in pair), settled)
+                                 sum(p.errors for p in pair), settled, fail, vms)
     return DieRun(vs, out, res[steps[-1].name].vm_dc, res[first.name].vm_dc, res)

@@ -94,8 +94,8 @@ def main():
     cells = [(w, c, macro.cell_node(env, w, c, "q"), macro.cell_node(env, w, c, "qb"))
              for w in range(macro.WORDS) for c in range(macro.BITS)]
     seq = ["v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)", "v(sarm)"]
-    saves = (["v(clk)", "v(xtop.vm)"] + seq + [f"v(q{i})" for i in range(16)]
-             + [f"v(xtop.xarr.{b}{c})" for c in range(16) for b in ("bl", "blb")]
+    saves = (["v(clk)"] + macro.vm_saves(env) + seq + [f"v(q{i})" for i in range(16)]
+             + [f"v({n})" for c in range(16) for n in macro.bl_nodes(env, c)]
              + [f"v({n})" for _, _, q, qb in cells for n in (q, qb)])
     # tstep 1 ns: the output step only (the step limit is TMAX); keeps ngspice from sizing its
     # vectors for TSTOP / 50 ps points
@@ -108,7 +108,9 @@ def main():
         return macro.standby_dc(env, LEVEL, pattern, "standby_l2")
 
     w, standby = macro.in_parallel([transient, dc])
-    t, vm = w["time"], w["v(xtop.vm)"]
+    t = w["time"]
+    live = macro.live_cols(env["rep"])
+    vms = {c: w[f"v(xtop.vm{c})"] for c in live}
     log = []
     access_errors = check_reads(w, edges, cyc, vdd, "entry", log)
     for line in log:
@@ -124,24 +126,30 @@ def main():
     if bad:
         sys.exit("error: at the end the sequencer is not in standby at L2: " + "; ".join(bad))
 
-    vm_end = float(vm[-1])
     lost = 0
     lost_by_word = {}
     for wd, c, q, qb in cells:
         d = float(w[f"v({q})"][-1] - w[f"v({qb})"][-1])
         want_sign = 1 if pattern[wd][c] else -1
-        if not d * want_sign > vm_end / 2:
+        if not d * want_sign > float(vms[macro.phys_col(c, env["rep"])][-1]) / 2:
             lost += 1
             lost_by_word.setdefault(wd, []).append(c)
     for wd, bits in sorted(lost_by_word.items()):
         print(f"# word {wd:2d}: lost bits {bits} (stored {macro.word_value(pattern[wd]):04x})")
-    bls = [float(w[f"v(xtop.xarr.{b}{c})"][-1]) for c in range(16) for b in ("bl", "blb")]
+    bls = [float(w[f"v({n})"][-1]) for c in range(16) for n in macro.bl_nodes(env, c)]
     print(f"# bitlines at the end: {min(bls):.4f}-{max(bls):.4f} V")
     # standby starts where the sequencer turns Q1 off (BS_N through VDD/2, after the accesses)
     t_standby = crossing(t, w["v(sbs_n)"], vdd / 2, edges[macro.A_FIRST], t[-1])
     if t_standby is None:
         sys.exit("error: the sequencer never turned Q1 off (BS_N stayed low)")
-    settle = settle_time(t, vm, standby.vm, t_standby)
+    # every live column against its own DC level (R25): the slowest settles last; the figures
+    # below are the lowest column's (the one that sets the hold), the settling time the slowest
+    times = {c: settle_time(t, vms[c], standby.vms[c], t_standby) for c in live}
+    settle = None if any(v is None for v in times.values()) else max(times.values())
+    low = min(live, key=lambda c: standby.vms[c])
+    vm, vm_end = vms[low], float(vms[low][-1])
+    print(f"# lowest live column {low}: DC level {standby.vms[low]:.4f} V; live columns' DC levels "
+          f"{min(standby.vms.values()):.4f}-{max(standby.vms.values()):.4f} V")
     after = t >= t_standby
     print(f"# Q1 off (BS_N at VDD/2) at {t_standby * 1e9:.2f} ns; VM peaks at "
           f"{float(vm[after].max()):.4f} V after it; VM {vm_end:.4f} V at {t[-1] * 1e3:.1f} ms, "
@@ -155,8 +163,8 @@ def main():
     print(f"vm_final_v = {vm_end:.4f}")
     print(f"points = {len(t)}")
     # still moving: VM's change over the last two thirds of the run
-    moving = abs(vm_end - float(np.interp(TSTOP / 3, t, vm)))
-    print(f"vm_offset_mv = {(vm_end - standby.vm) * 1e3:.2f}")
+    moving = max(abs(float(vms[c][-1]) - float(np.interp(TSTOP / 3, t, vms[c]))) for c in live)
+    print(f"vm_offset_mv = {max(float(vms[c][-1]) - standby.vms[c] for c in live) * 1e3:.2f}")
     print(f"lost_cells = {lost}")
     if settle is not None:
         print(f"settle_ms = {settle * 1e3:.4f}")

@@ -90,7 +90,7 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
     if standby.level != level or standby.pattern != macro.checkerboard(True):
         raise ValueError("the wake starts from the inverse checkerboard's standby at its own level")
     cyc = macro.phase_b_cycles(level, words)
-    saves = ["v(clk)", "v(xtop.vm)", "v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
+    saves = ["v(clk)"] + macro.vm_saves(env) + ["v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
              "v(sarm)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
     text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9),
                              settled=standby.values, method=method)
@@ -108,9 +108,11 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
             log.append(f"{tag}: at the hand-over the sequencer drives {n} = {got:.3f} V, not {v:.3f} V")
             errors += 1
     t0, t1 = t_hand + 0.5e-9, edges[macro.B_HOLD] - 0.5e-9
-    drift = abs(macro.at(w, "v(xtop.vm)", t1) - macro.at(w, "v(xtop.vm)", t0)) * 1e3
-    log.append(f"{tag}: VM {macro.at(w, 'v(xtop.vm)', t0):.4f} V at standby start, drift {drift:.2f} mV over "
-               f"{(t1 - t0) * 1e9:.1f} ns unclocked")
+    # every live column's VM (R25): the largest drift, and the lowest VM at the start
+    drift = max(abs(macro.at(w, f"v({n})", t1) - macro.at(w, f"v({n})", t0)) for n in macro.vm_nodes(env)) * 1e3
+    vm0, c0 = macro.vm_lowest(w, env, t0)
+    log.append(f"{tag}: VM {vm0:.4f} V (lowest live column, {c0}) at standby start, largest drift "
+               f"{drift:.2f} mV over {(t1 - t0) * 1e9:.1f} ns unclocked")
     if drift >= 5.0:
         log.append(f"{tag}: drift {drift:.2f} mV is not under 5 mV: the standby state is not settled")
         errors += 1
@@ -153,9 +155,15 @@ def standby_level(env):
 
 
 def main():
-    env = macro.env_corner()
+    # a defective or repaired die (project row repair_function): --repair K --defect vm:5:100k
+    env = macro.repair_options(macro.env_corner(), sys.argv[1:], "function")
+    if env["rep"] is not None or env["defects"]:
+        print(f"# die: repair {'unused' if env['rep'] is None else 'column %d' % env['rep']}, "
+              f"defects {env['defects'] or 'none'}")
     level = standby_level(env)
-    tt = env["corner"] == "tt"
+    # the sequencer's outputs at 0.1 ns: at typical, on the sound die alone (a defective die's
+    # runs would repeat them: the defect sits in the array, not on the sequencer's outputs)
+    tt = env["corner"] == "tt" and env["rep"] is None and not env["defects"]
 
     def full_05():
         return [("tco0p5", check_operate(env, macro.phase_a_cycles(), 0.5e-9, "tco0p5"))]

@@ -34,6 +34,72 @@ from lirsam import nets, spice
 
 WORDS = 16
 BITS = 16
+COLS = 17           # 16 data columns and the spare
+SPARE = 16
+
+
+# --- the repair setting of a run (architecture, "Spare column and its cut-off") ------------------
+# env["rep"] is the column k that the repair replaces (REP_EN = 1, REP_COL = k), or None (REP_EN = 0:
+# the spare is cut off). Bit j of a word is stored in column j for j < k and in column j + 1 for
+# j >= k; column k is cut off. env["defects"] holds a defective die's extra deck lines (a resistor
+# that the bench adds to one column: a die, like a mismatch draw; no product netlist holds one).
+
+def cut_col(rep):
+    """The column that KILL cuts off: the replaced one, or the unused spare."""
+    return SPARE if rep is None else rep
+
+
+def phys_col(bit, rep):
+    """The column that holds bit BIT of every word under the repair setting REP."""
+    return bit if rep is None or bit < rep else bit + 1
+
+
+def live_cols(rep):
+    """The columns that hold data (every column but the cut one), in bit order."""
+    return [phys_col(b, rep) for b in range(BITS)]
+
+
+def kill_sh(rep):
+    """The repair decode's static outputs: {net: 0 or 1} for KILL0..16 and SH1..16."""
+    out = {f"KILL{i}": int(i == cut_col(rep)) for i in range(COLS)}
+    out.update({f"SH{i}": int(rep is not None and i > rep) for i in range(1, COLS)})
+    return out
+
+
+def vm_nodes(env):
+    """The VM node of every live column (the rows judged on VM take the worst of them, R25)."""
+    return [f"xtop.vm{c}" for c in live_cols(env["rep"])]
+
+
+def vm_saves(env):
+    return [f"v({n})" for n in vm_nodes(env)]
+
+
+def vm_lowest(w, env, t):
+    """The lowest live column's VM at time t, and that column."""
+    vals = [(at(w, f"v({n})", t), n) for n in vm_nodes(env)]
+    v, n = min(vals)
+    return v, int(n[len("xtop.vm"):])
+
+
+def bl_nodes(env, bit):
+    """BL and BLB of the column that holds bit BIT."""
+    c = phys_col(bit, env["rep"])
+    return f"xtop.xarr.bl{c}", f"xtop.xarr.blb{c}"
+
+
+def repair_options(env, argv, bench):
+    """Set the repair setting and defects of ENV from a bench's options (lirsam.die.parse_options:
+    --repair K, --defect KIND:COL:OHMS); each defect becomes a bench resistor line on the
+    macro's net (VM of column COL: xtop.vmCOL; its BL: xtop.xarr.blCOL)."""
+    from lirsam import die
+    d, switched = die.parse_options(argv, bench)
+    if switched:
+        sys.exit(f"{bench}: --switched is for the die benches only")
+    env["rep"] = d.rep
+    env["defects"] = [f"RDEF{i} {'xtop.vm' if kind == 'vm' else 'xtop.xarr.bl'}{c} 0 {ohms:g}"
+                      for i, (kind, c, ohms) in enumerate(d.defects)]
+    return env
 
 
 def checkerboard(inverse=False):
@@ -63,6 +129,8 @@ def env_corner():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+            "rep": None,
+            "defects": [],
         }
     except KeyError as e:
         sys.exit(f"error: {e.args[0]} is not set: run this bench through signoff (signoff sim ...)")
@@ -73,7 +141,7 @@ def pwl(points, name, node):
     return f"V{name} {node} 0 PWL({txt})"
 
 
-def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None):
+def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None, rep=None):
     """PWL sources for CLK and every input. Edge k rises at t_first + k * period; the inputs of
     cycle k change at the falling edge before it (t_first + k * period - period / 2).
     clock_hold = (k, gap): the clock stays low for `gap` seconds before edge k (edges k.. shift)."""
@@ -114,6 +182,10 @@ def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None):
         lines.append(wave(f"A{i}", f"A{i}", lambda c, i=i: (c.a >> i) & 1))
     for i in range(BITS):
         lines.append(wave(f"D{i}", f"D{i}", lambda c, i=i: (c.d >> i) & 1))
+    # the repair pins: static (the trim's fuse word), like LVL
+    lines.append(f"VREP_EN REP_EN 0 {vdd if rep is not None else 0:.4g}")
+    for i in range(4):
+        lines.append(f"VREP_COL{i} REP_COL{i} 0 {vdd if rep is not None and (rep >> i) & 1 else 0:.4g}")
     return lines, edges
 
 
@@ -205,8 +277,14 @@ def col_nets(env):
 
 
 def cell_node(env, word, bit, net):
-    """Storage net NET (q or qb) of the cell holding bit BIT of word WORD, for this netlist."""
-    return col_nets(env).cell(f"xtop.xarr.xcol{bit}", word, net)
+    """Storage net NET (q or qb) of the cell holding bit BIT of word WORD, for this netlist and
+    repair setting."""
+    return col_nets(env).cell(f"xtop.xarr.xcol{phys_col(bit, env['rep'])}", word, net)
+
+
+def cut_cell_node(env, word, net):
+    """Storage net NET of the cut-off column's cell in row WORD."""
+    return col_nets(env).cell(f"xtop.xarr.xcol{cut_col(env['rep'])}", word, net)
 
 
 def cell_states(pattern, env):
@@ -220,6 +298,9 @@ def cell_states(pattern, env):
             zero, one = ("qb", "q") if pattern[w][c] else ("q", "qb")
             out.append(f".ic v({cell_node(env, w, c, zero)})=0")
             out.append(t0_check(cell_node(env, w, c, one), 0.3 * env["vdda"], 2 * env["vdda"]))
+        # the cut-off column holds no data (its VM is off VDDA): only its Q side is started at 0 V,
+        # so that the operating point finds no metastable cell there; it is never judged
+        out.append(f".ic v({cut_cell_node(env, w, 'q')})=0")
     return out
 
 
@@ -263,7 +344,7 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     one period after the last edge)."""
     start = start if start is not None else checkerboard(True)
     vdd, vdda = env["vdd"], env["vdda"]
-    waves, edges = input_waves(cycles, period, t_first, vdd, clock_hold=hold)
+    waves, edges = input_waves(cycles, period, t_first, vdd, clock_hold=hold, rep=env["rep"])
     tstop = tstop if tstop is not None else edges[-1] + period
     root = os.getcwd()
     L = [f"* lirsam macro run ({'wake from L%d' % phase_b_level if phase_b_level is not None else 'operate'})",
@@ -274,9 +355,15 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
          "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}"]
     a = " ".join(f"A{i}" for i in range(4)); d = " ".join(f"D{i}" for i in range(BITS))
     q = " ".join(f"Q{i}" for i in range(BITS))
-    L.append(f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 lirsam")
-    seq_out = "SBS_N SDCL_N1 SDCL_N2 SDCL_N3 SPCH_EN SARM RDY"
-    L.append(f"Xseq CLK RST_N CS LVL1 LVL0 {seq_out} seq_cosim seq_tco={tco:.4g}")
+    L.append(f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 "
+             f"{REPAIR_NETS} lirsam")
+    L.append(f"Xseq CLK RST_N CS LVL1 LVL0 REP_EN REP_COL3 REP_COL2 REP_COL1 REP_COL0 {SEQ_OUT} "
+             f"{' '.join('S' + n for n in REPAIR_NETS.split())} seq_cosim seq_tco={tco:.4g}")
+    # the repair decode's static outputs: held by the bench at their values until 1 ns, before
+    # the first edge (d_cosim's outputs are undefined at the operating point), then the
+    # sequencer's own; `run` checks that the sequencer drives the same values at the end
+    for n, v in kill_sh(env["rep"]).items():
+        L.append(f"B{n} {n} 0 V = time < 1n ? {v * vdd:.4g} : v(S{n})")
     if phase_b_level is None:
         for n in ["BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"]:
             L.append(f"R{n} {n} S{n} 1")
@@ -285,8 +372,10 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
         # hold the six nets at the standby values until the sequencer drives the same values
         t_hand = hand_over(edges, tco)
         for n, v in standby_gates(env, phase_b_level).items():
-            L.append(f"B{n} {n} 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
+            if n in ("BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"):
+                L.append(f"B{n} {n} 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
         L += settled_states(settled) if settled is not None else cell_states(start, env)
+    L += defect_lines(env)
     for i in range(BITS):
         L.append(f"CQ{i} Q{i} 0 20f")
     for i in range(BITS):
@@ -311,6 +400,7 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     L.append("set wr_singlescale")
     L.append("set wr_vecnames")
     L.append("option numdgt=6")
+    saves = list(saves) + [f"v(s{n.lower()})" for n in REPAIR_NETS.split()]
     L.append("save " + " ".join(saves))
     L.append(f"tran {tstep:.4g} {tstop:.4g} 0 @TMAX@")
     L.append(f"wrdata {env['dir']}/@OUT@ " + " ".join(saves))
@@ -319,21 +409,45 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     return "\n".join(L) + "\n", edges
 
 
+SEQ_OUT = "SBS_N SDCL_N1 SDCL_N2 SDCL_N3 SPCH_EN SARM RDY"
+REPAIR_NETS = " ".join([f"KILL{i}" for i in range(COLS)] + [f"SH{i}" for i in range(1, COLS)])
+
+
+def defect_lines(env):
+    """A defective die's resistors (bench lines, never product), with a comment each."""
+    return [f"* defect of this die (bench): {d}\n{d}" for d in env["defects"]]
+
+
 def standby_gates(env, level):
-    """The sequencer's outputs in standby at LEVEL (0..3): what the benches hold them at."""
+    """The sequencer's outputs in standby at LEVEL (0..3): what the benches hold them at, the
+    repair decode's static KILL and SH with them."""
     vdd = env["vdd"]
     forced = {"BS_N": vdd if level else 0.0, "PCH_EN": 0.0, "ARM": 0.0}
     for k in (1, 2, 3):
         forced[f"DCL_N{k}"] = 0.0 if level == k else vdd
+    for n, v in kill_sh(env["rep"]).items():
+        forced[n] = v * vdd
     return forced
+
+
+def check_repair_outputs(w, env):
+    """The sequencer's KILL and SH at the run's end against the repair setting: a mismatch means
+    the bench held them at values the sequencer does not drive."""
+    vdd, bad = env["vdd"], []
+    for n, v in kill_sh(env["rep"]).items():
+        got = float(w[f"v(s{n.lower()})"][-1])
+        if abs(got - v * vdd) > 0.1 * vdd:
+            bad.append(f"{n} = {got:.3f} V, not {v * vdd:.3f} V")
+    return bad
 
 
 class Standby:
     """The settled standby state of the whole macro at one level, with one pattern."""
 
-    def __init__(self, level, pattern, values, lost, vm, bl_max, bl_min):
+    def __init__(self, level, pattern, values, lost, vm, bl_max, bl_min, vms):
         self.level, self.pattern, self.values = level, pattern, values
         self.lost, self.vm, self.bl_max, self.bl_min = lost, vm, bl_max, bl_min
+        self.vms = vms      # {column: settled VM} of the live columns; vm is the lowest of them
 
 
 CLAMP_ON, CLAMP_OFF, CLAMP_STEP = 4.0, 16.0, 0.5    # the clamps' 10^-x S: closed, open, step
@@ -358,7 +472,9 @@ def standby_dc(env, level, pattern, name):
          f".include {env['header']}", f".include {env['netlist']}",
          f".include {root}/cells/array.sp", f".include {root}/cells/lirsam.sp",
          "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}",
-         f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 lirsam"]
+         f"Xtop VDD VDDA 0 CLK RST_N CS CE WE {a} {d} {q} ARM PCH_EN BS_N DCL_N1 DCL_N2 DCL_N3 "
+         f"{REPAIR_NETS} lirsam"]
+    L += defect_lines(env)
     # WE high (in reset, with CS low, it starts nothing): ctrl's data latches are clocked only in
     # writes (DCLK = CLKBN . WE), and closed at the operating point their state is undetermined,
     # which left ngspice's gmin and source stepping without a solution at ss, -20 C
@@ -370,17 +486,18 @@ def standby_dc(env, level, pattern, name):
     for i in range(BITS):
         L.append(f"CQ{i} Q{i} 0 20f")
     L.append(f"Vx x 0 DC {CLAMP_ON:g}")
-    cells, saves = [], ["xtop.vm"]
+    cells, saves = [], list(vm_nodes(env))
     for c in range(BITS):
-        saves += [f"xtop.xarr.bl{c}", f"xtop.xarr.blb{c}"]
+        saves += list(bl_nodes(env, c))
     for w in range(WORDS):
         for c in range(BITS):
             one, zero = ("q", "qb") if pattern[w][c] else ("qb", "q")
             n1, n0 = cell_node(env, w, c, one), cell_node(env, w, c, zero)
-            cells.append((w, c, n1, n0))
+            vmc = f"xtop.vm{phys_col(c, env['rep'])}"
+            cells.append((w, c, n1, n0, vmc))
             saves += [n1, n0]
             L.append(f"BZ{w}_{c} {n0} 0 I=v({n0})*pow(10,-v(x))")
-            L.append(f"BO{w}_{c} {n1} xtop.vm I=(v({n1})-v(xtop.vm))*pow(10,-v(x))")
+            L.append(f"BO{w}_{c} {n1} {vmc} I=(v({n1})-v({vmc}))*pow(10,-v(x))")
     L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
     # the same options as the transient decks (their operating point is this state); a sweep
     # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU
@@ -405,19 +522,18 @@ def standby_dc(env, level, pattern, name):
     x = data["v-sweep"]
     if abs(x[-1] - CLAMP_OFF) > 1e-6:
         sys.exit(f"error: {name}: the standby sweep stopped at x = {x[-1]:g}")
-    vm0 = float(data["xtop.vm"][0])
     missed = []
-    for w, c, n1, n0 in cells:
+    for w, c, n1, n0, vmc in cells:
         missed += nets.check_levels({n1: float(data[n1][0]), n0: float(data[n0][0])},
-                                    {n1: vm0, n0: 0.0}, CLAMP_TOL, "clamped standby")
+                                    {n1: float(data[vmc][0]), n0: 0.0}, CLAMP_TOL, "clamped standby")
     if missed:
         sys.exit(f"error: {name}: {len(missed)} clamped nodes are not at their level at the sweep's "
                  "first point (R14): " + "; ".join(missed[:4]))
-    vm = float(data["xtop.vm"][-1])
-    lost = sum(1 for w, c, n1, n0 in cells if not data[n1][-1] - data[n0][-1] > vm / 2)
+    vms = {int(n[len("xtop.vm"):]): float(data[n][-1]) for n in vm_nodes(env)}
+    lost = sum(1 for w, c, n1, n0, vmc in cells if not data[n1][-1] - data[n0][-1] > data[vmc][-1] / 2)
     values = {n: float(data[n][-1]) for n in saves}
     bls = [values[n] for n in saves if ".bl" in n]
-    return Standby(level, pattern, values, lost, vm, max(bls), min(bls))
+    return Standby(level, pattern, values, lost, min(vms.values()), max(bls), min(bls), vms)
 
 
 def seq_netlist(root):
@@ -456,6 +572,10 @@ def run(env, text, name, tmax=spice.TMAX_RETRY):
     m = re.search(r"^tran \S+ (\S+)", text, re.M)
     if m is None or len(w["time"]) < 2 or w["time"][-1] < 0.999 * spice_number(m.group(1)):
         sys.exit(f"error: the transient of {rundir / name}.sp stopped short of its end")
+    if env is not None and "v(skill0)" in w:
+        bad = check_repair_outputs(w, env)
+        if bad:
+            sys.exit(f"error: {rundir / name}.sp: the sequencer's repair outputs at the end: " + "; ".join(bad))
     return w
 
 

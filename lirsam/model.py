@@ -3,8 +3,8 @@
 At the corner that signoff gives, the bench
 1. simulates the blocks that give the model's parameters (cells from $SIGNOFF_NETLIST, corner from
    $SIGNOFF_HEADER; no stored results):
-   - path: ctrl and rowdec with their real loads: 16 extracted columns on the word lines (their
-     bitlines held at VDDA by the bench), and 16 precharge cells, write drivers and sense
+   - path: ctrl and rowdec with their real loads: 17 extracted columns on the word lines (their
+     bitlines held at VDDA by the bench), and 17 precharge cells, write drivers and sense
      amplifiers on PCH_N, WEN and SAE (bitline inputs held by the bench). Reset, one selected idle
      cycle, reads of words 0 and 1, with the read bench's CLK and input timing. Gives
      t_clk_wl_ns (CLK rising through VDD/2 to the word line rising through VDD/2) and
@@ -21,7 +21,7 @@ At the corner that signoff gives, the bench
      free to grow, until VM has settled (it must move less than 1 mV over the run's last fifth).
      Gives vm_lk_v (VM at the end: settled, a level that loses its cells shows it),
      tau_fall_lk_ms (time to fall 1 - 1/e of the way from VDDA to vm_lk), i_stby_lk_na (VDDA
-     current at the end: 16 times the column's and its precharge cell's; the header drivers,
+     current at the end: 16 times the column's and its precharge cell's (the live columns); the header drivers,
      ctrl, rowdec and the read periphery are not in it) for k = 1, 2, 3; tau_fall_ms is L2's,
      the level that must retain on every die (the model falls with it at every level unless
      tau_fall_lk_ms is given);
@@ -65,7 +65,9 @@ from lirsam import macro, nets, read, snm, spice
 
 PERIOD = 4.0e-9
 T_FIRST = 2.0e-9
-ROWS = COLS = 16
+ROWS = 16
+COLS = 17          # columns on every line that crosses the array (16 and the spare)
+LIVE = 16          # columns that hold data: the cut-off one draws its switch's off current only
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SRC = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "lirsam.sv", ROOT / "rtl" / "seq.sv"]
 TABLE = "model_params.txt"
@@ -154,9 +156,9 @@ def wl_wire_cap(netlist: str) -> dict[int, float]:
 def path_deck(env, cols: nets.ColNets):
     """ctrl and rowdec with the array's loads on what they drive: each word line carries 16
     columns' wire (the extracted column's capacitors from that word line, grounded) and, for the
-    two word lines that fire (WL0, WL1), 16 columns' access devices: per column one bitcell half
+    two word lines that fire (WL0, WL1), 17 columns' access devices: per column one bitcell half
     whose node holds 0 (driver on) and one whose node holds 1, bitlines held at VDDA by the bench;
-    PCH_N, WEN and SAE carry 16 precharge cells, write drivers and sense amplifiers, whose
+    PCH_N, WEN and SAE carry 17 precharge cells, write drivers and sense amplifiers, whose
     bitline inputs the bench holds (BL at VDDA, BLB 0.3 V under it, so the sense amplifiers
     resolve as in a read)."""
     vdd, vdda = env["vdd"], env["vdda"]
@@ -179,14 +181,17 @@ def path_deck(env, cols: nets.ColNets):
          f"XDEC {aq} WLEN {wl} VDD 0 rowdec"]
     for r in range(ROWS):
         L.append(f"CWL{r} WL{r} 0 {COLS * cw[r]:.6g}")
+    # the estimated wire of the undrawn periphery, as cells/array.sp and cells/lirsam.sp give it
+    L += ["CW_PCH PCH_N 0 19.4f", "CW_SAE SAE 0 19.4f", "CW_WEN WEN 0 19.4f", "CW_WLEN WLEN 0 10f"]
+    L += [f"CW_AQ{i} AQ{i} 0 10f" for i in range(4)]
     for r in (0, 1):
         for c in range(COLS):
             # bitcell_half: IN OUT BL WL VM VDDA VSS; IN high holds OUT at 0, IN low at VM
             L.append(f"XLZ{r}_{c} VDDA LZ{r}_{c} BLH WL{r} VDDA VDDA 0 bitcell_half")
             L.append(f"XLO{r}_{c} 0 LO{r}_{c} BLH WL{r} VDDA VDDA 0 bitcell_half")
     for c in range(COLS):
-        L.append(f"XPC{c} BLH BLL PCH_N VDDA 0 prech")
-        L.append(f"XWD{c} BLH BLL DQ{c} WEN VDD 0 wdrv")
+        L.append(f"XPC{c} BLH BLL PCH_N 0 VDDA 0 prech")
+        L.append(f"XWD{c} BLH BLL DQ{min(c, 15)} DQ{min(c, 15)} 0 0 WEN VDD 0 wdrv")
         L.append(f"XSA{c} BLH BLL SAE SO{c} SOB{c} VDD 0 sa")
     L += waves
     saves = ["v(clk)", "v(wl0)", "v(wl1)", "v(pch_n)", "v(sae)", "v(wen)"]
@@ -229,10 +234,10 @@ def column_deck(env, cols, w, edges, tstop):
          f".include {env['header']}", f".include {env['netlist']}",
          "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}", "VBSN BS_N 0 0", "VDCL DCL_N VDDA 0",
          "VDQ DQ 0 0",
-         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N DCL_N DCL_N col",
-         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
-         "XWD BL BLB DQ WEN VDD 0 wdrv", "XSA BL BLB SAE OUT OUTB VDD 0 sa",
-         "XDO OUT OUTB Q VDD 0 dout", "CQ Q 0 20f"]
+         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N DCL_N DCL_N 0 col",
+         "XPC BL BLB PCH_N 0 VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         "XWD BL BLB DQ DQ 0 0 WEN VDD 0 wdrv", "XSA BL BLB SAE OUT OUTB VDD 0 sa",
+         "XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout", "CQ Q 0 20f"]
     for i in range(2, ROWS):
         L.append(f"VWL{i} WL{i} 0 0")
     for name, node in (("WL0", "WL0"), ("WL1", "WL1"), ("PCHN", "PCH_N"), ("SAE", "SAE"), ("WEN", "WEN")):
@@ -296,8 +301,8 @@ def standby_deck(env, cols, level, name):
     L = [f"* model bench, standby: one column from the access state into L{level}",
          f".include {env['header']}", f".include {env['netlist']}",
          "VVDDA VDDA 0 {vdda}", "VARR VDDA VDDA_ARR 0", "VWL WL 0 0",
-         f"XCOL BL BLB {wl} VM VDDA_ARR 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
-         "XPC BL BLB PCH_N VDDA_ARR 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         f"XCOL BL BLB {wl} VM VDDA_ARR 0 BS_N DCL_N1 DCL_N2 DCL_N3 0 col",
+         "XPC BL BLB PCH_N 0 VDDA_ARR 0 prech", "XBC BL BLB BS_N 0 blclamp",
          gate("BS_N", 0.0, vdda), gate("PCH_N", 0.0, vdda)]
     for k in (1, 2, 3):
         L.append(gate(f"DCL_N{k}", vdda, 0.0 if k == level else vdda))
@@ -330,7 +335,7 @@ def run_standby(env, cols, level):
     v_end = float(vm[-1])
     target = v_end + (vdda - v_end) / math.e
     t_fall = crossing(t, vm, target, T_SWITCH, T_STANDBY, rising=False)
-    return {"vm": v_end, "i_na": COLS * float(s["i(varr)"][-1]) * 1e9,
+    return {"vm": v_end, "i_na": LIVE * float(s["i(varr)"][-1]) * 1e9,
             "bl_float": max(float(s["v(bl)"][-1]), float(s["v(blb)"][-1])),
             "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
 
@@ -353,13 +358,13 @@ def wake_deck(env, cols, l3):
     L = ["* model bench, wake: one column from its settled L3 state, header gates through hdrdrv",
          f".include {env['header']}", f".include {env['netlist']}",
          "VVDDA VDDA 0 {vdda}", "VWL WL 0 0",
-         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N1 DCL_N2 DCL_N3 col",
-         "XPC BL BLB PCH_N VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
+         f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N1 DCL_N2 DCL_N3 0 col",
+         "XPC BL BLB PCH_N 0 VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
          "XHD BS_N_I DCL_N1_I DCL_N2_I DCL_N3_I BS_N DCL_N1 DCL_N2 DCL_N3 VDDA 0 hdrdrv",
          gate("BS_N_I", vdd, 0.0), gate("PCH_N", vdda, 0.0),
          gate("DCL_N1_I", vdd, vdd), gate("DCL_N2_I", vdd, vdd), gate("DCL_N3_I", 0.0, vdd)]
     for c in range(1, COLS):
-        L.append(f"XHL{c} VDDA VDDA BS_N DCL_N1 DCL_N2 DCL_N3 hdr")
+        L.append(f"XHL{c} VDDA VDDA BS_N DCL_N1 DCL_N2 DCL_N3 0 hdr")
     for net, c in cw.items():
         L.append(f"CW{net} {net} 0 {(COLS - 1) * c:.6g}")
     L.append(f".ic v(vm)={l3['vm']:.6g} v(bl)={l3['bl_float']:.6g} v(blb)={l3['bl_float']:.6g}")
@@ -466,7 +471,7 @@ def transistor_read(env):
     cyc = macro.prefix_cycles()
     cyc += macro.reads(cb, [0, 1, 2, 3], "cb") + macro.reads(inv, [5, 4, 7, 6], "inv")
     cyc.append(macro.Cycle(ce=0, note="idle"))
-    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, read.saves(), start=start,
+    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, read.saves(env), start=start,
                              q_init=macro.complement(cb[0]))
     w = macro.run(env, text, "macro_read")
     access, splits, energies, errors, timing = read.analyse(env, w, edges, cyc)

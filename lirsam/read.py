@@ -38,10 +38,11 @@ def crossing(t, v, level, t0, t1, rising=True):
     return None
 
 
-def saves():
+def saves(env):
+    """Clock, timing nets, supplies, Q, word lines and the bitlines of the 16 live columns."""
     s = ["v(clk)", "v(xtop.sae)", "v(xtop.pch_n)", "v(xtop.xctrl.act)", "i(vvdd)", "i(vvdda)"]
     s += [f"v(q{i})" for i in range(16)] + [f"v(xtop.wl{i})" for i in range(16)]
-    s += [f"v(xtop.xarr.bl{c})" for c in range(16)] + [f"v(xtop.xarr.blb{c})" for c in range(16)]
+    s += [f"v({n})" for c in range(16) for n in macro.bl_nodes(env, c)]
     return s
 
 
@@ -71,8 +72,8 @@ def analyse(env, w, edges, cyc):
         tsae = crossing(t, w["v(xtop.sae)"], vdd / 2, t0, t1)
         if tsae is None:
             sys.exit(f"error: SAE did not rise in the read at edge {k}")
-        splits.append(min(abs(macro.at(w, f"v(xtop.xarr.bl{c})", tsae) - macro.at(w, f"v(xtop.xarr.blb{c})", tsae))
-                          for c in range(16)))
+        splits.append(min(abs(macro.at(w, f"v({bl})", tsae) - macro.at(w, f"v({blb})", tsae))
+                          for bl, blb in (macro.bl_nodes(env, c) for c in range(16))))
         # R7: precharge off before the first word line rises
         tpch = crossing(t, w["v(xtop.pch_n)"], vdd / 2, t0, t1)
         twl = crossing(t, wl_max, vdd / 2, t0, t1)
@@ -88,12 +89,12 @@ def analyse(env, w, edges, cyc):
         mwl = (t >= t0) & (t < t1) & (wl_max > vdd / 2)
         if not mwl.any():
             sys.exit(f"error: no word line above VDD/2 in the read at edge {k}")
-        timing["bl_one_min"].append(min(float(np.min(w[f"v(xtop.xarr.{'bl' if exp[c] else 'blb'}{c})"][mwl]))
+        timing["bl_one_min"].append(min(float(np.min(w[f"v({macro.bl_nodes(env, c)[0 if exp[c] else 1]})"][mwl]))
                                         for c in range(16)))
         mm = (t >= t0) & (t <= t1)
         p = -(vdd * w["i(vvdd)"][mm] + env["vdda"] * w["i(vvdda)"][mm])
         energies.append(np.trapezoid(p, t[mm]))
-    timing["bl_max"] = [max(float(np.max(w[f"v(xtop.xarr.{n}{c})"])) for n in ("bl", "blb") for c in range(16))]
+    timing["bl_max"] = [max(float(np.max(w[f"v({n})"])) for c in range(16) for n in macro.bl_nodes(env, c))]
     return access, splits, energies, errors, timing
 
 
@@ -101,7 +102,7 @@ def read_run(env, period, pattern_is_inverse, tag):
     pattern = macro.checkerboard(pattern_is_inverse)
     name = "inv" if pattern_is_inverse else "cb"
     cyc = macro.prefix_cycles() + macro.reads(pattern, tag=name) + [macro.Cycle(ce=0, note="idle")]
-    text, edges = macro.deck(env, cyc, period, 0.5e-9, saves(), start=pattern,
+    text, edges = macro.deck(env, cyc, period, 0.5e-9, saves(env), start=pattern,
                              q_init=macro.complement(pattern[0]))
     w = macro.run(env, text, f"{tag}_{name}")
     return analyse(env, w, edges, cyc)

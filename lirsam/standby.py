@@ -1,9 +1,11 @@
 """Bench standby (rows standby_ratio, standby_ratio_30: ff, 1.32 V, 85 C, nominal).
 
-The ratio of the array's VDDA current in standby, at the level the trim keeps, to the same array's
-VDDA current held at VDD (selected: Q1 on, bitlines precharged, no access), both settled and both
-at the corner's supply. Two ngspice runs of the die (lirsam.die: 16 columns and their precharge
-cells, header gates and PCH_N from bench sources, word lines low):
+The ratio of the current into the macro's VDDA pin in standby, at the level the trim keeps, to the
+same pin's current held at VDD (selected: Q1 on, bitlines precharged, no access), both settled and
+both at the corner's supply (design review R20: every block on VDDA is in the deck). Two ngspice
+runs of the die (lirsam.die with Die.periphery: 17 columns with their precharge cells and clamps,
+the spare or the replaced column cut off; hdrdrv on the header gates; ctrl with its replica and
+the replica's precharge; the sequencer's outputs and PCH_N from bench sources, word lines low):
 
 1. the trim at the production condition (1.08 V, 85 C, the corner's process): the kept level;
 2. at the corner's supply: the trim again (its kept level is printed too), the held state (data
@@ -16,14 +18,18 @@ bitlines), each with its own 0 V sense source, for the held state too. Checkerbo
 
 Prints: ratio (at the production trim's kept level), ratio_corner_trim (at the level the trim
 keeps at the corner's own supply), kept_level, kept_level_corner, vm_kept_v, i_held_na,
-i_standby_na, i_held_col_na, i_held_pch_na, i_standby_col_na, i_standby_pch_na, and vm_lN_v,
-i_standby_lN_na for N = 3, 2, 1. A rejected die (at either trim) prints its reason and
+i_standby_na, the current of each state by block (i_held_* and i_standby_*: col, pch, pch_cut,
+hdrdrv, ctrl), and vm_lN_v, i_standby_lN_na for N = 3, 2, 1. A defective or repaired die
+(--repair K, --defect KIND:COL:OHMS, --switched: the project's repair rows) prints the same; with
+--switched, also i_held_defect_na and defect_extra_na (the held current with the last defect in,
+and what it adds). A rejected die (at either trim) prints its reason and
 ratio = 1000 (or ratio_corner_trim = 1000): an explicit failing figure. Exits non-zero if a
 simulation fails.
 Run: signoff sim signoff/lirsam.toml standby --corner ff
 """
 from __future__ import annotations
 
+import dataclasses
 import sys
 
 from . import die, spice, trim
@@ -32,22 +38,27 @@ REJECTED_RATIO = 1000.0
 THELD = 10e-9        # held transient; current averaged over its last 40%
 
 
-def held_step(vs: float) -> die.Step:
+def held_step(vs: float, name: str = "held", defects_on: bool = False) -> die.Step:
     gates = die.active_gates(vs)
-    return die.Step("held", 0, gates, gates, THELD, THELD)
+    return die.Step(name, 0, gates, gates, THELD, THELD, defects_on)
 
 
 def main() -> int:
     setup = spice.Setup.from_signoff()
     vs = setup.vdda
+    d, switched = die.parse_options(sys.argv[1:], "standby")
+    d = dataclasses.replace(d, periphery=True)
     lines = []
+    extra = [held_step(vs)] + ([held_step(vs, "held_defect", True)] if switched else [])
     try:
         prod = die.run_levels(setup.at_temp(spice.PRODUCTION_TEMP), spice.PRODUCTION_VDD,
-                              name="standby_production")
-        at_corner = die.run_levels(setup, vs, extra=[held_step(vs)], name="standby_corner")
+                              name="standby_production", die=d)
+        at_corner = die.run_levels(setup, vs, extra=extra, name="standby_corner", die=d)
     except spice.SimulationError as err:
         print(f"standby: {err}", file=sys.stderr)
         return 1
+    print(f"standby: die: repair {'unused' if d.rep is None else f'column {d.rep}'}, cut-off column "
+          f"{d.cut()}, defects {list(d.defects) or 'none'}; every block on VDDA in the deck")
     prod_trim = trim.trim(prod.test_level)
     corner_trim = trim.trim(at_corner.test_level)
     print(f"standby: production trim ({spice.PRODUCTION_VDD:g} V, {spice.PRODUCTION_TEMP:g} C): "
@@ -61,9 +72,23 @@ def main() -> int:
               file=sys.stderr)
         return 1
     nano = 1e9
-    lines += [spice.figure("i_held_na", held.i_vdda * nano),
-              spice.figure("i_held_col_na", held.i_col * nano),
-              spice.figure("i_held_pch_na", held.i_pch * nano)]
+
+    def by_block(prefix: str, step: die.StepResult) -> list[str]:
+        """The VDDA pin's current by block: columns (header slices, cells' wells), the live
+        columns' precharge, the cut column's precharge, hdrdrv, ctrl (replica and its precharge)."""
+        return [spice.figure(f"{prefix}_col_na", step.i_col * nano),
+                spice.figure(f"{prefix}_pch_na", step.i_pch * nano),
+                spice.figure(f"{prefix}_pch_cut_na", step.i_pchk * nano),
+                spice.figure(f"{prefix}_hdrdrv_na", step.i_hd * nano),
+                spice.figure(f"{prefix}_ctrl_na", step.i_ctl * nano)]
+
+    lines += [spice.figure("i_held_na", held.i_vdda * nano)] + by_block("i_held", held)
+    if switched:
+        hd = at_corner.steps["held_defect"]
+        # design review R26: the cut-off column's defect, macro selected: what it adds at the pin
+        lines += [spice.figure("i_held_defect_na", hd.i_vdda * nano),
+                  spice.figure("defect_extra_na", (hd.i_vdda - held.i_vdda) * nano),
+                  spice.figure("i_held_defect_pch_cut_na", hd.i_pchk * nano)]
     for level in die.LEVELS:
         step = at_corner.steps[f"l{level}p0"]
         lines += [spice.figure(f"vm_l{level}_v", at_corner.levels[level].vm_dc, "{:.4f}"),
@@ -82,9 +107,7 @@ def main() -> int:
         kept = at_corner.steps[f"l{prod_trim.kept}p0"]
         lines += [spice.figure("kept_level", prod_trim.kept, "{:d}"),
                   spice.figure("vm_kept_v", at_corner.levels[prod_trim.kept].vm_dc, "{:.4f}"),
-                  spice.figure("i_standby_na", kept.i_vdda * nano),
-                  spice.figure("i_standby_col_na", kept.i_col * nano),
-                  spice.figure("i_standby_pch_na", kept.i_pch * nano)]
+                  spice.figure("i_standby_na", kept.i_vdda * nano)] + by_block("i_standby", kept)
     print("\n".join(lines))
     print(spice.cpu_figure())
     return 0

@@ -45,7 +45,8 @@ def main():
             first = tc
     if first is None:
         sys.exit("error: no word line rose after the wake edge")
-    vm_at = macro.at(w, "v(xtop.vm)", first)
+    # worst over every live column (design review R25): the lowest VM at the first word line
+    vm_at, col_at = macro.vm_lowest(w, env, first)
     # "within 30 mV of VDD" is a distance: VM can sit a little above VDD here (the header gate's
     # falling edge couples into VM), so the figure is |VDD - VM| and VM itself is printed beside it
     gap = abs(vdd - vm_at) * 1e3
@@ -53,7 +54,8 @@ def main():
     for line in log:
         print("#", line)
     print(f"# first word line at VDD/2 {(first - edges[macro.B_WAKE + 1]) * 1e9:.3f} ns after the first allowed edge")
-    print(f"vm_standby_v = {macro.at(w, 'v(xtop.vm)', edges[macro.B_WAKE]):.4f}")
+    print(f"# lowest VM at the first word line in column {col_at} (of the 16 live columns)")
+    print(f"vm_standby_v = {macro.vm_lowest(w, env, edges[macro.B_WAKE])[0]:.4f}")
     print(f"drift_mv = {drift:.3f}")
     print(f"wake_wl_max_v = {wlmax:.4f}")
     print(f"lost_cells = {standby.lost}")

@@ -19,7 +19,7 @@ EBL BL CM DIF 0 0.5
 EBLB BLB CM DIF 0 -0.5
 VSAE SAE 0 PULSE(0 {vdd} 0.175n 50p 50p 0.45n 1.2n)
 XSA BL BLB SAE OUT OUTB VDD 0 sa
-XDO OUT OUTB Q VDD 0 dout
+XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout
 CQ Q 0 20f
 .ic v(q)=0 v(xdo.yb)={vdd} v(xdo.y)=0
 * KLU for the transients (one thread comes from signoff's start-up file for plain decks)

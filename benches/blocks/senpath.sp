@@ -19,11 +19,11 @@ senpath: four reads through a real column, prech, sa and dout (Q into 20 fF), wd
 *   right_k    : 1 when Q holds the cell's value at the end of the read's cycle
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdda}
-XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA col
-XPRE BL BLB PCH_N VDDA 0 prech
-XWD BL BLB 0 0 VDD 0 wdrv
+XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA 0 col
+XPRE BL BLB PCH_N 0 VDDA 0 prech
+XWD BL BLB 0 0 0 0 0 VDD 0 wdrv
 XSA BL BLB SAE OUT OUTB VDD 0 sa
-XDO OUT OUTB Q VDD 0 dout
+XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout
 CQ Q 0 20f
 * read k starts at b = 3k ns; 50% points: precharge off b + 0.5, WL b + 0.6 to the SAE rise,
 * SAE b + 0.7 (reads 0, 1) or b + 1.1 (reads 2, 3) to b + 1.9, precharge on b + 2.0

@@ -8,9 +8,9 @@ wdrv: write a 0 into row 0 and a 1 into row 1 of a real column, word line and WE
 *   flipped_k    : 1 when the cell holds its new value 0.5 ns after WL fell (Q, QB within 10% of rails)
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdda}
-XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA col
-XPRE BL BLB PCH_N VDDA 0 prech
-XWD BL BLB D WEN VDD 0 wdrv
+XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA 0 col
+XPRE BL BLB PCH_N 0 VDDA 0 prech
+XWD BL BLB D D 0 0 WEN VDD 0 wdrv
 XSA BL BLB 0 OUT OUTB VDD 0 sa
 * precharge until 0.3 ns, again 0.9-1.9 ns; writes at 0.4-0.8 ns (row 0, D = 0) and 2.0-2.4 ns
 VPCH PCH_N 0 PWL(0 0 0.275n 0 0.325n {vdda} 0.875n {vdda} 0.925n 0 1.875n 0 1.925n {vdda})
