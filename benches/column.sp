@@ -3,8 +3,8 @@
 * (and DCL_N3 rises with it, as the sequencer switches both on one clock edge); 4.3 ns after the
 * edge starts the bench prints vm_gap_mv = VDDA - VM. Word lines low, each held by a bench-side
 * copy of its word-line driver (the row decoder's last inverter, 4.0/2.0 on VDD, input high as for
-* an unselected row); both bitlines precharged, held at VDDA by the bench's sources (the precharge
-* devices are not part of the column).
+* an unselected row); KILL held low (a live column); both bitlines precharged, held at VDDA by the
+* bench's sources (the precharge devices are not part of the column).
 * Standby settled as a DC solution: with BS_N, DCL_N1, DCL_N2 high and DCL_N3 low, the transient's
 * initial operating point solves VM through the three diodes against the column's leakage, with the
 * cells in a checkerboard (even cells hold Q = 1): .ic holds each cell's low node at 0 V during that
@@ -60,7 +60,8 @@ VBS BS_N 0 PWL(0 {vdda} {tbs} {vdda} {tbs+100p} 0)
 VD1 DCL_N1 0 {vdda}
 VD2 DCL_N2 0 {vdda}
 VD3 DCL_N3 0 PWL(0 0 {tbs} 0 {tbs+100p} {vdda})
-XCOL BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 col
+VKILL KILL 0 0
+XCOL BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL col
 
 * checkerboard: the low node of each cell
 .ic v(xcol.xc0.qb)=0 v(xcol.xc1.q)=0 v(xcol.xc2.qb)=0 v(xcol.xc3.q)=0 v(xcol.xc4.qb)=0
