@@ -14,10 +14,14 @@
 #   - rows mirrored in pairs about the pair's middle line, where the n-well tie (VDDA) and the substrate
 #     ties (VSS, at both column edges) sit: ties in every cell pair
 #   - word lines: Metal1 rails along x at the outer edges of each pair, contacted on the access gates
-#   - VM and VDDA: Metal3 lines along the column near its centre; VM and VDDA also cross the whole
+#   - VM and VDDA: Metal3 lines along the column near its centre. VM is the column's own piece: no
+#     shape of it reaches either edge, so abutted columns keep separate VMs. VDDA crosses the whole
 #     width on Metal4 at the foot, and BS_N, DCL_N1..3 and VSS on Metal1 at the foot, so columns abut
-#   - header slice (cells/hdr.sp) at the foot: Q1, then paths 1, 2, 3 (switch + 1, 2, 3 diodes), one
-#     n-well on VDDA, each gate on its control rail below its row
+#   - header slice (cells/hdr.sp) at the foot: the cut-off row (XK1, XK2 side by side, sources on a
+#     Metal2 strap to VDDA, drains on the header rail VH), then Q1, then paths 1, 2, 3 (switch + 1,
+#     2, 3 diodes); Q1 and the switches take their sources from VH, a Metal2 line at the left; one
+#     n-well on VDDA, each gate on its control rail below its row. KILL's rail (Metal1, labelled)
+#     stops short of both edges: each column has its own KILL, reached from above inside the column
 import os
 import pya
 
@@ -239,32 +243,57 @@ box("Metal2", W - XBL - 0.15, AY, W - XBL + 0.15, HTOP)
 label("Metal2", XBL, HTOP - 0.10, "BL")
 label("Metal2", W - XBL, HTOP - 0.10, "BLB")
 box("Metal3", XVM - 0.15, -0.20, XVM + 0.15, HTOP)
-box("Metal3", XVDDA - 0.15, -0.70, XVDDA + 0.15, HTOP)
+box("Metal3", XVDDA - 0.15, -0.75, XVDDA + 0.15, HTOP)
 label("Metal3", XVM, HTOP - 0.10, "VM")
 label("Metal3", XVDDA, HTOP - 0.10, "VDDA")
 
 # ---- header slice at the foot (cells/hdr.sp) -----------------------------------------------------
-XL_, XR_ = 0.80, 4.97        # VDDA (left) and VM (right) Metal2 lines of the header
-YVMJ, YVDJ = -0.05, -0.55    # Metal2 jogs to the Metal3 lines (and the Metal4 bars that run through)
-X0 = XL_ - 0.15              # origin of Q1 and of each switch: left (VDDA) terminal at XL_
-YQ = -1.60                   # Q1 1.2/0.3
-Y1, Y2, Y3 = -3.20, -4.80, -6.40
-YVSS = -7.35
+XL_, XR_ = 0.80, 4.97        # header rail VH (left) and VM (right) Metal2 lines of the header
+YVMJ, YVDJ = -0.05, -0.60    # Metal2 jog from the VM line, Metal2 strap to the VDDA line
+X0 = XL_ - 0.15              # origin of Q1 and of each switch: left (VH) terminal at XL_
+XK0 = X0 + 1.20              # origin of the cut-off device XK1 (XK2 1.20 further right)
+YK = -1.65                   # cut-off row: XK1, XK2 1.3/0.13, right of and above Q1
+YQ = -2.90                   # Q1 1.2/0.3: its VM strap (Metal1) passes under the KILL rail
+Y1, Y2, Y3 = -4.50, -6.10, -7.70
+YVSS = -8.65
 
-# VM and VDDA: jogs, Metal4 bars across the column, the header n-well tie under the VDDA jog
+# VM: Metal2 jog from the header's VM line to the Metal3 VM line (VM stops inside the column: each
+# column's VM is its own piece, so nothing of it reaches either edge)
 box("Metal2", XVM - 0.145, YVMJ - 0.145, XR_ + 0.145, YVMJ + 0.145)
 sq("Via2", XVM, YVMJ, 0.095)
-box("Metal2", XL_ - 0.145, YVDJ - 0.145, XVDDA + 0.145, YVDJ + 0.145)
-sq("Via2", XVDDA, YVDJ, 0.095)
-ntap(XVDDA, YVDJ)
-sq("Via1", XVDDA, YVDJ, 0.095)
-for x, y in ((XVM, YVMJ), (XVDDA, YVDJ)):
-    sq("Via3", x, y, 0.095)
-    box("Metal4", 0.0, y - 0.13, W, y + 0.13)
-box("Metal2", XL_ - 0.155, Y3, XL_ + 0.155, YVDJ)
 box("Metal2", XR_ - 0.15, Y3, XR_ + 0.15, YVMJ)
+# VDDA: Metal2 strap from the header n-well tie over the cut-off devices' sources to the Metal3
+# VDDA line, and the Metal4 bar across the whole width there, so that columns abut
+XNT = X0 + 0.35              # the header n-well tie, above Q1
+box("Metal2", XNT - 0.145, YVDJ - 0.145, XK0 + 1.20 + 0.15 + 0.145, YVDJ + 0.145)
+ntap(XNT, YVDJ)
+sq("Via1", XNT, YVDJ, 0.095)
+via2(XVDDA, YVDJ)
+sq("Via3", XVDDA, YVDJ, 0.095)
+box("Metal4", 0.0, YVDJ - 0.13, W, YVDJ + 0.13)
+# VH: the Metal2 line of the sources of Q1 and the switches, and a strap to the cut-off drains
+box("Metal2", XL_ - 0.155, Y3, XL_ + 0.155, YK + 0.25 + 0.145)
+box("Metal2", XL_ - 0.155, YK + 0.25 - 0.145, XK0 + 1.20 + 0.66 + 0.145, YK + 0.25 + 0.145)
 
-# Q1: VDDA on the left terminal, VM on the right (Metal1 across to the VM line), gate on BS_N
+# cut-off switch XK1, XK2 (gate KILL): drains (VH) on the outer terminals, sources (VDDA) on the
+# inner ones; one pSD over both (their own would leave a notch between them)
+for i in range(2):
+    xo = XK0 + 1.20 * i
+    place("pmos", "1.3u", "0.13u", xo, YK)
+    xvh, xvd = (xo + 0.15, xo + 0.66) if i == 0 else (xo + 0.66, xo + 0.15)
+    via1(xvh, YK + 0.25)
+    via1(xvd, YVDJ)
+    box("GatPoly", xo + 0.34, YK - 0.62, xo + 0.47, YK)
+    sq("GatPoly", xo + 0.405, YK - 0.47, 0.15)
+    sq("Cont", xo + 0.405, YK - 0.47, 0.08)
+    sq("Metal1", xo + 0.405, YK - 0.47, 0.13)
+box("pSD", XK0 - 0.18, YK - 0.30, XK0 + 1.20 + 0.99, YK + 1.60)
+# KILL: a Metal1 rail inside the column, clear of both edges (each column has its own KILL)
+XKILL1, XKILL2 = XK0, W - 0.40
+box("Metal1", XKILL1, YK - 0.47 - 0.13, XKILL2, YK - 0.47 + 0.13)
+label("Metal1", XKILL2 - 0.20, YK - 0.47, "KILL")
+
+# Q1: VH on the left terminal, VM on the right (Metal1 across to the VM line), gate on BS_N
 place("pmos", "1.2u", "0.3u", X0, YQ)
 via1(XL_, YQ + 0.60)
 box("Metal1", X0 + 0.75, YQ + 0.155, XR_ + 0.145, YQ + 0.445)
@@ -276,7 +305,7 @@ rails = [("BS_N", YQ - 0.47)]
 
 
 def path(k, yb):
-    """Switch k (0.3/0.13, gate DCL_Nk) and k diode-connected PMOS 0.15/0.13 in series, VDDA to VM."""
+    """Switch k (0.3/0.13, gate DCL_Nk) and k diode-connected PMOS 0.15/0.13 in series, VH to VM."""
     place("pmos", "0.3u", "0.13u", X0, yb)
     via1(XL_, yb + 0.15)
     box("GatPoly", X0 + 0.34, yb - 0.62, X0 + 0.47, yb)
@@ -306,7 +335,7 @@ def path(k, yb):
 path(1, Y1)
 path(2, Y2)
 path(3, Y3)
-box("NWell", X0 - 0.31, Y3 - 0.31, X0 + 3 * 1.20 + 0.87 + 0.31, YVDJ + 0.42)
+box("NWell", X0 - 0.31, Y3 - 0.31, X0 + 3 * 1.20 + 0.87 + 0.31, YK + 1.61)
 
 # control rails and the VSS rail across the column, VSS lines at both edges, substrate ties
 for name, y in rails:

@@ -22,9 +22,9 @@ if col is None:
     raise SystemExit(f"png.py: {GDS} has no cell col")
 view_cell = ly.create_cell("col_view")
 # the foot: from under the header to the top of the first cell pair
-foot = ly.cell(ly.clip(col.cell_index(), pya.DBox(-0.4, -7.8, 6.2, 5.8).to_itype(ly.dbu)))
+foot = ly.cell(ly.clip(col.cell_index(), pya.DBox(-0.4, -9.1, 6.2, 5.8).to_itype(ly.dbu)))
 view_cell.insert(pya.DCellInstArray(col.cell_index(), pya.DTrans(0, 0)))
-view_cell.insert(pya.DCellInstArray(foot.cell_index(), pya.DCplxTrans(3.0, 0, False, 10.0, 7.8 * 3 - 7.8)))
+view_cell.insert(pya.DCellInstArray(foot.cell_index(), pya.DCplxTrans(3.0, 0, False, 10.0, 9.1 * 3 - 9.1)))
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -34,7 +34,7 @@ idx = view.show_layout(ly, False)
 view.active_cellview().cell = view_cell
 view.load_layer_props(LYP)
 view.max_hier()
-view.zoom_box(pya.DBox(-1.0, -8.3, 30.5, 45.3))
+view.zoom_box(pya.DBox(-1.0, -9.6, 30.5, 45.3))
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 view.save_image(PNG, 480, 820)
 print(f"png.py: wrote {PNG}")
