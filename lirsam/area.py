@@ -23,7 +23,7 @@ estimated, and every figure that this module prints says so:
 
 The devices are counted from the hand-written netlists in cells/ (the schematic), subcircuit by
 subcircuit, with their parameters, from the top cell `lirsam` down; col's devices are the
-schematic's (the drawn column has the same 106 devices: LVS matches them).
+schematic's (the drawn column has the same 108 devices: LVS matches them).
 
     python3 -m lirsam.area [--column-report build/signoff/column/report.json] [--sequencer-um2 N]
 """

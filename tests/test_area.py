@@ -7,9 +7,9 @@ from lirsam import area
 
 
 def test_column_devices_match_the_drawn_column():
-    # LVS of the drawn column matches 106 devices (signoff/column.toml); the walk finds the same
+    # LVS of the drawn column matches 108 devices (signoff/column.toml); the walk finds the same
     subs = area.read_cells()
-    assert len(area.devices(subs, "col")) == 106
+    assert len(area.devices(subs, "col")) == 108
 
 
 def test_periphery_leaves_the_columns_out():

@@ -52,7 +52,8 @@ def test_check_levels():
 
 def _column_deck(setup, text, col, names_from):
     """One flat column with its cells started by .ic on the names NAMES_FROM gives."""
-    ports = " ".join(["bl", "blb"] + ["0"] * 16 + ["vm", "vdda", "0", "vdda", "vdda", "vdda", "vdda"])
+    # header gates off and the slice cut off (KILL high): VM comes from the deck's source
+    ports = " ".join(["bl", "blb"] + ["0"] * 16 + ["vm", "vdda", "0", "vdda", "vdda", "vdda", "vdda", "vdda"])
     ics, saves = [], []
     for r in range(16):
         zero, one = ("qb", "q") if r % 2 else ("q", "qb")

@@ -1,5 +1,5 @@
 * a flat col whose inner nets are not named xcR_q (test input), as the extracted column comes: inner nets xcR/n become xcR_n (test input)
-.subckt col BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3
+.subckt col BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL
 XM0 xc0_n1 xc0_n1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM1 xc0_n1 xc0_n1b VM VDDA sg13_lv_pmos w=0.15u l=0.13u
 XM2 BL WL0 xc0_n1 VSS sg13_lv_nmos w=0.2u l=0.16u

@@ -1,5 +1,5 @@
 * a hierarchical col with XC15 missing (test input)
-.subckt col BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3
+.subckt col BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL
 XC0 BL BLB WL0 VM VDDA VSS bitcell
 XC1 BL BLB WL1 VM VDDA VSS bitcell
 XC2 BL BLB WL2 VM VDDA VSS bitcell
