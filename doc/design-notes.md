@@ -362,3 +362,25 @@ again (commit 581c964), which met no singular matrix in 50 dies; the runner keep
   fs with the bitlines at VDDA); the model bench treats that as no margin. `run()`'s end check failed
   a sweep whose last point fell one step short of a VM that is not a multiple of the step: it now
   allows two steps.
+
+## Cut-off switch of a column (spare column and its cut-off; design review R25)
+`hdr` gains XK1, XK2 (PMOS 1.3/0.13 each, in parallel, gate KILL, n-well on VDDA) between VDDA and
+the slice's header rail VH, which now feeds the sources of Q1 and S1..S3. The column's VM no longer
+crosses the column on Metal4: abutted columns keep separate VMs; KILL is a Metal1 rail clear of both
+edges. The header grew 1.3 um in y (the cut-off row above Q1; Q1's VM strap passes under the KILL
+rail): 5.72 x 53.73 um drawn.
+- Sized by its on-resistance (row kill_ron_ratio, bench hdr_kill: 10 uA drawn from VM in access,
+  each drop over the current). First cut, 2 x 1.1 um: 1.140 kohm against Q1's 4.191 kohm, 0.272 at
+  ss, 1.08 V, -20 C, over the 0.25 bar (hand, schematic of hdr). Fix: 2 x 1.3 um: 0.969 against
+  4.177 kohm, 0.232 at ss; tt 0.203, ff 0.171, sf 0.202, fs 0.200 (the figures of the run below).
+- The row first ran on `hdr` alone; signoff refuses a row whose block has no layout of its own
+  (hdr is drawn only inside col). Fix: the bench drives the extracted column.
+- On the column, the plain DC solved all 16 cells at their metastable point (0.456 V on both
+  nodes, 28 uA more from VDDA at tt, so Q1 carried 38 uA and read 4.17 kohm): gmin stepping drops
+  the .nodeset. Fix: .ic on the low nodes in the operating point of a 2 ns transient, figures read
+  at its end (VDDA then delivers 10.00 uA); more than 10.5 uA is an error and no figure.
+- Run: `signoff run signoff/column.toml -j 2`, 2026-12-26 04:19 UTC, on a tree equal to commit
+  f5351b0: SIGNOFF PASS; DRC 0, LVS 108 devices and 26 ports, 84.68 fF of wiring, area 337.42 um2
+  as signoff measures it (329.26 before); column_vm_restore tt 0.001, ss 0.005, ff 0.099, sf 0.000,
+  fs 0.103 mV (0.000-0.087 before; VM in the settled L3 tt 0.607, ss 0.456, ff 0.784, sf 0.744, fs
+  0.247 V); the planted missing via caught by LVS.
