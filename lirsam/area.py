@@ -4,9 +4,9 @@ ESTIMATED from it and the periphery's devices.
 Only the column (16 cells, its header slice and its piece of the VM line) is drawn. The rest is
 estimated, and every figure that this module prints says so:
 
-  array       = 16 columns abutted at their 5.72 um pitch: the drawn column's area over its drawn
+  array       = 17 columns (16 and the spare) abutted at their 5.72 um pitch: the drawn column's area over its drawn
                 width (the pitch plus the halves of the shared VSS lines on both edges, 0.28 um
-                each, which neighbours share) gives its height; the array is (16 x pitch + 0.56) x
+                each, which neighbours share) gives its height; the array is (17 x pitch + 0.56) x
                 that height;
   periphery   = sum over the periphery's devices of a device footprint, divided by the drawn
                 column's own density (hand-drawn periphery at the density, wiring and ties included,
@@ -45,7 +45,7 @@ STDCELL_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 END = 0.18e-6     # m, each side of W
 SD = 0.48e-6      # m, each side of L (source or drain with its contact)
 ROW_UTIL = 0.7    # standard cells in rows with their routing (assumption)
-COLUMNS = 16
+COLUMNS = 17      # 16 data columns and the spare
 PITCH = 5.72e-6   # layout/col.py: the column pitch W
 EDGE = 0.28e-6    # layout/col.py: the VSS lines centred on both edges reach this far past the pitch
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,

@@ -158,7 +158,13 @@ def plot_wake(run: Run, plt) -> str | None:
             run.missing.append(f"wake waveform at {c}")
             continue
         w = spice.read_wrdata(dat)
-        t, vm, clk = w["time"], w["v(xtop.vm)"], w["v(clk)"]
+        # the lowest live column's VM at each point (every column of the 16 in use: a v(xtop.vmN)
+        # vector each; the cut-off one is not saved)
+        vms = [w[k] for k in w if re.fullmatch(r"v\(xtop\.vm\d+\)", k)]
+        if not vms:
+            run.missing.append(f"VM waveforms at {c}")
+            continue
+        t, vm, clk = w["time"], np.min(np.vstack(vms), axis=0), w["v(clk)"]
         vdd = float(np.max(clk))
         # the wake edge: the last rising CLK edge before VM first rises 20 mV above its start
         rises = t[1:][(clk[1:] >= vdd / 2) & (clk[:-1] < vdd / 2)]

@@ -51,8 +51,10 @@ def main() -> int:
     lines = []
     extra = [held_step(vs)] + ([held_step(vs, "held_defect", True)] if switched else [])
     try:
+        # the production trim decides the kept level only, from the cells' data: hdrdrv's
+        # outputs are the bench sources' levels (VDDA or VSS), so that run leaves the periphery out
         prod = die.run_levels(setup.at_temp(spice.PRODUCTION_TEMP), spice.PRODUCTION_VDD,
-                              name="standby_production", die=d)
+                              name="standby_production", die=dataclasses.replace(d, periphery=False))
         at_corner = die.run_levels(setup, vs, extra=extra, name="standby_corner", die=d)
     except spice.SimulationError as err:
         print(f"standby: {err}", file=sys.stderr)

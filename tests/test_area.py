@@ -20,11 +20,12 @@ def test_periphery_leaves_the_columns_out():
 
 def test_estimate_from_a_report(tmp_path):
     rep = tmp_path / "report.json"
-    rep.write_text(json.dumps({"figures": {"col.area_um2": 329.26}}))
+    rep.write_text(json.dumps({"figures": {"col.area_um2": 337.42}}))
     e = area.estimate(area.column_area(rep))
-    # the drawn column is 6.28 x 52.43 um (pitch 5.72 plus the shared edge lines)
-    assert e["col_height_um"] == pytest.approx(52.43, abs=0.01)
-    assert e["array_um2"] == pytest.approx((16 * 5.72 + 0.56) * 52.43, rel=1e-3)
+    # the drawn column is 6.28 x 53.73 um (pitch 5.72 plus the shared edge lines; the header slice
+    # with its cut-off switch); the array is 17 columns, the spare included
+    assert e["col_height_um"] == pytest.approx(53.73, abs=0.01)
+    assert e["array_um2"] == pytest.approx((17 * 5.72 + 0.56) * 53.73, rel=1e-3)
     assert e["periphery_um2"] > 0 and e["total_um2"] > e["array_um2"]
 
 
