@@ -1,6 +1,7 @@
 // lirsam: real-number model of the Lirsam macro (256 bits, 16 words x 16 bits, local DC level
-// control of the array supply VM). The sequencer is the RTL itself (rtl/seq.sv, unchanged); the
-// analog part (VM, the cells' retention, the read and write paths) is modelled here in real numbers.
+// control of the array supply VM, a spare 17th column with shift repair). The sequencer is the RTL
+// itself (rtl/seq.sv, unchanged, with its repair decode); the analog part (each column's VM, the
+// cells' retention, the read and write paths) is modelled here in real numbers.
 //
 // Ports: the macro's (architecture, "Macro ports"); the supplies VDD and VDDA are `input real`.
 //
@@ -20,8 +21,16 @@
 //   tau_fall_l1_ms .. l3_ms  optional: the same for one level (default tau_fall_ms)
 //   vret_v                   nominal cell retention voltage (hold margin zero), every cell
 //   i_stby_l1_na .. l3_na    optional: standby VDDA current by level (reported, not used)
-// Per-die retention voltages: +vret=FILE, 256 lines "row col volts" (row = word, col = bit),
-// each cell exactly once; without it every cell has vret_v.
+// Per-die retention voltages: +vret=FILE, lines "row col volts" (row = word, col = the physical
+// column), each cell exactly once: 256 lines (columns 0..15; the spare's cells then have vret_v)
+// or 272 (the spare, column 16, too); without it every cell has vret_v.
+// Per-die defects: +die=FILE (optional), a die description, one item a line ('#' comments):
+//   vm COL V0 V1 V2 V3    column COL's own settled VM with Q1 on (V0) and at levels 1..3 (at
+//                         vdda_v; they shift with VDDA as the table's do), in place of the table's
+//                         VDDA and vm_lk_v: a column with a VM-to-VSS short (benches/defect_vm.sp)
+//   stuck ROW COL BIT     the cell holds BIT whatever is written and whatever VM does: one of its
+//                         nodes bridged to VSS
+// COL is the physical column, 0..16 (16 the spare). Each column at most once in vm lines.
 //
 // Behaviour:
 // - VM is a real, piecewise exponential between events (header changes, VDDA changes):
@@ -35,6 +44,14 @@
 //   solved from the same equation,
 //       t_loss = t0 + tau ln((V0 - Vend) / (vret - Vend))      (Vend < vret < V0)
 //   and the model waits for the earliest such time (or the next event).
+//   Each of the 17 columns has its own VM (the VM line is cut at every column edge), each its own
+//   segment with its own Vend (the table's levels, or the die description's for that column); a
+//   column cut off (the sequencer's kill[c], high) has Vend = 0 (its header rail is cut from VDDA)
+//   with tau_fall, whatever the headers do.
+// - Repair: REP_EN and REP_COL (static pins) go to the sequencer, whose kill[16:0] and sh[16:1]
+//   the model uses as the columns' periphery does: column i writes D[i-1] if sh[i], else D[i]
+//   (the spare, column 16, only ever D[15]); a cut-off column writes nothing (its write driver is
+//   off); Q[j] is column j + 1 if sh[j + 1], else column j. With REP_EN = 0 the spare is cut off.
 // - A cell whose VM falls below its retention voltage loses its bit: it reads X until written.
 //   A tester comparing Q with !== sees it as a fail.
 // - An access at edge k is carried out only if CE(k) = CS(k) = CS(k-1) = 1 and ARM = 1 (ARM: the
@@ -43,10 +60,13 @@
 // - A read's Q appears t_clk_wl + t_wl_sae + t_sae_q after CLK rises; the word is taken when
 //   SAE rises. Q holds between reads; it starts at 0 (a model convention: the transistors'
 //   output latch powers up in either state).
-// - A write takes place when the word line rises. It needs VM restored: VDDA - VM <= 30 mV, or
-//   the model reports an error ($error, counted in `errors`) and the word's cells become X. A read
-//   at an unrestored VM is reported the same way and reads X. An unknown control input at an
-//   edge where the macro is selected is reported too.
+// - A write takes place when the word line rises. It needs each written column's VM restored:
+//   VDDA - VM <= 30 mV, or that column's cell becomes X, and the model reports an error ($error,
+//   counted in `errors`) if the column's VM was still on its way up (an access before VM has
+//   restored). A column whose own restored level lies more than 30 mV under VDDA (a defect in the
+//   die description) is reported once as a note instead: its bits are X, as a tester sees them.
+//   A read takes each column's bit the same way. An unknown control input (REP pins included) at
+//   an edge where the macro is selected is reported too.
 
 `timescale 1ns / 1ps
 
@@ -61,6 +81,8 @@ module lirsam (
     input  logic        WE,
     input  logic [ 3:0] A,
     input  logic [15:0] D,
+    input  logic        REP_EN,
+    input  logic [ 3:0] REP_COL,
     output logic [15:0] Q,
     output logic        RDY
 );
@@ -68,9 +90,13 @@ module lirsam (
   localparam real VM_RESTORED_V = 0.030;  // VDDA - VM allowed at a write (the vm_restore row's bar)
   localparam real NS_PER_MS = 1.0e6;
 
+  localparam int NCOL = 17;  // 16 columns and the spare (column 16)
+
   // ---- the sequencer, unchanged RTL --------------------------------------------------------
-  logic       bs_n, pch_en, arm;
-  logic [3:1] dcl_n;
+  logic        bs_n, pch_en, arm;
+  logic [ 3:1] dcl_n;
+  logic [16:0] kill;
+  logic [16:1] sh;
   seq u_seq (
       .clk   (CLK),
       .rst_n (RST_N),
@@ -80,13 +106,20 @@ module lirsam (
       .dcl_n (dcl_n),
       .pch_en(pch_en),
       .arm   (arm),
-      .rdy   (RDY)
+      .rdy   (RDY),
+      .rep_en (REP_EN),
+      .rep_col(REP_COL),
+      .kill   (kill),
+      .sh     (sh)
   );
 
   // ---- parameter table ---------------------------------------------------------------------
   real t_clk_wl_ns, t_wl_sae_ns, t_sae_q_ns, tau_restore_ns, tau_fall_ns, tau_fall_lvl_ns[1:3];
   real vm_lvl_v[1:3], vret_v, vdd_v, vdda_v;
-  real vret[0:15][0:15];  // per cell: [word][bit]
+  real vret[0:15][0:NCOL-1];  // per cell: [word][physical column]
+  real colvm[0:NCOL-1][0:3];  // per column: restored VM (0) and the levels (1..3), at vdda_v
+  bit  is_stuck[0:15][0:NCOL-1];
+  logic stuck_bit[0:15][0:NCOL-1];
   bit  loaded = 0;
   int  errors = 0;
 
@@ -156,7 +189,7 @@ module lirsam (
     string file, line, extra;
     int fd, n, r, c, lineno = 0, count = 0;
     real v;
-    bit seen[0:15][0:15];
+    bit seen[0:15][0:NCOL-1];
     foreach (vret[i, j]) vret[i][j] = vret_v;
     if (!$value$plusargs("vret=%s", file)) return;
     fd = $fopen(file, "r");
@@ -167,62 +200,123 @@ module lirsam (
       n = $sscanf(line, "%s", extra);
       if (n < 1 || extra.substr(0, 0) == "#") continue;
       n = $sscanf(line, "%d %d %f %s", r, c, v, extra);
-      if (n != 3 || r < 0 || r > 15 || c < 0 || c > 15)
-        $fatal(1, "lirsam model: %s line %0d is not \"row col volts\" (row, col 0..15): %s", file, lineno, line);
+      if (n != 3 || r < 0 || r > 15 || c < 0 || c >= NCOL)
+        $fatal(1, "lirsam model: %s line %0d is not \"row col volts\" (row 0..15, col 0..16): %s", file, lineno, line);
       if (seen[r][c]) $fatal(1, "lirsam model: %s line %0d: cell %0d %0d given twice", file, lineno, r, c);
       seen[r][c] = 1;
       vret[r][c] = v;
       count++;
     end
     $fclose(fd);
-    if (count != 256) $fatal(1, "lirsam model: %s gives %0d cells, not 256", file, count);
+    if (count != 256 && count != 272)
+      $fatal(1, "lirsam model: %s gives %0d cells, not 256 (or 272 with the spare)", file, count);
+    if (count == 256) for (int i = 0; i < 16; i++) if (seen[i][16]) $fatal(1, "lirsam model: %s: 256 cells but some in the spare column", file);
   endtask
 
-  // ---- VM: piecewise exponential, recomputed only at events ---------------------------------
-  real  vm_v0, vm_end, vm_tau_ns;  // VM(t) = vm_end + (vm_v0 - vm_end) exp(-(t - vm_t0) / vm_tau_ns)
+  // the die description (+die=FILE): per-column VM levels and stuck cells
+  task automatic read_die();
+    string file, line, kind, extra;
+    int fd, n, r, c, b, lineno = 0;
+    real v0, v1, v2, v3;
+    bit vm_seen[0:NCOL-1];
+    foreach (colvm[i]) begin
+      colvm[i][0] = vdda_v;
+      for (int k = 1; k <= 3; k++) colvm[i][k] = vm_lvl_v[k];
+      vm_seen[i] = 0;
+    end
+    foreach (is_stuck[i, j]) begin
+      is_stuck[i][j] = 0;
+      stuck_bit[i][j] = 1'b0;
+    end
+    if (!$value$plusargs("die=%s", file)) return;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "lirsam model: cannot open the die description %s", file);
+    while ($fgets(line, fd) > 0) begin
+      lineno++;
+      n = $sscanf(line, "%s", kind);
+      if (n < 1 || kind.substr(0, 0) == "#") continue;
+      if (kind == "vm") begin
+        n = $sscanf(line, "%s %d %f %f %f %f %s", kind, c, v0, v1, v2, v3, extra);
+        if (n < 6 || (n == 7 && extra.substr(0, 0) != "#") || c < 0 || c >= NCOL)
+          $fatal(1, "lirsam model: %s line %0d is not \"vm COL V0 V1 V2 V3\" (COL 0..16): %s", file, lineno, line);
+        if (vm_seen[c]) $fatal(1, "lirsam model: %s line %0d: column %0d given twice", file, lineno, c);
+        vm_seen[c] = 1;
+        colvm[c][0] = v0;
+        colvm[c][1] = v1;
+        colvm[c][2] = v2;
+        colvm[c][3] = v3;
+      end else if (kind == "stuck") begin
+        n = $sscanf(line, "%s %d %d %d %s", kind, r, c, b, extra);
+        if (n < 4 || (n == 5 && extra.substr(0, 0) != "#") || r < 0 || r > 15 || c < 0 || c >= NCOL || b < 0 || b > 1)
+          $fatal(1, "lirsam model: %s line %0d is not \"stuck ROW COL BIT\": %s", file, lineno, line);
+        is_stuck[r][c] = 1;
+        stuck_bit[r][c] = b[0];
+      end else $fatal(1, "lirsam model: %s line %0d: unknown item %s", file, lineno, kind);
+    end
+    $fclose(fd);
+  endtask
+
+  // ---- VM: piecewise exponential per column, recomputed only at events ------------------------
+  // VM of column c: vm_end[c] + (vm_v0[c] - vm_end[c]) exp(-(t - vm_t0) / vm_tau_ns[c])
+  real  vm_v0[0:NCOL-1], vm_end[0:NCOL-1], vm_tau_ns[0:NCOL-1];
   real  vm_t0;
   event vm_segment;  // a new segment starts: loss times change
 
-  function automatic real vm_now();
-    return vm_end + (vm_v0 - vm_end) * $exp(-($realtime - vm_t0) / vm_tau_ns);
+  function automatic real vm_col(input int c);
+    return vm_end[c] + (vm_v0[c] - vm_end[c]) * $exp(-($realtime - vm_t0) / vm_tau_ns[c]);
   endfunction
 
-  // a new segment from VM's present value whenever the headers or VDDA change
+  // the lowest VM over the columns that are not cut off (R25: what a bench reading VM reads)
+  function automatic real vm_now();
+    real v = 1.0e9;
+    for (int c = 0; c < NCOL; c++) if (kill[c] !== 1'b1 && vm_col(c) < v) v = vm_col(c);
+    return v;
+  endfunction
+
+  // a new segment for every column from its present value whenever the headers, a cut-off or
+  // VDDA change
   task automatic vm_new_segment();
-    vm_v0 = vm_now();
+    real v[0:NCOL-1];
+    for (int c = 0; c < NCOL; c++) v[c] = vm_col(c);
     vm_t0 = $realtime;
-    if (bs_n === 1'b0) begin
-      vm_end = VDDA;  // Q1 on: restore to VDDA
-      vm_tau_ns = tau_restore_ns;
-    end else begin
-      vm_end = 0.0;  // every path off: VM leaks to VSS
-      vm_tau_ns = tau_fall_ns;
-      for (int k = 1; k <= 3; k++)
-        if (dcl_n[k] === 1'b0) begin
-          vm_end = vm_lvl_v[k] + (VDDA - vdda_v);
-          vm_tau_ns = tau_fall_lvl_ns[k];
-        end
+    for (int c = 0; c < NCOL; c++) begin
+      vm_v0[c] = v[c];
+      if (kill[c] === 1'b1) begin
+        vm_end[c] = 0.0;  // cut off: the slice's header rail is cut from VDDA, VM leaks to VSS
+        vm_tau_ns[c] = tau_fall_ns;
+      end else if (bs_n === 1'b0) begin
+        vm_end[c] = colvm[c][0] + (VDDA - vdda_v);  // Q1 on: restore to VDDA (a short: below)
+        vm_tau_ns[c] = tau_restore_ns;
+      end else begin
+        vm_end[c] = 0.0;  // every path off: VM leaks to VSS
+        vm_tau_ns[c] = tau_fall_ns;
+        for (int k = 1; k <= 3; k++)
+          if (dcl_n[k] === 1'b0) begin
+            vm_end[c] = colvm[c][k] + (VDDA - vdda_v);
+            vm_tau_ns[c] = tau_fall_lvl_ns[k];
+          end
+      end
     end
     ->vm_segment;
   endtask
 
-  always @(bs_n, dcl_n, VDDA) if (loaded) vm_new_segment();
+  always @(bs_n, dcl_n, kill, VDDA) if (loaded) vm_new_segment();
 
   // ---- the array -----------------------------------------------------------------------------
-  logic [15:0] mem[0:15];  // X: never written, or lost
+  logic [NCOL-1:0] mem[0:15];  // [word][physical column]; X: never written, or lost
 
-  // time at which VM falls through V in the present segment; -1 if it never does
-  function automatic real t_cross(input real v);
-    if (!(vm_end < v)) return -1.0;
-    if (vm_v0 <= v) return $realtime;  // already below
-    return vm_t0 + vm_tau_ns * $ln((vm_v0 - vm_end) / (v - vm_end));
+  // time at which column c's VM falls through V in the present segment; -1 if it never does
+  function automatic real t_cross(input int c, input real v);
+    if (!(vm_end[c] < v)) return -1.0;
+    if (vm_v0[c] <= v) return $realtime;  // already below
+    return vm_t0 + vm_tau_ns[c] * $ln((vm_v0[c] - vm_end[c]) / (v - vm_end[c]));
   endfunction
 
-  // earliest loss among the cells that hold a bit; -1 if none falls
+  // earliest loss among the cells that hold a bit (a stuck cell holds its bit); -1 if none falls
   function automatic real next_loss();
     real t, tmin = -1.0;
-    foreach (mem[w]) for (int b = 0; b < 16; b++) if (mem[w][b] !== 1'bx) begin
-      t = t_cross(vret[w][b]);
+    foreach (mem[w]) for (int c = 0; c < NCOL; c++) if (mem[w][c] !== 1'bx && !is_stuck[w][c]) begin
+      t = t_cross(c, vret[w][c]);
       if (t >= 0 && (tmin < 0 || t < tmin)) tmin = t;
     end
     return tmin;
@@ -230,9 +324,9 @@ module lirsam (
 
   task automatic lose_due();
     real t;
-    foreach (mem[w]) for (int b = 0; b < 16; b++) if (mem[w][b] !== 1'bx) begin
-      t = t_cross(vret[w][b]);
-      if (t >= 0 && t <= $realtime + 0.001) mem[w][b] = 1'bx;  // within the 1 ps time step
+    foreach (mem[w]) for (int c = 0; c < NCOL; c++) if (mem[w][c] !== 1'bx && !is_stuck[w][c]) begin
+      t = t_cross(c, vret[w][c]);
+      if (t >= 0 && t <= $realtime + 0.001) mem[w][c] = 1'bx;  // within the 1 ps time step
     end
   endtask
 
@@ -255,25 +349,59 @@ module lirsam (
   logic cs_d;  // ctrl's CS(k-1) flop
   bit   warned = 0;
 
-  function automatic bit restored(input string what);
-    if (VDDA - vm_now() <= VM_RESTORED_V) return 1;
+  bit noted[0:NCOL-1];  // a column whose restored level is low (a defect): said once
+
+  // column c's VM restored for an access? If not: an error if VM is still rising towards a
+  // restored level (an access too early), a note once if the column's own level is low (a defect)
+  function automatic bit restored(input int c, input string what);
+    if (VDDA - vm_col(c) <= VM_RESTORED_V) return 1;
+    if (VDDA - vm_end[c] > VM_RESTORED_V) begin
+      if (!noted[c]) $display("lirsam model: note: column %0d restores only to %.4f V, %.1f mV below VDDA: its bits read X",
+                              c, vm_end[c], (VDDA - vm_end[c]) * 1e3);
+      noted[c] = 1;
+      return 0;
+    end
     errors++;
-    $error("lirsam model: %s at %.3f ns with VM %.4f V, %.1f mV below VDDA (needs <= 30 mV)", what,
-           $realtime, vm_now(), (VDDA - vm_now()) * 1e3);
+    $error("lirsam model: %s at %.3f ns with VM of column %0d %.4f V, %.1f mV below VDDA (needs <= 30 mV)", what,
+           $realtime, c, vm_col(c), (VDDA - vm_col(c)) * 1e3);
     return 0;
+  endfunction
+
+  // a word's columns as the shift repair stores it: column i takes D[i-1] if sh[i], else D[i]
+  function automatic logic [NCOL-1:0] to_columns(input logic [15:0] d);
+    logic [NCOL-1:0] col;
+    col[0] = d[0];
+    for (int i = 1; i < 16; i++) col[i] = sh[i] ? d[i-1] : d[i];
+    col[16] = d[15];  // the spare's write driver takes DQ(15) only
+    return col;
+  endfunction
+
+  // and back: Q[j] is column j + 1 if sh[j + 1], else column j
+  function automatic logic [15:0] from_columns(input logic [NCOL-1:0] col);
+    logic [15:0] q;
+    for (int j = 0; j < 16; j++) q[j] = sh[j+1] ? col[j+1] : col[j];
+    return q;
   endfunction
 
   // one access, started at CLK's rise: the word line at t_clk_wl, SAE t_wl_sae later, Q t_sae_q later
   task automatic access(input logic we, input logic [3:0] a, input logic [15:0] d);
-    logic [15:0] word;
+    logic [NCOL-1:0] cols, word;
     #(t_clk_wl_ns);
     if (we) begin
-      mem[a] = restored("write") ? d : 16'bx;
+      cols = to_columns(d);
+      for (int c = 0; c < NCOL; c++) begin
+        if (kill[c] === 1'b1) continue;  // cut off: its write driver is off
+        if (is_stuck[a][c]) mem[a][c] = stuck_bit[a][c];
+        else mem[a][c] = (kill[c] === 1'b0 && restored(c, "write")) ? cols[c] : 1'bx;
+      end
     end else begin
       #(t_wl_sae_ns);
-      word = restored("read") ? mem[a] : 16'bx;
+      for (int c = 0; c < NCOL; c++)
+        if (kill[c] === 1'b1) word[c] = 1'bx;  // never selected: its sense amplifier reads a dead column
+        else if (is_stuck[a][c]) word[c] = stuck_bit[a][c];
+        else word[c] = restored(c, "read") ? mem[a][c] : 1'bx;
       #(t_sae_q_ns);
-      Q = word;
+      Q = from_columns(word);
     end
   endtask
 
@@ -287,9 +415,9 @@ module lirsam (
                  VDD, VDDA, vdd_v, vdda_v);
       end
       if ((CE & CS & cs_d & arm) === 1'b1) begin
-        if ((^{WE, A}) === 1'bx || (WE === 1'b1 && (^D) === 1'bx)) begin  // (Icarus 13's $isunknown misreads a concatenation)
+        if ((^{WE, A, REP_EN, REP_COL}) === 1'bx || (WE === 1'b1 && (^D) === 1'bx)) begin  // (Icarus 13's $isunknown misreads a concatenation)
           errors++;
-          $error("lirsam model: unknown WE, A or D in an access at %.3f ns", $realtime);
+          $error("lirsam model: unknown WE, A, REP_EN, REP_COL or D in an access at %.3f ns", $realtime);
         end
         fork
           access(WE, A, D);
@@ -305,13 +433,17 @@ module lirsam (
   // ---- time 0 --------------------------------------------------------------------------------
   initial begin
     Q = 16'h0000;
-    foreach (mem[w]) mem[w] = 16'bx;
+    foreach (mem[w]) mem[w] = {NCOL{1'bx}};
     read_params();
     read_vret();
-    vm_v0 = VDDA;  // power-up: VM at the supply
-    vm_end = VDDA;
+    read_die();
+    foreach (noted[c]) noted[c] = 0;
+    for (int c = 0; c < NCOL; c++) begin
+      vm_v0[c] = VDDA;  // power-up: VM at the supply
+      vm_end[c] = VDDA;
+      vm_tau_ns[c] = tau_restore_ns;
+    end
     vm_t0 = 0.0;
-    vm_tau_ns = tau_restore_ns;
     loaded = 1;
     #0 vm_new_segment();
   end

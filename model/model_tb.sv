@@ -17,7 +17,8 @@
 //   lost_bits   bits read wrong after the standby (only with +wait_ms)
 //   vm_stby_v   VM just before the wake edge (only with +wait_ms)
 //   model_errors  the model's own reports (writes or reads at an unrestored VM, unknown inputs)
-// Plusargs: +params=FILE (+vret=FILE) for the model; +vdd=V (default 1.2; VDDA = VDD).
+// Plusargs: +params=FILE (+vret=FILE, +die=FILE) for the model; +vdd=V (default 1.2; VDDA = VDD);
+// +rep=K (0..15): REP_EN high with REP_COL = K, column K replaced by the spare (default REP_EN low).
 
 `timescale 1ns / 1ps
 
@@ -31,6 +32,9 @@ module model_tb;
   logic [1:0] lvl = 2'd2;
   logic [3:0] a = 4'd0;
   logic [15:0] d = 16'd0;
+  logic rep_en = 1'b0;
+  logic [3:0] rep_col = 4'd0;
+  int rep = -1;
   wire [15:0] q;
   wire rdy;
 
@@ -45,6 +49,8 @@ module model_tb;
       .WE   (we),
       .A    (a),
       .D    (d),
+      .REP_EN(rep_en),
+      .REP_COL(rep_col),
       .Q    (q),
       .RDY  (rdy)
   );
@@ -93,6 +99,11 @@ module model_tb;
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("wait_ms=%f", wait_ms));
     void'($value$plusargs("lvl=%d", level));
+    if ($value$plusargs("rep=%d", rep)) begin
+      if (rep < 0 || rep > 15) $fatal(1, "model_tb: +rep=%0d: a column 0..15", rep);
+      rep_en = 1'b1;
+      rep_col = rep[3:0];
+    end
     lvl = level[1:0];
     #(T_FIRST - TCK / 2);
     // reset (WE high, CS low), reset with CS high, refused write, two idle cycles
@@ -102,7 +113,7 @@ module model_tb;
     cycle(1, 1, 1, 1, 0, 16'h1234);
     cycle(1, 1, 0, 0, 0, 16'h0);
     cycle(1, 1, 0, 0, 0, 16'h0);
-    if (dut.mem[0] !== 16'bx || q !== q_before) begin
+    if (dut.mem[0] !== 17'bx || q !== q_before) begin
       errors++;
       $display("# the write request at the first edge after reset was carried out");
     end

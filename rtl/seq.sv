@@ -31,7 +31,11 @@ module seq (
     output logic [3:1] dcl_n,
     output logic       pch_en,
     output logic       arm,
-    output logic       rdy
+    output logic       rdy,
+    input  logic       rep_en,
+    input  logic [3:0] rep_col,
+    output logic [16:0] kill,
+    output logic [16:1] sh
 );
 
   // WAKE and ACTIVE drive the same outputs; WAKE is kept apart because it is the cycle in
@@ -105,6 +109,14 @@ module seq (
       arm    <= sel_d;
       rdy    <= cs;
     end
+  end
+
+  // Repair decode (static pins, static logic): with rep_en, column rep_col is cut off and bit j
+  // of a word sits in column j for j < rep_col, in column j + 1 for j >= rep_col; without it
+  // the spare, column 16, is cut off.
+  always_comb begin
+    for (int i = 0; i <= 16; i++) kill[i] = rep_en ? (i == int'(rep_col)) : (i == 16);
+    for (int i = 1; i <= 16; i++) sh[i] = rep_en && (i > int'(rep_col));
   end
 
 endmodule

@@ -13,6 +13,11 @@
 // A read of a lost cell must not give the written bit (the model reads it X or wrong); every
 // other Q bit must be the reference's, and RDY too: any X or Z fails, from the first instant of
 // reset on (the reset test). Prints "seq_model_tb: failures = N" after any failure messages.
+// Last, the repair pins: REP_EN low through all of the above (the spare cut off); then, set under
+// reset, REP_EN high with REP_COL 5: bit j of a word in column j for j < 5 and in column j + 1
+// for j >= 5 (the spare, column 16, holds bit 15; column 5 cut off), so a standby loses the cells
+// of the columns that now hold the bits (the reference maps each bit to its column by that rule,
+// and the spare's cells, which a 256-line +vret file leaves out, have the table's vret_v).
 // Inputs: +params=FILE (the model's table), +vret=FILE (256 lines "row col volts").
 
 `timescale 1ns / 1ps
@@ -29,6 +34,8 @@ module seq_model_tb;
   logic [1:0] lvl = 2'd0;
   logic [3:0] a = 4'd0;
   logic [15:0] d = 16'd0;
+  logic rep_en = 1'b0;
+  logic [3:0] rep_col = 4'd0;
   wire [15:0] q;
   wire rdy;
 
@@ -43,6 +50,8 @@ module seq_model_tb;
       .WE   (we),
       .A    (a),
       .D    (d),
+      .REP_EN(rep_en),
+      .REP_COL(rep_col),
       .Q    (q),
       .RDY  (rdy)
   );
@@ -56,7 +65,7 @@ module seq_model_tb;
   endtask
 
   // ---------------------------------------------------------------- the die: levels and cells
-  real vm_lvl[1:3];
+  real vm_lvl[1:3], vret_v = -1.0;
   real vret[0:15][0:15];
   string fname, pname, line;
   int fd, n, r, c;
@@ -73,10 +82,12 @@ module seq_model_tb;
       if (pname == "vm_l1_v") vm_lvl[1] = v;
       else if (pname == "vm_l2_v") vm_lvl[2] = v;
       else if (pname == "vm_l3_v") vm_lvl[3] = v;
+      else if (pname == "vret_v") vret_v = v;
     end
     $fclose(fd);
     for (int k = 1; k <= 3; k++)
       if (vm_lvl[k] < 0.0) $fatal(1, "seq_model_tb: %s has no vm_l%0d_v", fname, k);
+    if (vret_v < 0.0) $fatal(1, "seq_model_tb: %s has no vret_v", fname);
     for (int i = 0; i < 16; i++) for (int j = 0; j < 16; j++) vret[i][j] = -1.0;
     if (!$value$plusargs("vret=%s", fname)) $fatal(1, "seq_model_tb: no +vret=FILE");
     fd = $fopen(fname, "r");
@@ -126,11 +137,17 @@ module seq_model_tb;
     cs_prev = cs;
   endtask
 
+  // the retention voltage of the cell that holds bit J of word I: its column by the repair pins
+  function automatic real vret_of(input int i, input int j);
+    int c = (rep_en && j >= int'(rep_col)) ? j + 1 : j;
+    return (c == 16) ? vret_v : vret[i][c];
+  endfunction
+
   // the cells that a settled standby at LEVEL loses
   task automatic ref_standby(input int level);
     if (level == 0) return;
     for (int i = 0; i < 16; i++)
-      for (int j = 0; j < 16; j++) if (vret[i][j] > vm_lvl[level]) lost[i][j] = 1'b1;
+      for (int j = 0; j < 16; j++) if (vret_of(i, j) > vm_lvl[level]) lost[i][j] = 1'b1;
   endtask
 
   task automatic check();
@@ -263,6 +280,24 @@ module seq_model_tb;
     for (int i = 0; i < 8; i++) cycle(1'b1, i[0], 1'b1, 1'b0, 2'd0, i[3:0], 16'h0000);
     idle(1'b1, 2'd0);
     read_all();
+
+    // 7. Repair: REP_EN high, REP_COL 5, set under reset (static pins); the array written again
+    //    (column 5 is cut off, the spare holds bit 15), standby at L3 (the spare's cells, at
+    //    vret_v, lose every bit 15; the weak cell of column 12 is now bit 11 and lost; column 5's
+    //    is cut out) and at L2 (only column 12's weak cell lost).
+    phase = "reset into repair of column 5";
+    rep_en = 1'b1;
+    rep_col = 4'd5;
+    repeat (2) cycle(1'b0, 1'b1, 1'b0, 1'b0, 2'd0, 4'd0, 16'h0000);
+    idle(1'b1, 2'd0);
+    idle(1'b1, 2'd0);
+    idle(1'b1, 2'd0);
+    phase = "repaired: write and read";
+    write_all(1'b0);
+    read_all();
+    standby_wake(3, 1'b0);
+    write_all(1'b1);
+    standby_wake(2, 1'b1);
     idle(1'b1, 2'd0);
     #(TCHECK) check();
     #1;
