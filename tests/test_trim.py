@@ -44,3 +44,68 @@ def test_search_stops_at_first_pass_and_confirms_one_step_up():
 def test_every_case_file_reason_is_known():
     for case in CASES:
         assert case["reason"] in ("", *trim.REASONS)
+
+
+# ---- the repair (design review R22): tests/cases/trim_repair.toml ----------------------------
+REPAIR = tomllib.loads((Path(__file__).parent / "cases" / "trim_repair.toml").read_text())["die"]
+
+
+def columns(spec, rep):
+    """A case file's failing columns: a list, or "all" (every column of the die in use)."""
+    if spec == "all":
+        return set(range(trim.COLUMNS)) if rep is None else set(range(trim.SPARE + 1)) - {rep}
+    return set(spec)
+
+
+@pytest.mark.parametrize("case", REPAIR, ids=[c["name"] for c in REPAIR])
+def test_trim_repair_rule(case):
+    calls = []
+
+    def test_level(level, rep=None):
+        calls.append((level, rep))
+        key = f"L{level}"
+        if rep is None:
+            return columns(case["fail"][key], None)
+        if key in case.get("fail_rep", {}):
+            return columns(case["fail_rep"][key], rep)
+        return columns(case["fail"][key], rep) - {rep}
+
+    result = trim.trim(test_level, screen=case["screen"])
+    assert [t.label() for t in result.log] == case["tried"]
+    assert calls == [(t.level, t.rep) for t in result.log]
+    assert (result.kept or 0) == case["kept"]
+    assert result.reason == case["reason"]
+    assert (-1 if result.repaired is None else result.repaired) == case["repaired"]
+    assert case["reason"] in ("", *trim.REASONS)
+
+
+def test_next_action_repairs_a_one_column_failure_and_restarts():
+    # pure: an L3 failure in column 5 alone, repair unused -> the screen again with column 5 replaced
+    log = [trim.Trial(0, True, trim.SCREEN), trim.Trial(3, False, trim.SEARCH, frozenset({5}))]
+    assert trim.next_action(log, screen=True) == trim.Action("test", 0, trim.SCREEN, rep=5)
+    log.append(trim.Trial(0, True, trim.SCREEN, rep=5))
+    assert trim.next_action(log, screen=True) == trim.Action("test", 3, trim.SEARCH, rep=5)
+    # once used, a one-column failure is a failing level
+    log.append(trim.Trial(3, False, trim.SEARCH, frozenset({8}), rep=5))
+    assert trim.next_action(log, screen=True) == trim.Action("test", 2, trim.SEARCH, rep=5)
+
+
+def test_next_action_never_repairs_a_failure_without_its_columns():
+    # a bool level test (places unknown) or a failure in the spare's place before a repair
+    assert trim.next_action([trim.Trial(3, False, trim.SEARCH)]) == trim.Action("test", 2, trim.SEARCH)
+    spare = trim.Trial(3, False, trim.SEARCH, frozenset({trim.SPARE}))
+    assert trim.next_action([spare]) == trim.Action("test", 2, trim.SEARCH)
+    rdy = trim.Trial(0, False, trim.SCREEN, frozenset({trim.NO_COLUMN}))
+    assert trim.next_action([rdy], screen=True) == trim.Action("reject", reason=trim.L0_COLUMNS)
+
+
+def test_a_bool_level_test_is_the_old_trim():
+    # the die benches' test_level(level) -> bool is called with the level alone, never repaired
+    calls = []
+
+    def test_level(level):
+        calls.append(level)
+        return level == 1
+
+    res = trim.trim(test_level)
+    assert calls == [3, 2, 1] and res.reason == trim.ONLY_L1 and res.repaired is None
