@@ -1,7 +1,8 @@
 """Lirsam's production trim as a tester program over the macro's pins, and its two executors.
 
-The program (architecture, "Trim"; the decision from lirsam.trim): for each level test the
-trim asks for (L3, L2, L1 in search order, deepest first; then the kept level's confirmation),
+The program (architecture, "Trim" and "Trim with repair"; the decision from lirsam.trim): for
+each level test the trim asks for (the level-0 screen, then L3, L2, L1 in search order, deepest
+first; then the kept level's confirmation; after a repair the same again from the screen),
 
   reset (RST_N low, CS low), release with CS high (three edges: the sequencer's two-flop reset
   release, then the wake edge), then for the checkerboard and then its inverse:
@@ -9,17 +10,24 @@ trim asks for (L3, L2, L1 in search order, deepest first; then the kept level's 
     standby wait; CS high (the wake edge, nothing requested); read the 16 words, each compared
     with what was written; RDY compared at every edge (RDY = CS of the edge before).
 
-The test passes if every compare holds. The kept level is the lowest pass plus one step, confirmed
-by one more level test at it; the die is rejected if no level passes, if only L1 passes, or if
-the kept level fails its confirmation (lirsam.trim.next_action).
+The test passes if every compare holds; a failing test reports the columns of its failing Q bits
+(through the repair's shift: with column k replaced, bit j lies in column j + 1 for j >= k) and
+RDY's failures as lying in no column. The kept level is the lowest pass plus one step, confirmed
+by one more level test at it; a failure in one column with the repair unused sets REP_EN = 1 and
+REP_COL = that column on every cycle of the tests that follow (static pins) and restarts the
+search; the die is rejected if no level passes, if only L1 passes, if the kept level fails its
+confirmation, or if level 0 fails in two or more columns or after the repair
+(lirsam.trim.next_action, with the screen). The result names the replaced column.
 
 The program is a list of pin operations: Cycle (the inputs of one clock cycle, changed at CLK's
 fall, and the Q and RDY expected just before the next rise), Wait (CLK held low) and Test (a
 level test starts). Two executors run it:
 
 - on the model (model/lirsam.sv, Icarus; benches/tester/tester_tb.sv plays the operations), with
-  the real standby wait, at the production trim's 1.08 V; each die is its 256 cells' retention
-  voltages (+vret file), drawn from a normal fit of the cells' retention voltage (`vret_fit`);
+  the real standby wait, at the production trim's 1.08 V; each die is its 272 cells' retention
+  voltages (+vret file, the spare's 16 included), drawn from a normal fit of the cells' retention
+  voltage (`vret_fit`), and optionally a die description of defects (+die file: a column's own VM
+  levels, stuck cells; tests/cases/model/);
 - on the transistors (command bench `tester`, one die at its corner, through signoff): the
   whole macro, each standby started from its settled DC state (lirsam.macro.standby_dc, holding
   what the program's writes leave in the array) with a short unclocked wait (design review R17),
@@ -32,8 +40,8 @@ R16); the tester waits 20 ms, half as much again (L3's settling at -20 C is not 
 Commands:
   python3 -m lirsam.tester model --params TABLE [--dies 200] [--seed N] [--fit FILE]
       the trim on the model for many dies (make tester-model)
-  python3 -m lirsam.tester die --params TABLE --vret FILE
-      the trim on the model for one die's retention voltages
+  python3 -m lirsam.tester die --params TABLE [--vret FILE] [--die FILE]
+      the trim on the model for one die's retention voltages and defects
   signoff sim signoff/lirsam.toml tester --corner fs
       the transistors (command bench `tester`): the retention voltage of the die's 256 cells (DC
       runs), then the trim; LIRSAM_TESTER_PART=vret runs the first alone (make tester-vret: 4
@@ -87,6 +95,8 @@ class Cycle:
     q: int | None = None
     rdy: int | None = None
     note: str = ""
+    rep_en: int = 0
+    rep_col: int = 0
 
 
 @dataclass(frozen=True)
@@ -114,22 +124,30 @@ def checkerboard(inverse: bool = False) -> list[int]:
     return words
 
 
-def level_test(level: int, purpose: str, wait_s: float = WAIT_S) -> list[Op]:
-    """The pin operations of one level test at LEVEL (1..3)."""
-    if level not in (1, 2, 3):
-        raise ValueError(f"a level test is at L1, L2 or L3, not {level!r}")
-    ops: list[Op] = [Test(f"L{level}_{purpose}")]
-    ops += [Cycle(rst_n=0, cs=0, lvl=level, rdy=0, note="reset")] * 2
+def test_name(level: int, purpose: str, rep: int | None = None) -> str:
+    return f"L{level}_{purpose}" + ("" if rep is None else f"_rep{rep}")
+
+
+def level_test(level: int, purpose: str, wait_s: float = WAIT_S, rep: int | None = None) -> list[Op]:
+    """The pin operations of one level test at LEVEL (0..3; 0 the screen, VM held at VDDA), with
+    column REP replaced by the spare (REP_EN, REP_COL on every cycle), or the repair unused."""
+    if level not in (0, 1, 2, 3):
+        raise ValueError(f"a level test is at L0, L1, L2 or L3, not {level!r}")
+    if rep is not None and not 0 <= rep < trim.COLUMNS:
+        raise ValueError(f"REP_COL is a column 0..15, not {rep!r}")
+    pins = {"lvl": level, "rep_en": int(rep is not None), "rep_col": rep or 0}
+    ops: list[Op] = [Test(test_name(level, purpose, rep))]
+    ops += [Cycle(rst_n=0, cs=0, rdy=0, note="reset", **pins)] * 2
     # the sequencer leaves reset on the second edge with RST_N high; the third wakes (RDY 1)
-    ops += [Cycle(cs=1, lvl=level, rdy=0, note="release"), Cycle(cs=1, lvl=level, rdy=0, note="release"),
-            Cycle(cs=1, lvl=level, rdy=1, note="wake after reset")]
+    ops += [Cycle(cs=1, rdy=0, note="release", **pins), Cycle(cs=1, rdy=0, note="release", **pins),
+            Cycle(cs=1, rdy=1, note="wake after reset", **pins)]
     for tag, words in (("cb", checkerboard()), ("inv", checkerboard(True))):
-        ops += [Cycle(ce=1, we=1, lvl=level, a=w, d=words[w], rdy=1, note=f"write {tag} {w}")
+        ops += [Cycle(ce=1, we=1, a=w, d=words[w], rdy=1, note=f"write {tag} {w}", **pins)
                 for w in range(WORDS)]
-        ops.append(Cycle(cs=0, lvl=level, rdy=0, note=f"standby entry at L{level}"))
+        ops.append(Cycle(cs=0, rdy=0, note=f"standby entry at L{level}", **pins))
         ops.append(Wait(wait_s, note=f"standby at L{level}"))
-        ops.append(Cycle(cs=1, lvl=level, rdy=1, note="wake"))
-        ops += [Cycle(ce=1, lvl=level, a=w, q=words[w], rdy=1, note=f"read {tag} {w}")
+        ops.append(Cycle(cs=1, rdy=1, note="wake", **pins))
+        ops += [Cycle(ce=1, a=w, q=words[w], rdy=1, note=f"read {tag} {w}", **pins)
                 for w in range(WORDS)]
     return ops
 
@@ -145,7 +163,8 @@ def program_text(ops: list[Op]) -> str:
         else:
             q = "-" if op.q is None else f"{op.q:04x}"
             r = "-" if op.rdy is None else str(op.rdy)
-            lines.append(f"C {op.rst_n} {op.cs} {op.ce} {op.we} {op.lvl} {op.a:x} {op.d:04x} {q} {r}")
+            lines.append(f"C {op.rst_n} {op.cs} {op.ce} {op.we} {op.lvl} {op.a:x} {op.d:04x} {q} {r} "
+                         f"{op.rep_en} {op.rep_col:x}")
     return "\n".join(lines) + "\n"
 
 
@@ -160,13 +179,27 @@ class TestResult:
     checks: int
     fails: int
     messages: list[str]
+    qbits: int = 0            # the Q bits that failed a compare at least once
+    other: int = 0            # failed compares in no column (RDY, VM's drift on the transistors)
+    rep: int | None = None    # the column replaced by the spare while the test ran
 
     @property
     def passed(self) -> bool:
         return self.checks > 0 and self.fails == 0
 
+    def columns(self) -> frozenset[int]:
+        """The physical columns of the failing bits (trim.NO_COLUMN for failures in none, or a test
+        that compared nothing): Q bit j is column j, or j + 1 for j >= REP_COL with the repair."""
+        if self.passed:
+            return frozenset()
+        cols = {j + 1 if self.rep is not None and j >= self.rep else j
+                for j in range(BITS) if self.qbits >> j & 1}
+        if self.other or self.checks == 0 or not cols:
+            cols.add(trim.NO_COLUMN)
+        return frozenset(cols)
 
-_TEST = re.compile(r"^TEST (\S+) checks = (\d+) fails = (\d+)$")
+
+_TEST = re.compile(r"^TEST (\S+) checks = (\d+) fails = (\d+) qbits = ([0-9a-fA-FxXzZ]+) other = (\d+)$")
 _TOTAL = re.compile(r"^tester: checks = (\d+) fails = (\d+)$")
 _MODEL_ERROR = re.compile(r"\b(error|fatal)\b", re.I)
 
@@ -209,13 +242,15 @@ class ModelExecutor:
             raise TesterError("iverilog failed on the tester's driver and the model:\n"
                               + proc.stdout + proc.stderr)
 
-    def run(self, ops: list[Op], vret: Path | None, name: str) -> list[TestResult]:
+    def run(self, ops: list[Op], vret: Path | None, name: str, die: Path | None = None) -> list[TestResult]:
         prog = self.build / f"{name}.prog"
         prog.write_text(program_text(ops))
         cmd = ["vvp", "-n", str(self.vvp), f"+prog={prog}", f"+params={self.params}",
                f"+vdd={self.vdd:g}"]
         if vret is not None:
             cmd.append(f"+vret={Path(vret).resolve()}")
+        if die is not None:
+            cmd.append(f"+die={Path(die).resolve()}")
         proc = subprocess.run(cmd, capture_output=True, text=True, cwd=self.build)
         out = proc.stdout + proc.stderr
         (self.build / f"{name}.log").write_text(out)
@@ -229,15 +264,33 @@ class ModelExecutor:
         if len(total) != 1:
             raise TesterError(f"no summary line from the tester's driver on {prog}:\n{out[-2000:]}")
         results, fails = [], [line for line in out.splitlines() if line.startswith("FAIL")]
+        reps = {op.name: rep for op, rep in _test_reps(ops)}
         for m in map(_TEST.match, out.splitlines()):
             if m:
+                try:
+                    qbits = int(m.group(4), 16)
+                except ValueError:
+                    raise TesterError(f"{prog}: the driver's failing-bit mask {m.group(4)!r} is not hex") from None
                 results.append(TestResult(m.group(1), int(m.group(2)), int(m.group(3)),
-                                          [f for f in fails if f.split()[1] == m.group(1)]))
+                                          [f for f in fails if f.split()[1] == m.group(1)],
+                                          qbits, int(m.group(5)), reps.get(m.group(1))))
         want = [op.name for op in ops if isinstance(op, Test)]
         if [r.name for r in results] != want:
             raise TesterError(f"{prog}: the driver reported tests {[r.name for r in results]}, "
                               f"the program has {want}")
         return results
+
+
+def _test_reps(ops: list[Op]):
+    """(each Test of OPS, the repair its cycles set: the column, or None)."""
+    out, cur = [], None
+    for op in ops:
+        if isinstance(op, Test):
+            cur = [op, None]
+            out.append(cur)
+        elif isinstance(op, Cycle) and cur is not None and op.rep_en:
+            cur[1] = op.rep_col
+    return [tuple(x) for x in out]
 
 
 @dataclass
@@ -246,18 +299,21 @@ class DieTrim:
     tests: list[TestResult]
 
 
-def trim_die(test_level_ops, runner) -> DieTrim:
-    """The trim of one die: lirsam.trim.next_action decides, RUNNER(ops, name) plays one level
-    test and returns its TestResult."""
+def trim_die(test_level_ops, runner, screen: bool = True) -> DieTrim:
+    """The trim of one die: lirsam.trim.next_action decides (with the level-0 screen unless
+    SCREEN is false), TEST_LEVEL_OPS(level, purpose, rep) gives a level test's operations,
+    RUNNER(ops, name) plays them and returns its TestResult; a repair sets the pins of the
+    tests after it."""
     log: list[trim.Trial] = []
     tests: list[TestResult] = []
     while True:
-        action = trim.next_action(log)
+        action = trim.next_action(log, screen)
         if action.kind == "test":
-            ops = test_level_ops(action.level, action.purpose)
-            res = runner(ops, f"L{action.level}_{action.purpose}")
+            ops = test_level_ops(action.level, action.purpose, action.rep)
+            res = runner(ops, test_name(action.level, action.purpose, action.rep))
+            res.rep = action.rep
             tests.append(res)
-            log.append(trim.Trial(action.level, res.passed, action.purpose))
+            log.append(trim.as_trial(action.level, action.purpose, action.rep, res.columns()))
         elif action.kind == "keep":
             return DieTrim(trim.TrimResult(action.level, "", tuple(log)), tests)
         else:
@@ -265,23 +321,32 @@ def trim_die(test_level_ops, runner) -> DieTrim:
 
 
 def trim_on_model(executor: ModelExecutor, vret: Path | None, name: str,
-                  wait_s: float = WAIT_S) -> DieTrim:
+                  wait_s: float = WAIT_S, die: Path | None = None) -> DieTrim:
     def runner(ops, test):
-        [res] = executor.run(ops, vret, f"{name}_{test}")
+        [res] = executor.run(ops, vret, f"{name}_{test}", die)
         return res
-    return trim_die(lambda level, purpose: level_test(level, purpose, wait_s), runner)
+    return trim_die(lambda level, purpose, rep: level_test(level, purpose, wait_s, rep), runner)
 
 
 # ------------------------------------------------------------------------------ the dies
+SPARE = trim.SPARE
+NCOL = SPARE + 1                # physical columns: 16 and the spare
+
+
 def write_vret(path: Path, volts: np.ndarray) -> None:
-    """A die's retention voltages as the model reads them: 256 lines 'row col volts'."""
-    volts = np.asarray(volts, float).reshape(WORDS, BITS)
+    """A die's retention voltages as the model reads them, 'row col volts' a line: 256 lines
+    (columns 0..15) or 272 (the spare, column 16, too), by the array's shape."""
+    volts = np.asarray(volts, float)
+    volts = volts.reshape(WORDS, volts.size // WORDS)
+    if volts.shape[1] not in (BITS, NCOL):
+        raise TesterError(f"a die has 16 or 17 columns, not {volts.shape[1]}")
     Path(path).write_text("".join(f"{r} {c} {volts[r, c]:.5f}\n"
-                                  for r in range(WORDS) for c in range(BITS)))
+                                  for r in range(WORDS) for c in range(volts.shape[1])))
 
 
 def read_vret(path: Path) -> np.ndarray:
-    out = np.full((WORDS, BITS), np.nan)
+    """A retention file as a (16, 16) array, or (16, 17) if it gives the spare's cells too."""
+    out = np.full((WORDS, NCOL), np.nan)
     for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -290,6 +355,11 @@ def read_vret(path: Path) -> np.ndarray:
             out[int(r), int(c)] = float(v)
         except ValueError:
             raise TesterError(f"{path} line {n}: not 'row col volts': {line!r}") from None
+    if not np.isnan(out[:, SPARE]).all():
+        if np.isnan(out).any():
+            raise TesterError(f"{path}: {int(np.isnan(out).sum())} of 272 cells have no voltage")
+        return out
+    out = out[:, :BITS]
     if np.isnan(out).any():
         raise TesterError(f"{path}: {int(np.isnan(out).sum())} of 256 cells have no voltage")
     return out
@@ -312,9 +382,13 @@ def read_fit(path: Path) -> VretFit:
 
 
 def draw_dies(fit: VretFit, dies: int, seed: int) -> np.ndarray:
-    """DIES dies of 256 retention voltages, independent normal draws (fixed seed)."""
+    """DIES dies of 272 retention voltages (16 x 17: the spare's column last), independent normal
+    draws (fixed seed). The 16 columns are drawn first, as before the spare, so a die's first 256
+    cells are those of the same seed without it; the spare's cells are the next draws."""
     rng = np.random.default_rng(seed)
-    return rng.normal(fit.mean_v, fit.sigma_v, size=(dies, WORDS, BITS))
+    main = rng.normal(fit.mean_v, fit.sigma_v, size=(dies, WORDS, BITS))
+    spare = rng.normal(fit.mean_v, fit.sigma_v, size=(dies, WORDS, 1))
+    return np.concatenate([main, spare], axis=2)
 
 
 def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float = WAIT_S) -> int:
@@ -322,7 +396,7 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
     table = read_params(params)
     levels = {k: table.get(f"vm_l{k}_v") for k in (1, 2, 3)}
     draws = draw_dies(fit, dies, seed)
-    kept, rejected, lines = Counter(), Counter(), []
+    kept, rejected, repaired, lines = Counter(), Counter(), Counter(), []
     diedir = BUILD / "dies"
     diedir.mkdir(parents=True, exist_ok=True)
     for i, volts in enumerate(draws):
@@ -333,6 +407,7 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
             kept[res.kept] += 1
         else:
             rejected[res.reason] += 1
+        repaired[res.accepted] += res.repaired is not None
         lines.append(f"# die {i:3d}: weakest cell {volts.max():.4f} V: {res.describe()}")
     print(f"# the trim on the model: {dies} dies, seed {seed}, retention voltages N({fit.mean_v:.4f} V, "
           f"{fit.sigma_v * 1e3:.2f} mV) a cell ({fit.source}); parameters {params}; "
@@ -347,6 +422,8 @@ def model_many(params: Path, fit: VretFit, dies: int, seed: int, wait_s: float =
     for reason in trim.REASONS:
         print(f"rejected_{reason} = {rejected[reason]}")
     print(f"rejected = {sum(rejected.values())}")
+    print(f"repaired_kept = {repaired[True]}")
+    print(f"repaired_rejected = {repaired[False]}")
     return 0
 
 
@@ -457,13 +534,14 @@ class TransistorExecutor:
         text, edges = macro.deck(env, cyc, PERIOD_NS * 1e-9, self.TCO, saves, phase_b_level=level,
                                  hold=(macro.B_HOLD, SHORT_WAIT_S), settled=standby.values)
         w = macro.run(env, text, f"{name}_wake")
-        checks, fails, msgs = 0, 0, []
+        checks, fails, msgs, qbits, other = 0, 0, [], 0, 0
         t_hand = macro.hand_over(edges, self.TCO)
         t0, t1 = t_hand + 0.5e-9, edges[macro.B_HOLD] - 0.5e-9
         drift = abs(macro.at(w, "v(xtop.vm)", t1) - macro.at(w, "v(xtop.vm)", t0))
         checks += 1
         if drift >= 5e-3:
             fails += 1
+            other += 1
             msgs.append(f"{name}: VM drifts {drift * 1e3:.2f} mV in the short wait: not settled")
         for k, op in enumerate(after, start=first):
             t = edges[k + 1] - 0.05e-9
@@ -473,6 +551,7 @@ class TransistorExecutor:
                 want = [(op.q >> c) & 1 for c in range(BITS)]
                 if got != want:
                     fails += 1
+                    qbits |= sum(1 << c for c in range(BITS) if got[c] != want[c])
                     msgs.append(f"{name}: {op.note}: Q = "
                                 + "".join("x" if b < 0 else str(b) for b in reversed(got))
                                 + f", expected {op.q:016b}")
@@ -482,13 +561,18 @@ class TransistorExecutor:
                 got_r = 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else -1
                 if got_r != op.rdy:
                     fails += 1
+                    other += 1
                     msgs.append(f"{name}: {op.note}: RDY at {v:.3f} V, expected {op.rdy}")
         info = (f"{name}: standby at L{level} settled from an unclamped DC solution: VM {standby.vm:.4f} V, "
                 f"{standby.lost} of 256 cells lost; drift {drift * 1e3:.3f} mV in {SHORT_WAIT_S * 1e9:g} ns")
-        return checks, fails, msgs, info
+        return checks, fails, msgs, info, qbits, other
 
     def run(self, ops: list[Op], name: str) -> TestResult:
         from . import macro
+        if any(isinstance(op, Cycle) and op.rep_en for op in ops):
+            # the whole-macro netlist that lirsam.macro writes has no REP pins and no spare yet
+            raise TesterError("a level test with the repair in use: the transistor decks have no "
+                              "REP_EN/REP_COL pins yet")
         segs = self.segments(ops)
         jobs = [lambda s=s, i=i: self._segment(s[0], s[1], s[2], f"{name}_{i}")
                 for i, s in enumerate(segs)]
@@ -499,7 +583,11 @@ class TransistorExecutor:
         for p in parts:
             print(f"# {p[3]}", flush=True)
         tests = [op.name for op in ops if isinstance(op, Test)]
-        return TestResult(tests[0] if tests else name, checks, fails, msgs)
+        qbits, other = 0, 0
+        for p in parts:
+            qbits |= p[4]
+            other += p[5]
+        return TestResult(tests[0] if tests else name, checks, fails, msgs, qbits, other)
 
 
 def transistors_main() -> int:
@@ -521,14 +609,14 @@ def transistors_main() -> int:
         if part in ("all", "trim"):
             env = macro.env_corner()
             ex = TransistorExecutor(env)
-            res = trim_die(lambda level, purpose: level_test(level, purpose), ex.run)
+            res = trim_die(lambda level, purpose, rep: level_test(level, purpose, rep=rep), ex.run)
             for t in res.tests:
                 print(f"# {t.name}: {t.checks} compares, {t.fails} failed")
                 for msg in t.messages[:20]:
                     print(f"#   {msg}")
             print(f"# trim on the transistors at {env['corner']}, {env['vdd']:g} V: {res.result.describe()}")
             for t, trial in zip(res.tests, res.result.log):
-                lines.append(f"l{trial.level}_{trial.purpose}_fails = {t.fails}")
+                lines.append(f"{test_name(trial.level, trial.purpose, trial.rep).lower()}_fails = {t.fails}")
             lines.append(f"kept_level = {res.result.kept or 0}")
             lines.append(f"rejected = {int(not res.result.accepted)}")
             lines.append(f"trim_tests = {len(res.result.log)}")
@@ -553,6 +641,7 @@ def main(argv=None) -> int:
     d = sub.add_parser("die", help="the trim on the model for one die")
     d.add_argument("--params", required=True, type=Path)
     d.add_argument("--vret", type=Path)
+    d.add_argument("--die", type=Path, help="a die description of defects (tests/cases/model/)")
     d.add_argument("--wait-ms", type=float, default=WAIT_S * 1e3)
     sub.add_parser("transistors", help="the transistors, under signoff (the bench `tester`)")
     args = ap.parse_args(argv)
@@ -562,7 +651,7 @@ def main(argv=None) -> int:
         if args.what == "die":
             if args.vret is not None:
                 read_vret(args.vret)
-            res = trim_on_model(ModelExecutor(args.params), args.vret, "die", args.wait_ms * 1e-3)
+            res = trim_on_model(ModelExecutor(args.params), args.vret, "die", args.wait_ms * 1e-3, args.die)
             for t in res.tests:
                 print(f"# {t.name}: {t.checks} compares, {t.fails} failed")
                 for msg in t.messages:
@@ -570,6 +659,7 @@ def main(argv=None) -> int:
             print(f"# {res.result.describe()}")
             print(f"kept_level = {res.result.kept or 0}")
             print(f"rejected = {int(not res.result.accepted)}")
+            print(f"repaired_col = {-1 if res.result.repaired is None else res.result.repaired}")
             return 0
         if args.what in (None, "transistors"):
             return transistors_main()

@@ -4,16 +4,20 @@
 // from the file given by +prog=FILE:
 //
 //   T name                         a test of the program starts (its checks are counted apart)
-//   C rst_n cs ce we lvl a d q r   one clock cycle: the inputs (a, d in hex) change at CLK's fall,
-//                                  CLK rises 2 ns later; just before the next rise (1.95 ns after
-//                                  CLK's fall) Q is compared with q (hex) and RDY with r; '-' for
-//                                  no compare
+//   C rst_n cs ce we lvl a d q r rep_en rep_col
+//                                  one clock cycle: the inputs (a, d, rep_col in hex) change at
+//                                  CLK's fall, CLK rises 2 ns later; just before the next rise
+//                                  (1.95 ns after CLK's fall) Q is compared with q (hex) and RDY
+//                                  with r; '-' for no compare. REP_EN and REP_COL are static pins:
+//                                  the program holds them through a test
 //   W ns                           CLK held low this long (a standby wait; inputs held)
 //
 // The clock is the tester's: 250 MHz, 50% duty, and stopped during a wait, as in the function
 // bench's wake run. Any X or Z on a compared output fails its compare. Prints one line a failed
-// compare ("FAIL ..."), one line a test ("TEST name checks = N fails = M"), and at the end
-// "tester: checks = N fails = M". The model reads +params and +vret itself.
+// compare ("FAIL ..."), one line a test ("TEST name checks = N fails = M qbits = H other = K":
+// qbits, hex, the Q bits that failed a compare at least once in the test; other, the failed
+// compares of RDY), and at the end "tester: checks = N fails = M". The model reads +params, +vret
+// and +die itself.
 // Supplies: +vdd=V (default 1.08, the production trim's), VDDA = VDD.
 
 `timescale 1ns / 1ps
@@ -29,6 +33,8 @@ module tester_tb;
   logic [1:0] lvl = 2'd0;
   logic [3:0] a = 4'd0;
   logic [15:0] d = 16'd0;
+  logic rep_en = 1'b0;
+  logic [3:0] rep_col = 4'd0;
   wire [15:0] q;
   wire rdy;
 
@@ -43,11 +49,14 @@ module tester_tb;
       .WE   (we),
       .A    (a),
       .D    (d),
+      .REP_EN(rep_en),
+      .REP_COL(rep_col),
       .Q    (q),
       .RDY  (rdy)
   );
 
-  int unsigned checks = 0, fails = 0, t_checks = 0, t_fails = 0, line_no = 0;
+  int unsigned checks = 0, fails = 0, t_checks = 0, t_fails = 0, t_other = 0, line_no = 0;
+  logic [15:0] t_qbits = 16'h0000;
   string test_name = "";
 
   task automatic compare(input int unsigned ln, input string qs, input string rs);
@@ -60,6 +69,7 @@ module tester_tb;
       if (q !== qe) begin
         fails++;
         t_fails++;
+        for (int b = 0; b < 16; b++) if (q[b] !== qe[b]) t_qbits[b] = 1'b1;
         if (fails <= MAXMSG)
         $display("FAIL %s line %0d at %.2f ns: Q = %h, expected %h", test_name, ln, $realtime, q, qe);
       end
@@ -71,6 +81,7 @@ module tester_tb;
       if (rdy !== re) begin
         fails++;
         t_fails++;
+        t_other++;
         if (fails <= MAXMSG)
         $display("FAIL %s line %0d at %.2f ns: RDY = %b, expected %b", test_name, ln, $realtime, rdy, re);
       end
@@ -78,16 +89,20 @@ module tester_tb;
   endtask
 
   task automatic end_test();
-    if (test_name != "") $display("TEST %s checks = %0d fails = %0d", test_name, t_checks, t_fails);
+    if (test_name != "")
+      $display("TEST %s checks = %0d fails = %0d qbits = %h other = %0d", test_name, t_checks, t_fails,
+               t_qbits, t_other);
     t_checks = 0;
     t_fails = 0;
+    t_other = 0;
+    t_qbits = 16'h0000;
   endtask
 
   // The compare of a cycle is made at the next op, 1.95 ns after CLK's fall (just before the
   // next rise): the inputs change at the fall, and neither Q nor RDY moves with them.
   string prog, op, s_q, s_r, p_q = "-", p_r = "-";
   int fd, n;
-  int unsigned v_rst, v_cs, v_ce, v_we, v_lvl, v_a, v_d, p_line = 0;
+  int unsigned v_rst, v_cs, v_ce, v_we, v_lvl, v_a, v_d, v_ren, v_rcol, p_line = 0;
   real wait_ns;
 
   task automatic flush();  // at CLK's fall: the pending compare, then back to the fall's time + 2 ns
@@ -114,9 +129,9 @@ module tester_tb;
         n = $fscanf(fd, "%s\n", test_name);
         if (n != 1) $fatal(1, "tester_tb: %s line %0d: a test without a name", prog, line_no);
       end else if (op == "C") begin
-        n = $fscanf(fd, "%d %d %d %d %d %h %h %s %s\n", v_rst, v_cs, v_ce, v_we, v_lvl, v_a, v_d,
-                    s_q, s_r);
-        if (n != 9) $fatal(1, "tester_tb: %s line %0d: a cycle needs 9 fields", prog, line_no);
+        n = $fscanf(fd, "%d %d %d %d %d %h %h %s %s %d %h\n", v_rst, v_cs, v_ce, v_we, v_lvl, v_a, v_d,
+                    s_q, s_r, v_ren, v_rcol);
+        if (n != 11) $fatal(1, "tester_tb: %s line %0d: a cycle needs 11 fields", prog, line_no);
         // at CLK's fall (CLK is low here): the inputs change
         rst_n = v_rst[0];
         cs = v_cs[0];
@@ -125,6 +140,8 @@ module tester_tb;
         lvl = v_lvl[1:0];
         a = v_a[3:0];
         d = v_d[15:0];
+        rep_en = v_ren[0];
+        rep_col = v_rcol[3:0];
         #(TCHECK) compare(p_line, p_q, p_r);  // the cycle before, just before this rise
         #(TCK / 2 - TCHECK) clk = 1'b1;
         #(TCK / 2) clk = 1'b0;
