@@ -48,29 +48,47 @@ def tried(result):
     return [f"L{t.level} {t.purpose}" for t in result.log]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since the repair: the production program opens every "
+                   "search with the level-0 screen, so the log starts 'L0 screen' (tests/test_tester_repair.py "
+                   "holds the same die under the new program)")
 def test_sound_die_kept_one_step_above_its_lowest_pass(executor):
     res = trimmed(executor, "die_sound")
     assert tried(res) == ["L3 search", "L2 confirm"]
     assert res.kept == 2
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since the repair: the planted die's failures lie in one "
+                   "column (its one weak cell), which the trim now repairs (design review R22); "
+                   "tests/test_tester_repair.py holds the same die under the new program and a two-column die "
+                   "for this rejection")
 def test_die_lowest_at_l2_kept_at_l1(executor):
     res = trimmed(executor, "die_l2_lowest")
     assert tried(res) == ["L3 search", "L2 search", "L1 confirm"]
     assert res.kept == 1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since the repair: the planted die's failures lie in one "
+                   "column (its one weak cell), which the trim now repairs (design review R22); "
+                   "tests/test_tester_repair.py holds the same die under the new program and a two-column die "
+                   "for this rejection")
 def test_die_failing_every_level_is_rejected(executor):
     res = trimmed(executor, "die_no_pass")
     assert not res.accepted and res.reason == trim.NO_PASS
     assert tried(res) == ["L3 search", "L2 search", "L1 search"]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since the repair: the planted die's failures lie in one "
+                   "column (its one weak cell), which the trim now repairs (design review R22); "
+                   "tests/test_tester_repair.py holds the same die under the new program and a two-column die "
+                   "for this rejection")
 def test_die_passing_only_l1_is_rejected(executor):
     res = trimmed(executor, "die_only_l1")
     assert not res.accepted and res.reason == trim.ONLY_L1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since the repair: the production program opens every "
+                   "search with the level-0 screen, so the log starts 'L0 screen' (tests/test_tester_repair.py "
+                   "holds the same die under the new program)")
 def test_die_failing_its_confirmation_is_rejected(tmp_path, table):
     # planted defect in a copy of the table: the two-diode path open, so VM at L2 sinks by the
     # array's leakage (0.10 V here) while L3 still holds the sound die
