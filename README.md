@@ -183,6 +183,14 @@ program runs on two executors:
   L3 fails (VM 0.239 V, 256 of 256 cells lost), L2 passes (VM 0.468 V), L1 confirmed (VM 0.786 V),
   kept L1; 25.9 CPU minutes, 15 minutes of wall; not in CI. No mismatch die: signoff draws mismatch
   for two samples or more only, and each would cost as much again.
+- With the spare column and its repair (design review R22; `lirsam/trim.py`, pins REP_EN and
+  REP_COL in the program; each search opens with a level-0 screen at VM = VDDA; one failing column
+  is replaced and the search restarts): `make tester-model TESTER_PARAMS=tests/cases/tester/params.txt`
+  (the hand table at fs, the spare's cells drawn too; commit 837399f on branch trim, 2026-12-26
+  04:23 UTC, 2 min 34 s): kept at L1 200, repaired 0, rejected 0. The repair's own cases run on
+  the model with die descriptions (tests/test_tester_repair.py): a 1 Mohm VM short in one column
+  (levels from the bench defect_vm at fs) repaired and kept at L1, a stuck cell repaired at level
+  0, defects in two columns or in the spare rejected, a sound die left unrepaired.
 - Its pytest cases run on the model in Icarus (seconds, in CI): a die that fails at every level, one
   that passes only at L1 and one that fails its confirmation are rejected (the last from a copy of the
   table with the two-diode path open, since retention voltages alone can't make a die pass L3 and fail

@@ -362,3 +362,25 @@ again (commit 581c964), which met no singular matrix in 50 dies; the runner keep
   fs with the bitlines at VDDA); the model bench treats that as no margin. `run()`'s end check failed
   a sweep whose last point fell one step short of a VM that is not a multiple of the step: it now
   allows two steps.
+
+## Trim with repair on the model (design review R22)
+- Figures: `signoff sim signoff/lirsam.toml defect_vm --corner fs` (benches/defect_vm.sp, one
+  column's schematic with its header slice, KILL not yet in hdr, i.e. tied low), commit d7bd67b,
+  2026-12-26 04:22 UTC, 3 s: VM after the 20 ms wait at L0 / L1 / L2 / L3 is 1.0304 / 0.3810 /
+  0.0429 / 0.0009 V with a 100 kohm short, 1.0750 / 0.5730 / 0.1549 / 0.0085 V with 1 Mohm,
+  1.0795 / 0.6811 / 0.2962 / 0.0586 V with 10 Mohm, and 1.0800 / 0.7871 / 0.4702 / 0.2397 V for
+  the sound column (the tester's table: 0.7865 / 0.4733 / 0.2370). With the retention voltage at
+  fs (0.2766 V) a 1 Mohm column fails L2 alone, R22's case.
+- A 100 kohm short holds its column 50 mV under VDDA even with Q1 on, past the 30 mV that an
+  access needs: the model first counted every read of such a column as an access before VM had
+  restored (an error, which stops the tester's executor). Cause: the model could not tell a
+  column still restoring from one whose own restored level is low. Fix: an error only while VM is
+  still rising to a restored level; a column whose level is low is noted once and reads X, a
+  failing bit in its column as a tester sees it.
+- The tester's planted dies (one weak cell each) were rejected before the repair (no pass, only L1)
+  and are repaired now, their one weak cell being one failing column: the old cases stay as listed
+  misses (xfail in tests/test_tester.py), and copies with a second weak cell in another column
+  hold the rejections (tests/test_tester_repair.py).
+- With a 256-line retention file the spare's cells take the table's vret_v (0.2766 V at fs),
+  above L3's VM (0.237 V): after a repair the spare fails L3 and the die is kept at L1, as a
+  nominal spare would be at fs. The tester's Monte Carlo dies draw the spare's cells too.
