@@ -530,14 +530,15 @@ class TransistorExecutor:
         cyc += [macro.Cycle(rst_n=op.rst_n, cs=op.cs, ce=op.ce, we=op.we, a=op.a, d=op.d, lvl=op.lvl,
                             note=op.note) for op in after]
         cyc.append(macro.Cycle(cs=1, ce=0, lvl=level, note="idle"))
-        saves = ["v(clk)", "v(xtop.vm)", "v(rdy)"] + [f"v(q{i})" for i in range(BITS)]
+        saves = ["v(clk)", "v(rdy)"] + macro.vm_saves(env) + [f"v(q{i})" for i in range(BITS)]
         text, edges = macro.deck(env, cyc, PERIOD_NS * 1e-9, self.TCO, saves, phase_b_level=level,
                                  hold=(macro.B_HOLD, SHORT_WAIT_S), settled=standby.values)
         w = macro.run(env, text, f"{name}_wake")
         checks, fails, msgs, qbits, other = 0, 0, [], 0, 0
         t_hand = macro.hand_over(edges, self.TCO)
         t0, t1 = t_hand + 0.5e-9, edges[macro.B_HOLD] - 0.5e-9
-        drift = abs(macro.at(w, "v(xtop.vm)", t1) - macro.at(w, "v(xtop.vm)", t0))
+        # every live column's VM (R25): the largest drift
+        drift = max(abs(macro.at(w, f"v({v})", t1) - macro.at(w, f"v({v})", t0)) for v in macro.vm_nodes(env))
         checks += 1
         if drift >= 5e-3:
             fails += 1
@@ -569,10 +570,11 @@ class TransistorExecutor:
 
     def run(self, ops: list[Op], name: str) -> TestResult:
         from . import macro
-        if any(isinstance(op, Cycle) and op.rep_en for op in ops):
-            # the whole-macro netlist that lirsam.macro writes has no REP pins and no spare yet
-            raise TesterError("a level test with the repair in use: the transistor decks have no "
-                              "REP_EN/REP_COL pins yet")
+        # the repair pins are static: one setting a test, which the decks take as env["rep"]
+        reps = {op.rep_col if op.rep_en else None for op in ops if isinstance(op, Cycle)}
+        if len(reps) > 1:
+            raise TesterError(f"a level test that changes the repair pins inside it: {sorted(reps, key=str)}")
+        self.env = dict(self.env, rep=reps.pop() if reps else None)
         segs = self.segments(ops)
         jobs = [lambda s=s, i=i: self._segment(s[0], s[1], s[2], f"{name}_{i}")
                 for i, s in enumerate(segs)]
