@@ -4,28 +4,34 @@
 // (pin 0 is the most significant bit of the first port), and Verilator's vlnggen may
 // reorder ports; one input vector and one output vector keep the pin order fixed here:
 //
-//   d_cosim inputs  [0..4] = din[4:0]  = {lvl[1], lvl[0], cs, rst_n, clk}
-//   d_cosim outputs [0..6] = dout[6:0] = {rdy, arm, pch_en, dcl_n[3], dcl_n[2], dcl_n[1], bs_n}
+//   d_cosim inputs  [0..9]  = din[9:0]   = {rep_col[3], rep_col[2], rep_col[1], rep_col[0],
+//                                           rep_en, lvl[1], lvl[0], cs, rst_n, clk}
+//   d_cosim outputs [0..39] = dout[39:0] = {sh[16], ..., sh[1], kill[16], ..., kill[0],
+//                                           rdy, arm, pch_en, dcl_n[3], dcl_n[2], dcl_n[1], bs_n}
 //
 // The time unit sets ivlng's tick: 1 ps keeps SPICE's input edge times exact enough.
 
 `timescale 1ps / 1ps
 
 module seq_cosim (
-    input  wire [4:0] din,
-    output wire [6:0] dout
+    input  wire [ 9:0] din,
+    output wire [39:0] dout
 );
 
   seq u_seq (
-      .clk   (din[0]),
-      .rst_n (din[1]),
-      .cs    (din[2]),
-      .lvl   (din[4:3]),
-      .bs_n  (dout[0]),
-      .dcl_n (dout[3:1]),
-      .pch_en(dout[4]),
-      .arm   (dout[5]),
-      .rdy   (dout[6])
+      .clk    (din[0]),
+      .rst_n  (din[1]),
+      .cs     (din[2]),
+      .lvl    (din[4:3]),
+      .rep_en (din[5]),
+      .rep_col(din[9:6]),
+      .bs_n   (dout[0]),
+      .dcl_n  (dout[3:1]),
+      .pch_en (dout[4]),
+      .arm    (dout[5]),
+      .rdy    (dout[6]),
+      .kill   (dout[23:7]),
+      .sh     (dout[39:24])
   );
 
 endmodule
