@@ -23,8 +23,8 @@ Ain [REP_COL3 REP_COL2 REP_COL1 REP_COL0 REP_EN LVL1 LVL0 CS RST_N CLK]
 + [d_rep_col3 d_rep_col2 d_rep_col1 d_rep_col0 d_rep_en d_lvl1 d_lvl0 d_cs d_rst_n d_clk] seq_adc
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * pin order is the wrapper's (benches/cosim/seq_cosim.sv): din = {rep_col[3:0], rep_en, lvl[1],
-* lvl[0], cs, rst_n, clk}, dout = {sh[16:1], kill[16:0], rdy, arm, pch_en, dcl_n[3], dcl_n[2],
-* dcl_n[1], bs_n}. KILL and SH are gates on the static REP pins (rtl/seq.sv): they move seq_tco
+* lvl[0], cs, rst_n, clk}; outputs dsh = sh[16:1], then dout = {kill[16:0], rdy, arm, pch_en,
+* dcl_n[3], dcl_n[2], dcl_n[1], bs_n} (two vectors: ivlng carries at most 32 bits a port). KILL and SH are gates on the static REP pins (rtl/seq.sv): they move seq_tco
 * after a REP pin crosses VDD/2, not after CLK, and are held through reset.
 Aseq [d_rep_col3 d_rep_col2 d_rep_col1 d_rep_col0 d_rep_en d_lvl1 d_lvl0 d_cs d_rst_n d_clk]
 + [d_sh16 d_sh15 d_sh14 d_sh13 d_sh12 d_sh11 d_sh10 d_sh9 d_sh8
