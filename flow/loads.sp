@@ -4,6 +4,9 @@
 * PDK=ihp-sg13g2 and ROOT set to the project's root:  ngspice -b flow/loads.sp
 * Each input steps 0 -> 1.2 V and back in 50 ps; C = charge drawn / 1.2 V, rise and fall alike.
 * Working tree of 2026-12-25 16:35 UTC: BS_N_I 7.27, DCL_N1_I 1.35, ARM 3.69, PCH_EN 3.75, CLK 3.75 fF.
+* KILLi and SHi (the repair decode, one column each) are estimates until the column's periphery
+* is drawn: the gates below stand for what cells/hdr.sp and the periphery's data choices will
+* put there.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include $ROOT/cells/hdrdrv.sp
 .include $ROOT/cells/ctrl.sp
@@ -14,6 +17,8 @@ VD1  d1i  0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
 VARM armi 0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
 VPCH pchi 0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
 VCK  cki  0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
+VKL  kli  0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
+VSH  shi  0 PWL(0 0 1n 0 1.05n 1.2 3n 1.2 3.05n 0)
 * the header drivers with their loads (16 Q1 gates and wire on BS_N, 16 path switches on DCL_Nk)
 XHD bsi d1i 0 0 bs_n dcl1 dcl2 dcl3 vdda 0 hdrdrv
 CBS bs_n 0 200f
@@ -26,11 +31,24 @@ XCK1 cki ckn vdd 0 ctrl_inv
 CG2 g2 0 5f
 CPC pcx 0 5f
 CCK ckn 0 10f
+* KILLi: the header slice's cut-off PMOS, about 5 um at L 0.13 for a low on-resistance (source
+* and drain on VDDA: the on switch, its channel formed), and three small gates in the column's
+* periphery (precharge and write driver off, and one spare), each a near-minimum inverter
+XKP vdda kli vdda vdda sg13_lv_pmos w=5u l=0.13u ad=1.2p as=1.2p pd=10.48u ps=10.48u
+XK1 kli k1 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+XK2 kli k2 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+XK3 kli k3 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+* SHi: the select of the column's two 2:1 data choices (write data, output latch), about four
+* small gates
+XS1 shi s1 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+XS2 shi s2 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+XS3 shi s3 vdd 0 ctrl_inv wn=0.3u wp=0.45u
+XS4 shi s4 vdd 0 ctrl_inv wn=0.3u wp=0.45u
 .option klu
 .control
 set num_threads=1
 tran 1p 5n
-foreach src VBS VD1 VARM VPCH VCK
+foreach src VBS VD1 VARM VPCH VCK VKL VSH
   meas tran qr integ i($src) from=0.9n to=2.9n
   meas tran qf integ i($src) from=2.9n to=4.9n
   let crise = -qr / 1.2 * 1e15

@@ -4,7 +4,9 @@
 # down for the fast one, as sign-off takes IHP's RC corners (about 11% from nominal).
 # Prints: setup_slack_ns and hold_slack_ns, the worst over both corners (recovery and removal of
 # the reset included), clk_to_out_ns (the latest CLK-to-output arrival at the slow corner, late
-# derate included); as comments, the cell count, die size and Liberty limit violations.
+# derate included); rep_to_out_ns, the latest REP_EN/REP_COL-to-KILL/SH delay at the slow corner
+# (the repair decode's gates, bounded by one period in the SDC); as comments, the cell count, die
+# size and Liberty limit violations.
 set res $::env(SEQ_RESULTS)
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set sta_recovery_removal_checks_enabled 1
@@ -39,10 +41,13 @@ foreach corner {slow fast} {
 puts "setup_slack_ns = [fmt [worst_slack -max]]"
 puts "hold_slack_ns = [fmt [worst_slack -min]]"
 
-# CLK to each output at the slow corner: the arrival at the port of its latest path
+# CLK to each output at the slow corner: the arrival at the port of its latest path. KILL and SH
+# are left out: no clock reaches them (gates on the static pins REP_EN and REP_COL, held through
+# reset), so they have no clock-to-output; their pin-to-pin delay is timed below instead.
 set worst -1e9
 foreach port [get_ports -filter "direction == output" *] {
   set name [get_full_name $port]
+  if { [string match "kill*" $name] || [string match "sh*" $name] } { continue }
   set paths [find_timing_paths -to $port -path_delay max -corner slow]
   if { [llength $paths] != 1 } { error "no timed path to output $name" }
   set t [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
@@ -50,6 +55,24 @@ foreach port [get_ports -filter "direction == output" *] {
   if { $t > $worst } { set worst $t }
 }
 puts "clk_to_out_ns = [fmt $worst]"
+
+# REP_EN and REP_COL to each KILL and SH output at the slow corner (from the pin, the outside
+# driver's delay included as for every input)
+set worst_rep -1e9
+set nrep 0
+foreach port [get_ports {kill[*] sh[*]}] {
+  set name [get_full_name $port]
+  set paths [find_timing_paths -from [get_ports {rep_en rep_col[*]}] -to $port -path_delay max \
+    -corner slow]
+  if { [llength $paths] != 1 } { error "no timed path from the repair pins to output $name" }
+  set t [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+  if { $t > $worst_rep } { set worst_rep $t; set worst_rep_name $name }
+  incr nrep
+}
+if { $nrep != 33 } { error "expected 33 repair outputs (kill 17, sh 16), found $nrep" }
+puts "# repair pins to kill and sh at slow: latest [fmt $worst_rep] ns ($worst_rep_name), bound\
+  [fmt [get_property [get_clocks clk] period]] ns (one period)"
+puts "rep_to_out_ns = [fmt $worst_rep]"
 
 # cells that do something (fill and physical-only cells aside)
 set n 0
