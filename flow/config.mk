@@ -23,7 +23,8 @@ export TYP_LIB_FILES  = $(SEQ_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(SLOW_LIB_FILES)
 export CORNERS        = slow fast
 
-# A tiny die: 93 cells (12 flops; 36 before the repair decode) on 75.8 x 75.8 um. Its own small grid (flow/pdn.tcl), whose ring fits in 6 um of margin
+# A tiny die: 93 cells (12 flops; 36 before the repair decode), 75.8 x 75.8 um. Its own small grid
+# (flow/pdn.tcl), whose ring fits in 6 um of margin
 # (the platform's TopMetal ring and straps need 17.5 um and a core several times this one).
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
