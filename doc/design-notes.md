@@ -362,3 +362,50 @@ again (commit 581c964), which met no singular matrix in 50 dies; the runner keep
   fs with the bitlines at VDDA); the model bench treats that as no margin. `run()`'s end check failed
   a sweep whose last point fell one step short of a VM that is not a multiple of the step: it now
   allows two steps.
+
+## Repair decode in the sequencer (KILL, SH)
+- Choice: KILL[16:0] and SH[16:1] are gates on the static pins REP_EN and REP_COL (rtl/seq.sv), not
+  flops: a flop with a reset would un-repair the die at every reset (the spare's VM cut, its data
+  lost) and power a failed column while RST_N is low; a flop without one comes up unknown. As gates
+  they follow the pins from power-up on and hold through reset. The other outputs stay flop outputs.
+- Failed: the cosimulation wrapper with one 40-bit output vector hung the first transient of
+  cosim_smoke after its operating point (no error, no progress in 300 s).
+- Cause: ivlng (ngspice's Icarus bridge) keeps each port's value in one 32-bit VPI word; a port
+  wider than 32 bits is not carried.
+- Fix: the outputs in two vectors, SH (16 bits) then KILL and the mode outputs (24 bits); Icarus
+  gives the ports in declaration order, so the subcircuit's pin order stays fixed. Every port of the
+  wrapper stays at 32 bits or less.
+- Failed: the RTL bench counted an X on KILL and SH at every sample while every bit printed 0 or 1.
+- Cause: Icarus's $isunknown returns 1 on a concatenation of known vectors ({kill, sh}).
+- Fix: the X/Z check by reduction, (^{kill, sh}) === 1'bx.
+- Failed: the flow's timing (flow/sta.tcl, check_setup) stopped on 33 outputs without an output
+  delay once the clocked outputs alone kept theirs.
+- Fix: KILL and SH take an output delay of 0, so the SDC's bound of one period from REP_EN and
+  REP_COL is their whole requirement; they are left out of clk_to_out (no clock reaches them) and
+  timed as rep_to_out_ns instead.
+- Figures (`signoff sim signoff/lirsam.toml seqflow`, flow of commit 91db34a, 2026-12-26 04:27 UTC):
+  93 cells (12 flops; 36 before), die 75.8 x 75.8 um (60.8 before), setup slack 0.046 ns, hold
+  slack 0.074 ns, DRC 0, CLK to output 0.454 ns at slow (BS_N), REP pins to KILL and SH 1.510 ns at
+  slow (KILL6) against the bound of 4 ns; the routed netlist passes the RTL bench; 75.5 CPU-s.
+  The planted slip tests/faults/seq_shift_off_by_one.patch (SH one column off) gives 2490 failed
+  checks in `make -s seqsim` (hand run on a patched copy, commit 3d2d501), the clean tree 0.
+
+## Source resistances (design review R18; bench drive)
+- `signoff sim signoff/lirsam.toml drive --corner tt,ss,ff,sf,fs` (benches/drive.sp, commit
+  e6a911d, 2026-12-26 04:32 UTC): each cell's output forced by a slow ramp with its inputs at a rail;
+  R rise is the mean of (VDD - V) / I over the output's 0 -> VDD/2 half, R fall the mean of V / I
+  over VDD/2 -> VDD (the weakest single path of a stack on). Ohms, rise / fall:
+
+| corner | sg13g2_buf_4 | dfrbpq_1 (ARM, BS_N) | dfrbpq_2 (RDY) | inv_2 (DCL_N1, DCL_N2, PCH_EN) | inv_4 (DCL_N3) | nor2_1 (most KILL) | nor3_2 (KILL0 = SH1, KILL1) | nor4_1 (SH2) | a21oi_1 (SH5-7, 13, 15) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1024 / 818 | 4094 / 3271 | 2047 / 1636 | 2047 / 1636 | 1023 / 818 | 8560 / 3271 | 6521 / 1636 | 17541 / 3271 | 8560 / 6075 |
+| ss | 1563 / 1284 | 6253 / 5134 | 3126 / 2567 | 3126 / 2567 | 1563 / 1284 | 13518 / 5134 | 10428 / 2567 | 28247 / 5132 | 13518 / 9638 |
+| ff | 711 / 623 | 2844 / 2492 | 1422 / 1246 | 1422 / 1246 | 711 / 623 | 5804 / 2492 | 4382 / 1246 | 11729 / 2492 | 5804 / 4696 |
+| sf | 1072 / 1136 | 4290 / 4545 | 2145 / 2272 | 2145 / 2272 | 1072 / 1136 | 9091 / 4544 | 6957 / 2272 | 18758 / 4544 | 9091 / 8655 |
+| fs | 1424 / 937 | 5698 / 3746 | 2849 / 1873 | 2849 / 1873 | 1424 / 937 | 12002 / 3746 | 9159 / 1873 | 24654 / 3746 | 12002 / 7246 |
+
+- The other output cells of that netlist: nor3_1 (KILL2, KILL3, SH3), inv_1 (KILL16, SH8), and2_1
+  (SH9-11, SH14) and buf_1 (SH16), whose output stage is inv_1's (4094 / 3271 at tt), and nor3_1
+  13043 / 3133 at tt; every corner is in the bench's log. The flops' outputs are their output
+  inverters, so dfrbpq_1 equals inv_1 and dfrbpq_2 equals inv_2. The static KILL and SH need no
+  speed; their resistances matter only for glitches when the pins move.
