@@ -158,13 +158,20 @@ derate at 250 MHz. Constraints (`flow/constraint.sdc`): CS and LVL are sampled a
 asynchronous, bounded by one period; every output must settle within 0.5 ns of CLK at the macro's
 pin (the cosimulation's output bridges assume 0.5 ns) and not before 0.1 ns, into the gates it
 drives (`flow/loads.sp`) plus 20 fF of wire; CLK is timed from its pin with a 0.12 ns transition
-(the specification's bench conditions give 100 ps edges). The seven output flops take CLK from the
+(the specification's bench conditions give 100 ps edges). REP_EN and REP_COL are static and feed only the repair
+decode (KILL[16:0], SH[16:1]: gates, not flops, held through reset): a change must reach KILL and SH
+within one period, with no hold check, into their estimated loads (flow/loads.sp: the header slice's
+cut-off PMOS and a few periphery gates on KILL, the two data choices on SH, and 100 um of wire
+each); they have no clock-to-output and are left out of it. The seven output flops take CLK from the
 port; the five inner flops sit behind one buffer. Hand run (`signoff sim signoff/lirsam.toml
 seqflow`, commit 0020695, started 2026-12-25 16:45 UTC): 36 cells (12 flops) on a 60.8 x 60.8 um
 die; setup slack 0.049 ns (slow), hold slack 0.071 ns (fast), DRC 0, CLK to output 0.451 ns at slow
 (the latest, BS_N); the routed netlist passes the RTL bench; 102.6 CPU-s. With the delay of an
 outside CLK driver counted (a buf_4 model), it would be 0.504 ns: the 0.5 ns bridges have no margin
-beyond the pin.
+beyond the pin. With the repair decode (the same command on the flow of commit 91db34a, 2026-12-26
+04:27 UTC): 93 cells (12 flops) on a 75.8 x 75.8 um die; setup 0.046 ns, hold 0.074 ns, DRC 0,
+CLK to output 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns at slow against the 4 ns bound;
+75.5 CPU-s.
 
 **Production trim as a tester program** (`lirsam/tester.py`; design review R17): write the
 checkerboard and its inverse, stand by at each level lowest VM first with a 20 ms wait (1.5 x the
@@ -236,7 +243,9 @@ after every row. On a machine with N cores, expect about 281 / N minutes plus th
 run above): the cell's driver at the access width fails read_margin; the layout's missing via fails
 the column's LVS; the precharge dummy's source on VDDA (a slip that moves the model bench's standby
 current: 280.9 to 423.8 nA at L2, ff) fails standby_ratio; the sequencer's standby paths decoded in
-the wrong bit order fail the sequencer's bench.
+the wrong bit order fail the sequencer's bench. Added since that run: the repair decode's shift select one column off
+(tests/faults/seq_shift_off_by_one.patch) fails the sequencer's bench as well (2490 failed checks
+in a hand run on a patched copy, 0 on the clean tree; not yet through a whole `signoff run`).
 
 ## Commands
 
