@@ -136,12 +136,48 @@ def env_corner():
         sys.exit(f"error: {e.args[0]} is not set: run this bench through signoff (signoff sim ...)")
 
 
-def pwl(points, name, node):
+# Source impedances (design review R18), in ohms, the larger of the rise and fall figures of
+# `signoff sim signoff/lirsam.toml drive --corner tt,ss,ff,sf,fs` (benches/drive.sp: each cell's
+# output forced by a slow ramp, R the mean V/I over the half swing toward mid-rail; commit e6a911d,
+# 2026-12-26), each at its corner's own temperature:
+# - buf4: the kit's sg13g2_buf_4, in series with every input pin's 100 ps edge;
+# - the routed sequencer's output cells (flow/, routed netlist of commit 91db34a): sg13g2_dfrbpq_1
+#   on BS_N and ARM, sg13g2_dfrbpq_2 on RDY, sg13g2_inv_2 on DCL_N1, DCL_N2 and PCH_EN, sg13g2_inv_4
+#   on DCL_N3; KILL and SH (static: the value only sets how fast they settle after a REP pin
+#   changes) through sg13g2_nor2_1, the cell of most of them.
+DRIVE_OHMS = {
+    #       buf4  dfrbpq_1 dfrbpq_2 inv_2 inv_4 nor2_1
+    "tt": (1024, 4094, 2047, 2047, 1023, 8560),
+    "ss": (1563, 6253, 3126, 3126, 1563, 13518),
+    "ff": (711, 2844, 1422, 1422, 711, 5804),
+    "sf": (1136, 4545, 2272, 2272, 1136, 9091),
+    "fs": (1424, 5698, 2849, 2849, 1424, 12002),
+}
+SEQ_CELL = {"BS_N": 1, "ARM": 1, "RDY": 2, "DCL_N1": 3, "DCL_N2": 3, "PCH_EN": 3, "DCL_N3": 4}
+STATIC_CELL = 5      # KILL and SH
+
+
+def drive_ohms(env, net=None):
+    """The source resistance of an input pin (net None) or of the sequencer's output NET at the
+    run's corner; a corner with no measured figure is an error, never a default."""
+    row = DRIVE_OHMS.get(env["corner"].split("_")[0])
+    if row is None:
+        sys.exit(f"error: no drive resistance measured at corner {env['corner']!r} (benches/drive.sp)")
+    if net is None:
+        return row[0]
+    return row[SEQ_CELL.get(net, STATIC_CELL)]
+
+
+def pwl(points, name, node, r=None):
+    """A PWL source on NODE; with R, through a series resistor of R ohms (a driving cell's
+    output resistance)."""
     txt = " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
-    return f"V{name} {node} 0 PWL({txt})"
+    if r is None:
+        return f"V{name} {node} 0 PWL({txt})"
+    return f"V{name} {node}_drv 0 PWL({txt})\nR{name} {node}_drv {node} {r:g}"
 
 
-def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None, rep=None):
+def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None, rep=None, r=None):
     """PWL sources for CLK and every input. Edge k rises at t_first + k * period; the inputs of
     cycle k change at the falling edge before it (t_first + k * period - period / 2).
     clock_hold = (k, gap): the clock stays low for `gap` seconds before edge k (edges k.. shift)."""
@@ -157,7 +193,7 @@ def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None, rep=
     for te in edges:
         pts += [(te - edge / 2, 0.0), (te + edge / 2, vdd), (te + period / 2 - edge / 2, vdd),
                 (te + period / 2 + edge / 2, 0.0)]
-    lines = [pwl(pts, "CLK", "CLK")]
+    lines = [pwl(pts, "CLK", "CLK", r)]
 
     def wave(name, node, value_of):
         v0 = value_of(cycles[0]) * vdd
@@ -170,7 +206,7 @@ def input_waves(cycles, period, t_first, vdd, edge=0.1e-9, clock_hold=None, rep=
                 p += [(tc - edge / 2, cur), (tc + edge / 2, v)]
                 cur = v
         p.append((edges[-1] + period, cur))
-        return pwl(p, name, node)
+        return pwl(p, name, node, r)
 
     lines.append(wave("RSTN", "RST_N", lambda c: c.rst_n))
     lines.append(wave("CS", "CS", lambda c: c.cs))
@@ -344,7 +380,9 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     one period after the last edge)."""
     start = start if start is not None else checkerboard(True)
     vdd, vdda = env["vdd"], env["vdda"]
-    waves, edges = input_waves(cycles, period, t_first, vdd, clock_hold=hold, rep=env["rep"])
+    # every input pin through a buf_4's output resistance (R18)
+    waves, edges = input_waves(cycles, period, t_first, vdd, clock_hold=hold, rep=env["rep"],
+                               r=drive_ohms(env))
     tstop = tstop if tstop is not None else edges[-1] + period
     root = os.getcwd()
     L = [f"* lirsam macro run ({'wake from L%d' % phase_b_level if phase_b_level is not None else 'operate'})",
@@ -362,18 +400,21 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     # the repair decode's static outputs: held by the bench at their values until 1 ns, before
     # the first edge (d_cosim's outputs are undefined at the operating point), then the
     # sequencer's own; `run` checks that the sequencer drives the same values at the end
+    # every sequencer output reaches the macro through its routed output cell's resistance (R18)
     for n, v in kill_sh(env["rep"]).items():
-        L.append(f"B{n} {n} 0 V = time < 1n ? {v * vdd:.4g} : v(S{n})")
+        L.append(f"B{n} {n}_drv 0 V = time < 1n ? {v * vdd:.4g} : v(S{n})")
+        L.append(f"R{n} {n}_drv {n} {drive_ohms(env, n):g}")
     if phase_b_level is None:
         for n in ["BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"]:
-            L.append(f"R{n} {n} S{n} 1")
+            L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
         L += cell_states(start, env)
     else:
         # hold the six nets at the standby values until the sequencer drives the same values
         t_hand = hand_over(edges, tco)
         for n, v in standby_gates(env, phase_b_level).items():
             if n in ("BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"):
-                L.append(f"B{n} {n} 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
+                L.append(f"B{n} {n}_drv 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
+                L.append(f"R{n} {n}_drv {n} {drive_ohms(env, n):g}")
         L += settled_states(settled) if settled is not None else cell_states(start, env)
     L += defect_lines(env)
     for i in range(BITS):

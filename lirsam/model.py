@@ -163,7 +163,7 @@ def path_deck(env, cols: nets.ColNets):
     resolve as in a read)."""
     vdd, vdda = env["vdd"], env["vdda"]
     cyc = path_cycles()
-    waves, edges = macro.input_waves(cyc, PERIOD, T_FIRST, vdd)
+    waves, edges = macro.input_waves(cyc, PERIOD, T_FIRST, vdd, r=macro.drive_ohms(env))
     tstop = edges[-1] + PERIOD / 2
     a = " ".join(f"A{i}" for i in range(4))
     d = " ".join(f"D{i}" for i in range(16))
