@@ -3,15 +3,15 @@
 * OUT1/OUTB1 from column j + 1's; SH (static, the repair decode's SH(j+1)) low takes column j, high
 * column j + 1. The chosen OUT high sets Q = 1, OUTB high sets Q = 0, both low hold (the sense
 * amplifier resets both to 0 between reads). Q drives 20 fF.
-* The choice is a transmission gate on each input ahead of the latch's NMOS gates: it adds its
-* resistance into 1.2 um of gate (a few ps), where series select devices in the set/reset stacks
-* would have halved their strength against the latch's PMOS (the write ratio below).
+* The choice is a transmission gate on each input ahead of the latch's NMOS gates (sizes below);
+* select devices in series under the set/reset devices (two shared 4.8 um NMOS) gained 9 ps at
+* ss for far more device; a NAND-NAND choice was 0.02 ns slower (design notes).
 * A set-reset latch of two cross-coupled inverters (Y, YB) written by NMOS pull-downs, as an SRAM
 * cell is: OUT pulls YB low, OUTB pulls Y low. The inputs see NMOS gates only (1.2 um), which
 * keeps the sense amplifier's outputs fast, and YB rises through one PMOS, not through the series
 * pair of a NOR latch (a first cut with NOR2 gates took 0.48 ns from OUTB to Q at ss).
-* benches/blocks/sa.sp at ss, -20 C, 90 mV in: Q within 10% of VDD 0.27 ns (rise) and 0.32 ns
-* (fall) after the winning output crosses VDD/2.
+* benches/blocks/sa.sp at ss, -20 C, 90 mV in: Q within 10% of VDD 0.40 ns (rise) and 0.44 ns
+* (fall) after the winning output crosses VDD/2 (0.33 / 0.37 without the choice).
 * Set: OUT -> YB falls -> Q rises; reset: OUTB -> Y falls -> YB rises -> Q falls.
 * The losing sense-amplifier output rises up to 0.3-0.6 V before the latch settles (its common
 * mode phase): the write ratio below keeps that from moving Q (benches/blocks/sa.sp, qdip_mv).
@@ -19,15 +19,19 @@
 * SHB = not SH, minimum size (static)
 XPS SHB SH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 XNS SHB SH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-* OUT = SH ? OUT1 : OUT0 and OUTB likewise: 0.6/0.13 NMOS and PMOS each, a few kohm into the set
-* or reset device's gate; the full gate passes the winning output's rise to VDD
-XS0N OUT SHB OUT0 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
+* OUT = SH ? OUT1 : OUT0 and OUTB likewise: NMOS 0.15, PMOS 0.6 (first cut 0.6/0.6). At ss,
+* -20 C both devices of a gate are weak near mid-rail, so the set device's gate lags the output
+* there whatever the size, while every junction here loads the sense amplifier's output (each
+* output reaches two gates: this latch's and its neighbour's). sa block bench, ss, 90 mV in, SAE
+* to Q: 0.476 / 0.515 ns (set / reset) with no choice; 0.599 / 0.644 at 0.6/0.6; 0.557 / 0.597
+* here, the best of the sizes tried (design notes, "Repair's devices on their block benches")
+XS0N OUT SHB OUT0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XS0P OUT SH OUT0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-XS1N OUT SH OUT1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
+XS1N OUT SH OUT1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XS1P OUT SHB OUT1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-XR0N OUTB SHB OUTB0 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
+XR0N OUTB SHB OUTB0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XR0P OUTB SH OUTB0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
-XR1N OUTB SH OUTB1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
+XR1N OUTB SH OUTB1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XR1P OUTB SHB OUTB1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 * latch inverter YB = not Y: PMOS 0.8 against the set device 1.2 (pull-up/pull-down ratio 0.67,
 * and PMOS carry about half the current a um), so OUT at VDD writes it; a 0.6 V glitch does not

@@ -16,15 +16,17 @@
 * inverter on VDDA, so that the timing follows PCH_N at each column.
 .subckt prech BL BLB PCH_N KILL VDDA VSS
 * cut-off: one PMOS between VDDA and both precharge sources (rail PR), on (gate at VSS) in every
-* live column, so no timed edge passes through it. W/L 2.0/0.13 = 15 against 2 for one precharge
-* device: the restore of one bitline after a write sees about 13% more resistance (prech block
-* bench: restore_ns). In standby both are off in a cut column (two in series: less leakage); in
-* a live one it is on and the precharge devices' off current is as before.
-XK PR KILL VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+* live column, so no timed edge passes through it. W 4.0/0.13 (first cut 2.0): at 2.0 restore_ns
+* rose 0.78 -> 0.90 ns at ss, 0.81 -> 0.92 at fs and to 1.004 ns at ss, 1.08 V, 85 C, over the
+* 1 ns budget; at 4.0: 0.840 (ss), 0.863 (fs) (prech block bench; figures in the design notes,
+* "Repair's devices on their block benches"). Its gate current from VDDA counts in standby: leak_na
+* at ff 1.39 (no XK) -> 1.79 nA a column. In a cut column both it and the precharge devices are
+* off (two in series).
+XK PR KILL VDDA VDDA sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
 * precharge: W 0.4, L 0.2 (first cut 0.6/0.4): a third of the gate area, and restore after a write
-* still within 1 ns (benches/blocks/prech.sp on the extracted column: restore_ns 0.77 ns at ss,
-* -20 C and 0.80 ns at fs, 85 C without the equaliser); off current with both bitlines at 0.1 V
-* 1.1 nA a column at ff, 1.32 V, 85 C (first cut 0.57)
+* still within 1 ns (benches/blocks/prech.sp on the extracted column: restore_ns 0.78 ns at ss,
+* -20 C and 0.81 ns at fs, 85 C without the equaliser, before XK; with XK see above); off current
+* with both bitlines at 0.1 V 1.1 nA a column at ff, 1.32 V, 85 C (first cut 0.57)
 XP1 BL PCH_N PR VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
 XP2 BLB PCH_N PR VDDA sg13_lv_pmos w=0.4u l=0.2u ad=0.096p as=0.096p pd=1.28u ps=1.28u
 * no equaliser: each bitline is restored to VDDA by its own device (after a write, BL from 0 V,

@@ -5,9 +5,11 @@
 * data 0 pulls BL low. KILL high turns both pull-downs off (design review R26): a cut-off column
 * is never written. Two series NMOS a side, WEN on top: with WEN low the bitline sees one off
 * drain only, and the data device below it can change at any time without touching the bitline.
-* benches/blocks/wdrv.sp, real column, WEN and word line rising together for 0.4 ns: at sf,
-* 1.08 V, -20 C the pulled bitline is below 0.1 V 0.12 ns after WEN, and the cell flips (Q and
-* QB cross) 0.17 ns after the word line (0.24 / 0.27 ns with 16 fF more a bitline).
+* benches/blocks/wdrv.sp, extracted column, WEN and word line rising together for 0.4 ns: at sf,
+* 1.08 V, -20 C the pulled bitline is below 0.1 V 0.16 ns after WEN, and the cell flips (Q and
+* QB cross) 0.23 ns after the word line, within 1 ps of the driver without the choice and cut-off.
+* The same bench: KILL high leaves both floated bitlines within 15 mV of VDDA through a write;
+* SH high writes D1.
 * The choice and the cut-off sit in the data path, which settles while CLK is low (ctrl's data
 * latches are transparent then), so they add nothing to WEN's timed edge or the write's
 * word-line margin. All of them minimum size: they drive two 1.2 um gates and are not timed.

@@ -10,6 +10,10 @@ sa: six reads through the sense amplifier into dout, 20 fF on Q, inputs from ide
 *   qdip_mv_k  : largest excursion of Q away from its level during a read that keeps it
 *   right_k    : 1 when the right output rose above 90% of VDD while the other stayed below VDD/2,
 *                and Q is within 10% of VDD of the right level 0.55 ns after SAE fell
+* The repair's choice, on a second sa and dout with the same inputs: SH high, OUT1/OUTB1 from that
+* sa and OUT0/OUTB0 crossed (its OUTB and OUT), so a latch that took OUT0 would read the inverse:
+*   q_sh_ns_k  : its winning output through VDD/2 to Q2 within 10% of VDD (changing reads)
+*   right_sh_k : 1 when Q2 is within 10% of VDD of the right level 0.55 ns after SAE fell
 VDD VDD 0 {vdd}
 VCM CM 0 {vdda-0.1}
 * vd steps in the middle of each reset phase (SAE low), read k's SAE rises at 0.2 + 1.2 k ns
@@ -21,11 +25,14 @@ VSAE SAE 0 PULSE(0 {vdd} 0.175n 50p 50p 0.45n 1.2n)
 XSA BL BLB SAE OUT OUTB VDD 0 sa
 XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout
 CQ Q 0 20f
-.ic v(q)=0 v(xdo.yb)={vdd} v(xdo.y)=0
+XSA2 BL BLB SAE OUT2 OUTB2 VDD 0 sa
+XDO2 OUTB2 OUT2 OUT2 OUTB2 VDD Q2 VDD 0 dout
+CQ2 Q2 0 20f
+.ic v(q)=0 v(xdo.yb)={vdd} v(xdo.y)=0 v(q2)=0 v(xdo2.yb)={vdd} v(xdo2.y)=0
 * KLU for the transients (one thread comes from signoff's start-up file for plain decks)
 .option klu
 .control
-save v(out) v(outb) v(sae) v(q) v(vdd) v(dif)
+save v(out) v(outb) v(sae) v(q) v(vdd) v(dif) v(out2) v(outb2) v(q2)
 tran 2p 7.3n
 let vd = v(vdd)[0]
 let vh = vd/2
@@ -60,6 +67,22 @@ while k lt 6
     meas tran ow max v(outb) from=$&t0 to=$&t1
   end
   meas tran qe find v(q) at=$&t1
+  let qe2 = -1
+  let tw2 = -1
+  let tq2 = -1
+  meas tran qe2 find v(q2) at=$&t1
+  if pos[$&k] gt 0
+    meas tran tw2 when v(out2)=$&vh rise=1 from=$&t0 to=$&t1
+  else
+    meas tran tw2 when v(outb2)=$&vh rise=1 from=$&t0 to=$&t1
+  end
+  if chg[$&k] gt 0
+    if pos[$&k] gt 0
+      meas tran tq2 when v(q2)=$&vhi rise=last from=$&t0 to=$&t1
+    else
+      meas tran tq2 when v(q2)=$&vlo fall=last from=$&t0 to=$&t1
+    end
+  end
   if chg[$&k] gt 0
     if pos[$&k] gt 0
       meas tran tq when v(q)=$&vhi rise=last from=$&t0 to=$&t1
@@ -97,6 +120,15 @@ while k lt 6
   end
   let r = (ow gt vhi) & (gl lt vh) & (gl gt -0.5) & qok
   echo "right_$&k = $&r"
+  if (tw2 gt 0) & (tq2 gt 0)
+    let r = (tq2 - tw2)*1e9
+    echo "q_sh_ns_$&k = $&r"
+  end
+  let r = (qe2 gt vhi)
+  if pos[$&k] = 0
+    let r = (qe2 lt vlo) & (qe2 gt -0.5)
+  end
+  echo "right_sh_$&k = $&r"
   let k = k + 1
 end
 .endc
