@@ -384,3 +384,49 @@ rail): 5.72 x 53.73 um drawn.
   as signoff measures it (329.26 before); column_vm_restore tt 0.001, ss 0.005, ff 0.099, sf 0.000,
   fs 0.103 mV (0.000-0.087 before; VM in the settled L3 tt 0.607, ss 0.456, ff 0.784, sf 0.744, fs
   0.247 V); the planted missing via caught by LVS.
+
+## Repair's devices on their block benches (prech XK, wdrv choice and cut-off, dout choice)
+Runs (2026-12-26, 04:23-04:40 UTC): `signoff sim -j 2 signoff/lirsam.toml prech wdrv sa --corner
+tt,ss,ff,sf,fs` on three trees: before the repair (commit d4c1112, its own benches), the repair as
+first integrated (76e0627) and after the resizing below (ac1935d); the slow-hot crossing with
+`--corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85`. senpath and sakick are not in
+signoff/lirsam.toml: run by hand (plain ngspice on the header and cells that signoff wrote for the
+prech and sa runs of the same tree and corner; nominal die, so sakick's offsets are about 0 and say
+nothing about mismatch). Figures at ss (before / 76e0627 / ac1935d); every corner is in the table
+of the commit message's run folders and in the review entry of this work.
+- prech, restore_ns (budget 1 ns): 0.782 / 0.898 / 0.840 ns at ss, 0.808 / 0.916 / 0.863 at fs;
+  slow-hot crossing 0.882 (doc/crossings.md) / 1.004 / 0.943. Failed: the cut-off XK at 2.0/0.13
+  broke the budget at ss, 1.08 V, 85 C. Cause: both precharge devices now draw through one series
+  device, and the restore of the written bitline sees its resistance (15% slower, not the 13% the
+  first comment estimated); the shared rail PR also drags the other bitline (blb_dip_mv 22.9 ->
+  26.0 mV). Fix: XK 4.0 um (6.0 gained 0.02 ns more). Cost: XK's gate current from VDDA, leak_na at
+  ff 1.39 (before) / 1.59 / 1.79 nA a column; over_mv moved by 1-2 mV (ss 17.6 / 19.5 / 18.6).
+- wdrv: bl_fall and flip within 3 ps of before at every corner (sf: flip 0.2315 / 0.2304 / 0.2303
+  ns): the choice and the NOR gates sit in the static data path. The bench's two new columns: KILL
+  high leaves both floated bitlines at 1.0705-1.306 V as WEN falls (within 20 mV of VDDA, ff the
+  lowest; kill_ok 1 at every corner and at slow-hot); SH high writes D1 (sh_flipped 1, flip times
+  equal to the unshifted column's).
+- dout (sa bench, ss, 90 mV in): sa_ns 0.146 / 0.179 / 0.158 ns, q_ns (set) 0.330 / 0.420 / 0.399,
+  q_ns (reset) 0.371 / 0.462 / 0.439; SAE to Q 0.476 / 0.599 / 0.557 (set) and 0.515 / 0.644 /
+  0.597 (reset). Failed: with 0.6/0.6 gates SAE to Q grew 0.12-0.13 ns, over the 0.1 ns the repair
+  may cost at ss. Cause, from the waveforms: the gates load the sense amplifier's output (4
+  junctions on each output: this latch's gate and the neighbour's), and at ss, -20 C both devices of
+  a transmission gate are weak near mid-rail, so the set device's gate stalls at 0.4-0.5 V while the
+  output rises (short-circuited gates give the old figures exactly). Sizes tried at ss (SAE to Q,
+  set / reset): 0.6/0.6 0.599 / 0.644, 0.3/0.3 0.588 / 0.628, 0.3/0.6 0.570 / 0.611, 0.15/0.3
+  0.574 / 0.613, 0.15/0.6 0.557 / 0.597, 0.15/0.9 0.562 / 0.603, 1.2/1.2 0.680 / 0.736. Fix: NMOS
+  0.15, PMOS 0.6: +0.081 / +0.082 ns with 90 mV in; with 750 mV in (the macro's split; the sa deck
+  edited by hand) +0.078 / +0.075 ns; senpath at ss, reads with a 0.75 V split, WL to Q 0.912 /
+  0.944 -> 0.989 / 1.019 ns (+0.077 / +0.075). The output latch's own stage (q_ns) stays over the
+  plan's 0.35 ns at ss (0.399 / 0.439; 0.330 / 0.371 before). qdip_mv fell (ss 0.36 -> 0.23 mV).
+- Failed, kept as a listed miss (signoff/pending: crossings-sa-10mv): at ss the 10 mV reads now
+  leave Q wrong (read 3 does not set Q; the run reports tq missing), where before only the bench's
+  90%-of-VDD test on the winning output missed. Every transmission-gate size above fails it.
+- Alternatives measured (hand decks, not adopted; the task was to size the choice's own devices):
+  select NMOS in series under the set and reset devices (two shared 4.8 um, gates SHB and SH, a
+  second 1.2 um set and reset device for column j + 1): SAE to Q +0.072 / +0.078 ns with 90 mV and
+  +0.049 / +0.049 with 750 mV, Q wrong at 10 mV as well; a NAND-NAND choice (first stage NMOS 0.45,
+  PMOS 0.15; second 0.6 / 1.2): +0.090 / +0.098 with 90 mV, +0.108 / +0.113 with 750 mV, Q right in
+  every 10 mV read. Either is the designers' choice once the periphery is drawn.
+- The SH path of dout (second sa and latch in the sa bench, OUT0/OUTB0 crossed): right_sh 1 at
+  every corner in every read but ss 10 mV reads 3 and 4 (as above); q_sh_ns within 2 ps of q_ns.
