@@ -392,8 +392,16 @@ first integrated (76e0627) and after the resizing below (ac1935d); the slow-hot 
 `--corner ss --at vdd=1.08 --at vdda=1.08 --at temp=85`. senpath and sakick are not in
 signoff/lirsam.toml: run by hand (plain ngspice on the header and cells that signoff wrote for the
 prech and sa runs of the same tree and corner; nominal die, so sakick's offsets are about 0 and say
-nothing about mismatch). Figures at ss (before / 76e0627 / ac1935d); every corner is in the table
-of the commit message's run folders and in the review entry of this work.
+nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
+
+| corner | prech restore_ns | prech leak_na | wdrv flip_ns_0 | sa sa_ns_0 | sa q_ns_0 | sa q_ns_1 |
+|---|---|---|---|---|---|---|
+| tt | 0.609 / 0.69 / 0.65 | 0.0207 / 0.0539 / 0.0886 | 0.16 / 0.16 / 0.16 | 0.105 / 0.128 / 0.114 | 0.209 / 0.261 / 0.25 | 0.226 / 0.278 / 0.268 |
+| ss | 0.782 / 0.898 / 0.84 | 0.000655 / 0.00607 / 0.0118 | 0.251 / 0.25 / 0.25 | 0.146 / 0.179 / 0.158 | 0.33 / 0.42 / 0.399 | 0.371 / 0.462 / 0.439 |
+| ff | 0.497 / 0.556 / 0.527 | 1.39 / 1.59 / 1.79 | 0.127 / 0.126 / 0.126 | 0.0905 / 0.108 / 0.0979 | 0.149 / 0.182 / 0.175 | 0.163 / 0.194 / 0.19 |
+| sf | 0.612 / 0.694 / 0.653 | 0.00498 / 0.0363 / 0.0694 | 0.232 / 0.23 / 0.23 | 0.118 / 0.139 / 0.125 | 0.252 / 0.318 / 0.302 | 0.297 / 0.363 / 0.347 |
+| fs | 0.808 / 0.916 / 0.863 | 0.101 / 0.117 / 0.135 | 0.176 / 0.176 / 0.175 | 0.136 / 0.172 / 0.151 | 0.274 / 0.343 / 0.329 | 0.282 / 0.35 / 0.338 |
+
 - prech, restore_ns (budget 1 ns): 0.782 / 0.898 / 0.840 ns at ss, 0.808 / 0.916 / 0.863 at fs;
   slow-hot crossing 0.882 (doc/crossings.md) / 1.004 / 0.943. Failed: the cut-off XK at 2.0/0.13
   broke the budget at ss, 1.08 V, 85 C. Cause: both precharge devices now draw through one series
