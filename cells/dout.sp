@@ -24,7 +24,9 @@ XNS SHB SH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=
 * there whatever the size, while every junction here loads the sense amplifier's output (each
 * output reaches two gates: this latch's and its neighbour's). sa block bench, ss, 90 mV in, SAE
 * to Q: 0.476 / 0.515 ns (set / reset) with no choice; 0.599 / 0.644 at 0.6/0.6; 0.557 / 0.597
-* here, the best of the sizes tried (design notes, "Repair's devices on their block benches")
+* here, the best of the sizes tried (`signoff sim signoff/lirsam.toml sa --corner ss`, commit
+* ac1935d, 2026-12-26; design notes, "Repair's devices on their block benches"). Listed miss: the
+* bench's 10 mV reads at ss now leave Q wrong (signoff/pending: crossings-sa-10mv)
 XS0N OUT SHB OUT0 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XS0P OUT SH OUT0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 XS1N OUT SH OUT1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u

@@ -18,8 +18,9 @@
 * cut-off: one PMOS between VDDA and both precharge sources (rail PR), on (gate at VSS) in every
 * live column, so no timed edge passes through it. W 4.0/0.13 (first cut 2.0): at 2.0 restore_ns
 * rose 0.78 -> 0.90 ns at ss, 0.81 -> 0.92 at fs and to 1.004 ns at ss, 1.08 V, 85 C, over the
-* 1 ns budget; at 4.0: 0.840 (ss), 0.863 (fs) (prech block bench; figures in the design notes,
-* "Repair's devices on their block benches"). Its gate current from VDDA counts in standby: leak_na
+* 1 ns budget; at 4.0: 0.840 (ss), 0.863 (fs), 0.943 (ss, 85 C) (`signoff sim signoff/lirsam.toml
+* prech --corner ss` etc., commit ac1935d, 2026-12-26; design notes, "Repair's devices on their
+* block benches"). Its gate current from VDDA counts in standby: leak_na
 * at ff 1.39 (no XK) -> 1.79 nA a column. In a cut column both it and the precharge devices are
 * off (two in series).
 XK PR KILL VDDA VDDA sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u

@@ -9,7 +9,8 @@
 * 1.08 V, -20 C the pulled bitline is below 0.1 V 0.16 ns after WEN, and the cell flips (Q and
 * QB cross) 0.23 ns after the word line, within 1 ps of the driver without the choice and cut-off.
 * The same bench: KILL high leaves both floated bitlines within 20 mV of VDDA through a write;
-* SH high writes D1.
+* SH high writes D1 (`signoff sim signoff/lirsam.toml wdrv --corner sf` etc., commit ac1935d,
+* 2026-12-26).
 * The choice and the cut-off sit in the data path, which settles while CLK is low (ctrl's data
 * latches are transparent then), so they add nothing to WEN's timed edge or the write's
 * word-line margin. All of them minimum size: they drive two 1.2 um gates and are not timed.
