@@ -397,13 +397,14 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
              f"{REPAIR_NETS} lirsam")
     L.append(f"Xseq CLK RST_N CS LVL1 LVL0 REP_EN REP_COL3 REP_COL2 REP_COL1 REP_COL0 {SEQ_OUT} "
              f"{' '.join('S' + n for n in REPAIR_NETS.split())} seq_cosim seq_tco={tco:.4g}")
-    # the repair decode's static outputs: held by the bench at their values until 1 ns, before
-    # the first edge (d_cosim's outputs are undefined at the operating point), then the
-    # sequencer's own; `run` checks that the sequencer drives the same values at the end
-    # every sequencer output reaches the macro through its routed output cell's resistance (R18)
-    for n, v in kill_sh(env["rep"]).items():
-        L.append(f"B{n} {n}_drv 0 V = time < 1n ? {v * vdd:.4g} : v(S{n})")
-        L.append(f"R{n} {n}_drv {n} {drive_ohms(env, n):g}")
+    # every sequencer output reaches the macro through its routed output cell's resistance (R18).
+    # The repair decode's static KILL and SH straight from the sequencer: its outputs are 0 V at
+    # the operating point and take their values at seq_tco, before the first edge at 2 ns (KILL
+    # of the cut column at VDD within 0.7 ns at tt; a hand run of the read deck, 2026-12-26); `run`
+    # checks them at the end. (Held by B sources until 1 ns instead, the deck took 4 times the CPU:
+    # design notes.)
+    for n in kill_sh(env["rep"]):
+        L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
     if phase_b_level is None:
         for n in ["BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"]:
             L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
@@ -417,6 +418,7 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
                 L.append(f"R{n} {n}_drv {n} {drive_ohms(env, n):g}")
         L += settled_states(settled) if settled is not None else cell_states(start, env)
     L += defect_lines(env)
+    L.append(f"*EDGE0 {edges[0]:.6g}")
     for i in range(BITS):
         L.append(f"CQ{i} Q{i} 0 20f")
     for i in range(BITS):
@@ -441,7 +443,8 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     L.append("set wr_singlescale")
     L.append("set wr_vecnames")
     L.append("option numdgt=6")
-    saves = list(saves) + [f"v(s{n.lower()})" for n in REPAIR_NETS.split()]
+    saves = list(saves) + [f"v(s{n.lower()})" for n in REPAIR_NETS.split()] + \
+        [f"v({n.lower()})" for n in REPAIR_NETS.split()]
     L.append("save " + " ".join(saves))
     L.append(f"tran {tstep:.4g} {tstop:.4g} 0 @TMAX@")
     L.append(f"wrdata {env['dir']}/@OUT@ " + " ".join(saves))
@@ -480,6 +483,20 @@ def check_repair_outputs(w, env):
         if abs(got - v * vdd) > 0.1 * vdd:
             bad.append(f"{n} = {got:.3f} V, not {v * vdd:.3f} V")
     return bad
+
+
+def repair_settled_by(w, env, t_edge):
+    """The latest time at which a KILL or SH net of the macro crosses VDD/2 before T_EDGE (the
+    first clock edge): every one must have taken its value before any access."""
+    vdd, t = env["vdd"], w["time"]
+    m = t <= t_edge
+    last = 0.0
+    for n, v in kill_sh(env["rep"]).items():
+        x = w[f"v({n.lower()})"][m]
+        off = np.nonzero((x > vdd / 2) != bool(v))[0]
+        if len(off):
+            last = max(last, float(t[m][off[-1]]))
+    return last
 
 
 class Standby:
@@ -617,6 +634,11 @@ def run(env, text, name, tmax=spice.TMAX_RETRY):
         bad = check_repair_outputs(w, env)
         if bad:
             sys.exit(f"error: {rundir / name}.sp: the sequencer's repair outputs at the end: " + "; ".join(bad))
+        m = re.search(r"\*EDGE0 (\S+)", text)
+        t_edge = float(m.group(1)) if m else None
+        if t_edge is not None and repair_settled_by(w, env, t_edge) > t_edge - 0.5e-9:
+            sys.exit(f"error: {rundir / name}.sp: a KILL or SH net took its value less than 0.5 ns "
+                     "before the first clock edge")
     return w
 
 
