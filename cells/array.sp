@@ -1,8 +1,11 @@
 * array: Lirsam's 16 x 16 core with its spare: 17 columns (cells, header slice, the column's own
 * piece of VM) and their peripheries (precharge, standby clamp, write driver, sense amplifier),
 * and the 16 output latches. Not a leaf cell: the decks include it.
-* Ports: WL0..WL15 PCH_N WEN SAE DQ0..DQ15 Q0..Q15 BS_N DCL_N1..3 KILL0..KILL16 SH1..SH16
-*        VM0..VM16 VDD VDDA VSS.
+* Ports: VDD VDDA VSS WL0..WL15 PCH_N WEN SAE DQ0..DQ15 Q0..Q15 BS_N DCL_N1..3 KILL0..KILL16
+*        SH1..SH16 VM0..VM16. The supplies come first: ngspice (this machine's build) takes a
+*        subcircuit port past about the hundredth whose name is also a .param (vdd, vdda) for
+*        that parameter's value and leaves the port open (design notes, "The array's supply
+*        ports").
 * Repair (architecture, "Spare column and its cut-off"): column 16 is the spare. KILLi (high) cuts
 * column i's header slice off VDDA and turns its precharge and write driver off; SHi (high) makes
 * column i take the data bit of column i - 1. Column i writes DQ(i) or, shifted, DQ(i-1); output
@@ -18,7 +21,7 @@
 * line over the periphery, beside the extracted column's word line at 0.30 fF/um on Metal1 with its
 * contacts): 19.4 fF on PCH_N, SAE and WEN. DQ(i) runs from ctrl's data latch at the macro's left
 * edge to columns i and i + 1: (i + 1.5) pitches plus a 10 um stub, 0.2 fF/um.
-.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N WEN SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BS_N DCL_N1 DCL_N2 DCL_N3 KILL0 KILL1 KILL2 KILL3 KILL4 KILL5 KILL6 KILL7 KILL8 KILL9 KILL10 KILL11 KILL12 KILL13 KILL14 KILL15 KILL16 SH1 SH2 SH3 SH4 SH5 SH6 SH7 SH8 SH9 SH10 SH11 SH12 SH13 SH14 SH15 SH16 VM0 VM1 VM2 VM3 VM4 VM5 VM6 VM7 VM8 VM9 VM10 VM11 VM12 VM13 VM14 VM15 VM16 VDD VDDA VSS
+.subckt array VDD VDDA VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N WEN SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BS_N DCL_N1 DCL_N2 DCL_N3 KILL0 KILL1 KILL2 KILL3 KILL4 KILL5 KILL6 KILL7 KILL8 KILL9 KILL10 KILL11 KILL12 KILL13 KILL14 KILL15 KILL16 SH1 SH2 SH3 SH4 SH5 SH6 SH7 SH8 SH9 SH10 SH11 SH12 SH13 SH14 SH15 SH16 VM0 VM1 VM2 VM3 VM4 VM5 VM6 VM7 VM8 VM9 VM10 VM11 VM12 VM13 VM14 VM15 VM16
 * 97 um each, 0.2 fF/um
 CW_PCH PCH_N VSS 19.4f
 CW_SAE SAE VSS 19.4f

@@ -2,13 +2,17 @@
 
 One signoff sample is one die. Two ngspice runs at the corner's supply and temperature:
 
-1. the die's level tests (lirsam.die: 16 columns and their precharge cells, one run, all levels
-   on the same mismatch draws), then the trim (lirsam.trim) on them: search from L3 up, keep one
-   step above the lowest pass, confirm the kept level;
+1. the die's level tests (lirsam.die: 17 columns, each with its own VM, and their precharge
+   cells, the spare cut off; one run, all levels on the same mismatch draws), then the trim
+   (lirsam.trim) on them: search from L3 up, keep one step above the lowest pass, confirm the kept
+   level;
 2. the hold static noise margin (lirsam.snm) of 256 cell draws of the same die's models and seed:
    512 `bitcell_half` open loop, word line at 0, bitline at the highest floated bitline of the
-   kept level's DC point, VM at the kept level's DC VM (the lower of the two patterns), VDDA (the
-   load's well) at the corner's supply. These are fresh instances: their draws are not those of
+   kept level's DC point, VM at the kept level's DC VM of the lowest of the 16 live columns (the
+   lower of the two patterns), VDDA (the load's well) at the corner's supply. The locked row asks
+   for each cell at its own column's VM: every cell is judged here at the lowest live column's VM,
+   never above its own, and a cell's hold margin grows with VM, so the figure is never easier
+   than the row's (one sweep instead of sixteen). These are fresh instances: their draws are not those of
    the array in run 1, which the level test reads whole instead.
 
 A rejected die prints its reason and snm_mv = -1000: an explicit failing figure, never a silent
