@@ -49,7 +49,7 @@ bench, and is not a sign-off figure.
 - Fix: `.option noopiter` (gmin stepping at once: 12 s); every input driven in block decks.
 
 ## Control: sense enable late against light bitlines
-- Seen: the bitlines carry 11 fF, not the plan's 25-30 fF (periphery helper's measurement on a real
+- Seen: the bitlines carry 11 fF, not the plan's 25-30 fF (a measurement on a real
   column), so a cell takes a bitline to 0 V in about 0.3 ns at tt; the replica's latency (replica
   word line, replica bitline to VDD/2, the sense inverter, the SAE driver into about 100 fF) is longer,
   and the split at sense enable is 1.0-1.2 V at every corner (`read` bench, signoff run of 06:06 on
@@ -70,7 +70,7 @@ bench, and is not a sign-off figure.
   benches run two halves (one per pattern) side by side; the write bench's die is one run (two
   halves cost 21% more CPU: doc/attempts/ci-time-3).
 
-## Sense amplifier (periphery helper's first cut)
+## Sense amplifier (first cut)
 - StrongARM first cut: offset sigma 33 mV at tt and 0.29 ns to resolve at ss; the latch NMOS alone
   gave 26.5 mV. Fix: a double-tail latch (Schinkel et al., ISSCC 2007).
 - Double-tail with a strong input tail (2 um): every decision came out reversed (the input stage
@@ -85,7 +85,7 @@ bench, and is not a sign-off figure.
 - A NOR-latch dout took 0.48 ns from OUTB to Q at ss through a series PMOS. Fix: an NMOS-written
   cross-coupled latch and a 2.5/1.5 Q driver: 0.26-0.32 ns.
 
-## Row decoder and header driver (logic helper's first cut)
+## Row decoder and header driver (first cut)
 - rowdec first cut: 0.39 ns rise and 0.52 ns fall at ss: weak WLEN pull-up in the predecode NAND3
   and symmetric NOR PMOS on the timed line. Fix: the timed input drives the PMOS next to the
   output, a 1.5 um WLEN pull-up and a 2 um pull-down stack, a 4.0/2.0 word-line driver:
@@ -95,7 +95,7 @@ bench, and is not a sign-off figure.
 - The sequencer's RTL bench first never saw a power-up reset (an initial 0 on rst_n makes no
   falling edge). Fix: rst_n starts unknown and is driven to 0 at time 0.
 
-## Level test of the trim (trim helper's first cut)
+## Level test of the trim (first cut)
 - `.nodeset` and a DC operating point lost the stored pattern once mismatch was on: direct Newton
   failed, gmin stepping dropped the nodesets, and elsewhere Newton converged on flipped or
   metastable cells (at ss every cell sat near 0.5/0.5 V). The array also has a second, collapsed
@@ -279,7 +279,7 @@ the extracted column, branch read2 of 2026-12-25 13:00-14:00 UTC (commits d02e2d
 - Fix: the die deck runs on Sparse (benches/die.sp), as the standby DC sweep already did; confirmed by
   `signoff sim signoff/lirsam.toml hold --corner tt,ss,ff,sf,fs --samples 10` on commit c6132ba.
 
-## Sequencer flow (flow/, bench seqflow; flow helper's first cut)
+## Sequencer flow (flow/, bench seqflow; first cut)
 - **The stock power grid doesn't fit a small block.** Floorplan stopped with PDN-0185 (TopMetal1
   straps wouldn't fit the 48 um core). Cause: the platform's grid has a TopMetal ring in 17.5 um of
   margin and a 75.6 um strap pitch, sized for cores several times this one. Fix: flow/pdn.tcl, Metal1
@@ -342,7 +342,7 @@ point: the run stopped (signoff: SIGNOFF FAIL on hold_margin alone). Fix: the di
 again (commit 581c964), which met no singular matrix in 50 dies; the runner keeps its narrower rule
 (a singular matrix that gmin stepping then solves) for the decks on KLU.
 
-## The model bench (model helper's first cut)
+## The model bench (first cut)
 - The first path deck used 16 extracted columns as the word line's load: 185 CPU-s. Now the
   extracted word-line capacitance plus the access transistors of the rows that fire: 24 CPU-s.
 - With no step limit, ngspice held the standby transient's step near the output step (5.7 us of

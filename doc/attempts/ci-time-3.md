@@ -22,7 +22,7 @@ run's start): function and read 0-20, hold 21-29, model, fast and seqflow 29-36,
 The write bench's split (attempt 2) did not pay: 79.6 CPU minutes against 65.8 in the run of attempt
 1 (21% more), and the ten dies still took 15 minutes of wall (14.3 in attempt 1), their twenty
 processes sharing the cores with the model, fast and seqflow benches. Going back to one run a die
-would save about 14 core-minutes; not done, as it needs a whole CI run more than the session had.
+would save about 14 core-minutes; not done: it needs one more whole CI run to compare, which was not made.
 
 Analysis: the CPU alone, 348.7 core-minutes, needs 43.6 minutes on 8 cores with perfect packing,
 before pytest runs ahead of sign-off and before signoff's order (the project's rows, the write dies

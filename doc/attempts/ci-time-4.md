@@ -13,7 +13,7 @@ Tried, since attempt 3:
 Hand runs behind the choice (`signoff sim`, the working tree of commit 5b65a16, 2026-12-25, the
 machine shared with other runs, so CPU seconds compare within a row only):
 - earlier on the same day (`signoff sim` runs whose folders were lost in a machine restart; the
-  figures are from that session's notes), gear -> trap: read at ss 427.8 -> 298 CPU-s,
+  figures are from the notes taken then), gear -> trap: read at ss 427.8 -> 298 CPU-s,
   function at fs 929 -> 643, a write die at sf 452 -> 332; every bench's errors 0 both ways; write
   at sf, dies 1-3, flip_ns_max gear 0.376/0.394/0.385 ns, trap 0.390/0.403/0.418 ns (slower, the
   pessimistic side).
