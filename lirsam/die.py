@@ -229,6 +229,16 @@ def _clamps(cols: nets.ColNets, die: Die) -> str:
     return "\n".join(lines)
 
 
+def _dead_clamps(cols: nets.ColNets, die: Die) -> str:
+    """The cut-off column holds no data and every node of it floats in standby (supply cut,
+    precharge cut, word lines low): bench clamps to VSS of the same 10^-x S as the cells' hold
+    them at the sweep's start and open with the others, so that the DC solution has a start."""
+    c = die.cut()
+    nodes = [f"vm{c}", cols.rail(f"xcol{c}"), f"bl{c}", f"blb{c}", f"xpch{c}.pr"]
+    nodes += [node(cols, r, c, n) for r in range(ROWS) for n in ("q", "qb")]
+    return "\n".join(f"BK{k} {n} 0 I=v({n})*pow(10,-(v(x)+12*v(xr)))" for k, n in enumerate(nodes))
+
+
 def _saves(cols: nets.ColNets, die: Die) -> str:
     lines = [".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in die.live()),
              ".save " + " ".join(f"v(vm{c})" for c in range(COLS))]
@@ -294,7 +304,8 @@ def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, d
         sources += ["Bpchen pch_en 0 V = {vs} - v(pch_n)", "Barm arm 0 V = {vs} - v(pch_n)"]
         array += "\n" + _periphery_text()
     return spice.fill("die.sp", includes=setup.includes(), vs=f"{vs:.6g}", trel=f"{TREL:.6g}",
-                      gates="\n".join(sources), array=array, clamps=_clamps(cols, die),
+                      gates="\n".join(sources), array=array,
+                      clamps=_clamps(cols, die) + "\n" + _dead_clamps(cols, die),
                       saves=_saves(cols, die), steps=_control(steps, die))
 
 

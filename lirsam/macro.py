@@ -457,6 +457,18 @@ SEQ_OUT = "SBS_N SDCL_N1 SDCL_N2 SDCL_N3 SPCH_EN SARM RDY"
 REPAIR_NETS = " ".join([f"KILL{i}" for i in range(COLS)] + [f"SH{i}" for i in range(1, COLS)])
 
 
+def cut_floating_nodes(env):
+    """The cut-off column's nodes that float in standby: its VM and header rail, its bitlines,
+    its precharge rail, its cells' storage nodes."""
+    c = cut_col(env["rep"])
+    cols = col_nets(env)
+    out = [f"xtop.vm{c}", cols.rail(f"xtop.xarr.xcol{c}"), f"xtop.xarr.bl{c}", f"xtop.xarr.blb{c}",
+           f"xtop.xarr.xpc{c}.pr"]
+    for w in range(WORDS):
+        out += [cols.cell(f"xtop.xarr.xcol{c}", w, n) for n in ("q", "qb")]
+    return out
+
+
 def defect_lines(env):
     """A defective die's resistors (bench lines, never product), with a comment each."""
     return [f"* defect of this die (bench): {d}\n{d}" for d in env["defects"]]
@@ -556,6 +568,12 @@ def standby_dc(env, level, pattern, name):
             saves += [n1, n0]
             L.append(f"BZ{w}_{c} {n0} 0 I=v({n0})*pow(10,-v(x))")
             L.append(f"BO{w}_{c} {n1} {vmc} I=(v({n1})-v({vmc}))*pow(10,-v(x))")
+    # the cut-off column holds no data and every node of it floats in standby (its supply cut,
+    # its precharge cut, the word lines low): bench clamps of the same 10^-x S hold them at VSS
+    # at the sweep's start and open with the others, or the DC solution has no start point (at
+    # ss, -20 C gmin and source stepping both failed without them)
+    for k, node in enumerate(cut_floating_nodes(env)):
+        L.append(f"BK{k} {node} 0 I=v({node})*pow(10,-v(x))")
     L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
     # the same options as the transient decks (their operating point is this state); a sweep
     # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU

@@ -105,6 +105,7 @@ class ColNets:
         else:
             self.style = "flat"
             nets = _nets(body)
+            self._nets = nets
             missing = [self._flat(r, n) for r in range(ROWS) for n in STORAGE
                        if self._flat(r, n) not in nets]
             if missing:
@@ -124,6 +125,15 @@ class ColNets:
         if not path.is_file():
             raise NetError(f"no netlist at {path}")
         return cls(path.read_text(), str(path))
+
+    def rail(self, column: str) -> str:
+        """The ngspice name of the header slice's rail (between the cut-off switch and Q1 and the
+        path switches) in the col instance COLUMN."""
+        if self.style == "schematic":
+            return f"{column}.xh.vh".lower()
+        if "xh_vh" not in self._nets:
+            raise NetError(f"{self.source}: the flat col names no header rail xh_vh")
+        return f"{column}.xh_vh".lower()
 
     def cell(self, column: str, row: int, net: str) -> str:
         """The ngspice name of cell ROW's net NET (q or qb) in the col instance COLUMN (its full

@@ -507,3 +507,27 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   every 10 mV read. Either is the designers' choice once the periphery is drawn.
 - The SH path of dout (second sa and latch in the sa bench, OUT0/OUTB0 crossed): right_sh 1 at
   every corner in every read but ss 10 mV reads 3 and 4 (as above); q_sh_ns within 2 ps of q_ns.
+
+## The array's supply ports (a simulator trap met with 17 columns)
+- Seen: with the spare column the array's subcircuit grew to 108 ports, its supplies last. Every
+  whole-macro deck then started with the whole array unpowered: every cell's 1-node, the header
+  rails and the sense amplifiers' reset nodes at 0 V at t = 0, and the read bench stopped on its
+  initial-level check (R14: 256 nodes not at their level). ngspice (this machine's build) replaces
+  a subcircuit port that lies past about the hundredth and whose name is also a `.param` (vdd and
+  vdda are: the corner's header defines them) by that parameter, so the port becomes a new node
+  named `{vdd}` and the subcircuit's VDD is left open. Shown on a ten-line deck: the same 108 ports
+  with VDD, VDDA and VSS last leave the sources' currents at 0; with them first, the currents flow.
+- Fix: the array's supplies are its first three ports (lirsam's were already first). The initial-
+  level check caught it: no figure came out of the broken decks.
+
+## KILL and SH in the whole-macro decks
+- Seen: the first cut held the 33 static repair nets with B sources (`time < 1n ? value :
+  v(sequencer output)`) until before the first edge, as the phase-B decks hold the six mode nets
+  until the hand-over. The read deck at tt took about four times the CPU of the same deck with
+  the 33 nets on plain sources (a 12 ns window: 46 CPU-s against over 300 s, hand runs of
+  2026-12-26).
+- Fix: KILL and SH come straight from the cosimulated sequencer through their output cells'
+  resistance (R18). Its outputs sit at 0 V at the operating point and take their values at
+  seq_tco: KILL of the cut column at VDD within 0.7 ns at tt, well before the first edge at 2 ns;
+  the runner checks that every KILL and SH has its value 0.5 ns before the first edge and that the
+  sequencer still drives them at the end. Same CPU as plain sources (46.4 CPU-s on that window).
