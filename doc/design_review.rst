@@ -187,3 +187,77 @@ pending list).
      - ``make tester-transistors`` (one die, fs, 1.08 V, 85 C); ``make tester-model`` (200 dies);
        pytest cases of the tester on the model (planted dies)
      - met: on the transistors one nominal die in 25.9 CPU minutes (15 minutes of wall), L3 fails with 256 cells lost, L2 passes, L1 confirmed, kept L1 (commit c7e2711, 2026-12-25 16:46 UTC); on the model 200 dies with 20 ms waits in 1 minute 50 s, all kept at L1 (commit cd02b33, 17:21 UTC); the tester's pytest cases pass (CI)
+   * - R18
+     - every input pin a voltage source on the pin, the sequencer's outputs through 1 ohm
+     - test
+     - every input pin through the output resistance of sg13g2_buf_4 and every sequencer output
+       through its routed output cell's (sg13g2_dfrbpq_1, _2, inv_2, inv_4; nor2_1 for KILL and
+       SH), the larger of rise and fall, at each corner (``lirsam.macro.DRIVE_OHMS``)
+     - ``benches/drive.sp`` at every corner (``signoff sim signoff/lirsam.toml drive``); every
+       whole-macro bench
+     - met: buf_4 711-1563 ohm, dfrbpq_1 2844-6253 ohm over the corners (drive bench, commit
+       e6a911d); @R18@
+   * - R19
+     - the undrawn periphery's lines simulated with no wire
+     - test
+     - estimated wire capacitors at 0.2 fF/um, each with its length: PCH_N, SAE, WEN 19.4 fF (97 um
+       across 17 columns), DQ(i) (i + 1.5) pitches plus 10 um, WLEN and AQ 10 fF, the predecode
+       lines 9 fF, the sequencer's outputs 12 fF, KILL and SH 60 um plus their column's distance
+     - the read bench at every corner (access, read_sae_margin, energy)
+     - @R19@
+   * - R20
+     - the standby rows judged on the die without hdrdrv and ctrl's replica (0.474 at the pin
+       against 0.4356 reported)
+     - risk
+     - the standby bench's deck holds every block on VDDA (hdrdrv, ctrl with its replica and the
+       replica's precharge, the cut-off column) in both states, each on its own sense source; the
+       replica keeps VDDA (measured: 36.4 nA of the pin's 350.1 nA in standby at ff)
+     - row standby_ratio (``standby`` at ff); the current by block
+     - @R20@
+   * - R21
+     - the design notes and attempt files named who made a first cut and a session
+     - test
+     - the notes and attempts speak of the design only (five headings and three sentences
+       rewritten)
+     - read by ``git grep`` of doc, README and the sources for those words
+     - met: no such word in the project's files (this commit's tree)
+   * - R22
+     - a column with a VM short passes only L1 and the die is rejected; the spare is never tested
+     - bug
+     - the trim repairs during the search: a failure in one column with the repair unused replaces
+       it and restarts from the deepest level (every search opens with a level-0 screen); one
+       repair; two failing columns at level 0 reject the die
+     - pytest on the model: 1 Mohm VM short repaired and kept, stuck cell repaired at level 0, two
+       columns rejected, a failing spare rejected, a sound die keeps the repair unused; the rule
+       cases of ``tests/cases/trim_repair.toml``
+     - @R22@
+   * - R23
+     - a word-line pull-down gate charged through a pass device that stops at VDD - Vt falls
+       through the small holder alone
+     - open
+     - the driver of the later step (architecture, "Gate-leakage-suppressing word-line driver")
+     - not built yet (signoff/pending: later-gate-leakage-driver)
+     - open
+   * - R24
+     - the fourth step adds about a fifth of the devices; CI over its bar
+     - cost
+     - KILL and SH straight from the sequencer (the first cut's B-source holds took four times the
+       CPU); pins through resistors, not cells; standby's production trim without the periphery
+     - GNU time over ``.ci/run`` in a fresh clone
+     - @R24@
+   * - R25
+     - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
+       speaks for the array
+     - test
+     - the switch bounded by its on-resistance (two 1.3/0.13 PMOS, at most a quarter of Q1's at
+       ss, -20 C, DC); every VM row over the live columns (wake, function, entry, tester, die)
+     - project row kill_ron_ratio (``signoff/column.toml``); vm_restore, column_vm_restore
+     - @R25@
+   * - R26
+     - a bitline bridged to VSS in the cut-off column still fed by its precharge (77 uA at ff)
+     - bug
+     - KILL opens the column's precharge supply (a 4 um PMOS in series) and turns its write
+       driver's pull-downs off
+     - ``repair_standby`` at ff: the selected repaired die's VDDA current with and without a 1 kohm
+       BL-to-VSS short in the cut-off column
+     - @R26@

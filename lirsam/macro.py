@@ -457,6 +457,11 @@ SEQ_OUT = "SBS_N SDCL_N1 SDCL_N2 SDCL_N3 SPCH_EN SARM RDY"
 REPAIR_NETS = " ".join([f"KILL{i}" for i in range(COLS)] + [f"SH{i}" for i in range(1, COLS)])
 
 
+# 1e12 ohm: 1 pA at 1 V, where the cut column's own leakage is fA cold and nA hot; nothing of a
+# live column hangs on these nodes
+DEAD_OHMS = 1e12
+
+
 def cut_floating_nodes(env):
     """The cut-off column's nodes that float in standby: its VM and header rail, its bitlines,
     its precharge rail, its cells' storage nodes."""
@@ -569,11 +574,12 @@ def standby_dc(env, level, pattern, name):
             L.append(f"BZ{w}_{c} {n0} 0 I=v({n0})*pow(10,-v(x))")
             L.append(f"BO{w}_{c} {n1} {vmc} I=(v({n1})-v({vmc}))*pow(10,-v(x))")
     # the cut-off column holds no data and every node of it floats in standby (its supply cut,
-    # its precharge cut, the word lines low): bench clamps of the same 10^-x S hold them at VSS
-    # at the sweep's start and open with the others, or the DC solution has no start point (at
-    # ss, -20 C gmin and source stepping both failed without them)
+    # its precharge cut, the word lines low): bench resistors of DEAD_OHMS to VSS define them.
+    # Without them the operating point has no start at ss, -20 C (gmin and source stepping both
+    # fail); as clamps that open with the cells' (to 1e-16 S), the sweep lost its branch at
+    # x = 14 and restarted on the collapsed solution of the whole array (design notes)
     for k, node in enumerate(cut_floating_nodes(env)):
-        L.append(f"BK{k} {node} 0 I=v({node})*pow(10,-v(x))")
+        L.append(f"RK{k} {node} 0 {DEAD_OHMS:g}")
     L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
     # the same options as the transient decks (their operating point is this state); a sweep
     # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU

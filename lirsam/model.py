@@ -237,7 +237,10 @@ def column_deck(env, cols, w, edges, tstop):
          f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N DCL_N DCL_N 0 col",
          "XPC BL BLB PCH_N 0 VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
          "XWD BL BLB DQ DQ 0 0 WEN VDD 0 wdrv", "XSA BL BLB SAE OUT OUTB VDD 0 sa",
-         "XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout", "CQ Q 0 20f"]
+         # the output latch takes this column (SH low); its other choice, the next column's
+         # sense amplifier, sits at its reset level (0 V) as between reads. With both choices on
+         # this column's outputs the first time step failed at tt (timestep too small at 1 fs)
+         "XDO OUT OUTB 0 0 0 Q VDD 0 dout", "CQ Q 0 20f"]
     for i in range(2, ROWS):
         L.append(f"VWL{i} WL{i} 0 0")
     for name, node in (("WL0", "WL0"), ("WL1", "WL1"), ("PCHN", "PCH_N"), ("SAE", "SAE"), ("WEN", "WEN")):
