@@ -90,7 +90,11 @@ def main() -> int:
         # design review R26: the cut-off column's defect, macro selected: what it adds at the pin
         lines += [spice.figure("i_held_defect_na", hd.i_vdda * nano),
                   spice.figure("defect_extra_na", (hd.i_vdda - held.i_vdda) * nano),
-                  spice.figure("i_held_defect_pch_cut_na", hd.i_pchk * nano)]
+                  spice.figure("i_held_defect_pch_cut_na", hd.i_pchk * nano),
+                  # what the defect adds at the pin over what the cut column's precharge supply
+                  # (its cut-off switch, with the defect's full VDDA across it) lets through
+                  spice.figure("defect_over_switch", (hd.i_vdda - held.i_vdda) / hd.i_pchk
+                               if hd.i_pchk > 0 else float("inf"), "{:.4f}")]
     for level in die.LEVELS:
         step = at_corner.steps[f"l{level}p0"]
         lines += [spice.figure(f"vm_l{level}_v", at_corner.levels[level].vm_dc, "{:.4f}"),
