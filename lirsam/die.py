@@ -231,14 +231,16 @@ def _clamps(cols: nets.ColNets, die: Die) -> str:
 
 def _dead_clamps(cols: nets.ColNets, die: Die) -> str:
     """The cut-off column holds no data and every node of it floats in standby (supply cut,
-    precharge cut, word lines low): bench resistors to VSS define them, so that the DC solution
-    has a start and keeps its branch."""
+    precharge cut, word lines low): bench clamps to VSS define them, so that the DC solution has
+    a start and keeps its branch."""
     c = die.cut()
     nodes = [f"vm{c}", cols.rail(f"xcol{c}"), f"bl{c}", f"blb{c}", f"xpch{c}.pr"]
     nodes += [node(cols, r, c, n) for r in range(ROWS) for n in ("q", "qb")]
-    # 1e12 ohm each (lirsam.macro.DEAD_OHMS): as clamps that open with the cells' the sweep lost
-    # its branch cold and restarted on the array's collapsed solution
-    return "\n".join(f"RK{k} {n} 0 1e12" for k, n in enumerate(nodes))
+    # 10^-x S as the cells' clamps but never below 1e-12 S (lirsam.macro.DEAD_OHMS): as clamps
+    # that open to 1e-16 S the sweep lost its branch cold and restarted on the array's collapsed
+    # solution
+    return "\n".join(f"BK{k} {n} 0 I=v({n})*pow(10,-min(v(x)+12*v(xr),12))"
+                     for k, n in enumerate(nodes))
 
 
 def _saves(cols: nets.ColNets, die: Die) -> str:

@@ -460,6 +460,7 @@ REPAIR_NETS = " ".join([f"KILL{i}" for i in range(COLS)] + [f"SH{i}" for i in ra
 # 1e12 ohm: 1 pA at 1 V, where the cut column's own leakage is fA cold and nA hot; nothing of a
 # live column hangs on these nodes
 DEAD_OHMS = 1e12
+DEAD_EXP = 12
 
 
 def cut_floating_nodes(env):
@@ -574,12 +575,13 @@ def standby_dc(env, level, pattern, name):
             L.append(f"BZ{w}_{c} {n0} 0 I=v({n0})*pow(10,-v(x))")
             L.append(f"BO{w}_{c} {n1} {vmc} I=(v({n1})-v({vmc}))*pow(10,-v(x))")
     # the cut-off column holds no data and every node of it floats in standby (its supply cut,
-    # its precharge cut, the word lines low): bench resistors of DEAD_OHMS to VSS define them.
-    # Without them the operating point has no start at ss, -20 C (gmin and source stepping both
-    # fail); as clamps that open with the cells' (to 1e-16 S), the sweep lost its branch at
-    # x = 14 and restarted on the collapsed solution of the whole array (design notes)
+    # its precharge cut, the word lines low): bench clamps to VSS define them, 10^-x S as the
+    # cells' but never below 1/DEAD_OHMS. At ss, -20 C: without them the operating point has no
+    # start (gmin and source stepping fail), as fixed 1e12 ohm resistors neither, and as clamps
+    # that open to 1e-16 S the sweep lost its branch at x = 14 and restarted on the collapsed
+    # solution of the whole array (design notes)
     for k, node in enumerate(cut_floating_nodes(env)):
-        L.append(f"RK{k} {node} 0 {DEAD_OHMS:g}")
+        L.append(f"BK{k} {node} 0 I=v({node})*pow(10,-min(v(x),{DEAD_EXP:g}))")
     L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
     # the same options as the transient decks (their operating point is this state); a sweep
     # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU

@@ -330,16 +330,23 @@ def run_standby(env, cols, level):
     if t[-1] < 0.999 * tstop:
         raise BenchError(f"{name}: the transient stopped short of its end")
     vdda = env["vdda"]
-    last = t >= 0.8 * T_STANDBY
-    move = float(vm[last].max() - vm[last].min())
+    # settled: VM's time average over the last tenth of the run within SETTLED_V of its average
+    # over the tenth before. Averages, not points: at L1 (VM near VDDA - 0.2 V, the diode at a
+    # fraction of a nA) VM moves by +-1.5 mV from one time step to the next around a steady
+    # level (tt, the column with its cut-off switch; design notes), as the macro's supply current
+    # does (shared notes on ngspice), and the level and current are those averages
+    def window(x, a, b):
+        m = (t >= a * T_STANDBY) & (t <= b * T_STANDBY)
+        return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+    v_end, v_before = window(vm, 0.9, 1.0), window(vm, 0.8, 0.9)
+    move = abs(v_end - v_before)
     if move > SETTLED_V:
-        raise BenchError(f"{name}: VM moved {move * 1e3:.2f} mV over the last fifth of "
-                         f"{T_STANDBY * 1e3:g} ms: not settled")
-    v_end = float(vm[-1])
+        raise BenchError(f"{name}: VM's average moved {move * 1e3:.2f} mV from the ninth to the last "
+                         f"tenth of {T_STANDBY * 1e3:g} ms: not settled")
     target = v_end + (vdda - v_end) / math.e
     t_fall = crossing(t, vm, target, T_SWITCH, T_STANDBY, rising=False)
-    return {"vm": v_end, "i_na": LIVE * float(s["i(varr)"][-1]) * 1e9,
-            "bl_float": max(float(s["v(bl)"][-1]), float(s["v(blb)"][-1])),
+    return {"vm": v_end, "i_na": LIVE * window(s["i(varr)"], 0.9, 1.0) * 1e9,
+            "bl_float": max(window(s["v(bl)"], 0.9, 1.0), window(s["v(blb)"], 0.9, 1.0)),
             "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
 
 
