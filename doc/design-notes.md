@@ -531,3 +531,39 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   seq_tco: KILL of the cut column at VDD within 0.7 ns at tt, well before the first edge at 2 ns;
   the runner checks that every KILL and SH has its value 0.5 ns before the first edge and that the
   sequencer still drives them at the end. Same CPU as plain sources (46.4 CPU-s on that window).
+
+## The cut-off column in the standby DC solutions
+- Seen: at ss, -20 C the whole macro's standby sweep (the wake bench's L3) found no operating point
+  (dynamic and true gmin stepping and source stepping failed; ngspice went on to a transient
+  operating point that did not end in 19 minutes). In standby every node of the cut-off column
+  floats: its header rail and VM behind the off cut-off switch, its bitlines and precharge rail,
+  its cells, defined by fA of leakage when cold.
+- Tried: bench clamps of 10^-x S to VSS on those nodes, opening with the cells' clamps to 1e-16 S:
+  the operating point started, but at x = 14 the sweep lost its branch and ngspice restarted the
+  point on the array's collapsed solution (VM 0.294 V, every cell lost, at the point where the
+  clamped start held 0.4535 V). The hold bench at ss likewise: 3 of 10 dies without a solution and
+  4 rejected on scrambled levels (an L1 at 0.646 V below the same die's L2 of 0.572 V). Fixed
+  resistors of 1e12 ohm instead: the die deck solved, the whole macro's again had no start.
+- Fix: the clamps open from 1e-4 S with the cells' but stop at 1e-12 S (1 pA at 1 V; the cut
+  column's own leakage is fA cold and nA hot, and no node of a live column hangs on these). Hand
+  runs (2026-12-26): wake at ss, L3 settled at 0.4535 V in every live column, no cell lost,
+  vm_gap 1.72 mV; hold at ss, two dies kept L2 with 185.0 and 186.5 mV.
+
+## Hold and retention with a VM per column
+- Seen: with the VM line cut at every column edge, each column's VM is set by its own header slice
+  against its own 16 cells, so mismatch no longer averages over 16 columns: in three mismatch dies
+  at ss (hand run of the hold bench, 2026-12-26) the lowest column's settled L3 was 0.386, 0.400 and
+  0.193 V, and the third die lost cells at L3 (kept L1); its lowest L2 was 0.375 V against 0.56-0.57
+  V in the others. The hold margin at the kept level stays large (185-316 mV over the three; fs, three
+  dies: 242-249 mV), and the trim handles the die that loses L3.
+- The hold bench judges every cell at the lowest live column's VM (pending: hold-each-column-vm).
+
+## The model bench's standby levels
+- Seen: at tt the one-column deck into L1 (the column with its cut-off switch) shows VM moving by
+  +-1.5 mV from one time step to the next around 0.99993 V over the last 40 ms of 200 ms (steps of
+  16 us, none at the 500 us limit), and the bench's settling test on the raw points (1 mV peak to
+  peak over the last fifth) failed; with reltol 1e-4 the same deck still moved 3.0 mV and took 7
+  CPU minutes. The averages over the last two tenths differ by 0.007 mV.
+- Fix: the level, the standby current and the bitlines' level are time averages over the last
+  tenth, and the settling test compares the last two tenths' averages (1 mV), as the supply
+  currents of the whole macro are taken as averages over a window.
