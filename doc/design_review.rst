@@ -2,8 +2,9 @@ Lirsam: design review table
 ===========================
 
 The one table of every finding made on Lirsam: the review of the plan (R1-R6), the cases of the
-second review of the plan (C1-C3), the review of the first cut (R7-R12) and the review of the plan
-for the drawn column, the model and the tester (R13-R17). The findings themselves are told in the
+second review of the plan (C1-C3), the review of the first cut (R7-R12), the review of the plan
+for the drawn column, the model and the tester (R13-R17), and the review of the signed-off macro and
+of the plan's fourth step, the spare column and its repair (R18-R26). The findings themselves are told in the
 document "Lirsam: design review of the plan"; each row here gives the case, its severity, the fix
 (or the reason for none), the test or run that answers it, and its latest result with the run that
 made it.

@@ -200,7 +200,7 @@ def plot_standby(run: Run, plt) -> str | None:
     ax.text(3.4, 0.5 * p["i_held_na"] + 5, "50% of held", ha="right", va="bottom", fontsize=8)
     for i, (_, v) in enumerate(got):
         ax.text(i, v + 5, f"{v:.0f}", ha="center", fontsize=7)
-    ax.set_ylabel("array current from VDDA (nA)")
+    ax.set_ylabel("VDDA pin current (nA)")
     ax.set_title("Standby current by level, ff, 1.32 V, 85 C", fontsize=9)
     return save(fig, plt, "standby.png")
 
@@ -225,7 +225,14 @@ feedback amplifier: VM is a self-biased node, set by the diode path against the 
 | CE, WE | in | access this cycle; WE = 1 writes |
 | A[3:0], D[15:0] | in | word address; write data |
 | Q[15:0] | out | read data, held until the next read; each bit rated for 20 fF |
+| REP_EN | in | static: 1 = column REP_COL is replaced by the spare column (set by the trim; a fuse word in production) |
+| REP_COL[3:0] | in | static: the replaced column k; bit j of a word is stored in column j for j < k, in column j + 1 for j >= k |
 | RDY | out | high after edge k: a request at edge k+1 is carried out (RDY = CS(k), registered) |
+
+The repair pins are decoded in the sequencer into KILL[16:0] (the cut-off of a column's supply,
+precharge and write driver) and SH[16:1] (the data path's shift); KILL drives PMOS gates on VDDA
+from the sequencer's VDD, so **VDD must equal VDDA** (as at every corner here): a macro with a
+lower VDD would need level shifters on KILL. With REP_EN = 0 the spare is cut off and unused.
 
 ## Modes
 | mode | entered | VM | bitlines | accesses |
@@ -269,7 +276,7 @@ def main(argv=None):
          "do not edit by hand -->", "",
          f"Every figure here comes from one run: **{a.run}** (`signoff run` of signoff/lirsam.toml "
          "and signoff/column.toml, its folders build/signoff/lirsam and build/signoff/column). "
-         "Source: extracted = the 16 drawn and extracted columns with the periphery from its "
+         "Source: extracted = the 17 drawn and extracted columns (16 and the spare) with the periphery from its "
          "schematic; schematic = the cell or block alone; model = the real-number model.", "",
          STATIC, "## Rows at every corner",
          "Corners: tt 1.20 V 27 C; ss 1.08 V -20 C; ff 1.32 V 85 C; sf 1.08 V -20 C; fs 1.08 V 85 C "
@@ -288,8 +295,9 @@ def main(argv=None):
                  f"{run.fig('model', c, 'error_pct', '{:.1f}')} |")
     p = run.printed("standby", "ff")
     L += ["", "## Standby", "",
-          "Array current from VDDA (headers, cells, precharge devices), ff, 1.32 V, 85 C, "
-          "settled states of the whole macro (standby bench, extracted):", "",
+          "Current into the VDDA pin (every block on VDDA: the columns' header slices and cells' wells, "
+          "the precharge devices, the header drivers, the control block's replica and its precharge; "
+          "the spare column cut off), ff, 1.32 V, 85 C, settled states (standby bench, extracted):", "",
           "| state | VM (V) | current (nA) | over held at VDD |", "|---|---|---|---|",
           f"| held at VDD (selected, no access, bitlines precharged) | {run.fig('standby', 'ff', 'vdd_v', '{:.2f}') if 'vdd_v' in p else '1.32'} | {run.fig('standby', 'ff', 'i_held_na', '{:.1f}')} | 1 |"]
     for k in (1, 2, 3):
@@ -298,7 +306,34 @@ def main(argv=None):
         L.append(f"| L{k} | {run.fig('standby', 'ff', f'vm_l{k}_v', '{:.3f}')} | "
                  f"{run.fig('standby', 'ff', f'i_standby_l{k}_na', '{:.1f}')} | {ratio} |")
     L += ["", f"The trim keeps L{int(p['kept_level']) if 'kept_level' in p else '?'} at ff "
-          "(the production trim at 1.08 V, 85 C, on this die).", ""]
+          "(the production trim at 1.08 V, 85 C, on this die).", "",
+          "The VDDA pin's current by block (nA):", "",
+          "| state | columns | precharge (live) | precharge (cut-off column) | header drivers | control's replica |",
+          "|---|---|---|---|---|---|"]
+    for state, pre in (("held at VDD", "i_held"), ("standby at the kept level", "i_standby")):
+        L.append(f"| {state} | " + " | ".join(run.fig("standby", "ff", f"{pre}_{b}_na", "{:.1f}")
+                                               for b in ("col", "pch", "pch_cut", "hdrdrv", "ctrl")) + " |")
+    L += ["", "The VDD pin's standby current is not measured yet (the later step: the whole macro's "
+          "standby current at both pins).", ""]
+    q = run.printed("repair_standby", "ff")
+    L += ["## Repair", "",
+          "A spare column (column 16) replaces one failed column by shift: the failed column's "
+          "header slice is cut off VDDA by two 1.3/0.13 PMOS in series with its headers (their "
+          "on-resistance at most a quarter of Q1's at ss, -20 C: row kill_ron_ratio of the column's "
+          "configuration), and its precharge and write driver are turned off, so a defect in it "
+          "draws nothing from VDDA while the macro is selected. The trim finds and repairs it "
+          "(one repair; a die whose failures at level 0 span two columns is rejected).", "",
+          "| figure | value | row |", "|---|---|---|",
+          f"| bits wrong, die with column 5's VM shorted to VSS by 100 kohm, repaired (tt) | "
+          f"{run.fig('repair_function', 'tt', 'errors', '{:.0f}')} | repair_function (0) |",
+          f"| standby ratio at the VDDA pin of that die (ff) | {run.fig('repair_standby', 'ff', 'ratio', '{:.4f}')} "
+          "| repair_standby_ratio (at most 0.5) |",
+          f"| VDDA current that a 1 kohm BL-to-VSS short in the cut-off column adds, selected (ff, nA) | "
+          f"{run.fig('repair_standby', 'ff', 'defect_extra_na', '{:.2f}')} | |",
+          f"| the cut-off column's precharge supply current with that short (nA) | "
+          f"{run.fig('repair_standby', 'ff', 'i_held_defect_pch_cut_na', '{:.2f}')} | |",
+          f"| the first over the second | {run.fig('repair_standby', 'ff', 'defect_over_switch', '{:.3f}')} "
+          "| repair_bl_short (at most 1) |", ""]
     ew = run.printed("wake", "ff").get("wake_energy_pj")
     vdda_ff = 1.32
     L += ["### Wake energy and when standby pays", ""]
@@ -343,9 +378,10 @@ def main(argv=None):
         else:
             run.missing.append("the routed sequencer's die size (seqflow)")
         e = area.estimate(col_um2, seq)
-        L += [f"- Drawn column (16 cells, header slice, VM line), as signoff measures it: **{col_um2:.1f} um2** "
+        L += [f"- Drawn column (16 cells, header slice with its cut-off switch, the column's own VM), as signoff measures it: **{col_um2:.1f} um2** "
               f"(5.72 um pitch).",
-              f"- Array, 16 drawn columns abutted at the pitch ({e['col_height_um']:.2f} um high): {e['array_um2']:.0f} um2.",
+              f"- Array, 17 drawn columns (16 and the spare) abutted at the pitch ({e['col_height_um']:.2f} um high): {e['array_um2']:.0f} um2; "
+              f"the spare column costs one pitch of it, {e['array_um2'] / 17:.0f} um2.",
               f"- Periphery (sense amplifiers, write drivers, precharge, clamps, output latches, row "
               f"decoder, control, header drivers): **{e['periphery_um2']:.0f} um2, an ESTIMATE** "
               "(lirsam.area: device footprints at the drawn column's density; ctrl's standard cells "

@@ -46,6 +46,7 @@ TDRIFT = 10e-9        # standby transient before the wake: VM drift window
 TWAKE = 4e-9          # wake transient before the read
 TREL = 0.1e-9         # the transient's clamps let go over 0.1 ns
 X_ON, X_OFF, X_STEP = 4.0, 16.0, 0.5   # clamps of 10^-x S: closed, open, sweep step
+X_STEP_FINE = 0.1     # the sweep step of a failing level's second look (run_levels)
 DRIFT_LIMIT = 5e-3    # V
 LEVELS = (3, 2, 1)
 
@@ -269,7 +270,7 @@ def _pwl(step: Step, gate: str) -> str:
     return f"0 {v0:.6g} {step.tw:.6g} {v0:.6g} {step.tw + 0.1e-9:.6g} {v1:.6g}"
 
 
-def _control(steps: list[Step], die: Die) -> str:
+def _control(steps: list[Step], die: Die, x_step: float = X_STEP) -> str:
     lines = []
     for i, step in enumerate(steps):
         lines.append(f"* step {i}: {step.name}")
@@ -281,7 +282,7 @@ def _control(steps: list[Step], die: Die) -> str:
             lines.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
         lines.append(f"alter vpa dc = {0 if step.pat == 0 else 12}")
         lines.append(f"alter vpb dc = {12 if step.pat == 0 else 0}")
-        lines.append(f"dc vx {X_ON:g} {X_OFF:g} {X_STEP:g}")
+        lines.append(f"dc vx {X_ON:g} {X_OFF:g} {x_step:g}")
         lines.append(f"wrdata {step.name}_dc.txt all")
         lines.append(f"alter vx dc = {X_ON:g}")
         lines.append("destroy all")
@@ -297,7 +298,8 @@ def step_defects_on(step: Step) -> tuple:
     return (step.name,) if step.defects_on else ()
 
 
-def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, die: Die = SOUND) -> str:
+def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, die: Die = SOUND,
+         x_step: float = X_STEP) -> str:
     first = steps[0]
     gates = GATES_PERIPHERY if die.periphery else GATES
     sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
@@ -310,7 +312,7 @@ def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, d
     return spice.fill("die.sp", includes=setup.includes(), vs=f"{vs:.6g}", trel=f"{TREL:.6g}",
                       gates="\n".join(sources), array=array,
                       clamps=_clamps(cols, die) + "\n" + _dead_clamps(cols, die),
-                      saves=_saves(cols, die), steps=_control(steps, die))
+                      saves=_saves(cols, die), steps=_control(steps, die, x_step))
 
 
 @dataclass
@@ -411,14 +413,14 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets, die: Die = SO
 
 # One thread: spice.run writes the kit's .spiceinit with `set num_threads=1` beside every deck.
 def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str,
-              die: Die = SOUND) -> dict[str, StepResult]:
+              die: Die = SOUND, x_step: float = X_STEP) -> dict[str, StepResult]:
     """Simulate STEPS in one ngspice run; raise SimulationError if it fails or a file is missing."""
     rundir = Path(setup.rundir)
     files = [rundir / f"{step.name}{end}.txt" for step in steps for end in ("", "_dc")]
     for path in files:
         path.unlink(missing_ok=True)
     cols = col_nets(setup)
-    spice.run(deck(setup, vs, steps, cols, die), rundir, name)
+    spice.run(deck(setup, vs, steps, cols, die, x_step), rundir, name)
     for path in files:
         if not path.is_file():
             raise spice.SimulationError(f"{name}: no data in {path.name}")
@@ -447,6 +449,7 @@ class DieRun:
     repeat_vm: float        # DC VM of the first step, repeated at the run's end
     first_vm: float
     steps: dict[str, StepResult] = field(default_factory=dict)
+    fine_levels: tuple = ()  # the levels that got the second look at X_STEP_FINE
 
     def test_level(self, level: int) -> bool:
         return self.levels[level].passed
@@ -464,21 +467,45 @@ class DieRun:
 
 
 def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels",
-               extra: list[Step] | None = None, die: Die = SOUND) -> DieRun:
-    """Level tests at every level in LEVELS on one die, in one ngspice run.
+               extra: list[Step] | None = None, die: Die = SOUND, lazy_l1: bool = False) -> DieRun:
+    """Level tests at the levels in LEVELS on one die.
 
-    All levels are simulated (the trim then asks for the ones it needs: L3 and L2 always, L1
-    whenever L3 fails). EXTRA steps (the standby bench's currents) run in the same run, after
-    the level tests; the last step repeats the first one's DC point.
+    All of them are simulated in one ngspice run (the trim then asks for the ones it needs: L3 and
+    L2 always, L1 whenever L3 fails), or with LAZY_L1 every level but L1 first and L1 only if L3
+    fails (the hold bench: the trim never reads L1 otherwise). EXTRA steps (the standby bench's
+    currents) run in the first run, after the level tests; its last step repeats the first one's
+    DC point.
+    A failing level gets a second look with the clamps opened in finer steps (X_STEP_FINE), in a
+    second run of the same netlist (the same mismatch draws: only the .control block differs).
+    With each column's own VM the sweep at X_STEP sometimes loses its branch as the clamps pass
+    1e-12 S: ngspice restarts the point from scratch and lands on the array's collapsed solution,
+    every live column's VM falling at once (tt: a die that held L3 at 0.515 V "lost" L2 at
+    0.747 V; at 0.1 it holds: design notes). A level that fails at X_STEP_FINE too has failed.
+    Only the levels the trim asks for get it: L3 and L2, and L1 when L3 failed.
     """
     tests = {level: level_steps(level, vs) for level in levels}
-    steps = [s for level in levels for s in tests[level]] + list(extra or [])
+    lazy = lazy_l1 and 1 in levels and 3 in levels
+    first_levels = [level for level in levels if not (lazy and level == 1)]
+    steps = [s for level in first_levels for s in tests[level]] + list(extra or [])
     first = steps[0]
     steps.append(Step("repeat_" + first.name, first.pat, first.before, first.before,
                       1e-9, 1e-9))
     res = run_steps(setup, vs, steps, name, die)
+
+    def failed(level):
+        return not all(r.errors == 0 and r.lost == 0 and abs(r.drift) < DRIFT_LIMIT
+                       for r in (res[s.name] for s in tests[level]))
+    retry = [level for level in first_levels
+             if failed(level) and (level != 1 or 3 not in levels or failed(3))]
+    if lazy and failed(3):
+        retry.append(1)      # L1 not yet simulated: straight at the fine step
+    if retry:
+        fine = run_steps(setup, vs, [s for level in retry for s in tests[level]], name + "_fine",
+                         die, X_STEP_FINE)
+        res.update(fine)
+    done = [level for level in levels if all(s.name in res for s in tests[level])]
     out = {}
-    for level in levels:
+    for level in done:
         pair = [res[s.name] for s in tests[level]]
         drift = max(abs(p.drift) for p in pair)
         settled = drift < DRIFT_LIMIT
@@ -488,4 +515,4 @@ def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels
         out[level] = LevelResult(level, ok, min(p.vm_dc for p in pair), drift,
                                  max(p.bl_max for p in pair), sum(p.lost for p in pair),
                                  sum(p.errors for p in pair), settled, fail, vms)
-    return DieRun(vs, out, res[steps[-1].name].vm_dc, res[first.name].vm_dc, res)
+    return DieRun(vs, out, res[steps[-1].name].vm_dc, res[first.name].vm_dc, res, tuple(retry))

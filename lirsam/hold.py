@@ -45,6 +45,7 @@ def report_levels(run: die.DieRun, prefix: str = "") -> list[str]:
         lines.append(spice.figure(f"{prefix}l{level}_errors", res.errors, "{:d}"))
         lines.append(spice.figure(f"{prefix}l{level}_drift_mv", res.drift * 1e3, "{:.3f}"))
     lines.append(spice.figure(f"{prefix}drift_mv", run.max_drift * 1e3, "{:.3f}"))
+    lines.append(spice.figure(f"{prefix}fine_levels", len(run.fine_levels), "{:d}"))
     lines.append(spice.figure(f"{prefix}vm_repeat_diff_uv",
                               abs(run.repeat_vm - run.first_vm) * 1e6, "{:.2f}"))
     return lines
@@ -54,7 +55,7 @@ def main() -> int:
     setup = spice.Setup.from_signoff()
     vs = setup.vdda
     try:
-        run = die.run_levels(setup, vs, name="hold_levels")
+        run = die.run_levels(setup, vs, name="hold_levels", lazy_l1=True)
         result = trim.trim(run.test_level)
         lines = report_levels(run)
         lines.append(spice.figure("trim_tests", len(result.log), "{:d}"))

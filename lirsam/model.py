@@ -107,10 +107,19 @@ def cell_ics(cols: nets.ColNets, inst: str, col: int, words, v_one: float) -> li
     return out
 
 
+PWL_MIN_DT = 1e-12   # s: the replay keeps no two points closer than this
+
+
 def pwl_of(name, node, t, v, t_end):
-    """A PWL source replaying a simulated waveform (every saved point up to t_end)."""
-    m = t <= t_end
-    pts = " ".join(f"{a:.6e} {b:.5g}" for a, b in zip(t[m], v[m]))
+    """A PWL source replaying a simulated waveform (its saved points up to t_end, none closer than
+    PWL_MIN_DT to the one kept before it: the path's first steps of 0.1 ps made breakpoints that the
+    column deck's first time step could not pass at ss and sf, 'timestep too small')."""
+    keep, last = [], None
+    for a, b in zip(t[t <= t_end], v[t <= t_end]):
+        if last is None or a - last >= PWL_MIN_DT:
+            keep.append((a, b))
+            last = a
+    pts = " ".join(f"{a:.6e} {b:.5g}" for a, b in keep)
     return f"V{name} {node} 0 PWL({pts})"
 
 

@@ -5,7 +5,10 @@ IHP SG13G2 with 1.2 V sg13_lv devices (1.08-1.32 V, -20 to 85 C). It reads in 3.
 between frames it lowers its array supply VM through a local DC level controller: a bank of PMOS
 headers per column, one wide header straight to VDDA for access and full-level retention, and three
 paths through one, two or three diode-connected PMOS for the standby levels L1, L2 and L3. A tester
-trim keeps each die one level above the lowest level at which it retains its data.
+trim keeps each die one level above the lowest level at which it retains its data. A spare column
+(the 17th) replaces one failed column by shift: each column has its own piece of VM, and the failed
+one is cut off VDDA by a switch in its header slice, with its precharge and write driver; the trim
+finds and repairs it (pins REP_EN and REP_COL[3:0]).
 
 Everything here is hand-written: the cells are ngspice subcircuits of sg13_lv transistors, the
 sequencer is synthesisable SystemVerilog cosimulated with the transistors (ngspice d_cosim on
@@ -18,37 +21,44 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
 
 ```
  CLK RST_N CS LVL[1:0]        CE WE A[3:0]             D[15:0]                  Q[15:0]  RDY
-   |    |   |   |              |  |   |                  |                        ^      ^
+ REP_EN REP_COL[3:0]             |  |   |                  |                        ^      ^
+   |    |   |   |              |  |   |                  |                        |      |
    v    v   v   v              v  v   v                  |                        |      |
  +--------------+  ARM     +----------------+  WLEN  +--------+ WL[15:0] +--------------------------+
- | seq  (SV,    |--------->| ctrl: CLK buf,  |------->| rowdec |--------->| 16 x col (drawn)         |
- | d_cosim)     |  PCH_EN  | input latches,  |        | NAND-  |          |  16 bitcells on BL/BLB   |
- |              |--------->| CS(k-1) flop,   |  PCH_N | NOR +  |          |  hdr slice: Q1, 1-2-3    |
- |              |  BS_N,   | replica bitline,|-----------------------+    |  diode paths -> VM line  |
- |              |  DCL_N3:1| SAE, WEN        |  SAE, WEN            |    +------------+-------------+
- +------+-------+          +--------+--------+----------------+   |                 | BL/BLB x16
-        | BS_N, DCL_N  -> hdrdrv (buffers on VDDA) -> every col's header gates       v
-        +--> RDY                        (and blclamp)    +------------------------------------+
-                                                         | 16 x prech, blclamp, wdrv, sa, dout |--> Q
-                                                         +------------------------------------+
+ | seq  (SV,    |--------->| ctrl: CLK buf,  |------->| rowdec |--------->| 17 x col (drawn; 16 and  |
+ | d_cosim)     |  PCH_EN  | input latches,  |        | NAND-  |          |  the spare)              |
+ |              |--------->| CS(k-1) flop,   |  PCH_N | NOR +  |          |  16 bitcells on BL/BLB   |
+ |              |  BS_N,   | replica bitline,|-----------------------+    |  hdr slice: cut-off, Q1, |
+ |              |  DCL_N3:1| SAE, WEN        |  SAE, WEN            |    |  1-2-3 diode paths -> VM |
+ |              |          +--------+--------+----------------+   |    |  (each column its own VM)|
+ |              |  KILL[16:0] (each column's cut-off) ---------------+--> +------------+-------------+
+ |              |  SH[16:1] (the shift) -------------------------+  |                 | BL/BLB x17
+ +------+-------+                                                 |  |                 v
+        | BS_N, DCL_N  -> hdrdrv (buffers on VDDA) -> every col's header gates (and blclamp)
+        +--> RDY                                         +-------------------------------------+
+                                                         | 17 x prech (cut by KILL), blclamp,  |
+                                                         | wdrv (DQ(i) or DQ(i-1); cut by KILL)|
+                                                         | sa; 16 x dout (column j or j+1)     |--> Q
+                                                         +-------------------------------------+
 ```
 
 | cell (cells/) | what |
 |---|---|
 | bitcell_half, bitcell | 6T cell (driver 0.50/0.13, access 0.15/0.16, load 0.15/0.15); load sources on VM, n-well on VDDA |
-| hdr | one column's header slice: Q1 1.2/0.3 to VDDA, paths of 1, 2, 3 diode-connected 0.15/0.13 PMOS |
-| col | 16 cells, the header slice and the column's piece of the VM line; drawn in layout/col.py (5.72 um pitch) and simulated extracted in every whole-macro bench |
-| prech | precharge PMOS per bitline (their off current counts in standby), with a compensated release so that the bitlines don't rise above VDDA when the precharge lets go |
+| hdr | one column's header slice: the cut-off switch (two 1.3/0.13 PMOS, gate KILL) from VDDA to the slice's rail, Q1 1.2/0.3 to VM, paths of 1, 2, 3 diode-connected 0.15/0.13 PMOS |
+| col | 16 cells, the header slice and the column's own piece of VM (cut at both edges); drawn in layout/col.py (5.72 um pitch) and simulated extracted in every whole-macro bench |
+| prech | precharge PMOS per bitline (their off current counts in standby), with a compensated release so that the bitlines don't rise above VDDA when the precharge lets go; their supply through a 4.0/0.13 PMOS that KILL opens |
 | blclamp | one NMOS tying BL to BLB while Q1 is off, so the floated bitlines sink together into standby (row vm_startup) |
-| wdrv | NMOS pull-downs gated by data and WEN |
+| wdrv | NMOS pull-downs gated by data and WEN; the data chosen from DQ(i) or DQ(i-1) by SH (transmission gates), both pull-downs off when KILL is high |
 | sa | double-tail latch sense amplifier, bitlines on gates only |
-| dout | output latch holding Q between reads, Q driver into 20 fF |
+| dout | output latch holding Q between reads, Q driver into 20 fF; set and reset from column j or column j + 1 by SH(j+1) (transmission gates) |
 | rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, two-inverter word-line driver |
 | ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline, self-timed PCH_N/WLEN/SAE/WEN |
 | hdrdrv | inverter buffers on VDDA for the header gates |
 | array, lirsam | the levels above (included by the decks, not leaf cells) |
 
-The sequencer `rtl/seq.sv` runs the modes STBY, WAKE and ACTIVE; `ctrl` carries out a request at edge
+The sequencer `rtl/seq.sv` runs the modes STBY, WAKE and ACTIVE and decodes the static repair pins into
+KILL[16:0] and SH[16:1] (gates on the pins, held through reset); `ctrl` carries out a request at edge
 k only if CE(k) = CS(k) = CS(k-1) = 1 and the sequencer's ARM is 1, so VM has one whole cycle to
 restore before any word line fires. Inside a read, from CLK's rise: the precharge lets go, then the
 word line rises; the replica bitline ends the word line; the sense amplifiers fire only once the
