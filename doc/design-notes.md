@@ -567,3 +567,19 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
 - Fix: the level, the standby current and the bitlines' level are time averages over the last
   tenth, and the settling test compares the last two tenths' averages (1 mV), as the supply
   currents of the whole macro are taken as averages over a window.
+
+## The die's level tests with a VM per column: a second look at a failing level
+- Seen: in the CI run of commit fe6a3c7 (2026-12-26 06:07 UTC) the hold row failed: 22 of 50 dies
+  rejected (tt 6, ff 5, sf 9, fs 2; ss none), each on a level that failed after a lower one passed
+  (tt, die 1: L3 held at 0.492 V, then L2 "lost" 259 cells at 0.520 V). The sweep data show every
+  live column's VM falling at one sweep point (tt, die 3, L2: 0.747 V at x = 11.5, 0.46 V at
+  x = 11.75, in all 16 columns at once): ngspice restarted the point from scratch and landed on the
+  array's collapsed solution. With one VM for 16 columns the same sweep held its branch; 16
+  high-impedance VM nodes, each fed by one slice, do not.
+- Tried: the sweep at 0.25 instead of 0.5: one die of four still rejected. At 0.1 that die held L2
+  at 0.747 V and L1 (hand run of its deck).
+- Fix: a failing level is simulated again with the sweep at 0.1, in a second ngspice run of the
+  same netlist (only the .control block differs, so the mismatch draws are the same), and only
+  for the levels the trim asks for (L3 and L2; L1 when L3 failed); the hold bench simulates L1 only
+  when L3 fails. A level that fails at 0.1 too has failed (fs's L3 does). The bench prints
+  fine_levels, the count of levels looked at again.
