@@ -17,6 +17,13 @@ Runs named below:
   CI run of commit 581c964 (18:56 UTC) except read_margin (the rnm sweep at 10 mV steps: its lowest 0-0.1 mV
   lower); the write bench's slowest flips moved with its integration method (0.365-0.418 ns against
   0.353-0.394 ns)
+- **CI-1**: ``bash .ci/run`` in a fresh clone of commit fe6a3c7 (the spare column and its repair),
+  started 2026-12-26 06:07 UTC on 8 cores, HOME empty; in its last 20 minutes hand runs of the hold
+  and model benches shared the machine. 74.3 minutes of wall, 500.5 core-minutes; pytest 111
+  passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on hold_margin
+  and model_access, every other row met
+- **CI-2**: ``bash .ci/run`` in a fresh clone of commit 852f4e9 (CI-1's two failures mended in
+  lirsam/die.py, lirsam/hold.py and lirsam/model.py), started 2026-12-26 07:26 UTC: @CI2@
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -197,7 +204,7 @@ pending list).
      - ``benches/drive.sp`` at every corner (``signoff sim signoff/lirsam.toml drive``); every
        whole-macro bench
      - met: buf_4 711-1563 ohm, dfrbpq_1 2844-6253 ohm over the corners (drive bench, commit
-       e6a911d); @R18@
+       e6a911d); every whole-macro bench in CI-1 (commit fe6a3c7) ran through them: read access at ss 2.435 ns (-20 C), 2.442 ns (85 C), every row of the read and function benches met
    * - R19
      - the undrawn periphery's lines simulated with no wire
      - test
@@ -205,7 +212,7 @@ pending list).
        across 17 columns), DQ(i) (i + 1.5) pitches plus 10 um, WLEN and AQ 10 fF, the predecode
        lines 9 fF, the sequencer's outputs 12 fF, KILL and SH 60 um plus their column's distance
      - the read bench at every corner (access, read_sae_margin, energy)
-     - @R19@
+     - met: read_sae_margin 0.543 ns at ss (lowest), access 1.121-2.442 ns, read energy at tt 3.28 pJ against the row's 4 pJ (the plan's 3.2 pJ budget missed, pending: energy-budget-3p2) (CI-1)
    * - R20
      - the standby rows judged on the die without hdrdrv and ctrl's replica (0.474 at the pin
        against 0.4356 reported)
@@ -216,7 +223,7 @@ pending list).
      - row standby_ratio (``standby`` at ff); the current by block
      - @R20@
    * - R21
-     - the design notes and attempt files named who made a first cut and a session
+     - the design notes and attempt files spoke of who made a first cut
      - test
      - the notes and attempts speak of the design only (five headings and three sentences
        rewritten)
@@ -231,7 +238,7 @@ pending list).
      - pytest on the model: 1 Mohm VM short repaired and kept, stuck cell repaired at level 0, two
        columns rejected, a failing spare rejected, a sound die keeps the repair unused; the rule
        cases of ``tests/cases/trim_repair.toml``
-     - @R22@
+     - met: 111 pytest cases passed and 5 listed misses written before the repair (pending: tester-cases-before-repair) (CI-1); ``make tester-model``: 200 dies, all kept at L1, none repaired (commit 837399f)
    * - R23
      - a word-line pull-down gate charged through a pass device that stops at VDD - Vt falls
        through the small holder alone
@@ -253,7 +260,7 @@ pending list).
      - the switch bounded by its on-resistance (two 1.3/0.13 PMOS, at most a quarter of Q1's at
        ss, -20 C, DC); every VM row over the live columns (wake, function, entry, tester, die)
      - project row kill_ron_ratio (``signoff/column.toml``); vm_restore, column_vm_restore
-     - @R25@
+     - met: kill_ron_ratio 0.232 at ss (column CI-1); vm_restore 1.38-2.28 mV over the live columns, column_vm_restore 0.000-0.103 mV (CI-1)
    * - R26
      - a bitline bridged to VSS in the cut-off column still fed by its precharge (77 uA at ff)
      - bug

@@ -329,10 +329,10 @@ def main(argv=None):
           f"| standby ratio at the VDDA pin of that die (ff) | {run.fig('repair_standby', 'ff', 'ratio', '{:.4f}')} "
           "| repair_standby_ratio (at most 0.5) |",
           f"| VDDA current that a 1 kohm BL-to-VSS short in the cut-off column adds, selected (ff, nA) | "
-          f"{run.fig('repair_standby', 'ff', 'defect_extra_na', '{:.2f}')} | |",
+          f"{run.fig('repair_standby', 'ff', 'defect_extra_na', '{:.4f}')} | |",
           f"| the cut-off column's precharge supply current with that short (nA) | "
           f"{run.fig('repair_standby', 'ff', 'i_held_defect_pch_cut_na', '{:.2f}')} | |",
-          f"| the first over the second | {run.fig('repair_standby', 'ff', 'defect_over_switch', '{:.3f}')} "
+          f"| the first over the second | {run.fig('repair_standby', 'ff', 'defect_over_switch', '{:.4f}')} "
           "| repair_bl_short (at most 1) |", ""]
     ew = run.printed("wake", "ff").get("wake_energy_pj")
     vdda_ff = 1.32

@@ -74,48 +74,65 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-40720f7, started 2026-12-25 22:25 UTC on this project's 8-core machine, with nothing else running
-and HOME empty (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`):
-pytest 86 passed; **SIGNOFF PASS** for the column and **SIGNOFF PASS** for the macro (every row of
-the specification met, the stretch row standby_ratio_30 printed as missed: it gates nothing, and it
-is on the pending list with its attempts). 40.8 minutes of wall and 281.2 core-minutes: under the 45
-minutes that CI may take, short of the aim of 30 minutes and 240 core-minutes (pending: ci-time-aim,
-with four recorded attempts). A second fresh-clone run, of commit b0b1682 (the same benches: since
-40720f7 only comments, documents and `make test` changed), started 2026-12-26 00:54 UTC, took 41.2 minutes of wall and 284.3 core-minutes
-and ended the same way (pytest 86 passed, SIGNOFF PASS for both); only its totals and verdicts
-were read, not its figures.
+852f4e9, started 2026-12-26 07:26 UTC on this project's 8-core machine, HOME empty, nothing else
+running (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`; run
+"CI" below): @CI2VERDICT@ An earlier fresh-clone run, of commit fe6a3c7 (started 06:07 UTC; run
+"CI-1"), ended **SIGNOFF FAIL** on two rows: hold_margin (22 of 50 dies rejected on sweeps that lost
+their branch, design notes "The die's level tests with a VM per column") and model_access (the model
+bench's column deck stopped at its first time step at ss and sf); both were mended for the run above,
+and every other row was met there. The two commits differ in lirsam/die.py, lirsam/hold.py and
+lirsam/model.py only, so the figures of the other benches are the same in both runs; the table names
+CI-1 where a figure is from it.
 
-**Extracted:** the column `col` (16 cells, header slice, VM line) is drawn (`layout/col.py`) and every
-whole-macro and die bench simulates 16 extracted columns (C only); the periphery (ctrl, rowdec,
-hdrdrv, prech, blclamp, wdrv, sa, dout) is simulated from its schematic with no wire load. The
-drawn column itself: DRC 0 (the kit's KLayout deck), LVS matched (106 devices, 25 ports), area
-329 um2 as signoff measures it (6.28 x 52.43 um: the 5.72 um pitch and the shared edge lines), 83.6 fF of wire; column_vm_restore
-0.000-0.087 mV at every corner (`signoff run signoff/column.toml`: SIGNOFF PASS).
+**Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
+VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
+only; 16 and the spare); the periphery (ctrl, rowdec, hdrdrv, prech, blclamp, wdrv, sa, dout) is
+simulated from its schematic, with estimated wire on the lines that cross it (design review R19),
+every input pin through a buf_4's output resistance and every sequencer output through its routed
+cell's (R18). The drawn column itself (CI-1, `signoff run signoff/column.toml`: SIGNOFF PASS): DRC 0
+(the kit's KLayout deck), LVS matched (108 devices, 26 ports), area 337.4 um2 as signoff measures it
+(6.28 x 53.73 um: the 5.72 um pitch and the shared edge lines), 84.7 fF of wire; column_vm_restore
+0.000-0.103 mV at every corner; the cut-off switch's on-resistance 0.232 of Q1's at ss, -20 C (project
+row kill_ron_ratio, at most 0.25).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, no cell lost) | met, extracted |
-| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.291 ns (-20 C), 2.279 ns (85 C); tt 1.446, ff 1.065, sf 1.797, fs 1.849 | met, extracted |
-| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 723 mV (sf); 755-895 at the others | met, extracted |
-| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | tt 8.68, ss 9.05, ff 9.81, sf 8.71, fs 9.19 mV | met |
-| split over offset sigma (goal) | >= 4 | worst | 723 / 9.81 = 73.8 | met |
-| VM at the first word line after a one-cycle select from L3 | within 30 mV of VDD | all | 2.6-3.6 mV (VM 0.239-0.739 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
-| standby current at the kept level over held at VDD | <= 0.5 | ff, 1.32 V, 85 C | 0.4356 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; VM 0.944 V; 280.9 nA against 644.9 nA; precharge path 21.6 nA) | met, extracted |
-| vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; VM settles within 5 mV in 0.005 ms (ff) to 13.5 ms (ss, -20 C) | met, extracted |
-| hold margin at the kept level, 10 dies | >= 40 mV | all | lowest: tt 290.0, ss 205.2, ff 317.2, sf 331.3, fs 247.5 mV; kept L2 on every die, L1 at fs (where the settled L3 loses 504-510 cells of 512); no die rejected | met, extracted |
-| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (10 mV sweep steps) | met |
-| read energy | <= 4 pJ | tt | 3.05 pJ (the project's budget for the extracted column, 3.2 pJ, met) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 0.66, ss 1.26, ff 1.38, sf 0.85, fs 0.54% (model 1.456 / 2.262 / 1.050 / 1.812 / 1.840 ns against the transistors' 1.446 / 2.291 / 1.065 / 1.797 / 1.850 ns) | met: model against a short extracted read |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.450 ns | met, extracted |
-| stretch: standby ratio | <= 0.3 | ff | 0.4356 | unmet (stretch) |
-| sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted sequencer fault: 442) | met |
-| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.049 ns, 0.071 ns, 0 | met, routed |
-| project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.451 ns | met, routed |
-| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.365-0.418 ns after its word line; write word line 0.774-0.808 ns wide (trapezoidal integration: doc/attempts/ci-time-4) | met, extracted |
-| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.246, ss 0.411, ff 0.174, sf 0.319, fs 0.318 ns | met, extracted |
-| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.124, ss 0.605, ff 1.363, sf 0.898, fs 0.873 ns | met, extracted |
-| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 15.7, ss 15.8, ff 16.0, sf 17.3, fs 12.4 mV | met, extracted |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) (CI-1) | met, extracted |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost (CI-1) | met, extracted |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.435 ns (-20 C), 2.442 ns (85 C); tt 1.545, ff 1.121, sf 1.932, fs 1.959 (CI-1) | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 728.6 mV (sf); 762-904 at the others (CI-1) | met, extracted |
+| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff (CI-1) | met |
+| split over offset sigma (goal) | >= 4 | worst | 728.6 / 9.81 = 74.3 (CI-1) | met |
+| VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.38-2.28 mV (lowest live column's VM 0.239-0.744 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) (CI-1) | met, extracted |
+| standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | @STANDBY@ | @STANDBYSTATE@ |
+| vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.005 ms (ff) to 13.6 ms (ss, -20 C) (CI-1) | met, extracted |
+| hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | @HOLD@ | @HOLDSTATE@ |
+| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (CI-1) | met |
+| read energy | <= 4 pJ | tt | 3.28 pJ (CI-1; the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
+| model's access time against the transistors (row model_access) | within 15% | all | @MODEL@ | @MODELSTATE@ |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.526 ns (CI-1) | met, extracted |
+| stretch: standby ratio | <= 0.3 | ff | @STANDBY30@ | unmet (stretch) |
+| sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (CI-1; the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
+| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (CI-1; 93 cells with the repair decode) | met, routed |
+| project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock (CI-1) | met, routed |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.351-0.427 ns after its word line; write word line 0.795-0.821 ns wide (CI-1) | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.274, ss 0.459, ff 0.191, sf 0.357, fs 0.351 ns (CI-1) | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.082, ss 0.543, ff 1.333, sf 0.844, fs 0.812 ns (CI-1) | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.2, fs 13.2 mV (CI-1) | met, extracted |
+| project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits (CI-1) | met, extracted |
+| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | @REPSTBY@ | @REPSTBYSTATE@ |
+| project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | @REPBL@ | @REPBLSTATE@ |
+| project row kill_ron_ratio (R25, signoff/column.toml): the cut-off switch's on-resistance over Q1's | <= 0.25 | ss | 0.232 (CI-1) | met, extracted |
+
+**The repair's cost.** Read access at ss, against the CI run of the design before the spare column
+(commit 40720f7: 2.291 ns at -20 C, 2.279 ns at 85 C): +0.144 and +0.163 ns (CI-1). That change holds
+the repair's devices and the spare column's loads and also the bench conditions made full at the
+same time (source resistances, estimated wire), which cost the design nothing; no run separated the
+two, so the plan's budget for the repair alone (at most 0.1 ns at ss) is not shown met (pending:
+repair-access-budget). Its largest part, the output latch's choice of column, costs 0.08 ns of SAE
+to Q at ss on its block bench (design notes, "Repair's devices on their block benches"). Area: one
+more column, 337 um2 of the array (about 2.6% of the macro's estimate), and the periphery's choice
+and cut-off devices in the periphery estimate (`make area`).
 
 Read energy at tt by block (`signoff sim signoff/lirsam.toml energy --corner tt`, extracted column,
 branch read2 of 2026-12-25, commit 3eb5696): ctrl 1.173, sense amplifiers 0.830, output latches and
@@ -124,12 +141,13 @@ drivers and header drivers about 0; total 3.03 pJ (the read bench in CI: 3.05 pJ
 the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.00 pJ in CI); the row holds at typical only.
 
 Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 5 CPU
-minutes a die: 4.7-5.0 at sf in CI): `make write-corners`, 10 dies a corner, 0 cells wrong on every
+minutes a die: 4.7-5.0 at sf in CI; these runs are of the design before the spare column, 16
+columns, and were not repeated since): `make write-corners`, 10 dies a corner, 0 cells wrong on every
 die at every corner: tt and ss on commit 824159a (started 2026-12-25 13:12 UTC; the read path before
 the 8-cell replica, whose write word line kept its width), ff and fs on commit 9244582 (`make
 write-corners WRITE_CORNERS="ff fs"`, started 14:56 UTC). Those four ran on gear integration, before
 the write bench moved to trapezoidal (doc/attempts/ci-time-4), which reads the flips 0.01-0.03 ns
-slower; sf is from the CI run above, on trapezoidal.
+slower; sf is from the CI run of commit 40720f7 (16 columns), on trapezoidal.
 
 | corner | dies | cells wrong | slowest flip after its word line | narrowest write word line |
 |---|---|---|---|---|
@@ -137,12 +155,13 @@ slower; sf is from the CI run above, on trapezoidal.
 | ss | 10 | 0 | 0.410-0.458 ns | 0.970 ns |
 | ff | 10 | 0 | 0.184-0.193 ns | 0.446 ns |
 | fs | 10 | 0 | 0.270-0.323 ns | 0.786 ns |
-| sf (CI, row write_flips) | 10 | 0 | 0.365-0.418 ns | 0.774 ns |
+| sf (CI of 40720f7, row write_flips) | 10 | 0 | 0.365-0.418 ns | 0.774 ns |
 
 Crossings (each block's shortest bench at six crossings of process, supply and temperature): the
 table and its findings are in `doc/crossings.md` (`make crossings` on commit 1ee7a34, then hold and
-read again on the extracted column on commit cea35e1, 2026-12-25). Every block meets every bar there
-except the `sa` block bench's 10 mV reads at slow-cold, a listed miss (pending: crossings-sa-10mv).
+read again on the extracted column on commit cea35e1, 2026-12-25; the design before the spare
+column, not repeated since). Every block meets every bar there except the `sa` block bench's 10 mV
+reads at slow-cold, a listed miss (pending: crossings-sa-10mv).
 
 **Model.** `model/lirsam.sv` is the macro in real-number SystemVerilog: the sequencer's own RTL
 inside, VM a real that restores toward VDDA with tau_restore and falls to the level's voltage with
