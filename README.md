@@ -237,12 +237,15 @@ program runs on two executors:
   a failure. The planted sequencer fault (the standby paths decoded in the wrong bit order, so LVL 1
   opens the three-diode path) gives 442 failures.
 
-**Area.** The drawn column: 329.26 um2 as signoff measures it (6.28 x 52.43 um: the 5.72 um pitch plus the halves of the VSS lines shared with the neighbours). The macro's
-area is an estimate (`make area`, lirsam/area.py): 16 columns abutted at the pitch 4,828 um2; the periphery's
-devices at the drawn column's density (device footprints over its area), ctrl's standard cells at
-their LEF size over a 0.7 row utilisation: about 8,174 um2; in all about 13,000 um2, and the routed
-sequencer's own die (60.8 x 60.8 um at 30% utilisation, 3,697 um2) beside it. Only the column is
-drawn; the figures are from the column's sign-off report of the CI run named above.
+**Area.** The drawn column: 337.42 um2 as signoff measures it (6.28 x 53.73 um: the 5.72 um pitch
+plus the halves of the VSS lines shared with the neighbours; the header slice 1.3 um taller for the
+cut-off switch). The macro's area is an estimate (`make area`, lirsam/area.py, on CI-1's column
+report): 17 columns abutted at the pitch 5,255 um2; the periphery's devices at the drawn column's
+density (device footprints over its area), ctrl's standard cells at their LEF size over a 0.7 row
+utilisation: about 9,712 um2 (8,174 before the repair's devices); in all about 14,967 um2 (about
+13,000 before the spare column), and the routed sequencer's own die (75.8 x 75.8 um with the repair
+decode) beside it. The spare column costs one pitch of the array, 309 um2 (2.1% of the estimate).
+Only the column is drawn.
 
 ## Bench CPU
 
@@ -276,13 +279,13 @@ attempts, doc/attempts/ci-time-1 to -4). The CPU alone needs 35.2 minutes on 8 c
 packing; signoff runs the project's rows (the ten write dies) after the locked ones and the faults
 after every row. On a machine with N cores, expect about 281 / N minutes plus the tail.
 
-**Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all caught in the
-run above): the cell's driver at the access width fails read_margin; the layout's missing via fails
-the column's LVS; the precharge dummy's source on VDDA (a slip that moves the model bench's standby
-current: 280.9 to 423.8 nA at L2, ff) fails standby_ratio; the sequencer's standby paths decoded in
-the wrong bit order fail the sequencer's bench. Added since that run: the repair decode's shift select one column off
-(tests/faults/seq_shift_off_by_one.patch) fails the sequencer's bench as well (2490 failed checks
-in a hand run on a patched copy, 0 on the clean tree; not yet through a whole `signoff run`).
+**Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
+in CI-1, four of the macro in 325 s, the column's one): the cell's driver at the access width fails
+read_margin; the layout's missing via fails the column's LVS; the precharge dummy's source on VDDA
+(a slip that moves the model bench's standby current) fails standby_ratio; the sequencer's standby
+paths decoded in the wrong bit order fail the sequencer's bench; the repair decode's shift select
+one column off (tests/faults/seq_shift_off_by_one.patch: SH(i) = REP_EN and i >= k) fails the
+sequencer's bench (2490 failed checks in a hand run on a patched copy, 0 on the clean tree).
 
 ## Commands
 
@@ -293,8 +296,9 @@ kit and `signoff` come with the machine image; `.ci/run` installs the Python pac
   at the deepest level (three diodes) in the settled state of an unclamped DC solution, wakes and
   reads every word; it prints what it read and its figures.
 - `make test`: what CI runs (`.ci/run` calls it): `signoff run` on the drawn column
-  (`signoff/column.toml`: DRC, LVS, extraction, column_vm_restore, the planted layout fault) and on
-  the macro (`signoff/lirsam.toml`, every bench and corner with 16 extracted columns), each timed by
+  (`signoff/column.toml`: DRC, LVS, extraction, column_vm_restore, kill_ron_ratio, the planted
+  layout fault) and on the macro (`signoff/lirsam.toml`, every bench and corner with 17 extracted
+  columns, the repair rows on defective dies among them), each timed by
   GNU time, with the pytest cases run beside them (their log, build/pytest.log, printed after), then
   the pending list; a failing pytest case or sign-off fails it.
 
@@ -314,6 +318,12 @@ Outside CI:
 - `make area` prints the drawn column's area and the macro's estimate; `make datasheet RUN="..."`
   writes `doc/datasheet.md` and its plots from the last sign-off run's folders.
 - `python3 -m lirsam.cputable CI_LOG` prints the bench table below from a sign-off run.
+- Benches without a row, run by hand with `signoff sim signoff/lirsam.toml BENCH --corner C`:
+  `drive` (the output resistances of sg13g2_buf_4 and the routed sequencer's output cells, R18),
+  `defect_vm` (one column's VM with a VM-to-VSS short, for the model's die descriptions), the
+  block benches `prech`, `wdrv`, `sa`, and `energy` (read energy by block). A defective or repaired
+  die on the transistors: the function and standby benches take `--repair K` and `--defect
+  KIND:COL:OHMS` (kind `vm` or `bl`), as the benches repair_function and repair_standby do.
 
 `signoff` is a tool this project needs (on the machine's PATH): it judges the benches against the
 specification's locked rows. Only its last line counts, and only **SIGNOFF PASS** is signed off;
