@@ -74,7 +74,20 @@ TABLE = "model_params.txt"
 
 # standby transients: the window, and the settling test over its last fifth
 T_SWITCH = 1e-9             # the gates switch from access to standby here
-T_STANDBY = 200e-3          # s: run length (ss, -20 C settles in about 14 ms at L2)
+# The standby decks' run length: the cold corners 200 ms (ss, -20 C settles in about 14 ms at L2); at the others every live column's VM settles within 5 mV in 2 ms
+# or less (row vm_startup: 0.005 ms at ff, 0.02 ms at fs, 0.65 ms at tt; 1.96 ms at sf, which keeps
+# 200 ms), so 20 ms is ten times that. The one-column decks take steps of tens of us through the
+# whole run (VM moves by +-1.5 mV from step to step: design notes), and at ff 200 ms of L1 took
+# 546 CPU-s in CI-1, where the bench then overran its 20 minutes.
+T_STANDBY_BY_PROCESS = {"ss": 200e-3, "sf": 200e-3, "tt": 20e-3, "ff": 20e-3, "fs": 20e-3}
+
+
+def t_standby(env):
+    """The standby decks' run length at this corner's process; an unknown one is an error."""
+    key = env["corner"].split("_")[0]
+    if key not in T_STANDBY_BY_PROCESS:
+        raise BenchError(f"no standby run length for corner {env['corner']!r}")
+    return T_STANDBY_BY_PROCESS[key]
 SETTLED_V = 1e-3            # V: VM's largest move over the last fifth of the run
 T_WAKE = 3e-9               # s: the wake transient after the switch
 T_MAX_STANDBY = 500e-6      # s: the standby's step limit (tstep 1 ns is the output step only;
@@ -323,9 +336,9 @@ def standby_deck(env, cols, level, name):
     # the step is free to grow through the standby (limit T_MAX_STANDBY)
     L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=15", "save " + " ".join(saves),
-          f"tran 1n {T_STANDBY:.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
+          f"tran 1n {t_standby(env):.12g} 0 {T_MAX_STANDBY:g}", f"wrdata {name}.dat " + " ".join(saves),
           "quit 0", ".endc", ".end", ""]
-    return "\n".join(L), T_STANDBY
+    return "\n".join(L), t_standby(env)
 
 
 def run_standby(env, cols, level):
@@ -345,15 +358,15 @@ def run_standby(env, cols, level):
     # level (tt, the column with its cut-off switch; design notes), as the macro's supply current
     # does (shared notes on ngspice), and the level and current are those averages
     def window(x, a, b):
-        m = (t >= a * T_STANDBY) & (t <= b * T_STANDBY)
+        m = (t >= a * tstop) & (t <= b * tstop)
         return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
     v_end, v_before = window(vm, 0.9, 1.0), window(vm, 0.8, 0.9)
     move = abs(v_end - v_before)
     if move > SETTLED_V:
         raise BenchError(f"{name}: VM's average moved {move * 1e3:.2f} mV from the ninth to the last "
-                         f"tenth of {T_STANDBY * 1e3:g} ms: not settled")
+                         f"tenth of {tstop * 1e3:g} ms: not settled")
     target = v_end + (vdda - v_end) / math.e
-    t_fall = crossing(t, vm, target, T_SWITCH, T_STANDBY, rising=False)
+    t_fall = crossing(t, vm, target, T_SWITCH, tstop, rising=False)
     return {"vm": v_end, "i_na": LIVE * window(s["i(varr)"], 0.9, 1.0) * 1e9,
             "bl_float": max(window(s["v(bl)"], 0.9, 1.0), window(s["v(blb)"], 0.9, 1.0)),
             "tau_fall_ms": (need(t_fall, f"{name}: VM's fall through {target:.4f} V") - T_SWITCH) * 1e3}
