@@ -583,3 +583,11 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   for the levels the trim asks for (L3 and L2; L1 when L3 failed); the hold bench simulates L1 only
   when L3 fails. A level that fails at 0.1 too has failed (fs's L3 does). The bench prints
   fine_levels, the count of levels looked at again.
+- Seen too (CI-1, commit fe6a3c7): at ff the bench overran its 20 minutes in these decks (L1 546
+  CPU-s, L2 351 CPU-s for 200 ms each, the steps held at tens of us by the step-to-step motion), and
+  at ss and sf its column deck stopped at its first time step (the path's first steps of 0.1 ps,
+  replayed as breakpoints). Fix: the standby decks run 20 ms at tt, ff and fs, where every live
+  column settles within 2 ms (row vm_startup), and 200 ms at the cold corners; the replayed
+  waveforms keep no two points closer than 1 ps; the bench's time-out is 40 minutes. Hand runs
+  (2026-12-26, `signoff sim signoff/lirsam.toml model --corner ff` and `--corner ss`): ff error
+  0.06%, 350 CPU-s; ss error 1.22%, 341 CPU-s.
