@@ -221,7 +221,7 @@ pending list).
        replica's precharge, the cut-off column) in both states, each on its own sense source; the
        replica keeps VDDA (measured: 36.4 nA of the pin's 350.1 nA in standby at ff)
      - row standby_ratio (``standby`` at ff); the current by block
-     - @R20@
+     - met: 0.4918 at the VDDA pin at ff (356.0 / 723.9 nA), 0.474 predicted by the review; the replica's share 36.4 nA in standby (CI-2)
    * - R21
      - the design notes and attempt files spoke of who made a first cut
      - test

@@ -90,8 +90,12 @@ def t_standby(env):
     return T_STANDBY_BY_PROCESS[key]
 SETTLED_V = 1e-3            # V: VM's largest move over the last fifth of the run
 T_WAKE = 3e-9               # s: the wake transient after the switch
-T_MAX_STANDBY = 500e-6      # s: the standby's step limit (tstep 1 ns is the output step only;
-                            # without a limit ngspice holds the step near tstep)
+T_MAX_STANDBY = 10e-6       # s: the standby's step limit (tstep 1 ns is the output step only;
+                            # without a limit ngspice holds the step near tstep). At 500 us the
+                            # one-column decks' VM wandered with the step: at sf, L3 over 0.68-0.79 V
+                            # (CI-2); at 50 us its last two tenths' averages differed by 1.9 mV, at
+                            # 10 us by 0.2 mV with VM within 0.743-0.745 V (20 CPU-s; hand runs of the
+                            # CI-2 deck, 2026-12-26)
 
 
 class BenchError(RuntimeError):

@@ -104,14 +104,14 @@ row kill_ron_ratio, at most 0.25).
 | sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff (CI-1) | met |
 | split over offset sigma (goal) | >= 4 | worst | 728.6 / 9.81 = 74.3 (CI-1) | met |
 | VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.38-2.28 mV (lowest live column's VM 0.239-0.744 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) (CI-1) | met, extracted |
-| standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | @STANDBY@ | @STANDBYSTATE@ |
+| standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4918 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 356.0 nA against 723.9 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 36.4 nA) (CI) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.005 ms (ff) to 13.6 ms (ss, -20 C) (CI-1) | met, extracted |
-| hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | @HOLD@ | @HOLDSTATE@ |
+| hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 292.3, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; 59 level tests looked at again at the finer sweep step, 0 to 3 a die (design notes) (CI) | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (CI-1) | met |
 | read energy | <= 4 pJ | tt | 3.28 pJ (CI-1; the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
 | model's access time against the transistors (row model_access) | within 15% | all | @MODEL@ | @MODELSTATE@ |
 | stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.526 ns (CI-1) | met, extracted |
-| stretch: standby ratio | <= 0.3 | ff | @STANDBY30@ | unmet (stretch) |
+| stretch: standby ratio | <= 0.3 | ff | 0.4918 (CI) | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (CI-1; the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (CI-1; 93 cells with the repair decode) | met, routed |
 | project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock (CI-1) | met, routed |
