@@ -23,7 +23,7 @@ Runs named below:
   passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on hold_margin
   and model_access, every other row met
 - **CI-2**: ``bash .ci/run`` in a fresh clone of commit 852f4e9 (CI-1's two failures mended in
-  lirsam/die.py, lirsam/hold.py and lirsam/model.py), started 2026-12-26 07:26 UTC: @CI2@
+  lirsam/die.py, lirsam/hold.py and lirsam/model.py), started 2026-12-26 07:26 UTC: 72.2 minutes of wall, 487.9 core-minutes; pytest 111 passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on model_access alone (its bench overran its time-out at ff and failed its settling test at sf), every other row met; the model bench was mended after it and run by hand at tt, ff and sf (commit f16242f)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -252,7 +252,7 @@ pending list).
      - KILL and SH straight from the sequencer (the first cut's B-source holds took four times the
        CPU); pins through resistors, not cells; standby's production trim without the periphery
      - GNU time over ``.ci/run`` in a fresh clone
-     - @R24@
+     - not met: 72.2 minutes of wall, 487.9 core-minutes (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5); a 2-core machine would not finish within 120 minutes
    * - R25
      - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
        speaks for the array
@@ -268,4 +268,4 @@ pending list).
        driver's pull-downs off
      - ``repair_standby`` at ff: the selected repaired die's VDDA current with and without a 1 kohm
        BL-to-VSS short in the cut-off column
-     - @R26@
+     - met: the short adds 0.0024 nA to the selected repaired die's 724.2 nA at ff, against 9.64 nA through the cut column's precharge supply (row repair_bl_short 0.0003, at most 1) (CI-2)

@@ -76,7 +76,7 @@ DC level, and counts the cells lost.
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
 852f4e9, started 2026-12-26 07:26 UTC on this project's 8-core machine, HOME empty, nothing else
 running (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`; run
-"CI" below): @CI2VERDICT@ An earlier fresh-clone run, of commit fe6a3c7 (started 06:07 UTC; run
+"CI" below): pytest 111 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF PASS** for the column; for the macro **SIGNOFF FAIL** on one row alone, model_access, whose bench overran its time-out at ff and failed its own settling test at sf; every other row met at every corner, the four planted faults of the macro caught. The model bench was mended after that run (its standby decks shorter where VM settles fast and their step limit 10 us: design notes) and run by hand at tt, ff and sf on the final code (row below); the whole CI was not run again on it. 72.2 minutes of wall and 487.9 core-minutes: over the 45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-5). An earlier fresh-clone run, of commit fe6a3c7 (started 06:07 UTC; run
 "CI-1"), ended **SIGNOFF FAIL** on two rows: hold_margin (22 of 50 dies rejected on sweeps that lost
 their branch, design notes "The die's level tests with a VM per column") and model_access (the model
 bench's column deck stopped at its first time step at ss and sf); both were mended for the run above,
@@ -109,7 +109,7 @@ row kill_ron_ratio, at most 0.25).
 | hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 292.3, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; 59 level tests looked at again at the finer sweep step, 0 to 3 a die (design notes) (CI) | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (CI-1) | met |
 | read energy | <= 4 pJ | tt | 3.28 pJ (CI-1; the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | @MODEL@ | @MODELSTATE@ |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 0.95, ff 0.06, sf 1.48% (model 1.529 / 1.116 / 1.903 ns against the transistors' 1.544 / 1.117 / 1.932 ns; hand runs of commit f16242f, `signoff sim signoff/lirsam.toml model --corner C`, 2026-12-26 08:34 UTC, 210-290 CPU-s a corner); ss 1.22, fs 0.37% (CI, before the standby decks' step limit went from 500 to 10 us; at ff the bench overran its time-out there, and at sf its L3 deck failed its settling test: design notes) | met at every corner (three corners on the final code by hand, two in CI) |
 | stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.526 ns (CI-1) | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4918 (CI) | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (CI-1; the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
@@ -120,8 +120,8 @@ row kill_ron_ratio, at most 0.25).
 | project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.082, ss 0.543, ff 1.333, sf 0.844, fs 0.812 ns (CI-1) | met, extracted |
 | project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.2, fs 13.2 mV (CI-1) | met, extracted |
 | project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits (CI-1) | met, extracted |
-| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | @REPSTBY@ | @REPSTBYSTATE@ |
-| project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | @REPBL@ | @REPBLSTATE@ |
+| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4920 (the same die at the 1.08 V production trim, kept L2; 356.3 nA against 724.2 nA) (CI) | met, extracted |
+| project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | 0.0003: the short adds 0.0024 nA at the pin, against 9.64 nA through the cut-off column's precharge supply (its 4 um switch off, with the full VDDA across it); 77 uA with the precharge feeding it, as the review measured (CI) | met, extracted |
 | project row kill_ron_ratio (R25, signoff/column.toml): the cut-off switch's on-resistance over Q1's | <= 0.25 | ss | 0.232 (CI-1) | met, extracted |
 
 **The repair's cost.** Read access at ss, against the CI run of the design before the spare column
@@ -249,35 +249,42 @@ Only the column is drawn.
 
 ## Bench CPU
 
-CPU minutes per bench in the CI run named above (commit 40720f7), from each command bench's own
+CPU minutes per bench in the run "CI" named above (commit 852f4e9), from each command bench's own
 `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
-made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last
-row from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's
-250 runs; the faults are the three planted ones:
+made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last row
+from GNU time over `.ci/run` (added by hand from the same log). The model bench's two runs that
+gave no figure (ff, sf) are in the remainder; the plain decks are saoffset's 250 runs; the faults
+are the four planted ones of the macro:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 65.0 | 11.2-16.5 |
-| read | 7 | 51.0 | 6.4-7.8 |
-| hold | 50 | 50.2 | 0.7-1.7 |
-| write | 10 | 48.4 | 4.7-5.0 |
-| model | 5 | 13.8 | 2.6-2.9 |
-| wake | 5 | 12.2 | 2.3-2.6 |
-| entry | 5 | 10.4 | 2.0-2.2 |
-| fast | 1 | 6.8 | 6.8-6.8 |
-| rnm | 50 | 5.1 | 0.1-0.1 |
-| standby | 1 | 1.5 | 1.5-1.5 |
-| seqflow | 1 | 1.3 | 1.3-1.3 |
-| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.4 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 277.1 | wall 40.6 min |
-| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 11.4 | |
-| whole `.ci/run` (GNU time; pytest, 86 cases, run beside sign-off, included) | 1 | 281.2 | wall 40.8 min |
+| function | 5 | 102.0 | 15.3-28.1 |
+| hold | 50 | 98.1 | 0.8-7.1 |
+| read | 7 | 68.0 | 8.7-10.6 |
+| write | 10 | 63.6 | 6.0-6.6 |
+| wake | 5 | 29.4 | 2.6-10.2 |
+| repair_function | 1 | 21.6 | 21.6-21.6 |
+| model | 3 | 18.8 | 5.4-7.9 |
+| entry | 5 | 13.4 | 2.5-2.8 |
+| fast | 1 | 8.7 | 8.7-8.7 |
+| rnm | 50 | 5.6 | 0.1-0.1 |
+| repair_standby | 1 | 5.0 | 5.0-5.0 |
+| standby | 1 | 4.5 | 4.5-4.5 |
+| seqflow | 1 | 1.7 | 1.7-1.7 |
+| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.5 | wall 0.2 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 480.2 | wall 71.9 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 39.9 | |
+| whole `.ci/run` (GNU time; pytest, 116 cases, run beside sign-off, included) | 1 | 487.9 | wall 72.2 min |
 
-CI may take 45 minutes on 8 cores: this run took 40.8 minutes and 281.2 core-minutes, short of the
-specification's aim of 30 minutes and 240 core-minutes (pending: ci-time-aim, with four recorded
-attempts, doc/attempts/ci-time-1 to -4). The CPU alone needs 35.2 minutes on 8 cores with perfect
-packing; signoff runs the project's rows (the ten write dies) after the locked ones and the faults
-after every row. On a machine with N cores, expect about 281 / N minutes plus the tail.
+CI may take 45 minutes on 8 cores: this run took 72.2 minutes and 487.9 core-minutes, against 40.8
+minutes and 281.2 core-minutes before the spare column (pending: ci-time; doc/attempts/ci-time-5).
+The whole-macro decks cost about a fifth more a run (the 17th column, the repair's devices), the
+hold bench's level tests look again at a fifth of their levels (design notes), the repair adds two
+benches (26.6 core-minutes), and the wake and function benches' standby DC solutions take longer
+with the cut-off column's floating nodes. With the model bench mended (210-290 CPU-s a corner by
+hand) the total should fall by a few minutes. On a machine with N cores, expect about 490 / N
+minutes plus the tail: a 2-core machine would not finish within CI's 120 minutes (design review
+R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
 in CI-1, four of the macro in 325 s, the column's one): the cell's driver at the access width fails

@@ -28,7 +28,14 @@ Kept from this step's work, each compared on the figures it touches:
 - The standby bench's production-trim run without the periphery (it only decides the kept level
   from the cells): about 3.5 CPU minutes less a standby run.
 
-Result: @RESULT@
+Result: `bash .ci/run` in a fresh clone of commit 852f4e9 (2026-12-26 07:26 UTC, 8 cores, HOME empty;
+in its last 50 minutes hand runs of the model bench shared the machine, at most three processes):
+72.2 minutes of wall, 487.9 core-minutes (GNU time over `.ci/run`), against 40.8 and 281.2 before the
+spare column. Per bench (README, "Bench CPU"): function 102.0, hold 98.1, read 68.0, write 63.6,
+wake 29.4, repair_function 21.6, model 18.8 (three runs of five), entry 13.4, fast 8.7, rnm 5.6,
+repair_standby 5.0, standby 4.5, seqflow 1.7 core-minutes; 39.9 that no bench printed. An earlier
+run (commit fe6a3c7, 06:07 UTC) took 74.3 minutes and 500.5 core-minutes with 22 hold dies failing
+(their sweeps restarted). The bar is missed by 27 minutes; it stays pending (ci-time).
 
 Not tried: trapezoidal integration in the fast, wake and model benches (about 12 core-minutes over
 the corners, each needing its own comparison); the hold bench's L1 test only when the trim asks
