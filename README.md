@@ -109,7 +109,7 @@ row kill_ron_ratio, at most 0.25).
 | hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 292.3, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; 59 level tests looked at again at the finer sweep step, 0 to 3 a die (design notes) (CI) | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (CI-1) | met |
 | read energy | <= 4 pJ | tt | 3.28 pJ (CI-1; the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 0.95, ss 1.22, ff 0.06, sf 1.48, fs 0.37% (model 1.529 / 2.403 / 1.116 / 1.903 / 1.965 ns against the transistors' 1.544 / 2.433 / 1.117 / 1.932 / 1.958 ns; hand runs of the final code, commit f16242f, `signoff sim signoff/lirsam.toml model --corner C`, 2026-12-26 08:34-08:46 UTC, 210-341 CPU-s a corner; in CI the bench overran its time-out at ff and failed its settling test at sf, before its standby decks' step limit went from 500 to 10 us: design notes) | met by hand at every corner; not yet in a whole CI run (pending) |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 0.95, ss 1.22, ff 0.06, sf 1.48, fs 0.37% (model 1.529 / 2.403 / 1.116 / 1.903 / 1.965 ns against the transistors' 1.544 / 2.433 / 1.117 / 1.932 / 1.958 ns; hand runs of the final code, commit f16242f, `signoff sim signoff/lirsam.toml model --corner C`, 2026-12-26 08:34-08:46 UTC, 198-290 CPU-s a corner; in CI the bench overran its time-out at ff and failed its settling test at sf, before its standby decks' step limit went from 500 to 10 us: design notes) | met by hand at every corner; not yet in a whole CI run (pending) |
 | stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.526 ns (CI-1) | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4918 (CI) | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (CI-1; the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
