@@ -35,8 +35,9 @@
 
 * vs: the array supply VDDA
 .param vs=@VS@
-* DC sweep: up to 200 iterations a point before ngspice restarts it from scratch
-.options itl2=200
+* DC sweep: up to 1000 iterations a point before ngspice restarts it from scratch (a restart lands on
+* the collapsed solution: lirsam.die, run_levels)
+.options itl2=1000
 
 * VDDA feeds the columns (header slices, cell wells) and the precharge cells through separate
 * 0 V sense sources, so that the standby bench splits the current by path.

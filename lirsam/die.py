@@ -45,8 +45,7 @@ SPARE = 16
 TDRIFT = 10e-9        # standby transient before the wake: VM drift window
 TWAKE = 4e-9          # wake transient before the read
 TREL = 0.1e-9         # the transient's clamps let go over 0.1 ns
-X_ON, X_OFF, X_STEP = 4.0, 16.0, 0.5   # clamps of 10^-x S: closed, open, sweep step
-X_STEP_FINE = 0.1     # the sweep step of a failing level's second look (run_levels)
+X_ON, X_OFF, X_STEP = 4.0, 16.0, 0.1   # clamps of 10^-x S: closed, open, sweep step (see run_levels)
 DRIFT_LIMIT = 5e-3    # V
 LEVELS = (3, 2, 1)
 
@@ -449,7 +448,6 @@ class DieRun:
     repeat_vm: float        # DC VM of the first step, repeated at the run's end
     first_vm: float
     steps: dict[str, StepResult] = field(default_factory=dict)
-    fine_levels: tuple = ()  # the levels that got the second look at X_STEP_FINE
 
     def test_level(self, level: int) -> bool:
         return self.levels[level].passed
@@ -472,16 +470,17 @@ def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels
 
     All of them are simulated in one ngspice run (the trim then asks for the ones it needs: L3 and
     L2 always, L1 whenever L3 fails), or with LAZY_L1 every level but L1 first and L1 only if L3
-    fails (the hold bench: the trim never reads L1 otherwise). EXTRA steps (the standby bench's
+    fails, in a second run of the same netlist (the same mismatch draws: only the .control block
+    differs; the hold bench: the trim never reads L1 otherwise). EXTRA steps (the standby bench's
     currents) run in the first run, after the level tests; its last step repeats the first one's
     DC point.
-    A failing level gets a second look with the clamps opened in finer steps (X_STEP_FINE), in a
-    second run of the same netlist (the same mismatch draws: only the .control block differs).
-    With each column's own VM the sweep at X_STEP sometimes loses its branch as the clamps pass
-    1e-12 S: ngspice restarts the point from scratch and lands on the array's collapsed solution,
-    every live column's VM falling at once (tt: a die that held L3 at 0.515 V "lost" L2 at
-    0.747 V; at 0.1 it holds: design notes). A level that fails at X_STEP_FINE too has failed.
-    Only the levels the trim asks for get it: L3 and L2, and L1 when L3 failed.
+    The sweep opens the clamps in steps of X_STEP = 0.1, with up to 1000 Newton iterations a point
+    (itl2, benches/die.sp). With each column's own VM a point that Newton can't solve from the one
+    before is restarted from scratch (gmin stepping), and that lands on the array's collapsed
+    solution, every live column's VM falling at once (tt, die 3: L3 held at 0.516 V, then L2
+    "lost" 135 cells at 0.566 V with 200 iterations a point, at steps of 0.1 as of 0.05; with 1000
+    it holds L2 at 0.747 V). Coarser steps need more iterations a point and restart more often,
+    each restart costing more than the points saved (design notes, "The die sweep's step").
     """
     tests = {level: level_steps(level, vs) for level in levels}
     lazy = lazy_l1 and 1 in levels and 3 in levels
@@ -491,21 +490,9 @@ def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels
     steps.append(Step("repeat_" + first.name, first.pat, first.before, first.before,
                       1e-9, 1e-9))
     res = run_steps(setup, vs, steps, name, die)
-
-    def failed(level):
-        return not all(r.errors == 0 and r.lost == 0 and abs(r.drift) < DRIFT_LIMIT
-                       for r in (res[s.name] for s in tests[level]))
-    retry = [level for level in first_levels
-             if failed(level) and (level != 1 or 3 not in levels or failed(3))]
-    if lazy and failed(3):
-        retry.append(1)      # L1 not yet simulated: straight at the fine step
-    if retry:
-        fine = run_steps(setup, vs, [s for level in retry for s in tests[level]], name + "_fine",
-                         die, X_STEP_FINE)
-        res.update(fine)
-    done = [level for level in levels if all(s.name in res for s in tests[level])]
     out = {}
-    for level in done:
+
+    def judge(level):
         pair = [res[s.name] for s in tests[level]]
         drift = max(abs(p.drift) for p in pair)
         settled = drift < DRIFT_LIMIT
@@ -515,4 +502,11 @@ def run_levels(setup: spice.Setup, vs: float, levels=LEVELS, name: str = "levels
         out[level] = LevelResult(level, ok, min(p.vm_dc for p in pair), drift,
                                  max(p.bl_max for p in pair), sum(p.lost for p in pair),
                                  sum(p.errors for p in pair), settled, fail, vms)
-    return DieRun(vs, out, res[steps[-1].name].vm_dc, res[first.name].vm_dc, res, tuple(retry))
+
+    for level in first_levels:
+        judge(level)
+    if lazy and not out[3].passed:
+        res.update(run_steps(setup, vs, tests[1], name + "_l1", die))
+        judge(1)
+    out = {level: out[level] for level in levels if level in out}
+    return DieRun(vs, out, res[steps[-1].name].vm_dc, res[first.name].vm_dc, res)

@@ -93,7 +93,7 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
     saves = ["v(clk)"] + macro.vm_saves(env) + ["v(sbs_n)", "v(sdcl_n1)", "v(sdcl_n2)", "v(sdcl_n3)", "v(spch_en)",
              "v(sarm)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
     text, edges = macro.deck(env, cyc, PERIOD, tco, saves, phase_b_level=level, hold=(macro.B_HOLD, 20e-9),
-                             settled=standby.values, method=method)
+                             settled=standby.values, guess=standby.guess, method=method)
     w = macro.run(env, text, f"wake_{tag}")
     vdd = env["vdd"]
     errors = 0

@@ -45,7 +45,6 @@ def report_levels(run: die.DieRun, prefix: str = "") -> list[str]:
         lines.append(spice.figure(f"{prefix}l{level}_errors", res.errors, "{:d}"))
         lines.append(spice.figure(f"{prefix}l{level}_drift_mv", res.drift * 1e3, "{:.3f}"))
     lines.append(spice.figure(f"{prefix}drift_mv", run.max_drift * 1e3, "{:.3f}"))
-    lines.append(spice.figure(f"{prefix}fine_levels", len(run.fine_levels), "{:d}"))
     lines.append(spice.figure(f"{prefix}vm_repeat_diff_uv",
                               abs(run.repeat_vm - run.first_vm) * 1e6, "{:.2f}"))
     return lines

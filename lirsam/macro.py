@@ -371,13 +371,14 @@ def t0_misses(text, log):
 
 
 def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold=None, tstep=50e-12,
-         q_init=0, start=None, settled=None, tstop=None, method="gear"):
+         q_init=0, start=None, settled=None, tstop=None, method="gear", guess=None):
     """One transient deck. phase_b_level: standby level whose DC state the run starts from
     (None: start from reset, as phase A). hold = (k, gap) keeps CLK low before edge k.
     start: the array's content at time 0 (default: the inverse checkerboard), each cell's '0'
     node held at 0 V for the operating point. settled: {node: volts} of a settled standby state
     (`standby_dc`), set by .ic on every node instead (phase B). tstop: the run's end (default:
-    one period after the last edge)."""
+    one period after the last edge). guess: {node: volts} of the same settled state's other nodes
+    (`standby_dc`), each a .nodeset: the operating point then starts from it."""
     start = start if start is not None else checkerboard(True)
     vdd, vdda = env["vdd"], env["vdda"]
     # every input pin through a buf_4's output resistance (R18)
@@ -417,6 +418,12 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
                 L.append(f"B{n} {n}_drv 0 V = time < {t_hand:.4g} ? {v:.4g} : v(S{n})")
                 L.append(f"R{n} {n}_drv {n} {drive_ohms(env, n):g}")
         L += settled_states(settled) if settled is not None else cell_states(start, env)
+        if guess:
+            # the settled standby's solution as the operating point's first guess (the .ic nodes
+            # are held there as before): plain Newton from it converges in about 60 iterations,
+            # where gmin stepping from scratch took about 1,300 (250 of a 460 CPU-s wake run at
+            # tt; the same initial solution within 30 uV; design notes)
+            L += [f".nodeset v({n})={v:.6g}" for n, v in sorted(guess.items())]
     L += defect_lines(env)
     L.append(f"*EDGE0 {edges[0]:.6g}")
     for i in range(BITS):
@@ -432,7 +439,8 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     # count wrong bits (function, write): a quarter to a third less CPU there, no bit changed, but it
     # misses bitline peaks (read at ss, 85 C: overshoot 11.5 mV, gear 15.0, a tight reference 16.4;
     # doc/attempts/ci-time-4)
-    L.append(f".option noopiter reltol=1e-3 method={method}")
+    # noopiter: straight to gmin stepping, for a start from reset; with a guess, Newton first
+    L.append(f".option {'' if guess else 'noopiter '}reltol=1e-3 method={method}")
     # KLU: about 20% less CPU than Sparse 1.3 on a 30 ns window of this deck, same steps and
     # figures (design review R10); one thread comes from the run folder's .spiceinit
     L.append(".option klu")
@@ -520,10 +528,13 @@ def repair_settled_by(w, env, t_edge):
 class Standby:
     """The settled standby state of the whole macro at one level, with one pattern."""
 
-    def __init__(self, level, pattern, values, lost, vm, bl_max, bl_min, vms):
+    def __init__(self, level, pattern, values, lost, vm, bl_max, bl_min, vms, guess=None):
         self.level, self.pattern, self.values = level, pattern, values
         self.lost, self.vm, self.bl_max, self.bl_min = lost, vm, bl_max, bl_min
         self.vms = vms      # {column: settled VM} of the live columns; vm is the lowest of them
+        # {node: volts}: every other node of the macro (xtop.*) in the same solution, the wake
+        # deck's first guess for its operating point (.nodeset)
+        self.guess = guess or {}
 
 
 CLAMP_ON, CLAMP_OFF, CLAMP_STEP = 4.0, 16.0, 0.5    # the clamps' 10^-x S: closed, open, step
@@ -582,7 +593,7 @@ def standby_dc(env, level, pattern, name):
     # solution of the whole array (design notes)
     for k, node in enumerate(cut_floating_nodes(env)):
         L.append(f"BK{k} {node} 0 I=v({node})*pow(10,-min(v(x),{DEAD_EXP:g}))")
-    L += [".save " + " ".join(f"v({n})" for n in saves[i:i + 16]) for i in range(0, len(saves), 16)]
+    # every node is saved (no .save): the last point's macro nodes are the wake deck's guess
     # the same options as the transient decks (their operating point is this state); a sweep
     # point gets 200 iterations before ngspice restarts it from scratch. Sparse 1.3, not KLU: KLU
     # is for transients (design review R10), and on this sweep at ss, -20 C, with the standby
@@ -617,7 +628,10 @@ def standby_dc(env, level, pattern, name):
     lost = sum(1 for w, c, n1, n0, vmc in cells if not data[n1][-1] - data[n0][-1] > data[vmc][-1] / 2)
     values = {n: float(data[n][-1]) for n in saves}
     bls = [values[n] for n in saves if ".bl" in n]
-    return Standby(level, pattern, values, lost, min(vms.values()), max(bls), min(bls), vms)
+    # the macro's own nodes (xtop.*; not devices' inner nodes, named with '#'), less the .ic ones
+    guess = {n: float(data[n][-1]) for n in data
+             if n.startswith("xtop.") and "#" not in n and n not in values}
+    return Standby(level, pattern, values, lost, min(vms.values()), max(bls), min(bls), vms, guess)
 
 
 def seq_netlist(root):

@@ -532,7 +532,8 @@ class TransistorExecutor:
         cyc.append(macro.Cycle(cs=1, ce=0, lvl=level, note="idle"))
         saves = ["v(clk)", "v(rdy)"] + macro.vm_saves(env) + [f"v(q{i})" for i in range(BITS)]
         text, edges = macro.deck(env, cyc, PERIOD_NS * 1e-9, self.TCO, saves, phase_b_level=level,
-                                 hold=(macro.B_HOLD, SHORT_WAIT_S), settled=standby.values)
+                                 hold=(macro.B_HOLD, SHORT_WAIT_S), settled=standby.values,
+                                 guess=standby.guess)
         w = macro.run(env, text, f"{name}_wake")
         checks, fails, msgs, qbits, other = 0, 0, [], 0, 0
         t_hand = macro.hand_over(edges, self.TCO)

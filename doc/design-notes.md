@@ -591,3 +591,38 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   waveforms keep no two points closer than 1 ps; the bench's time-out is 40 minutes. Hand runs
   (2026-12-26, `signoff sim signoff/lirsam.toml model --corner ff` and `--corner ss`): ff error
   0.06%, 350 CPU-s; ss error 1.22%, 341 CPU-s.
+
+## The wake decks' operating point
+- Seen: the function bench's wake run at tt took 462 CPU-s for 114 ns, against 648 CPU-s for the
+  286 ns run from reset; 250 CPU-s of it went to the operating point (1,345 Newton iterations of
+  dynamic gmin stepping, against 241 from reset), `rusage all` on its deck (2026-12-26).
+- Cause: the deck starts from the settled standby, with .ic on every cell node, VM and bitline,
+  and ngspice's `noopiter` sends the operating point straight to gmin stepping from zero; the
+  held nodes are right, but the periphery, the header rail and the cut-off column's floating
+  nodes are found from nothing (.ic on the cut-off column's nodes as well changed nothing).
+- Fix: the standby DC sweep (lirsam.macro.standby_dc) now keeps every node of its last point,
+  and the wake deck gives each of the macro's nodes (xtop.*, not the devices' inner nodes) that
+  has no .ic a .nodeset at its settled value, without `noopiter`: plain Newton converges from it
+  in 63 iterations (10 CPU-s). The initial transient solution is the same within 30 uV on every
+  node (the ctrl's power-on nodes; 1 nV elsewhere); the .ic nodes are held as before and checked
+  at t = 0 (R14). The function bench at tt: 1,623 -> 1,178 CPU-s, every figure the same (wake
+  210.5 CPU-s); the wake bench at tt: vm_gap_mv 2.028 as before, 135.7 CPU-s.
+
+## The die sweep's step
+- Seen: the hold bench took 98 core-minutes in CI (commit 852f4e9), 0.8-7.1 a die. Each ngspice
+  restart of a sweep point (gmin stepping from scratch, on 3,600 devices) costs 10-20 CPU-s and
+  lands on the array's collapsed solution, so the level then failed and was looked at again at a
+  step of 0.1; at ff, die 1, the first run took 85 CPU-s with three restarts, and its repeated
+  first step came out 184 mV low.
+- Tried (hand runs on the decks of that die and of sf dies 1-4): steps of 0.25 with 1000 iterations
+  a point: one restart, 36 CPU-s at ff, but 366-518 CPU-s at sf (Newton spends the 1000 iterations
+  before each restart); steps of 0.1 with 200 iterations: no restart at sf (36 CPU-s), but tt die 3
+  "lost" 135 cells at L2 (as at 0.05 with 200); steps of 0.1 with 1000 iterations: tt die 3 holds
+  L2 at 0.747 V (58 CPU-s).
+- Fix: one sweep at 0.1 with up to 1000 iterations a point (itl2, benches/die.sp), and no second
+  look. The hold bench at every corner, 10 dies each (`signoff sim signoff/lirsam.toml hold
+  --corner tt,ss,ff,sf,fs --samples 10`, 2026-12-26): every die kept, 55.1 core-minutes (43-91
+  CPU-s a die), the repeated first step within 0 uV on every die; the lowest margin by corner
+  tt 253.90, ss 185.00, ff 294.16, fs 233.67 mV as in CI, sf 316.62 mV (CI: 292.3 mV; one of its
+  ten dies read 292.3, the next 316.7: that die's folders were not kept, so whether its sweep
+  there had kept a lower branch that still held every cell was not examined).
