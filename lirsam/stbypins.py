@@ -18,11 +18,11 @@ For each state, two ngspice runs, one after the other; the four states run two a
 
 The current of a pin is the charge it delivers over the window, over the window's length (the
 trapezoidal sum of i dt over the saved points, never a point: the whole-macro deck's supply
-current rings from step to step, R27). The blocks are told apart by 0 V sense sources, one a block
-and pin, on a copy of the wiring of `array` and `lirsam` that the bench writes from cells/array.sp
+current rings from step to step, R27). The blocks are told apart by their own supply sources, one a
+block and pin, on a copy of the wiring of `array` and `lirsam` that the bench writes from cells/array.sp
 and cells/lirsam.sp (the same instances and inner nets; only each block's VDD and VDDA pin goes
-to a net of its own); the product netlists are not touched. The blocks' currents add up to the
-pin's by construction, and the bench checks that they do.
+to a net of its own); the product netlists are not touched. A pin's current is the sum of its
+blocks'; the bench checks that the pin's own source feeds nothing.
 
 A static gate input is a net that drives the gate of at least one NMOS and one PMOS inside one
 leaf instance (a gate of ctrl, rowdec or hdrdrv, a kit cell, or a block of the column periphery:
@@ -60,6 +60,7 @@ TSTOP = 20e-9
 T_WINDOW = 5e-9
 TMAX = ("1n", "100p")
 SETTLE_NA, SETTLE_REL = 0.5, 0.02   # the window's halves must agree within 0.5 nA + 2%
+BARE_A = 1e-12                      # the most that a pin's own source may carry (A)
 
 # blocks by instance name in `lirsam` and `array` (the name's letters; the column number follows)
 TOP_BLOCKS = {"xctrl": "ctrl", "xdec": "rowdec", "xhd": "hdrdrv"}
@@ -320,8 +321,11 @@ def deck(env, state: str, standby: macro.Standby, wiring: Wiring, saves: list[st
          f"* the wiring of {root}/cells/array.sp and cells/lirsam.sp, each block's supply on a net of its own",
          wiring.text,
          "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdda}"]
+    # each block's supply from a source of its own, at the pin's voltage: the pin's current is
+    # their sum. (0 V sense sources in series from the pin stalled ngspice's time steps: design
+    # notes.) The pins' own sources now feed only the ports that nothing inside uses.
     for net, (pin, block) in wiring.blocks.items():
-        L.append(f"VS_{net} {pin} {net} 0")
+        L.append(f"VS_{net} {net} 0 {{{pin.lower()}}}")
     L.append(top_line(wiring))
     gates = held_gates(env) if held else macro.standby_gates(env, standby.level)
     # the sequencer's outputs and the static repair decode, each through its routed cell (R18)
@@ -366,6 +370,7 @@ class Result:
     ring: dict[str, float]                    # pin -> largest step-to-step change, A
     volts: dict[str, float]                   # saved node -> mean V over the window
     points: int
+    bare: dict[str, float]                    # pin -> largest current of the pin's own source, A
 
 
 def run_state(env, state: str, wiring: Wiring, inputs: list[GateInput]) -> Result:
@@ -378,27 +383,29 @@ def run_state(env, state: str, wiring: Wiring, inputs: list[GateInput]) -> Resul
     t = w["time"]
     t0, t1 = T_WINDOW, TSTOP
     tm = (t0 + t1) / 2
-    pin, halves, ring = {}, {}, {}
+    pin, halves, ring, bare = {}, {}, {}, {}
     for p, src in (("VDD", "i(vvdd)"), ("VDDA", "i(vvdda)")):
-        y = -w[src]                          # a source's current flows into its + node
+        # a source's current flows into its + node: the current it supplies is -i
+        y = -sum(w[f"i(vs_{n.lower()})"] for n, (q, b) in wiring.blocks.items() if q == p)
+        bare[p] = float(np.max(np.abs(w[src])))
         pin[p] = window_mean(t, y, t0, t1)
         halves[p] = (window_mean(t, y, t0, tm), window_mean(t, y, tm, t1))
         m = t >= t0
         ring[p] = float(np.max(np.abs(np.diff(y[m])))) if m.sum() > 1 else 0.0
-    block = {n: window_mean(t, w[f"i(vs_{n.lower()})"], t0, t1) for n in wiring.blocks}
+    block = {n: -window_mean(t, w[f"i(vs_{n.lower()})"], t0, t1) for n in wiring.blocks}
     volts = {n: window_mean(t, w[f"v({n})"], t0, t1) for n in nodes}
     vm = min(window_mean(t, w[s], t0, t1) for s in macro.vm_saves(env))
-    return Result(state, vm, standby.lost, pin, block, halves, ring, volts, int((t >= t0).sum()))
+    return Result(state, vm, standby.lost, pin, block, halves, ring, volts, int((t >= t0).sum()), bare)
 
 
 def check(res: Result, wiring: Wiring) -> list[str]:
-    """The blocks add up to each pin, and the window's halves agree (the state is settled)."""
+    """Nothing is left on the pins' own sources (every element on a supply is in a block), and
+    the window's halves agree (the state is settled)."""
     bad = []
     for p in PINS:
-        total = sum(v for n, v in res.block.items() if wiring.blocks[n][0] == p)
-        if abs(total - res.pin[p]) > 1e-12 + 1e-4 * abs(res.pin[p]):
-            bad.append(f"{res.state}: the blocks on {p} add up to {total * 1e9:.4f} nA, the pin "
-                       f"draws {res.pin[p] * 1e9:.4f} nA")
+        if res.bare[p] > BARE_A:
+            bad.append(f"{res.state}: {res.bare[p]:.3g} A from the bare {p} source: an element on "
+                       f"{p} is in no block")
         a, b = res.halves[p]
         if abs(a - b) > SETTLE_NA * 1e-9 + SETTLE_REL * abs(res.pin[p]):
             bad.append(f"{res.state}: {p} is not settled: {a * 1e9:.3f} nA in the window's first "
@@ -433,7 +440,7 @@ def main() -> int:
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    print(f"# {len(inputs)} static gate inputs in the periphery; {len(wiring.blocks)} sense sources")
+    print(f"# {len(inputs)} static gate inputs in the periphery; {len(wiring.blocks)} block supplies")
     jobs = [lambda s=s: run_state(env, s, wiring, inputs) for s in STATES]
     results = macro.in_parallel(jobs)
     bad, lines, floats = [], [], {}
