@@ -626,3 +626,32 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   tt 253.90, ss 185.00, ff 294.16, fs 233.67 mV as in CI, sf 316.62 mV (CI: 292.3 mV; one of its
   ten dies read 292.3, the next 316.7: that die's folders were not kept, so whether its sweep
   there had kept a lower branch that still held every cell was not examined).
+
+## Standby current at both pins, by block (bench stbypins)
+- Bench: `python3 -m lirsam.stbypins` (no row yet). For L3, L2, L1 and held (selected, no access),
+  the whole macro's settled standby (macro.standby_dc, inverse checkerboard; level 0 for held), then
+  a 20 ns unclocked transient from it (.ic on cells, VM and bitlines, .nodeset on the rest, gear,
+  KLU). The sequencer's outputs are held by bench sources (no cosimulation); the pins are held as in
+  standby: CLK low, RST_N high, CS low (high when held), CE, WE, A, D low. The current is the mean
+  of i dt over 5-20 ns. Each block's VDD and VDDA come from a source of its own, on a copy of the
+  wiring of array and lirsam that the bench writes from cells/array.sp and cells/lirsam.sp. A static
+  gate input is a net on the gates of an NMOS and a PMOS in one leaf instance of the periphery; it
+  floats if its mean lies between 10% and 90% of its n-well's voltage.
+- Failure: with 0 V sense sources in series from each pin, ngspice stopped on "timestep too
+  small" at every state and step limit, each time on a sense branch (vs_vdd_dout#branch), or on a
+  sense amplifier output at L3. With abstol 1e-10 it ran on, but at steps of about 14 ps. The same
+  deck with no sense sources reached 20 ns in 31 points. Fix: a source from each block's own net to
+  ground at the pin's voltage. The pin's current is then the sum of its blocks, and the pin's own
+  source must carry under 1 pA, which checks that no element is left on the bare pin.
+- tt, 1.2 V, 27 C (`signoff sim signoff/lirsam.toml stbypins --corner tt`, 153.0 CPU-s, 84 s
+  wall): VDD 122.7 nA at every level, 108.1 of it in ctrl; VDDA 4.71 / 5.36 / 6.63 nA at L3 / L2 /
+  L1. Held: VDD 27.3 nA, VDDA 12.3 nA. The replica bitline RBL floats at 0.325 V at every standby
+  level and drives the replica sense inverter and RSENSE's NOR (floating_inputs = 1). It is 0.325 V
+  here against R27's 0.359 V: with WE low, WEB holds replica half-cells XRC4-7's inputs high, and
+  RBL's leakage balance is moved. That gives 108 nA in ctrl against R27's 238 nA in one inverter.
+  RBL's level, and with it the macro's VDD current, depends on the level that WE is parked at.
+- ff, 1.32 V, 85 C (`--corner ff`, 141.6 CPU-s): VDD 1402 nA at every level (ctrl 597, rowdec
+  325, the columns' VDD periphery 278, dout 202); VDDA 307.9 / 352.7 / 421.7 nA at L3 / L2 / L1,
+  773.2 nA held. RBL leaks down to 7 mV, under 10% of VDD (floating_inputs = 0), but it is still
+  a floated node. At L2 VDDA's blocks are: columns 267.7, live precharge 28.1, the cut column
+  6.2 + 1.2, ctrl 33.9, hdrdrv 15.6 nA. The standby bench's die deck gives 356.0 nA in CI.
