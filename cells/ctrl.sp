@@ -29,8 +29,8 @@
 *   DONE : writes only: set when the replica bitline has fallen to about VDD/2, cleared when ACT
 *          falls (CLK low). It ends a write's word line as in the first cut
 *   DONED: DONE plus a few gates; ends the write drive after the word line has fallen
-*   SAE  = ACT . /WE . RRI . (replica word line falling): the sense amplifiers fire only after the
-*          word line has closed, on floating bitlines (R8), and let go at CLK's fall
+*   SAE  = ACT . /WE . RRI . /RWL: the sense amplifiers fire only once the replica word line has
+*          fallen through VDD/2 (R8, R23), on floating bitlines, and let go at CLK's fall
 *   WEN  = ACT . /DONED . WE
 * Timing of a read, from CLK's rise (one read of word 0 in the read bench's deck, tt, 27 C, working
 * tree of 2026-12-25 11:25): PCH_N 0.36 ns, WL 0.57 ns, WL falls 1.00 ns, SAE 1.15 ns, ACT falls
@@ -38,7 +38,11 @@
 * -20 C, on the extracted column, commit d02e2d5 of 2026-12-25 13:00, the replica at 8 cells): WL
 * after PCH_N 0.25 ns (ss 0.41), ACT's fall after SAE 1.13 ns (ss 0.61), split at SAE 854 mV
 * (ss 758). The data latches are clocked only for writes (DCLK), which saves their clock
-* energy.
+* energy. With SAE armed by RWL's own fall (R23; read bench at tt, 27 C, 2026-12-26, extracted
+* column): access 1.579 ns, split at SAE 817 mV, SAE 0.181 ns after the last word line fell
+* through VDD/2, ACT's fall 1.045 ns after SAE, WL after PCH_N 0.268 ns.
+* Standby (R27): RBL is parked at VSS while ARM and PCH_EN are low and restored by the precharge
+* in the wake cycle (below, XPK1/XPK2), so no gate input of this block sits between the rails.
 * Latches and the flop are the kit's sg13g2_dlhq_1, sg13g2_dlhrq_1 and sg13g2_dfrbp_1 (transistor
 * netlists from the kit). Other gates are drawn here
 * as the small subcircuits below. Junctions of the gates: ad = as = W x 0.34 um, as the kit's cells.
@@ -200,17 +204,21 @@ XPC3 PCXB PCH_N VDD VSS ctrl_inv wn=2.22u wp=3.36u
 XWN1 ACC WEQ WENB VDD VSS ctrl_nand2
 XWN2 WENB WEN VDD VSS ctrl_inv wn=2.96u wp=4.48u
 * SAE = ACT . /WE(k) . RRI . /RWL: a read's sense amplifiers fire only once the replica word line
-* (the same gate chain as the rows) is falling, so the input pair's kickback never meets an open
-* cell (design review R8), and fall with ACT at CLK's fall. RWLB is the replica's last inverter's
-* input: it rises one gate before RWL falls, and SAE follows two gates later (the real word lines
-* fall with RWL). ACTR = ACT . /WE is settled long before the replica fires.
+* (the same gate chain as the rows) has fallen through VDD/2, so the input pair's kickback never
+* meets an open cell (design review R8), and fall with ACT at CLK's fall. RWLN is RWL through an
+* inverter whose threshold is VDD/2 (0.74/1.12: 0.606 V at tt, DC sweep), so SAE is armed by the
+* replica word line's own fall, whatever the driver's fall time (R23); it was armed by RWLB, the
+* driver's input, one gate before RWL falls, which a slower driver fall would have made early.
+* ACTR = ACT . /WE is settled long before the replica fires.
 * Load: 16 x 3.7 um of sense-amplifier gate (tail, reset and SAEB inverter) plus wire, about
 * 70 fF: a 3x NAND3 then an 8x inverter (the first cut's 4x and 16x into 100 fF; 12x saved about
 * 0.1 pJ a read at tt with the smaller sense amplifier; 8x and 3x save the driver's own gate and
 * drain charge again (design review R9), at a slower SAE edge that the window has room for)
 XSR1 ACT WEB ACTRB VDD VSS ctrl_nand2
 XSR2 ACTRB ACTR VDD VSS ctrl_inv
-XSE1 RWLB RRID ACTR SAEB VDD VSS ctrl_nand3 wn=3.3u wp=3.36u
+* RWL's detector: about 2 um of gate on RWL, beside its 34 access gates and wire
+XRWI RWL RWLN VDD VSS ctrl_inv
+XSE1 RWLN RRID ACTR SAEB VDD VSS ctrl_nand3 wn=3.3u wp=3.36u
 XSE2 SAEB SAE VDD VSS ctrl_inv wn=5.92u wp=8.96u
 *
 * --- replica: a word-line path and a bitline like the array's, read by a '0' in 8 cells ---
@@ -284,6 +292,23 @@ XRD23 VSS RDZ23 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD24 VSS RDZ24 RBLB RWL VDDA VDDA VSS bitcell_half
 XRD25 VSS RDZ25 RBLB RWL VDDA VDDA VSS bitcell_half
 XRP RBL RBLB PCH_N VSS VDDA VSS prech
+* RBL parked at VSS in standby (design review R27): with the precharge off RBL used to float and
+* settle between the rails (0.33 V at tt), the input of RRI's skewed inverter and of RSENSE, which
+* then drew 108 nA from VDD at tt (ctrl alone; 238 nA in the whole macro's standby deck). Two
+* NMOS in series, on only while G2 = not(CS(k-1) . ARM) (no access can be granted) and PCX =
+* not(PCH_EN . POFFB) (the precharge is off) are both high: in standby (ARM = PCH_EN = 0) and in
+* no other state. In reset PCH_EN is 1 and POFFB 1, so PCX is 0 and the pair never fights the
+* precharge; in an access G2 is 0 from the wake cycle on, so the pair is off while RBL times the
+* read. Parked low, not high: at VSS the replica cells' access devices see no drain voltage
+* (their nodes are low), while at VDDA they would leak from VDDA, which the standby ratio weighs;
+* only the off replica precharge PMOS leaks, with the full VDDA across it. The wake edge raises
+* PCH_EN: PCX falls, the pair lets go and the precharge restores RBL within the wake cycle, before
+* the first edge that can carry an access. G2's device at RBL: its gate stays low through every
+* access, so PCX's edges couple only into the pair's middle node. Minimum devices: they only
+* hold RBL against the precharge's off current and pull 20 fF down once at standby entry; their
+* junction adds 0.1 fF to RBL.
+XPK1 RBL G2 RPK VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPK2 RPK PCX VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
 * replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2
@@ -297,7 +322,7 @@ XRS RBL WEB RSENSE VDD VSS ctrl_nor2 wn=1.0u wp=2.24u
 * early, while RBL is still well above VDD/2; it ends a read's word line through WLEN's gate and
 * arms SAE. Drives about 12 um of gate
 XRR1 RBL RRI VDD VSS ctrl_inv wn=0.6u wp=4.48u
-* RRID: RRI through two small inverters for SAE's gate, off RRI's timed load (SAE waits for RWLB)
+* RRID: RRI through two small inverters for SAE's gate, off RRI's timed load (SAE waits for RWLN)
 XRR2 RRI RRIB VDD VSS ctrl_inv
 XRR3 RRIB RRID VDD VSS ctrl_inv
 .ends ctrl
