@@ -655,3 +655,56 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   773.2 nA held. RBL leaks down to 7 mV, under 10% of VDD (floating_inputs = 0), but it is still
   a floated node. At L2 VDDA's blocks are: columns 267.7, live precharge 28.1, the cut column
   6.2 + 1.2, ctrl 33.9, hdrdrv 15.6 nA. The standby bench's die deck gives 356.0 nA in CI.
+
+## Replica bitline parked in standby; SAE armed by the replica word line's fall (design review R27, R23)
+Runs (2026-12-26, commit be85c69 against main's f3a8cd6): ctrl alone, a plain deck of ctrl with its
+replica, bitcell_half and prech at the kit's corner (the periphery's loads as capacitors; reset, a
+write and a read, the standby edge, 2 ms with the clock stopped low and ARM = PCH_EN = 0, the wake
+edge, a read), currents as means over the last tenth of the standby; the whole macro at tt from the
+function bench's own wake deck (`function.check_wake` on the settled L3, words 0 and 5), currents as
+means over 20-31 ns of its unclocked standby (the window R27 used; the supply rings from step to
+step); the read bench at tt, 27 C (`signoff sim signoff/lirsam.toml read --corner tt`, the 27 C
+run).
+- Failed (R27): in standby the replica bitline RBL floated with the array's bitlines (its precharge
+  off with theirs) and settled between the rails: 0.359 V in the whole macro at tt, 0.325 V in ctrl
+  alone, 0.393 V with WE held high (WE is free in standby; the standby DC sweep holds it high). It
+  is the input of RRI's skewed inverter (PMOS 4.48 against NMOS 0.6) and of RSENSE's NOR. The macro
+  drew 276.4 nA from VDD against 4.06 nA from VDDA; ctrl alone 107.8 nA (1,669 nA with WE high). At
+  ff, 85 C hot access devices pull the floating RBL to 0.007 V, so the standby ratio at the VDDA pin
+  never showed it.
+- Fix: two minimum NMOS in series from RBL to VSS, gates G2 = not(CS(k-1) . ARM) and PCX =
+  not(PCH_EN . POFFB), both high only in standby (PCX is low in reset, where the precharge is on; G2
+  is low in every access from the wake cycle on). Parked at VSS, not VDDA: the replica cells' access
+  devices then see no drain voltage, and ff's VDDA current is the floating state's (ctrl alone at
+  ff: 33.877 nA before, 33.878 after; VDD 597.3 and 598.6 nA, the logic's own leakage when hot). The
+  wake edge raises PCH_EN, the pair lets go and the replica precharge restores RBL: 1.112 V 1.5 ns
+  and 1.200 V 2 ns after the wake edge (ctrl alone, tt; ff 1.303 V at 1.5 ns), 1.2001 V at the first
+  read edge in the macro, which read words 0 and 5 right.
+- Figures after: the whole macro at tt draws 39.7 nA from VDD (276.4 before) and 4.06 nA from VDDA
+  (the same), RBL 0.0000 V; ctrl alone 11.7 nA (107.8), 12.1 nA with WE high (1,669).
+- Checked: every node of ctrl alone at the wake edge (tt) and of the macro's settled L3 (its DC
+  solution, WE high): what sits between 10% and 90% of VDD in ctrl is RBLB (the dummy replica
+  bitline, on no gate) and series nodes inside stacks (XSE1's NAND3, XDN1 and XDN2's NOR2, the kit
+  latches' and flop's clocked inverters); before, RBL and the four gates on it. Outside ctrl, the DC
+  solution leaves the output latches (dout Y, YB at 0.62-0.64 V) metastable, as the tool notes say
+  of every DC solution of the macro; the transient decks start them set.
+- R23: SAE was armed by RWLB, the replica driver's input, one gate before RWL falls, so a slower
+  driver fall (the gate-leakage-suppressing driver, 0.54 ns WLEN to WL at ss) would open the sense
+  amplifiers on open cells. Now RWL goes through an inverter whose threshold is VDD/2 (0.74/1.12:
+  0.606 V at tt, DC sweep of ctrl_inv; 0.6/1.2 gives 0.621 V, 0.6/1.8 0.641 V) into SAE's NAND3.
+- Seen: with the NAND3's 6.7 um of gate off RWLB, the replica row's first inverter carries what a
+  real row's carries, and the replica runs sooner: in ctrl alone at tt RWL rises 0.634 ns after CLK
+  (0.657 before), falls 0.985 ns (1.044), SAE 1.177 ns (1.146). So the real word lines end sooner
+  too (split 858 -> 817 mV) while SAE comes 3 gates after RWL's fall instead of 2 after RWLB's rise.
+- Read bench at tt, 27 C, new ctrl against main's ctrl (the bench's command, `python3 -m
+  lirsam.read`, run by hand with signoff's settings on that run's netlist, main's ctrl in place of
+  the new one; its access, WL-after-PCH_N, SAE margin and overshoot equal CI-1's at tt): errors 0
+  and 0; access 1.5789 ns (1.5450); split at SAE 816.59 mV (857.58); energy 3.2816 pJ (3.2783); WL
+  after PCH_N 0.2684 ns (0.2739: XPK2's gate on PCX); ACT's fall after SAE 1.0449 ns (1.0823);
+  lowest '1' bitline with a word line open 1.1592 V (1.1567); overshoot 16.3 mV (16.3); the time
+  from the last word line's fall through VDD/2 to SAE's rise through VDD/2, lowest over the 32
+  reads, 0.1814 ns (0.1243).
+- The replica word line's wire is still the 8 fF of the schematic estimate, where the extracted word
+  line carries about 29 fF (1.7 fF a column); at tt the real lines still fall 0.18 ns before SAE.
+- Not done: rowdec's new row is not yet committed on its branch, so the replica row still copies
+  today's rowdec row (NOR2, inverter, driver).
