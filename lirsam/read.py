@@ -18,7 +18,9 @@ precharge is off before any cell opens; must be positive), sae_margin_ns (ACT, c
 falling through VDD/2 less SAE rising through VDD/2: the sense fits in the window; must be
 positive), bl_one_min_v (the lowest '1'-side bitline while any word line is above VDD/2: what an
 open cell's '1' node sees), bl_max_v (the highest bitline over the whole run) and bl_over_vdda_mv
-(that highest bitline less VDDA, in mV: the overshoot above VDDA, design review R8).
+(that highest bitline less VDDA, in mV: the overshoot above VDDA, design review R8),
+sae_after_wl_ns (SAE rising through VDD/2 less the last word line falling through VDD/2: every word
+line is below VDD/2 before SAE rises; must be positive, design review R23).
 """
 import sys
 
@@ -50,7 +52,7 @@ def analyse(env, w, edges, cyc):
     vdd = env["vdd"]
     t = w["time"]
     access, splits, energies, errors = [], [], [], 0
-    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": []}
+    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": [], "sae_after_wl": []}
     wl_max = np.max(np.vstack([w[f"v(xtop.wl{i})"] for i in range(16)]), axis=0)
     for k, exp in sorted(macro.expected_reads(cyc).items()):
         t0, t1 = edges[k], edges[k + 1]
@@ -80,6 +82,11 @@ def analyse(env, w, edges, cyc):
         if tpch is None or twl is None:
             sys.exit(f"error: PCH_N or no word line rose in the read at edge {k}")
         timing["wl_after_pch"].append(twl - tpch)
+        # R23: every word line below VDD/2 before SAE rises (the highest one falls last)
+        twl_fall = crossing(t, wl_max, vdd / 2, twl, t1, rising=False)
+        if twl_fall is None:
+            sys.exit(f"error: the word line did not fall in the read at edge {k}")
+        timing["sae_after_wl"].append(tsae - twl_fall)
         # R15: SAE rises inside the access window (ACT falls at CLK's fall)
         tact = crossing(t, w["v(xtop.xctrl.act)"], vdd / 2, tsae, t1, rising=False)
         if tact is None:
@@ -135,6 +142,7 @@ def main():
     print(f"energy_pj = {np.mean(energies) * 1e12:.4f}")
     print(f"wl_after_pch_ns = {min(timing['wl_after_pch']) * 1e9:.4f}")
     print(f"sae_margin_ns = {min(timing['sae_margin']) * 1e9:.4f}")
+    print(f"sae_after_wl_ns = {min(timing['sae_after_wl']) * 1e9:.4f}")
     print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
     print(f"bl_max_v = {max(timing['bl_max']):.4f}")
     print(f"bl_over_vdda_mv = {(max(timing['bl_max']) - macro.env_corner()['vdda']) * 1e3:.1f}")

@@ -706,5 +706,5 @@ run).
   reads, 0.1814 ns (0.1243).
 - The replica word line's wire is still the 8 fF of the schematic estimate, where the extracted word
   line carries about 29 fF (1.7 fF a column); at tt the real lines still fall 0.18 ns before SAE.
-- Not done: rowdec's new row is not yet committed on its branch, so the replica row still copies
-  today's rowdec row (NOR2, inverter, driver).
+- The replica row still copies today's rowdec row (NOR2, inverter, driver): the
+  gate-leakage-suppressing row is not adopted yet (its own section below).
