@@ -708,3 +708,95 @@ run).
   line carries about 29 fF (1.7 fF a column); at tt the real lines still fall 0.18 ns before SAE.
 - The replica row still copies today's rowdec row (NOR2, inverter, driver): the
   gate-leakage-suppressing row is not adopted yet (its own section below).
+
+## The gate-leakage-suppressing word-line driver: a first cut, not adopted (rowdec; design review R23)
+This cut is on the branch i13-rowdec (commit 4852325: cells/rowdec.sp and benches/rowdec_tt.sp);
+the macro keeps the rowdec of the results above, since the cut raises rowdec's standby current
+(below). What follows describes that cut.
+The row (`rowdec_row`) follows the automatic gate leakage suppression driver of "Design and
+analysis of 45 nm low power 32 kb embedded static random access memory (SRAM) cell" (section
+"Peripheral circuit"): the pull-up XP4 (4.4/0.13) takes YP, the pull-down XN4 (3.0/0.13) takes YN.
+Selected, X (the NOR) takes YP low through XN3 and YN low through MDN. Released, X falls and YN is
+charged to the full VDD from VDD through MPX (gate X) and the pass PMOS MPS (gate WLB, the word
+line's local complement, so open only while WL is high); once WL is down MPS shuts and YN floats.
+A holder XNH (1.3, gate YP) keeps an unselected word line low, and an always-off bleeder XNBL (3.0,
+gate on VSS) sets where the floating YN settles. While WLEN is high, MPR (0.6, gate WLENB from one
+inverter in `rowdec`) ties YN to YP in every row, so an unselected row's pull-down is recharged at
+every access; only the first access after a standby meets a decayed neighbour. The row gained a
+port (WLENB) and lost Y: `ctrl_rrow` must copy it with its own WLENB, and SAE can no longer be
+armed from Y (R23: from the replica word line's own fall).
+
+Word-line load (benches/rowdec_tt.sp): the drawn column's extraction (`make layout`, then
+`signoff extract signoff/column.toml`: build/extracted/col.spice, wire capacitance only) gives an
+inner word line 1.705 fF a column (R23's 1.7 fF), of which 0.905 fF is to its paired neighbour
+(WL1-WL2, WL3-WL4, ... WL13-WL14 run side by side) and the rest to still lines; WL0 1.122 fF and
+WL15 1.017 fF, no pair. Times 17: 15.39 fF of coupling between the paired lines, 13.6 fF to ground,
+and 34 access gates. The same typical-extraction numbers are used at every corner.
+
+`signoff sim signoff/lirsam.toml rowdec --corner C` (C = tt, ss, ff, sf, fs; runs in
+/work/runs/rowdec/sim_C), worst over the 16 rows; the first run starts every YN at 0 V (a long
+standby, or a power-up) with word lines at 0, the second every YN at VDD:
+
+| corner | wl_rise_ns | wl_fall_ns | wl_nbr_max_v | a_to_pre_ns | first access (standby / power-up) | errors |
+|---|---|---|---|---|---|---|
+| tt | 0.218 | 0.220 | 0.079 | 0.169 | 1 / 1 row | 0 |
+| ss | 0.342 | 0.348 | 0.077 | 0.258 | 1 / 1 row | 0 |
+| ff | 0.157 | 0.156 | 0.090 | 0.122 | 1 / 1 row | 0 |
+| sf | 0.267 | 0.272 | 0.085 | 0.198 | 1 / 1 row | 0 |
+| fs | 0.283 | 0.283 | 0.066 | 0.221 | 1 / 1 row | 0 |
+The budgets (0.35 ns both edges at ss, neighbour below 0.1 V at ss and ff) are met with 8 ps and
+2 ps of delay margin at ss. The highest unselected word line is in every case the paired
+neighbour in the first access after a standby (cycle 0 of the first run: WL1 fires beside the
+decayed WL2); in later cycles, with every YN refreshed, it stays at 0.03 V (ss) and 0.06 V (ff).
+For comparison, the rowdec of commit f3a8cd6 on the same bench at ss (by hand, the YN .ic left
+out): rise 0.345 ns, fall 0.365 ns, neighbour 0.058 V, errors 0.
+
+Standby current of `rowdec` from VDD by mechanism (WLEN low, A = 0 held, every word line low; inputs
+from ideal sources). Method: a DC operating point (`op`, gmin 1e-15; the same to four digits with
+1e-12), which gives the settled value of each floating YN directly (a balance of its leakages),
+and each device's currents from the PSP103 operating-point variables that ngspice 45 gives an OSDI
+device: `@n.xdut.xr0.xn4.nsg13_lv_nmos[ige]` (total gate current), `[ids]`, `[idedge]`, `[ijd]`,
+`[ijs]`, `[igidl]`, `[igisl]`, `[vds]`. Check against the kit's numbers: one on 2/0.13 NMOS gives
+ige = 65.8 pA at tt, and the old drivers' 16 x 2.0 um give 1.052 nA (65.8 pA each) at tt and
+10.66 nA (0.666 nA each) at ff. Gate = the sum of |ige|; drain = channel current (|ids + idedge|,
+counted only on a device with |vds| > VDD/2, so that a stack or a pass device and its bleeder count
+once) plus junction and GIDL/GISL currents. Gate + drain equals I(VDD) within 0.3%. Groups: driver
+PMOS XP4, driver NMOS XN4, holder XNH, pass (MPX, MPS, MPR), NOR, YP inverter (XN3, XP3, with MDN
+and the bleeder), WLB inverter, predecode (NAND3, NAND2, address and WLENB inverters).
+
+| group, nA | tt before gate | tt before drain | tt after gate | tt after drain | ff before gate | ff before drain | ff after gate | ff after drain |
+|---|---|---|---|---|---|---|---|---|
+| driver PMOS | 0.057 | 2.340 | 0.063 | 2.550 | 0.368 | 221.4 | 0.405 | 241.4 |
+| driver NMOS | 1.052 | 0 | 0.001 | 0 | 10.66 | 0 | 0.072 | 0 |
+| holder | - | - | 0.647 | 0 | - | - | 6.541 | 0 |
+| pass (MPX, MPS, MPR) | - | - | 0.550 | 0.922 | - | - | 3.283 | 76.67 |
+| NOR | 0.353 | 0.388 | 0.834 | 0.633 | 2.932 | 37.56 | 7.477 | 61.42 |
+| YP inverter (+MDN, bleeder) | 0.322 | 0.303 | 0.561 | 0.808 | 1.985 | 23.10 | 3.481 | 56.39 |
+| WLB inverter | - | - | 0.029 | 0.085 | - | - | 0.194 | 8.397 |
+| predecode | 0.567 | 0.272 | 0.894 | 0.398 | 4.964 | 22.44 | 7.958 | 31.26 |
+| total | 2.351 | 3.303 | 3.579 | 5.395 | 20.91 | 304.5 | 29.41 | 475.5 |
+| I(VDD) | 5.654 | | 8.970 | | 325.4 | | 504.8 | |
+
+YN settles at 0.370 V at tt and 0.518 V at ff. A long transient of the same deck (one YN started at
+VDD, `tran 1n 1m 0 10u`, KLU) ends at the DC values and shows the decay: YN halves in 88 us at tt and
+in 2.3 us at ff. The driver NMOS's gate current falls from 1.05 nA to
+1.3 pA at tt and from 10.7 nA to 72 pA at ff, as intended; but `rowdec` as a whole draws more from
+VDD than before: 8.97 against 5.65 nA at tt, 505 against 325 nA at ff. What the driver saves is
+smaller than what its own devices add: the holder's gate (always on), MPS and MPR's off current at
+a full VDS into the bleeder (77 nA at ff), and the larger NOR, YP inverter and NAND3 that the
+heavier extracted load and the extra stage on YN asked for. At ff the current is the PMOS drain
+current (driver PMOS alone 241 nA); at tt gate current is 40% of the total, before and after.
+Open: this first cut meets its timing and neighbour budgets but does not lower the standby current;
+the design choice is the architecture's (a header on the drivers' supply under BS_N, which would
+cut the 241 nA of XP4 at ff, needs a port that `rowdec` does not have).
+
+Design failures on the way (cause and fix):
+- A holder of 0.5 alone against the paired neighbour: 0.23 V at ss when WL1 fired beside a decayed
+  WL2 (15.4 fF of coupling against a weak hold). Fix: MPR refreshes every unselected YN while WLEN
+  is high, so the holder is alone only in the first access after a standby.
+- YN charged from YP through the pass device: the fall took 0.42-0.46 ns at ss (X, then YP, then
+  YN in series). Fix: YN charged from VDD through MPX (gate X) and MPS, beside YP.
+- The floating YN did not decay: the off currents of MPS and MPR (PMOS at a full VDS) against MDN's
+  held it at 0.89 V at tt. Fix: the bleeder XNBL (3.0, gate on VSS) and MPS at L 0.16; YN 0.37 V.
+- MPR at 0.4/0.3 (to leak less into YN) was too slow to refresh a decayed neighbour: 0.19 V at ss,
+  0.24 V at ff. Fix: MPR 0.6/0.13 and the holder 1.3 (1.0 gave 0.1004 V at ff).
