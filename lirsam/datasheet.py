@@ -254,6 +254,68 @@ costs one cycle: the first access may be requested at the edge after the wake ed
 """
 
 
+PIN_BLOCKS = ("cols", "rowdec", "ctrl", "hdrdrv", "dout")
+PIN_VOLTS = {"tt": 1.20, "ff": 1.32}     # VDD = VDDA at the corners of the row standby_floating_inputs
+
+
+def pins_table(run: Run) -> list[str]:
+    """The macro's whole standby current at both pins by level (bench stbypins, tt and ff), the
+    power it draws, and how long a standby must last to save the wake's energy: t = E_wake /
+    (P_held - P_standby), with P = VDD x I_VDD + VDDA x I_VDDA and E_wake from the wake bench at the
+    same corner (both pins; from L3)."""
+    L = ["Current into both pins, the whole macro (bench stbypins: the settled state of each level "
+         "from the standby DC solution, then a 20 ns unclocked transient from it, currents as the "
+         "mean over its last 15 ns; CLK low, RST_N high, CS low, every other input low; held = "
+         "selected with CS high, no access):", "",
+         "| corner | state | VM (V) | VDD (nA) | VDDA (nA) | power (nW) | standby pays after |",
+         "|---|---|---|---|---|---|---|"]
+    for c in ("tt", "ff"):
+        p = run.printed("stbypins", c)
+        ew = run.printed("wake", c).get("wake_energy_pj")
+        v = PIN_VOLTS[c]
+        held = None
+        if "i_vdd_held_na" in p and "i_vdda_held_na" in p:
+            held = v * (p["i_vdd_held_na"] + p["i_vdda_held_na"]) * 1e-9
+        for state in ("held", "l1", "l2", "l3"):
+            label = state.upper() if state != "held" else "held"
+            iv, ia = p.get(f"i_vdd_{state}_na"), p.get(f"i_vdda_{state}_na")
+            if iv is None or ia is None:
+                run.missing.append(f"stbypins.i_vdd_{state}_na or i_vdda_{state}_na at {c}")
+                L.append(f"| {c} | {label} | | not in this run | | | |")
+                continue
+            power = v * (iv + ia) * 1e-9
+            pays = ""
+            if state != "held":
+                if held is None or ew is None:
+                    pays = "not in this run"
+                elif held > power:
+                    pays = f"{ew * 1e-12 / (held - power) * 1e6:.2f} us"
+                else:
+                    pays = "never (no saving)"
+            vm = run.fig("stbypins", c, f"vm_{state}_v", "{:.3f}") if state != "held" else f"{v:.2f}"
+            L.append(f"| {c} | {label} | {vm} | {iv:.1f} | "
+                     f"{ia:.1f} | {power * 1e9:.1f} | {pays} |")
+    L += ["", "The same by block (nA, VDD / VDDA):", "",
+          "| corner | state | " + " | ".join(PIN_BLOCKS) + " |",
+          "|---|---|" + "---|" * len(PIN_BLOCKS)]
+    for c in ("tt", "ff"):
+        p = run.printed("stbypins", c)
+        for state in ("held", "l2", "l3"):
+            cells = []
+            for b in PIN_BLOCKS:
+                iv, ia = p.get(f"i_vdd_{state}_{b}_na"), p.get(f"i_vdda_{state}_{b}_na")
+                cells.append(f"{iv:.1f}" if iv is not None else "-")
+                cells[-1] += f" / {ia:.1f}" if ia is not None else " / -"
+            L.append(f"| {c} | {state.upper() if state != 'held' else 'held'} | " + " | ".join(cells) + " |")
+    L += ["", "A block without a pin prints '-' (rowdec and the output latches are on VDD alone, "
+          "hdrdrv on VDDA alone). Static gate inputs between 10% and 90% of their supply in any "
+          f"of these states: {run.fig('stbypins', 'tt', 'floating_inputs', '{:.0f}')} at tt, "
+          f"{run.fig('stbypins', 'ff', 'floating_inputs', '{:.0f}')} at ff (row "
+          "standby_floating_inputs). The wake energy is from L3 (the most charge to restore), so "
+          "the times for L1 and L2 are upper bounds.", ""]
+    return L
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", required=True, help="which run made the figures (commit, date)")
@@ -313,8 +375,7 @@ def main(argv=None):
     for state, pre in (("held at VDD", "i_held"), ("standby at the kept level", "i_standby")):
         L.append(f"| {state} | " + " | ".join(run.fig("standby", "ff", f"{pre}_{b}_na", "{:.1f}")
                                                for b in ("col", "pch", "pch_cut", "hdrdrv", "ctrl")) + " |")
-    L += ["", "The VDD pin's standby current is not measured yet (the later step: the whole macro's "
-          "standby current at both pins).", ""]
+    L += [""] + pins_table(run)
     q = run.printed("repair_standby", "ff")
     L += ["## Repair", "",
           "A spare column (column 16) replaces one failed column by shift: the failed column's "
@@ -341,7 +402,8 @@ def main(argv=None):
         L.append("Wake energy: the energy drawn from VDD and VDDA over the wake cycle less that of a "
                  "clocked standby cycle (wake bench, from the settled L3, the deepest level). Standby "
                  "pays once the current it saves has saved the wake's energy: t = E_wake / (VDDA x "
-                 "(I_held - I_standby)).")
+                 "(I_held - I_standby)), here at the VDDA pin alone (both pins: the table under "
+                 "Standby).")
         L += ["", "| corner | wake energy (pJ) |", "|---|---|"]
         for c in CORNERS:
             L.append(f"| {c} | {run.fig('wake', c, 'wake_energy_pj', '{:.2f}')} |")
