@@ -4,7 +4,7 @@ Lirsam: design review table
 The one table of every finding made on Lirsam: the review of the plan (R1-R6), the cases of the
 second review of the plan (C1-C3), the review of the first cut (R7-R12), the review of the plan
 for the drawn column, the model and the tester (R13-R17), and the review of the signed-off macro and
-of the plan's fourth step, the spare column and its repair (R18-R26). The findings themselves are told in the
+of the plan's fourth step, the spare column and its repair (R18-R27). The findings themselves are told in the
 document "Lirsam: design review of the plan"; each row here gives the case, its severity, the fix
 (or the reason for none), the test or run that answers it, and its latest result with the run that
 made it.
@@ -24,6 +24,15 @@ Runs named below:
   and model_access, every other row met
 - **CI-2**: ``bash .ci/run`` in a fresh clone of commit 852f4e9 (CI-1's two failures mended in
   lirsam/die.py, lirsam/hold.py and lirsam/model.py), started 2026-12-26 07:26 UTC: 72.2 minutes of wall, 487.9 core-minutes; pytest 111 passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL for the macro on model_access alone (its bench overran its time-out at ff and failed its settling test at sf), every other row met; the model bench was mended after it and run by hand at every corner (commit f16242f: 0.06-1.48%)
+- **CI-3**: ``bash .ci/run`` in a fresh clone of commit f3a8cd6 (the wake decks started from the
+  settled standby's whole solution, the die sweep at 0.1 with 1000 iterations a point), started
+  2026-12-26 11:16 UTC; in its first 20 minutes other simulations shared the machine at nice 19:
+  86.7 minutes of wall, 421.1 core-minutes; pytest 111 passed, 5 listed misses; SIGNOFF PASS for the
+  column and for the macro (22 of 22 rows, 4 of 4 faults)
+- **CI-4**: ``bash .ci/run`` in a fresh clone of commit f382cdb (ctrl's replica bitline parked in
+  standby, SAE armed by the replica word line's own fall, the bench stbypins, the rows
+  read_sae_after_wl and standby_floating_inputs), started 2026-12-26 12:53 UTC, nothing else
+  running: 76.2 minutes of wall, 455.5 core-minutes; pytest 116 passed, 5 listed misses; SIGNOFF PASS for the column and for the macro (24 of 24 rows, 4 of 4 faults)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -221,7 +230,7 @@ pending list).
        replica's precharge, the cut-off column) in both states, each on its own sense source; the
        replica keeps VDDA (measured: 36.4 nA of the pin's 350.1 nA in standby at ff)
      - row standby_ratio (``standby`` at ff); the current by block
-     - met: 0.4918 at the VDDA pin at ff (356.0 / 723.9 nA), 0.474 predicted by the review; the replica's share 36.4 nA in standby (CI-2)
+     - met: 0.4941 at the VDDA pin at ff (357.9 / 724.4 nA), 0.474 predicted by the review; the replica's share 38.3 nA in standby (CI-4; 0.4918 and 36.4 nA before the replica bitline was parked, CI-3)
    * - R21
      - the design notes and attempt files spoke of who made a first cut
      - test
@@ -241,18 +250,28 @@ pending list).
      - met: 111 pytest cases passed and 5 listed misses written before the repair (pending: tester-cases-before-repair) (CI-1); ``make tester-model``: 200 dies, all kept at L1, none repaired (commit 837399f)
    * - R23
      - a word-line pull-down gate charged through a pass device that stops at VDD - Vt falls
-       through the small holder alone
-     - open
-     - the driver of the later step (architecture, "Gate-leakage-suppressing word-line driver")
-     - not built yet (signoff/pending: later-gate-leakage-driver)
-     - open
+       through the small holder alone; SAE armed one gate before the replica word line falls
+     - risk
+     - SAE armed by the replica word line's own fall through VDD/2 (an inverter at VDD/2 on RWL);
+       the driver itself (architecture, "Gate-leakage-suppressing word-line driver") not built: a
+       first cut charges the pull-down's gate from VDD through a PMOS pass device on the word
+       line's local complement
+     - project row read_sae_after_wl (read bench, every corner); rowdec's bench on the extracted
+       17-column word line for the first cut (hand)
+     - met for SAE: every word line below VDD/2 0.136-0.275 ns before SAE rises (CI-4). The driver's
+       first cut (branch i13-rowdec, commit 4852325): WLEN to WL 0.342 / 0.348 ns at ss, the
+       neighbour 0.077-0.090 V, one word line at the first access after a standby and after
+       power-up (hand, every corner), but rowdec's standby current rises (5.65 -> 8.97 nA at tt,
+       325 -> 505 nA at ff), so it is not in the macro (pending: later-gate-leakage-driver)
    * - R24
      - the fourth step adds about a fifth of the devices; CI over its bar
      - cost
      - KILL and SH straight from the sequencer (the first cut's B-source holds took four times the
-       CPU); pins through resistors, not cells; standby's production trim without the periphery
+       CPU); pins through resistors, not cells; standby's production trim without the periphery;
+       the wake decks' operating point from the settled standby's whole solution; the die sweep
+       at 0.1 with 1000 iterations a point and no second look
      - GNU time over ``.ci/run`` in a fresh clone
-     - not met: 72.2 minutes of wall, 487.9 core-minutes (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5); a 2-core machine would not finish within 120 minutes
+     - not met: 76.2 minutes of wall, 455.5 core-minutes (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 and -6); a 2-core machine would not finish within 120 minutes
    * - R25
      - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
        speaks for the array
@@ -269,3 +288,13 @@ pending list).
      - ``repair_standby`` at ff: the selected repaired die's VDDA current with and without a 1 kohm
        BL-to-VSS short in the cut-off column
      - met: the short adds 0.0024 nA to the selected repaired die's 724.2 nA at ff, against 9.64 nA through the cut column's precharge supply (row repair_bl_short 0.0003, at most 1) (CI-2)
+   * - R27
+     - the replica bitline floats in standby (0.36 V at tt), the input of a skewed inverter: the
+       macro draws 274 nA from VDD against 2.9 nA from VDDA
+     - bug
+     - RBL parked at VSS in standby by two minimum NMOS in series (gates on when no access can be
+       granted and the precharge is off), restored by the precharge in the wake cycle
+     - project row standby_floating_inputs (bench stbypins at tt and ff: the whole macro's settled
+       states, every static gate input of the periphery); the currents at both pins by block
+     - met: 0 floating inputs at tt and ff; VDD 26.5 nA and VDDA 4.7 nA at tt in L3 (122.7 nA at
+       VDD in the same bench before the fix), 1403 and 308 nA at ff (CI-4)

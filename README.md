@@ -53,7 +53,7 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
 | sa | double-tail latch sense amplifier, bitlines on gates only |
 | dout | output latch holding Q between reads, Q driver into 20 fF; set and reset from column j or column j + 1 by SH(j+1) (transmission gates) |
 | rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, two-inverter word-line driver |
-| ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline, self-timed PCH_N/WLEN/SAE/WEN |
+| ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline (the bitline parked at VSS in standby, restored in the wake cycle), self-timed PCH_N/WLEN/SAE/WEN (SAE armed by the replica word line's own fall through VDD/2) |
 | hdrdrv | inverter buffers on VDDA for the header gates |
 | array, lirsam | the levels above (included by the decks, not leaf cells) |
 
@@ -62,8 +62,10 @@ KILL[16:0] and SH[16:1] (gates on the pins, held through reset); `ctrl` carries 
 k only if CE(k) = CS(k) = CS(k-1) = 1 and the sequencer's ARM is 1, so VM has one whole cycle to
 restore before any word line fires. Inside a read, from CLK's rise: the precharge lets go, then the
 word line rises; the replica bitline ends the word line; the sense amplifiers fire only once the
-word line is falling (so their kickback meets no open cell), and the precharge returns after they
-let go; the access window ends at CLK's fall.
+replica word line has fallen through VDD/2 (so their kickback meets no open cell: project row
+read_sae_after_wl), and the precharge returns after they let go; the access window ends at CLK's
+fall. In standby the replica bitline is parked at VSS, so no gate input of the periphery floats
+(design review R27; bench stbypins).
 
 The macro has no feedback amplifier. VM is its one self-biased node: in standby it is set by the
 array's leakage through the chosen diode path, and it has a second, collapsed DC solution. The row
@@ -74,22 +76,23 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-852f4e9, started 2026-12-26 07:26 UTC on this project's 8-core machine, HOME empty, nothing else
+f382cdb, started 2026-12-26 12:53 UTC on this project's 8-core machine, HOME empty, nothing else
 running (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`; run
-"CI" below): pytest 111 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF PASS** for the column; for the macro **SIGNOFF FAIL** on one row alone, model_access, whose bench overran its time-out at ff and failed its own settling test at sf; every other row met at every corner, the four planted faults of the macro caught. The model bench was mended after that run (its standby decks shorter where VM settles fast and their step limit 10 us: design notes) and run by hand at tt, ff and sf on the final code (row below); the whole CI was not run again on it. 72.2 minutes of wall and 487.9 core-minutes: over the 45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-5). An earlier fresh-clone run, of commit fe6a3c7 (started 06:07 UTC; run
-"CI-1"), ended **SIGNOFF FAIL** on two rows: hold_margin (22 of 50 dies rejected on sweeps that lost
-their branch, design notes "The die's level tests with a VM per column") and model_access (the model
-bench's column deck stopped at its first time step at ss and sf); both were mended for the run above,
-and every other row was met there. The two commits differ in lirsam/die.py, lirsam/hold.py and
-lirsam/model.py only, so the figures of the other benches are the same in both runs; the table names
-CI-1 where a figure is from it.
+"CI" below): pytest 116 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF
+PASS** for the column and **SIGNOFF PASS** for the macro: every row met at every corner (24 of 24),
+the four planted faults of the macro caught. 76.2 minutes of wall and 455.5 core-minutes: over the
+45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-6). This commit adds to the
+design of the earlier run "CI-3" (commit f3a8cd6, 11:16 UTC, also SIGNOFF PASS on every row) the
+replica bitline parked in standby and SAE armed by the replica word line's own fall (ctrl), the
+row read_sae_after_wl and the bench stbypins with its row; the table names CI-3 where a figure is
+from it.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
 only; 16 and the spare); the periphery (ctrl, rowdec, hdrdrv, prech, blclamp, wdrv, sa, dout) is
 simulated from its schematic, with estimated wire on the lines that cross it (design review R19),
 every input pin through a buf_4's output resistance and every sequencer output through its routed
-cell's (R18). The drawn column itself (CI-1, `signoff run signoff/column.toml`: SIGNOFF PASS): DRC 0
+cell's (R18). The drawn column itself (`signoff run signoff/column.toml`: SIGNOFF PASS): DRC 0
 (the kit's KLayout deck), LVS matched (108 devices, 26 ports), area 337.4 um2 as signoff measures it
 (6.28 x 53.73 um: the 5.72 um pitch and the shared edge lines), 84.7 fF of wire; column_vm_restore
 0.000-0.103 mV at every corner; the cut-off switch's on-resistance 0.232 of Q1's at ss, -20 C (project
@@ -97,35 +100,50 @@ row kill_ron_ratio, at most 0.25).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) (CI-1) | met, extracted |
-| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost (CI-1) | met, extracted |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.435 ns (-20 C), 2.442 ns (85 C); tt 1.545, ff 1.121, sf 1.932, fs 1.959 (CI-1) | met, extracted |
-| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 728.6 mV (sf); 762-904 at the others (CI-1) | met, extracted |
-| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff (CI-1) | met |
-| split over offset sigma (goal) | >= 4 | worst | 728.6 / 9.81 = 74.3 (CI-1) | met |
-| VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.38-2.28 mV (lowest live column's VM 0.239-0.744 V in the settled L3 before the wake); at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) (CI-1) | met, extracted |
-| standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4918 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 356.0 nA against 723.9 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 36.4 nA) (CI) | met, extracted |
-| vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.005 ms (ff) to 13.6 ms (ss, -20 C) (CI-1) | met, extracted |
-| hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 292.3, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; 59 level tests looked at again at the finer sweep step, 0 to 3 a die (design notes) (CI) | met, extracted |
-| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV (CI-1) | met |
-| read energy | <= 4 pJ | tt | 3.28 pJ (CI-1; the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 0.95, ss 1.22, ff 0.06, sf 1.48, fs 0.37% (model 1.529 / 2.403 / 1.116 / 1.903 / 1.965 ns against the transistors' 1.544 / 2.433 / 1.117 / 1.932 / 1.958 ns; hand runs of the final code, commit f16242f, `signoff sim signoff/lirsam.toml model --corner C`, 2026-12-26 08:34-08:46 UTC, 198-290 CPU-s a corner; in CI the bench overran its time-out at ff and failed its settling test at sf, before its standby decks' step limit went from 500 to 10 us: design notes) | met by hand at every corner; not yet in a whole CI run (pending) |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.526 ns (CI-1) | met, extracted |
-| stretch: standby ratio | <= 0.3 | ff | 0.4918 (CI) | unmet (stretch) |
-| sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (CI-1; the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
-| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (CI-1; 93 cells with the repair decode) | met, routed |
-| project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock (CI-1) | met, routed |
-| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.351-0.427 ns after its word line; write word line 0.795-0.821 ns wide (CI-1) | met, extracted |
-| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.274, ss 0.459, ff 0.191, sf 0.357, fs 0.351 ns (CI-1) | met, extracted |
-| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.082, ss 0.543, ff 1.333, sf 0.844, fs 0.812 ns (CI-1) | met, extracted |
-| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.2, fs 13.2 mV (CI-1) | met, extracted |
-| project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits (CI-1) | met, extracted |
-| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4920 (the same die at the 1.08 V production trim, kept L2; 356.3 nA against 724.2 nA) (CI) | met, extracted |
-| project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | 0.0003: the short adds 0.0024 nA at the pin, against 9.64 nA through the cut-off column's precharge supply (its 4 um switch off, with the full VDDA across it); 77 uA with the precharge feeding it, as the review measured (CI) | met, extracted |
-| project row kill_ron_ratio (R25, signoff/column.toml): the cut-off switch's on-resistance over Q1's | <= 0.25 | ss | 0.232 (CI-1) | met, extracted |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | met, extracted |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.481 ns (-20 C), 2.497 ns (85 C); tt 1.579, ff 1.149, sf 1.959, fs 2.020 | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 685.1 mV (sf); 716-859 at the others | met, extracted |
+| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff | met |
+| split over offset sigma (goal) | >= 4 | worst | 685.1 / 9.81 = 69.8 | met |
+| VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.39-2.29 mV; at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
+| standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4941 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 357.9 nA against 724.4 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 38.3 nA; 0.4918 in CI-3, before the replica bitline was parked) | met, extracted |
+| vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.006 ms (ff) to 13.6 ms (ss, -20 C) | met, extracted |
+| hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 316.6, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; each level's sweep at steps of 0.1 (design notes, "The die sweep's step") | met, extracted |
+| read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV | met |
+| read energy | <= 4 pJ | tt | 3.28 pJ (the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 0.44, ss 1.29, ff 0.28, sf 0.12, fs 0.86% (model 1.571 / 2.454 / 1.152 / 1.949 / 2.001 ns against the transistors' 1.578 / 2.486 / 1.149 / 1.947 / 2.018 ns) | met |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.565 ns | met, extracted |
+| stretch: standby ratio | <= 0.3 | ff | 0.4941 | unmet (stretch) |
+| sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
+| sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (93 cells with the repair decode) | met, routed |
+| project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock | met, routed |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.347-0.401 ns after its word line; write word line 0.764-0.795 ns wide | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.268, ss 0.454, ff 0.190, sf 0.350, fs 0.350 ns | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.045, ss 0.484, ff 1.309, sf 0.802, fs 0.769 ns | met, extracted |
+| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.181, ss 0.275, ff 0.136, sf 0.216, fs 0.242 ns (CI-3, SAE armed one gate before the replica word line fell: tt 0.124 ns, hand run) | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.3, fs 13.2 mV | met, extracted |
+| project row standby_floating_inputs: static gate inputs of the periphery between 10% and 90% of their supply in a settled standby or held state (R27) | 0 nets | tt, ff | 0 and 0 (the replica bitline, parked at VSS; before, 0.325 V at tt in this bench, where it was the one such net) | met, extracted |
+| project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits | met, extracted |
+| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4944 (the same die at the 1.08 V production trim, kept L2; 358.3 nA against 724.7 nA) | met, extracted |
+| project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | 0.0003: the short adds 0.0024 nA at the pin, against 9.64 nA through the cut-off column's precharge supply (its 4 um switch off, with the full VDDA across it); 77 uA with the precharge feeding it, as the review measured | met, extracted |
+| project row kill_ron_ratio (R25, signoff/column.toml): the cut-off switch's on-resistance over Q1's | <= 0.25 | ss | 0.232 | met, extracted |
+
+**Standby current at both pins** (bench stbypins, row standby_floating_inputs; the whole macro's
+settled state at each level, currents as means over 15 ns of an unclocked transient; VDD / VDDA in
+nA): tt, 1.2 V, 27 C: held 27.3 / 12.3, L1 26.5 / 6.6, L2 26.5 / 5.4, L3 26.5 / 4.7; ff, 1.32 V,
+85 C: held 1481 / 774, L1 1404 / 422, L2 1403 / 353, L3 1403 / 308. The VDD pin carries the
+periphery's own leakage (ctrl 12.0, the columns' periphery 5.9, rowdec 5.7, the output latches
+3.0 nA at tt; 598, 278, 325, 202 nA at ff), which the level control does not touch: at tt standby
+saves 8-10 nW of 47.5 nW, and pays for its wake (1.33 pJ at tt) after 117-152 us (datasheet,
+"Standby"). Before the replica bitline was parked, the same deck drew 122.7 nA from VDD at tt (R27).
+The gate-leakage-suppressing word-line driver (the specification's later work) is not in the macro:
+its first cut raised rowdec's standby current (design notes; pending: later-gate-leakage-driver).
 
 **The repair's cost.** Read access at ss, against the CI run of the design before the spare column
-(commit 40720f7: 2.291 ns at -20 C, 2.279 ns at 85 C): +0.144 and +0.163 ns (CI-1). That change holds
+(commit 40720f7: 2.291 ns at -20 C, 2.279 ns at 85 C): +0.144 and +0.163 ns in the CI run of commit
+fe6a3c7 (2026-12-26 06:07 UTC), the first with the spare column; SAE armed by the replica word
+line's own fall (the run above) adds 0.046 and 0.055 ns more (2.481 and 2.497 ns). That change holds
 the repair's devices and the spare column's loads and also the bench conditions made full at the
 same time (source resistances, estimated wire), which cost the design nothing; no run separated the
 two, so the plan's budget for the repair alone (at most 0.1 ns at ss) is not shown met (pending:
@@ -239,8 +257,8 @@ program runs on two executors:
 
 **Area.** The drawn column: 337.42 um2 as signoff measures it (6.28 x 53.73 um: the 5.72 um pitch
 plus the halves of the VSS lines shared with the neighbours; the header slice 1.3 um taller for the
-cut-off switch). The macro's area is an estimate (`make area`, lirsam/area.py, on CI-1's column
-report): 17 columns abutted at the pitch 5,255 um2; the periphery's devices at the drawn column's
+cut-off switch). The macro's area is an estimate (`make area`, lirsam/area.py, on the column
+report of the CI run of commit fe6a3c7): 17 columns abutted at the pitch 5,255 um2; the periphery's devices at the drawn column's
 density (device footprints over its area), ctrl's standard cells at their LEF size over a 0.7 row
 utilisation: about 9,712 um2 (8,174 before the repair's devices); in all about 14,967 um2 (about
 13,000 before the spare column), and the routed sequencer's own die (75.8 x 75.8 um with the repair
@@ -249,45 +267,51 @@ Only the column is drawn.
 
 ## Bench CPU
 
-CPU minutes per bench in the run "CI" named above (commit 852f4e9), from each command bench's own
+CPU minutes per bench in the run "CI" named above (commit f382cdb), from each command bench's own
 `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
 made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last row
-from GNU time over `.ci/run` (added by hand from the same log). The model bench's two runs that
-gave no figure (ff, sf) are in the remainder; the plain decks are saoffset's 250 runs; the faults
-are the four planted ones of the macro:
+from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's 250
+runs; the faults are the four planted ones of the macro:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 102.0 | 15.3-28.1 |
-| hold | 50 | 98.1 | 0.8-7.1 |
-| read | 7 | 68.0 | 8.7-10.6 |
-| write | 10 | 63.6 | 6.0-6.6 |
-| wake | 5 | 29.4 | 2.6-10.2 |
-| repair_function | 1 | 21.6 | 21.6-21.6 |
-| model | 3 | 18.8 | 5.4-7.9 |
-| entry | 5 | 13.4 | 2.5-2.8 |
-| fast | 1 | 8.7 | 8.7-8.7 |
-| rnm | 50 | 5.6 | 0.1-0.1 |
-| repair_standby | 1 | 5.0 | 5.0-5.0 |
-| standby | 1 | 4.5 | 4.5-4.5 |
-| seqflow | 1 | 1.7 | 1.7-1.7 |
+| function | 5 | 114.7 | 18.6-29.3 |
+| read | 7 | 89.3 | 10.8-18.5 |
+| write | 10 | 59.7 | 5.7-6.3 |
+| hold | 50 | 54.0 | 0.8-1.8 |
+| model | 5 | 19.5 | 3.2-4.5 |
+| wake | 5 | 15.9 | 2.9-3.3 |
+| repair_function | 1 | 14.3 | 14.3-14.3 |
+| entry | 5 | 13.6 | 2.4-3.0 |
+| standby | 1 | 10.4 | 10.4-10.4 |
+| repair_standby | 1 | 10.2 | 10.2-10.2 |
+| fast | 1 | 8.0 | 8.0-8.0 |
+| stbypins | 2 | 6.9 | 3.1-3.8 |
+| rnm | 50 | 4.8 | 0.1-0.1 |
+| seqflow | 1 | 1.4 | 1.4-1.4 |
 | whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.5 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 480.2 | wall 71.9 min |
-| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 39.9 | |
-| whole `.ci/run` (GNU time; pytest, 116 cases, run beside sign-off, included) | 1 | 487.9 | wall 72.2 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 447.0 | wall 75.9 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 24.4 | |
+| whole `.ci/run` (GNU time; pytest, 121 cases, run beside sign-off, included) | 1 | 455.5 | wall 76.2 min |
 
-CI may take 45 minutes on 8 cores: this run took 72.2 minutes and 487.9 core-minutes, against 40.8
-minutes and 281.2 core-minutes before the spare column (pending: ci-time; doc/attempts/ci-time-5).
-The whole-macro decks cost about a fifth more a run (the 17th column, the repair's devices), the
-hold bench's level tests look again at a fifth of their levels (design notes), the repair adds two
-benches (26.6 core-minutes), and the wake and function benches' standby DC solutions take longer
-with the cut-off column's floating nodes. With the model bench mended (210-290 CPU-s a corner by
-hand) the total should fall by a few minutes. On a machine with N cores, expect about 490 / N
-minutes plus the tail: a 2-core machine would not finish within CI's 120 minutes (design review
-R24).
+CI may take 45 minutes on 8 cores: this run took 76.2 minutes and 455.5 core-minutes (pending:
+ci-time; doc/attempts/ci-time-6); CI-3 (commit f3a8cd6) 86.7 and 421.1 with other runs at nice 19
+in its first 20 minutes; attempt 5's run (commit 852f4e9) 72.2 and 487.9; 40.8 and 281.2 before
+the spare column. Attempt 6 cut the wake decks' operating point (the function bench's wake run at
+tt 462 -> 211 CPU-s) and the die sweep's restarts (hold 98.1 -> 54.0 core-minutes), while the
+standby benches' finer sweep with hdrdrv and ctrl in the deck costs 10 minutes each (4.5 and 5.0
+before). Signoff runs the rows in the order written, the locked rows first: the project's rows
+(write, repair_function, repair_standby, stbypins) and then the planted faults (15.7 minutes here,
+most of it the standby bench under the fault prech_dummy_vdda, one process) run at the end with
+the machine half idle. In this run the read and function benches' decks at sf stopped on 'timestep
+too small' at the 100 ps step limit (at ctrl's CLKN, 151.6 ns into the read deck) and were run
+again at 40 ps, which nearly doubles those two runs (read 1110 CPU-s, function 1761 CPU-s at sf,
+against 627 and 940 in CI-3, before the change to ctrl; not examined yet). On a machine with N
+cores, expect about 455 / N minutes plus the tail: a 2-core machine would not finish within CI's
+120 minutes (design review R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
-in CI-1, four of the macro in 325 s, the column's one): the cell's driver at the access width fails
+in CI, four of the macro in 939 s, the column's one): the cell's driver at the access width fails
 read_margin; the layout's missing via fails the column's LVS; the precharge dummy's source on VDDA
 (a slip that moves the model bench's standby current) fails standby_ratio; the sequencer's standby
 paths decoded in the wrong bit order fail the sequencer's bench; the repair decode's shift select

@@ -58,3 +58,14 @@ The bar is missed by about 40 minutes; it stays pending (ci-time). What is left:
 transients, each a row's own run (function 5 corners, read 7 runs, write 10 dies, repair_function,
 model, entry, wake, fast), about 290 of the 421 core-minutes; a run's cost is device evaluation,
 which neither the solver nor the tolerances tried here cut without moving a figure.
+
+Second run, with ctrl's replica bitline parked in standby, SAE armed by the replica word line's own
+fall, the bench stbypins and its row (`bash .ci/run` in a fresh clone of commit f382cdb, 2026-12-26
+12:53 UTC, nothing else running): exit 0, SIGNOFF PASS for the column and the macro (24 of 24 rows,
+4 of 4 faults), pytest 116 passed and 5 listed misses; 76.2 minutes of wall and 455.5 core-minutes.
+Per bench: function 114.7, read 89.3, write 59.7, hold 54.0, model 19.5, wake 15.9, repair_function
+14.3, entry 13.6, standby 10.4, repair_standby 10.2, fast 8.0, stbypins 6.9, rnm 4.8, seqflow 1.4
+core-minutes, 24.4 that no bench printed; the faults 15.7 minutes of wall at the end. At sf the read
+and function decks stopped on 'timestep too small' at 100 ps (ctrl's CLKN) and ran again at 40 ps,
+nearly doubling those runs; the other corners' read and function runs also took 20-30% more CPU
+than in CI-3, for reasons not examined (the decks differ by ctrl's two devices and one inverter).
