@@ -733,8 +733,8 @@ inner word line 1.705 fF a column (R23's 1.7 fF), of which 0.905 fF is to its pa
 WL15 1.017 fF, no pair. Times 17: 15.39 fF of coupling between the paired lines, 13.6 fF to ground,
 and 34 access gates. The same typical-extraction numbers are used at every corner.
 
-`signoff sim signoff/lirsam.toml rowdec --corner C` (C = tt, ss, ff, sf, fs; runs in
-/work/runs/rowdec/sim_C), worst over the 16 rows; the first run starts every YN at 0 V (a long
+`signoff sim signoff/lirsam.toml rowdec --corner C` (C = tt, ss, ff, sf, fs, on that branch's tree,
+2026-12-26), worst over the 16 rows; the first run starts every YN at 0 V (a long
 standby, or a power-up) with word lines at 0, the second every YN at VDD:
 
 | corner | wl_rise_ns | wl_fall_ns | wl_nbr_max_v | a_to_pre_ns | first access (standby / power-up) | errors |
