@@ -121,7 +121,7 @@ row kill_ron_ratio, at most 0.25).
 | project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.347-0.401 ns after its word line; write word line 0.764-0.795 ns wide | met, extracted |
 | project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.268, ss 0.454, ff 0.190, sf 0.350, fs 0.350 ns | met, extracted |
 | project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.045, ss 0.484, ff 1.309, sf 0.802, fs 0.769 ns | met, extracted |
-| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.181, ss 0.275, ff 0.136, sf 0.216, fs 0.242 ns (CI-3, SAE armed one gate before the replica word line fell: tt 0.124 ns, hand run) | met, extracted |
+| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.181, ss 0.275, ff 0.136, sf 0.216, fs 0.242 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
 | project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.3, fs 13.2 mV | met, extracted |
 | project row standby_floating_inputs: static gate inputs of the periphery between 10% and 90% of their supply in a settled standby or held state (R27) | 0 nets | tt, ff | 0 and 0 (the replica bitline, parked at VSS; before, 0.325 V at tt in this bench, where it was the one such net) | met, extracted |
 | project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits | met, extracted |
