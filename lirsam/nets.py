@@ -43,20 +43,32 @@ def _lines(text: str) -> list[str]:
     return out
 
 
-def subcircuit(text: str, name: str) -> tuple[list[str], list[str]] | None:
-    """(ports, body lines) of the first `.subckt NAME` in TEXT, or None."""
+def subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
+    """(ports, body lines) of every `.subckt` in TEXT, by lower-case name; the first of a name
+    counts, as in ngspice. A subcircuit without its .ends raises NetError."""
+    out: dict[str, tuple[list[str], list[str]]] = {}
     lines = _lines(text)
-    for i, line in enumerate(lines):
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+    i = 0
+    while i < len(lines):
+        tokens = lines[i].split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt":
+            name = tokens[1].lower()
             ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
             body = []
-            for other in lines[i + 1:]:
-                if other.split()[0].lower() == ".ends":
-                    return ports, body
-                body.append(other)
-            raise NetError(f"subcircuit {name} has no .ends")
-    return None
+            i += 1
+            while i < len(lines) and lines[i].split()[0].lower() != ".ends":
+                body.append(lines[i])
+                i += 1
+            if i == len(lines):
+                raise NetError(f"subcircuit {name} has no .ends")
+            out.setdefault(name, (ports, body))
+        i += 1
+    return out
+
+
+def subcircuit(text: str, name: str) -> tuple[list[str], list[str]] | None:
+    """(ports, body lines) of the first `.subckt NAME` in TEXT, or None."""
+    return subcircuits(text).get(name.lower())
 
 
 def _nets(body: list[str]) -> set[str]:

@@ -178,32 +178,12 @@ class GateInput:
     where: list[str]                # the leaf instances whose gates it drives
 
 
-def subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
-    """Every subcircuit of TEXT by lower-case name (the first of a name counts): ports, body."""
-    out: dict[str, tuple[list[str], list[str]]] = {}
-    lines = nets._lines(text)
-    i = 0
-    while i < len(lines):
-        tokens = lines[i].split()
-        if tokens[0].lower() == ".subckt":
-            name = tokens[1].lower()
-            ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
-            body = []
-            i += 1
-            while i < len(lines) and lines[i].split()[0].lower() != ".ends":
-                body.append(lines[i])
-                i += 1
-            out.setdefault(name, (ports, body))
-        i += 1
-    return out
-
-
 def gate_inputs(text: str, top_line: str, skip=SKIP) -> list[GateInput]:
     """The static gate inputs under the instance TOP_LINE (a deck's X line), its subcircuits from
     TEXT: nets that reach the gate of an NMOS and of a PMOS inside one leaf instance, with the
     PMOS's n-well as the gate's supply. Instances of SKIP are left out; a subcircuit that TEXT
     does not hold is an error."""
-    subs = subcircuits(text)
+    subs = nets.subcircuits(text)
     found: dict[tuple[str, str], GateInput] = {}
 
     def expand(sub: str, path: str, netmap: dict[str, str]) -> None:
@@ -437,7 +417,7 @@ def main() -> int:
                               (root / "cells" / "lirsam.sp").read_text(), macro.cut_col(env["rep"]))
         text = Path(env["netlist"]).read_text() + "\n" + wiring.text
         inputs = gate_inputs(text, top_line(wiring))
-    except BenchError as err:
+    except (BenchError, nets.NetError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(f"# {len(inputs)} static gate inputs in the periphery; {len(wiring.blocks)} block supplies")

@@ -582,7 +582,8 @@ nothing about mismatch). Each cell below: before / 76e0627 / ac1935d.
   same netlist (only the .control block differs, so the mismatch draws are the same), and only
   for the levels the trim asks for (L3 and L2; L1 when L3 failed); the hold bench simulates L1 only
   when L3 fails. A level that fails at 0.1 too has failed (fs's L3 does). The bench prints
-  fine_levels, the count of levels looked at again.
+  fine_levels, the count of levels looked at again. (Replaced since by one sweep at 0.1: "The
+  die sweep's step".)
 - Seen too (CI-1, commit fe6a3c7): at ff the bench overran its 20 minutes in these decks (L1 546
   CPU-s, L2 351 CPU-s for 200 ms each, the steps held at tens of us by the step-to-step motion), and
   at ss and sf its column deck stopped at its first time step (the path's first steps of 0.1 ps,
