@@ -95,25 +95,35 @@ XNB N2 B VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd=
 XNC Y C VSS VSS sg13_lv_nmos w={wn*0.5} l=0.13u ad={wn*0.17e-6} as={wn*0.17e-6} pd={2*(wn*0.5+0.34e-6)} ps={2*(wn*0.5+0.34e-6)}
 .ends ctrl_aoi21
 
-* rowdec's predecode NAND3 (same devices), for the replica word line
+* rowdec's predecode NAND3 (same devices as rowdec_nand3), for the replica word line
 .subckt ctrl_rnand3 A B C Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 XPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
-XPC Y C VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
-XNC Y C m1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
-XNB m1 B m2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
-XNA m2 A VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XPC Y C VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
+XNC Y C m1 VSS sg13_lv_nmos w=3.6u l=0.13u ad=0.864p as=0.864p pd=7.68u ps=7.68u
+XNB m1 B m2 VSS sg13_lv_nmos w=3.6u l=0.13u ad=0.864p as=0.864p pd=7.68u ps=7.68u
+XNA m2 A VSS VSS sg13_lv_nmos w=3.6u l=0.13u ad=0.864p as=0.864p pd=7.68u ps=7.68u
 .ends ctrl_rnand3
-* rowdec's row (same devices): NOR2, inverter Y, word-line driver
-.subckt ctrl_rrow P0N P1N WL Y VDD VSS
-XP1 n1 P1N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
-XP2 X P0N n1 VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
-XN1 X P0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
+* rowdec's row (same devices as rowdec_row): NOR2, YP's inverter, the pull-down gate YN (MDN on
+* selection; MPX and the pass PMOS MPS on release; MPR's refresh while WLEN is high), WLB, the
+* driver with separate gates, the holder and the bleeder. Their reasons are in rowdec.sp.
+.subckt ctrl_rrow P0N P1N WLENB WL VDD VSS
+XP1 n1 P1N VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
+XP2 X P0N n1 VDD sg13_lv_pmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XN1 X P0N VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.288p as=0.288p pd=2.88u ps=2.88u
 XN2 X P1N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
-XP3 Y X VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.288p as=0.288p pd=2.88u ps=2.88u
-XN3 Y X VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.192p as=0.192p pd=2.08u ps=2.08u
-XP4 WL Y VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=0.96p as=0.96p pd=8.48u ps=8.48u
-XN4 WL Y VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XP3 YP X VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XN3 YP X VSS VSS sg13_lv_nmos w=1.7u l=0.13u ad=0.408p as=0.408p pd=3.88u ps=3.88u
+XMDN YN X VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
+XMPX m2 X VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XMPS YN WLB m2 VDD sg13_lv_pmos w=2.4u l=0.16u ad=0.576p as=0.576p pd=5.28u ps=5.28u
+XMPR YN WLENB YP VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
+XP5 WLB WL VDD VDD sg13_lv_pmos w=0.15u l=0.2u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+XN5 WLB WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+XP4 WL YP VDD VDD sg13_lv_pmos w=4.4u l=0.13u ad=1.056p as=1.056p pd=9.28u ps=9.28u
+XN4 WL YN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
+XNH WL YP VSS VSS sg13_lv_nmos w=1.3u l=0.13u ad=0.312p as=0.312p pd=3.08u ps=3.08u
+XNBL YN VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 .ends ctrl_rrow
 
 .subckt ctrl CLK RST_N CE WE CS A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 ARM PCH_EN WLEN PCH_N SAE WEN AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDD VDDA VSS
@@ -228,9 +238,13 @@ XSE2 SAEB SAE VDD VSS ctrl_inv wn=5.92u wp=8.96u
 * replica's 8 cells, a dummy row load and the word line's wire. With ctrl's own gates here the
 * replica word line fell 0.06 ns after WL0 at tt, which SAE (timed from it) must not do late
 XRW1 VDD VDD WLEN RP VDD VSS ctrl_rnand3
-* three NOR inputs (1.5 um of gate each) and 3 fF of wire, as a predecode line
-CRP RP VSS 7f
-XRW2 RP VSS RWL RWLB VDD VSS ctrl_rrow
+* three NOR inputs (3.2 um of gate each, about 10 fF) and the 9 fF of a predecode line's wire
+CRP RP VSS 19f
+* RWLENB for the replica row's refresh device: rowdec's WLENB inverter (1.0/1.0), loaded as
+* rowdec's line (15 more refresh gates of 0.6 um, about 10 fF, and 9 fF of wire)
+XRWE1 WLEN RWLENB VDD VSS ctrl_inv wn=1u wp=1u
+CRWE RWLENB VSS 19f
+XRW2 RP VSS RWLENB RWL VDD VSS ctrl_rrow
 * the word line's wire (8 fF), as the array's
 CRWL RWL VSS 8f
 * replica bitline RBL: 8 half-cells that read a '0' (inverter input tied high, so their node is

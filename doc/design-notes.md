@@ -707,8 +707,20 @@ run).
   reads, 0.1814 ns (0.1243).
 - The replica word line's wire is still the 8 fF of the schematic estimate, where the extracted word
   line carries about 29 fF (1.7 fF a column); at tt the real lines still fall 0.18 ns before SAE.
-- The replica row still copies today's rowdec row (NOR2, inverter, driver): the
-  gate-leakage-suppressing row is not adopted yet (its own section below).
+- Read bench at ss, -20 C with the new ctrl and today's rowdec (`signoff sim signoff/lirsam.toml
+  read --corner ss --at temp=-20 -j 1`): errors 0, access 2.4812 ns (CI-1 2.435), split 716.3 mV,
+  energy 2.5536 pJ, WL after PCH_N 0.4537 ns (CI-1 0.459), ACT's fall after SAE 0.4844 ns (CI-1's
+  lowest at ss 0.543), SAE after the last word line's fall 0.2748 ns, overshoot 15.8 mV (15.8).
+- The replica row then copied rowdec's new row (branch i13-rowdec, commit 4852325: separate pull-up
+  and pull-down gates, pass PMOS on WLB, refresh MPR on WLENB, holder, bleeder; its NAND3 at 3.0/3.6
+  um) device for device, with a copy of rowdec's WLENB inverter for its refresh device and the
+  predecode line's load at the new NOR inputs (19 fF). Read bench at tt, 27 C on a netlist with both
+  (that branch's rowdec.sp and this ctrl.sp in the signoff run's netlist; `python3 -m lirsam.read`
+  by hand): errors 0, access 1.6720 ns, split 887.49 mV, energy 3.5875 pJ, WL after PCH_N 0.3149 ns,
+  ACT's fall after SAE 0.9503 ns, SAE after the last word line's fall 0.2044 ns, lowest '1' bitline
+  1.1548 V, overshoot 16.2 mV. The access (+0.09 ns on the new ctrl with today's rowdec, +0.13 on main)
+  and energy (+0.31 pJ, over the project's 3.2 pJ budget, within the 4 pJ row) rise from the two changes together; they were not separated. Until
+  the two branches meet, this branch's replica copies a row that its own rowdec.sp does not have.
 
 ## The gate-leakage-suppressing word-line driver: a first cut, not adopted (rowdec; design review R23)
 This cut is on the branch i13-rowdec (commit 4852325: cells/rowdec.sp and benches/rowdec_tt.sp);
