@@ -813,3 +813,38 @@ Design failures on the way (cause and fix):
   held it at 0.89 V at tt. Fix: the bleeder XNBL (3.0, gate on VSS) and MPS at L 0.16; YN 0.37 V.
 - MPR at 0.4/0.3 (to leak less into YN) was too slow to refresh a decayed neighbour: 0.19 V at ss,
   0.24 V at ff. Fix: MPR 0.6/0.13 and the holder 1.3 (1.0 gave 0.1004 V at ff).
+
+## The sf decks' timestep at ctrl's CLKN
+
+Pending row sf-timestep-ctrl-clkn. Examined on branch i13-step (working tree of commit 749822e,
+new rowdec and replica row); not fixed: the cause is narrowed, not established.
+
+- Still there: `signoff sim signoff/lirsam.toml read --corner sf` stops read_cb (not read_inv) at
+  51.6605 ns with the 100 ps limit ("trouble with node xtop.xctrl.clkn", step 1.25e-22) and passes
+  at 40 ps; read_inv runs through at 100 ps. Figures at sf: access 2.0591 ns, split 766.26 mV,
+  energy 2.8789 pJ, wl_after_pch 0.3987 ns, sae_margin 0.6932 ns, sae_after_wl 0.2425 ns,
+  bl_one_min 1.0417 V, bl_max 1.0973 V, overshoot 17.3 mV, errors 0; cpu_s 876.9 (read_cb 216.6
+  at 100 ps, then 332.6 at 40 ps; read_inv 327.4).
+- CLKN is not the culprit. ngspice names the first node, in matrix order, that fails its
+  convergence test, and CLKN is the first node after VDD and VDDA (the initial solution's table).
+  At 0 V its tolerance is only vntol (1 uV). CLKN sits within 70 uV of 0 V, with CLK steady high.
+  In CI the read_inv log says "cause unrecorded" at 71.7153 ns. The clkn message and the 151.6 ns
+  come from the function bench's operate deck (151.555 ns), not from read_inv.
+- The instant is not a clock edge or a source corner. It falls 1.5-1.7 ns after CLK's rise, at the
+  sense amplifiers' firing: SAE goes 0.25 -> 0.91 V over the last three accepted points while the
+  17 sense amplifiers regenerate. SAE crosses VDD/2 at 51.573 ns in the worktree's read_cb (40 ps
+  run) and at 71.457 ns in CI's read_inv; operate's stop is 1.50 ns into the read at edge 37. In
+  ctrl at that instant every node is settled except the SAE chain. RWLN creeps from 1.03 to 1.078
+  V. RPK is held at 0 V by XPK2 (PCX high). RBL is parked at -48 mV: the 8 cells pull it fully to
+  0 V before RWL falls, and RWL's fall kicks it below VSS. XPK1 then works with source and drain
+  swapped, at V_DS about -48 mV. No ctrl node lacks capacitance, no pair fights, and no source
+  has a corner there.
+- A cut copy of read_cb.sp (tstop 51.8 ns, all nodes saved from 51.0 ns) is deterministic. It
+  stops at 51.6605 ns. It stops at the same time when the history is perturbed by 1e-18 s to
+  1.6e-14 s (1 aF on an idle node in ctrl or in rowdec, tstep 40 ps). With XPK1 and XPK2 left
+  out, it runs through 51.8 ns. But its steps differ from the start of the window, so this does
+  not prove that the pair causes the stop.
+- Open: which element fails Newton's iteration at a 1e-21 s step. At that step every node with
+  capacitance is frozen, so the failure is in the algebraic part, or it is the linear solve (KLU).
+  Next: find out whether XPK1's reversed bias is what fails. Try the pair with XPK1's drain at
+  RBL, with RBL kept at or above VSS, then run read at sf at 100 ps.
