@@ -846,5 +846,5 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   not prove that the pair causes the stop.
 - Open: which element fails Newton's iteration at a 1e-21 s step. At that step every node with
   capacitance is frozen, so the failure is in the algebraic part, or it is the linear solve (KLU).
-  Next: find out whether XPK1's reversed bias is what fails. Try the pair with XPK1's drain at
-  RBL, with RBL kept at or above VSS, then run read at sf at 100 ps.
+  Next: find out whether XPK1's reversed bias is what fails. Try the pair in the other order
+  (PCX's device at RBL) and an RBL that does not undershoot VSS, then run read at sf at 100 ps.
