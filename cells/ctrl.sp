@@ -106,8 +106,9 @@ XNA m2 A VSS VSS sg13_lv_nmos w=3.6u l=0.13u ad=0.864p as=0.864p pd=7.68u ps=7.6
 .ends ctrl_rnand3
 * rowdec's row (same devices as rowdec_row): NOR2, YP's inverter, the pull-down gate YN (MDN on
 * selection; MPX and the pass PMOS MPS on release; MPR's refresh while WLEN is high), WLB, the
-* driver with separate gates, the holder and the bleeder. Their reasons are in rowdec.sp.
-.subckt ctrl_rrow P0N P1N WLENB WL VDD VSS
+* driver with separate gates, the holder and the bleeder. Their reasons are in rowdec.sp. VDW is
+* the pull-ups' rail (XP4, MPX), as in rowdec_row.
+.subckt ctrl_rrow P0N P1N WLENB WL VDW VDD VSS
 XP1 n1 P1N VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 XP2 X P0N n1 VDD sg13_lv_pmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 XN1 X P0N VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.288p as=0.288p pd=2.88u ps=2.88u
@@ -115,12 +116,12 @@ XN2 X P1N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0
 XP3 YP X VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 XN3 YP X VSS VSS sg13_lv_nmos w=1.7u l=0.13u ad=0.408p as=0.408p pd=3.88u ps=3.88u
 XMDN YN X VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
-XMPX m2 X VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+XMPX m2 X VDW VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 XMPS YN WLB m2 VDD sg13_lv_pmos w=2.4u l=0.16u ad=0.576p as=0.576p pd=5.28u ps=5.28u
 XMPR YN WLENB YP VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 XP5 WLB WL VDD VDD sg13_lv_pmos w=0.15u l=0.2u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 XN5 WLB WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
-XP4 WL YP VDD VDD sg13_lv_pmos w=4.4u l=0.13u ad=1.056p as=1.056p pd=9.28u ps=9.28u
+XP4 WL YP VDW VDD sg13_lv_pmos w=4.4u l=0.13u ad=1.056p as=1.056p pd=9.28u ps=9.28u
 XN4 WL YN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 XNH WL YP VSS VSS sg13_lv_nmos w=1.3u l=0.13u ad=0.312p as=0.312p pd=3.08u ps=3.08u
 XNBL YN VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
@@ -244,7 +245,12 @@ CRP RP VSS 19f
 * rowdec's line (15 more refresh gates of 0.6 um, about 10 fF, and 9 fF of wire)
 XRWE1 WLEN RWLENB VDD VSS ctrl_inv wn=1u wp=1u
 CRWE RWLENB VSS 19f
-XRW2 RP VSS RWLENB RWL VDD VSS ctrl_rrow
+* the replica row's pull-up rail on VDD: rowdec's rows take theirs through the drivers' header
+* (100 um on BS_N, 5 ps of a word line's rise at ss), which ctrl has no BS_N to copy; so the
+* replica word line rises up to 5 ps before a real one at ss, which SAE's margin over the last
+* word line's fall (row read_sae_after_wl) and the split at SAE (over 700 mV) absorb. Its own
+* pull-up then leaks at a full VDS in standby (one driver's share, under 16 nA at ff)
+XRW2 RP VSS RWLENB RWL VDD VDD VSS ctrl_rrow
 * the word line's wire (8 fF), as the array's
 CRWL RWL VSS 8f
 * replica bitline RBL: 8 half-cells that read a '0' (inverter input tied high, so their node is

@@ -186,7 +186,7 @@ def path_deck(env, cols: nets.ColNets):
     whose node holds 0 (driver on) and one whose node holds 1, bitlines held at VDDA by the bench;
     PCH_N, WEN and SAE carry 17 precharge cells, write drivers and sense amplifiers, whose
     bitline inputs the bench holds (BL at VDDA, BLB 0.3 V under it, so the sense amplifiers
-    resolve as in a read)."""
+    resolve as in a read). rowdec's BS_N is held low, as in operation (the drivers' header on)."""
     vdd, vdda = env["vdd"], env["vdda"]
     cyc = path_cycles()
     waves, edges = macro.input_waves(cyc, PERIOD, T_FIRST, vdd, r=macro.drive_ohms(env))
@@ -204,7 +204,7 @@ def path_deck(env, cols: nets.ColNets):
          "VARM ARM 0 {vdd}", "VPCHEN PCH_EN 0 {vdd}",
          "VBLH BLH 0 {vdda}", "VBLL BLL 0 {vdda-0.3}",
          f"XCTRL CLK RST_N CE WE CS {a} {d} ARM PCH_EN WLEN PCH_N SAE WEN {aq} {dq} VDD VDDA 0 ctrl",
-         f"XDEC {aq} WLEN {wl} VDD 0 rowdec"]
+         f"XDEC {aq} WLEN 0 {wl} VDD 0 rowdec"]
     for r in range(ROWS):
         L.append(f"CWL{r} WL{r} 0 {COLS * cw[r]:.6g}")
     # the estimated wire of the undrawn periphery, as cells/array.sp and cells/lirsam.sp give it
