@@ -21,12 +21,26 @@
 * first_rows_pwrup (word lines above VDD/2 in the first access of each run: 1); errors = word-line
 * samples wrong in either run (the selected row not above 0.9 VDD while WLEN is high; any other row,
 * or any row while WLEN is low or A moves, not below 0.1 VDD).
+* BS_N (the drivers' header gate) comes through a bench driver into 50 fF, low in both runs as in
+* operation. A third run is the wake: it starts with BS_N high, the drivers' rail VDW at 0 V (the
+* worst a standby can leave it) and every pull-down gate and word line at 0; BS_N falls 3.5 ns (one
+* 4 ns cycle less the sequencer's 0.5 ns clock-to-output) before the first WLEN rise, whose access
+* (address 1, beside the decayed WL2) and the next (address 0) are checked as above. Prints also:
+* vdw_settle_ns (BS_N at VDD/2 to VDW within 2% of VDD); wake_bsn_lead_ns (BS_N at VDD/2 to the
+* first WLEN at VDD/2, the bench's condition); wake_rise_ns, wake_fall_ns and wake_nbr_max_v (the
+* first access after the wake: WLEN to WL1, and WL2's highest); first_rows_wake (1). errors and
+* wl_unsel_max_v cover all three runs.
 
 VDD VDD 0 {vdd}
 
 * start value of the pull-down gates: 0 in the first run, VDD in the second (alterparam)
 .param ynf=0
 .param yn0={ynf*vdd}
+* the wake run: BS_N starts high (bsf=1), VDW starts at 0 (vwf=0), the accesses one cycle later (tsh)
+.param bsf=0
+.param vwf=1
+.param tsh=0
+.param vw0={vwf*vdd}
 
 * bench drivers: a source and two inverters a signal (not part of the cell)
 .subckt rd_buf IN OUT VDD VSS
@@ -52,19 +66,25 @@ CW WL VSS {cw}
 .ends rd_wlload
 
 * address bit k is 1 during cycles whose number has bit k set, A0 inverted (address = cycle XOR 1)
-VA0 SA0 0 PULSE({vdd} 0 4.2n 50p 50p 3.95n 8n)
-VA1 SA1 0 PULSE(0 {vdd} 8.2n 50p 50p 7.95n 16n)
-VA2 SA2 0 PULSE(0 {vdd} 16.2n 50p 50p 15.95n 32n)
-VA3 SA3 0 PULSE(0 {vdd} 32.2n 50p 50p 31.95n 64n)
-VWE SWE 0 PULSE(0 {vdd} 1.5n 50p 50p 1.45n 4n)
+VA0 SA0 0 PULSE({vdd} 0 {4.2n+tsh} 50p 50p 3.95n 8n)
+VA1 SA1 0 PULSE(0 {vdd} {8.2n+tsh} 50p 50p 7.95n 16n)
+VA2 SA2 0 PULSE(0 {vdd} {16.2n+tsh} 50p 50p 15.95n 32n)
+VA3 SA3 0 PULSE(0 {vdd} {32.2n+tsh} 50p 50p 31.95n 64n)
+VWE SWE 0 PULSE(0 {vdd} {1.5n+tsh} 50p 50p 1.45n 4n)
+* BS_N: low throughout, or (wake) high until 3.5 ns before the first WLEN rise
+* (tsh/2: at 2 ns in the wake run, 3.5 ns before WLEN's rise at 5.5 ns)
+VBS SBS 0 PULSE({bsf*vdd} 0 {tsh/2} 50p 50p 1u 2u)
 XBA0 SA0 A0 VDD 0 rd_buf
 XBA1 SA1 A1 VDD 0 rd_buf
 XBA2 SA2 A2 VDD 0 rd_buf
 XBA3 SA3 A3 VDD 0 rd_buf
 XBWE SWE WLEN VDD 0 rd_bufwe
+XBBS SBS BS_N VDD 0 rd_buf
+* BS_N's line to the 17 columns' header switches and hdrdrv (a slower edge than the bench driver's alone)
+CBS BS_N 0 50f
 
-XDUT A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD 0 rowdec
+XDUT A0 A1 A2 A3 WLEN BS_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
++ WL15 VDD 0 rowdec
 
 XL0 WL0 VDD 0 rd_wlload cw=19.08f
 XL1 WL1 VDD 0 rd_wlload cw=13.65f
@@ -92,16 +112,18 @@ CC11 WL11 WL12 15.39f
 CC13 WL13 WL14 15.39f
 
 .ic v(xdut.xr0.yn)={yn0} v(xdut.xr1.yn)={yn0} v(xdut.xr2.yn)={yn0} v(xdut.xr3.yn)={yn0} v(xdut.xr4.yn)={yn0} v(xdut.xr5.yn)={yn0} v(xdut.xr6.yn)={yn0} v(xdut.xr7.yn)={yn0} v(xdut.xr8.yn)={yn0} v(xdut.xr9.yn)={yn0} v(xdut.xr10.yn)={yn0} v(xdut.xr11.yn)={yn0} v(xdut.xr12.yn)={yn0} v(xdut.xr13.yn)={yn0} v(xdut.xr14.yn)={yn0} v(xdut.xr15.yn)={yn0}
+.ic v(xdut.vdw)={vw0}
 .ic v(wl0)=0 v(wl1)=0 v(wl2)=0 v(wl3)=0 v(wl4)=0 v(wl5)=0 v(wl6)=0 v(wl7)=0 v(wl8)=0 v(wl9)=0 v(wl10)=0 v(wl11)=0 v(wl12)=0 v(wl13)=0 v(wl14)=0 v(wl15)=0
 
 .csparam vh={vdd/2}
 .csparam lo={0.1*vdd}
 .csparam hi={0.9*vdd}
+.csparam hi98={0.98*vdd}
 
 * KLU for the transients (one thread comes from signoff's start-up file for plain decks)
 .option klu
 .control
-save wlen a0 a1 a2 a3 xdut.p1n0 xdut.p1n1 xdut.p1n2 xdut.p1n3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save wlen bs_n xdut.vdw a0 a1 a2 a3 xdut.p1n0 xdut.p1n1 xdut.p1n2 xdut.p1n3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 tran 2p 64n
 * each figure starts at a value that fails its check, and a measure that fails leaves it there
 let errors = 0
@@ -263,6 +285,83 @@ while i lt 2
   end
   let i = i + 1
 end
+set keep_err = "$&errors"
+set keep_umax = "$&umax"
+set keep_pwrup = "$&first_rows_pwrup"
+* third run, the wake: BS_N high, VDW and every pull-down gate at 0; BS_N falls at 2 ns, then
+* cycle 1 (from 4 ns) reads address 1, cycle 2 address 0
+alterparam ynf=0
+alterparam bsf=1
+alterparam vwf=0
+alterparam tsh=4e-9
+reset
+tran 2p 12n
+let errors = $keep_err
+let umax = $keep_umax
+let first_rows_wake = 0
+let vdw_settle_ns = 100
+let wake_bsn_lead_ns = 0
+let wake_rise_ns = 1
+let wake_fall_ns = 1
+let wake_nbr_max_v = vh
+let tv = 1
+meas tran tv trig v(bs_n) val=vh fall=1 targ v(xdut.vdw) val=$&hi98 rise=1
+let vdw_settle_ns = tv * 1e9
+let tl = 0
+meas tran tl trig v(bs_n) val=vh fall=1 targ v(wlen) val=vh rise=1
+let wake_bsn_lead_ns = tl * 1e9
+let tr = 1
+let tf = 1
+meas tran tr trig v(wlen) val=vh rise=1 targ v(wl1) val=vh rise=1
+meas tran tf trig v(wlen) val=vh fall=1 targ v(wl1) val=vh fall=1
+let wake_rise_ns = tr * 1e9
+let wake_fall_ns = tf * 1e9
+let i = 0
+while i lt 3
+  let t0 = i * 4e-9
+  * cycle 0: no access (BS_N falls); cycle 1: address 1; cycle 2: address 0
+  let ad = 2 - i
+  if i eq 0
+    let ad = -1
+  end
+  let j = 0
+  while j lt 16
+    let tmid = t0 + 2.8e-9
+    let tw0 = t0 + 0.1e-9
+    let tend = t0 + 3.95e-9
+    let vmid = vh
+    let vcyc = vh
+    meas tran vmid find v(wl$&j) at=$&tmid
+    if i eq 1
+      if vmid gt vh
+        let first_rows_wake = first_rows_wake + 1
+      end
+    end
+    if ad eq j
+      if vmid lt hi
+        let errors = errors + 1
+        echo "wake, address $&ad: row $&j not selected"
+      end
+    else
+      meas tran vcyc max v(wl$&j) from=$&tw0 to=$&tend
+      if vcyc gt umax
+        let umax = vcyc
+      end
+      if i eq 1
+        if j eq 2
+          let wake_nbr_max_v = vcyc
+        end
+      end
+      if vcyc gt lo
+        let errors = errors + 1
+        echo "wake, cycle $&i: row $&j above 0.1 VDD"
+      end
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+let first_rows_pwrup = $keep_pwrup
 let wl_rise_ns = $keep_rise
 let wl_fall_ns = $keep_fall
 let a_to_pre_ns = $keep_pre
@@ -272,6 +371,7 @@ let wl_unsel_max_v = umax
 print wl_rise_ns wl_fall_ns a_to_pre_ns
 print wl_nbr_max_v wl_unsel_max_v
 print first_rows_standby first_rows_pwrup
+print vdw_settle_ns wake_bsn_lead_ns wake_rise_ns wake_fall_ns wake_nbr_max_v first_rows_wake
 print errors
 .endc
 .end

@@ -1,7 +1,10 @@
 * rowdec: Lirsam's row decoder: 2-to-4 NAND predecode, one NOR2 a row and a word-line driver whose
-* pull-down gate floats once the row is released (gate-leakage suppression). Ports: A0..A3 (true
-* polarity, from ctrl's address flops) WLEN WL0..WL15 VDD VSS. WL(i) is high only while WLEN is high
-* and A == i. Group 0 = NAND3 of A1/A1B, A0/A0B and WLEN: with WLEN low every group-0 line is high,
+* pull-down gate floats once the row is released (gate-leakage suppression), its pull-ups on a rail
+* VDW cut in standby by a header on BS_N. Ports: A0..A3 (true polarity, from ctrl's address flops)
+* WLEN BS_N WL0..WL15 VDD VSS. WL(i) is high only while WLEN is high and A == i. BS_N is hdrdrv's
+* buffered header gate (on VDDA, equal to VDD at every corner): high exactly in standby at L1-L3,
+* low when selected, in WAKE and in standby at L0; it falls at the start of the WAKE cycle, a
+* cycle before the first access. It loads BS_N with 1.0 um of gate. Group 0 = NAND3 of A1/A1B, A0/A0B and WLEN: with WLEN low every group-0 line is high,
 * so no row can fire while A moves (A changes only while WLEN is low). Group 1 = NAND2 of A3/A3B,
 * A2/A2B, settled before WLEN rises. The timed path WLEN -> NAND3 -> NOR2 -> YP (rise) or YN (fall)
 * -> driver sets the sizes; devices that switch only while WLEN is low (address pull-ups, P1N's NOR
@@ -23,7 +26,11 @@
 * fights the pull-down. While WLEN is high (WLENB low) MPR ties YN to YP in every row: an unselected
 * row's pull-down is recharged at every access, so in operation only a row's first access after a
 * long standby finds its paired neighbour (15.4 fF of coupling) held by XNH alone.
-.subckt rowdec_row P0N P1N WLENB WL VDD VSS
+* VDW (the drivers' rail, from the header in rowdec) feeds the pull-up XP4 and MPX, and through
+* MPX the pass device MPS: in standby these lose their supply. Everything whose output is a static
+* gate input in standby stays on VDD: the NOR (X low), YP's inverter (YP high: XP4 off whatever
+* VDW does, the holder on) and WLB's inverter (WLB high: MPS off).
+.subckt rowdec_row P0N P1N WLENB WL VDW VDD VSS
 * NOR2 pull-up: P0N (the WLEN-timed line) on the device at the output, so the series node n1
 * is already at VDD through the P1N device when P0N falls; the pair (3.0, 2.0) raises X into
 * YP's inverter, MDN and MPX (about 7 um of gate) in about 0.1 ns at ss; the wider P1N device
@@ -46,7 +53,10 @@ XMDN YN X VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
 * than after it; a PMOS passes the full VDD (R23: a pass that stops at VDD - Vt leaves the fall
 * to the holder). MPX 2.0/0.13 and MPS 2.4/0.16 take YN up in about 0.1 ns at ss; MPS's L of
 * 0.16 (not 0.13) lowers its off current, the one current that charges a floating YN in standby.
-XMPX m2 X VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+* MPX on VDW: in standby X is low, so MPX is on and MPS's off current into YN (77 nA at ff at a
+* full VDS) came from VDD through it; on VDW, MPS's source sinks with the rail and MPS is off
+* with its gate above its source
+XMPX m2 X VDW VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 XMPS YN WLB m2 VDD sg13_lv_pmos w=2.4u l=0.16u ad=0.576p as=0.576p pd=5.28u ps=5.28u
 * refresh: YN tied to YP while WLEN is high, in every row: 0.6 brings a decayed gate back up
 * while its paired neighbour rises (the first access after a standby; 0.4/0.3 with a 0.7
@@ -58,8 +68,9 @@ XP5 WLB WL VDD VDD sg13_lv_pmos w=0.15u l=0.2u ad=0.036p as=0.036p pd=0.78u ps=0
 XN5 WLB WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
 * word-line driver on VDD: 4.4/3.0 drives the 17-column line (about 42 fF) in about 0.08 ns at
 * ss on both edges; the pull-down is wider than the old 2:1 ratio because its gate leaks only
-* until it decays
-XP4 WL YP VDD VDD sg13_lv_pmos w=4.4u l=0.13u ad=1.056p as=1.056p pd=9.28u ps=9.28u
+* until it decays. XP4 on VDW: off in standby at a full VDS its drain current was rowdec's largest
+* (241 nA at ff); with VDW sunk below its gate YP (on VDD) it draws pA
+XP4 WL YP VDW VDD sg13_lv_pmos w=4.4u l=0.13u ad=1.056p as=1.056p pd=9.28u ps=9.28u
 XN4 WL YN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 * holder: holds an unselected word line low once YN has decayed; 1.3 with MPR keeps the paired
 * neighbour under 0.1 V in the first access after a standby (1.0: 0.1004 V at ff); it also
@@ -106,9 +117,38 @@ XN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 XP Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
 XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
 .ends rowdec_inv1
+* header gate buffer. First stage: 0.5 + 0.5 um, the load BS_N's line may take (about 1 um);
+* its PMOS is off in standby (BS_N high)
+.subckt rowdec_hb1 A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
+.ends rowdec_hb1
+* second stage into XHD's gate (about 0.2 pF with 100 um): the NMOS times the wake (HG down,
+* VDW up within 0.83 ns of BS_N at ss), 2.0; the PMOS only turns XHD off at standby entry
+* (untimed), 1.0. Its NMOS is the buffer's main leak in standby (off, HG high)
+.subckt rowdec_hb2 A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
+XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
+.ends rowdec_hb2
 
-.subckt rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 VDD VSS
+.subckt rowdec A0 A1 A2 A3 WLEN BS_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
++ WL13 WL14 WL15 VDD VSS
+* drivers' header: XHD from VDD to VDW, the rail of the 16 pull-ups XP4 and of MPX, gate HG =
+* BS_N through two inverters (rowdec_hb1, rowdec_hb2). In standby at L1-L3 HG is at VDD, XHD is
+* off and VDW sinks until XHD's off current meets the rail's loads (DC: 0.61 V at tt, 1.06 V at
+* ff); XP4 and MPS then sit with their gates above their sources. Restored when BS_N falls in the
+* WAKE cycle: from 0 V (the worst a standby leaves) VDW is within 2% of VDD 0.83 ns after BS_N at
+* ss, inside the 3.5 ns before the first WLEN. Only one row fires at a time, so XHD carries one
+* word line's charge: 100 um (ten fingers of 10) adds 5 ps to WLEN-to-WL's rise at ss (0.347 ns
+* against 0.342 with VDD on the rail; 40 um: 0.351, over the 0.35 budget) and 1 ps to the fall
+* (MPX charges YN from VDW); wider gains little (120 um: 0.3467). Standby cost of its width: its
+* off current is the rail's balance, not a path of its own (1.4 nA at ff, 40 um), so the width
+* moves VDW, not I(VDD). L 0.13 for drive.
+XBH1 BS_N BSB VDD VSS rowdec_hb1
+XBH2 BSB HG VDD VSS rowdec_hb2
+XHD VDW HG VDD VDD sg13_lv_pmos w=10u l=0.13u m=10 ad=2.4p as=2.4p pd=20.48u ps=20.48u
+* VDW's wire along the 16 rows (45 um at 0.2 fF/um, as the predecode lines)
+CVW VDW VSS 9f
 XI0 A0 A0B VDD VSS rowdec_inv0
 XI1 A1 A1B VDD VSS rowdec_inv0
 XI2 A2 A2B VDD VSS rowdec_inv1
@@ -139,20 +179,20 @@ CP11 P1N1 VSS 9f
 CP12 P1N2 VSS 9f
 CP13 P1N3 VSS 9f
 * row i = 4 A[3:2] + A[1:0]
-XR0  P0N0 P1N0 WLENB WL0  VDD VSS rowdec_row
-XR1  P0N1 P1N0 WLENB WL1  VDD VSS rowdec_row
-XR2  P0N2 P1N0 WLENB WL2  VDD VSS rowdec_row
-XR3  P0N3 P1N0 WLENB WL3  VDD VSS rowdec_row
-XR4  P0N0 P1N1 WLENB WL4  VDD VSS rowdec_row
-XR5  P0N1 P1N1 WLENB WL5  VDD VSS rowdec_row
-XR6  P0N2 P1N1 WLENB WL6  VDD VSS rowdec_row
-XR7  P0N3 P1N1 WLENB WL7  VDD VSS rowdec_row
-XR8  P0N0 P1N2 WLENB WL8  VDD VSS rowdec_row
-XR9  P0N1 P1N2 WLENB WL9  VDD VSS rowdec_row
-XR10 P0N2 P1N2 WLENB WL10 VDD VSS rowdec_row
-XR11 P0N3 P1N2 WLENB WL11 VDD VSS rowdec_row
-XR12 P0N0 P1N3 WLENB WL12 VDD VSS rowdec_row
-XR13 P0N1 P1N3 WLENB WL13 VDD VSS rowdec_row
-XR14 P0N2 P1N3 WLENB WL14 VDD VSS rowdec_row
-XR15 P0N3 P1N3 WLENB WL15 VDD VSS rowdec_row
+XR0  P0N0 P1N0 WLENB WL0  VDW VDD VSS rowdec_row
+XR1  P0N1 P1N0 WLENB WL1  VDW VDD VSS rowdec_row
+XR2  P0N2 P1N0 WLENB WL2  VDW VDD VSS rowdec_row
+XR3  P0N3 P1N0 WLENB WL3  VDW VDD VSS rowdec_row
+XR4  P0N0 P1N1 WLENB WL4  VDW VDD VSS rowdec_row
+XR5  P0N1 P1N1 WLENB WL5  VDW VDD VSS rowdec_row
+XR6  P0N2 P1N1 WLENB WL6  VDW VDD VSS rowdec_row
+XR7  P0N3 P1N1 WLENB WL7  VDW VDD VSS rowdec_row
+XR8  P0N0 P1N2 WLENB WL8  VDW VDD VSS rowdec_row
+XR9  P0N1 P1N2 WLENB WL9  VDW VDD VSS rowdec_row
+XR10 P0N2 P1N2 WLENB WL10 VDW VDD VSS rowdec_row
+XR11 P0N3 P1N2 WLENB WL11 VDW VDD VSS rowdec_row
+XR12 P0N0 P1N3 WLENB WL12 VDW VDD VSS rowdec_row
+XR13 P0N1 P1N3 WLENB WL13 VDW VDD VSS rowdec_row
+XR14 P0N2 P1N3 WLENB WL14 VDW VDD VSS rowdec_row
+XR15 P0N3 P1N3 WLENB WL15 VDW VDD VSS rowdec_row
 .ends rowdec
