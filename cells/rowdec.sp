@@ -123,8 +123,8 @@ XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
 XP Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
 XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.12p as=0.12p pd=1.48u ps=1.48u
 .ends rowdec_hb1
-* second stage into XHD's gate (about 0.2 pF with 100 um): the NMOS times the wake (HG down,
-* VDW up within 0.83 ns of BS_N at ss), 2.0; the PMOS only turns XHD off at standby entry
+* second stage into XHD's gate (100/0.2, about 0.3 pF): the NMOS times the wake (HG down, VDW
+* up within 0.68 ns of BS_N at ss), 2.0; the PMOS only turns XHD off at standby entry
 * (untimed), 1.0. Its NMOS is the buffer's main leak in standby (off, HG high)
 .subckt rowdec_hb2 A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.24p as=0.24p pd=2.48u ps=2.48u
@@ -135,18 +135,19 @@ XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 + WL13 WL14 WL15 VDD VSS
 * drivers' header: XHD from VDD to VDW, the rail of the 16 pull-ups XP4 and of MPX, gate HG =
 * BS_N through two inverters (rowdec_hb1, rowdec_hb2). In standby at L1-L3 HG is at VDD, XHD is
-* off and VDW sinks until XHD's off current meets the rail's loads (DC: 0.61 V at tt, 1.06 V at
-* ff); XP4 and MPS then sit with their gates above their sources. Restored when BS_N falls in the
-* WAKE cycle: from 0 V (the worst a standby leaves) VDW is within 2% of VDD 0.83 ns after BS_N at
-* ss, inside the 3.5 ns before the first WLEN. Only one row fires at a time, so XHD carries one
-* word line's charge: 100 um (ten fingers of 10) adds 5 ps to WLEN-to-WL's rise at ss (0.347 ns
-* against 0.342 with VDD on the rail; 40 um: 0.351, over the 0.35 budget) and 1 ps to the fall
-* (MPX charges YN from VDW); wider gains little (120 um: 0.3467). Standby cost of its width: its
-* off current is the rail's balance, not a path of its own (1.4 nA at ff, 40 um), so the width
-* moves VDW, not I(VDD). L 0.13 for drive.
+* off and VDW sinks until XHD's off current meets the rail's loads (DC: 1.117 V at tt, 1.248 V at
+* ff): XP4 and MPS then sit with their gates above their sources, and the rail draws what XHD
+* leaks (about 50 nA at ff, against 318 nA from XP4 and MPS on VDD). Restored when BS_N falls in the WAKE
+* cycle: from 0 V (the worst a standby leaves) VDW is within 2% of VDD 0.68 ns after BS_N at ss,
+* inside the 3.5 ns before the first WLEN. Only one row fires at a time, so XHD carries one word
+* line's charge. Ten fingers of 10/0.2: WLEN to WL at ss 0.345 ns rising, 0.349 falling (0.342,
+* 0.348 with VDD on the rail; MPX charges YN from VDW on the fall); at ff the rowdec draws 276 nA
+* in standby. L 0.2, not 0.13: this PMOS leaks 4.5x less for 0.7x the drive (100 um at 0.13:
+* 0.344 ns, 314 nA at ff; 140 um at 0.2: 0.344 ns, 290 nA; 40 um at 0.13: 0.347 ns). Fingers of
+* 10 um: the model gives a single 40 um device a tenth of the off current of four 10 um fingers.
 XBH1 BS_N BSB VDD VSS rowdec_hb1
 XBH2 BSB HG VDD VSS rowdec_hb2
-XHD VDW HG VDD VDD sg13_lv_pmos w=10u l=0.13u m=10 ad=2.4p as=2.4p pd=20.48u ps=20.48u
+XHD VDW HG VDD VDD sg13_lv_pmos w=10u l=0.2u m=10 ad=2.4p as=2.4p pd=20.48u ps=20.48u
 * VDW's wire along the 16 rows (45 um at 0.2 fF/um, as the predecode lines)
 CVW VDW VSS 9f
 XI0 A0 A0B VDD VSS rowdec_inv0
