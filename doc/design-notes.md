@@ -813,3 +813,106 @@ Design failures on the way (cause and fix):
   held it at 0.89 V at tt. Fix: the bleeder XNBL (3.0, gate on VSS) and MPS at L 0.16; YN 0.37 V.
 - MPR at 0.4/0.3 (to leak less into YN) was too slow to refresh a decayed neighbour: 0.19 V at ss,
   0.24 V at ff. Fix: MPR 0.6/0.13 and the holder 1.3 (1.0 gave 0.1004 V at ff).
+
+## The word-line drivers' header
+`rowdec` (cells/rowdec.sp) now puts the 16 driver pull-ups XP4 and the YN chargers MPX on a rail
+VDW, fed from VDD by a header XHD (PMOS, ten fingers of 10/0.2) whose gate HG is BS_N through two
+inverters in `rowdec` (the first 0.5 + 0.5 um, the load BS_N may take; the second 1.0/2.0). BS_N
+is high exactly in standby at L1-L3, so the architecture's "drivers' own supply cut in standby
+by a header on BS_N" holds; it falls at the start of the WAKE cycle and VDW is back before the
+first access. Ports: `rowdec A0 A1 A2 A3 WLEN BS_N WL0 ... WL15 VDD VSS`; `rowdec_row` gained
+VDW (`rowdec_row P0N P1N WLENB WL VDW VDD VSS`). What stays on VDD, and why: the NOR (X, low in
+standby, is a static gate input of four devices), YP's inverter (YP high keeps XP4 off however VDW
+moves, and the holder on; on VDW, YP would follow the sinking rail to mid-supply and, at the wake,
+XP4's gate would rise behind its source), WLB's inverter (WLB high keeps MPS off) and the
+predecode. MPS is on VDW through MPX (X low in standby keeps MPX on), which is the point: its off
+current into YN was drawn from VDD through MPX.
+
+In the settled standby (DC) VDW sits at 1.117 V at tt and 1.248 V at ff, where XHD's off current
+meets the rail's loads; XP4 and MPS then have their gates above their sources. Every word line
+stays low (the holder on YP, XP4's gate above its source). YN, the floating pull-down gate
+inherited from the driver's first cut, settles at 0.094 V at tt (7.8% of VDD) and 0.204 V at ff
+(15.5%; 0.518 V without the header): still over the 10% line at ff. What holds it there now is
+MPR's off current (2.45 nA a row at ff, from YP at VDD) against the bleeder; see below.
+
+Bench (benches/rowdec_tt.sp): BS_N driven low through a bench driver into 50 fF in the first two
+runs as before; a third run, the wake, starts with BS_N high, VDW at 0 V (the worst a standby can
+leave it), every YN and word line at 0, drops BS_N 3.42-3.47 ns before the first WLEN rise (one
+4 ns cycle less 0.5 ns of clock-to-output, and the bench's edges), then reads address 1 (beside the
+decayed WL2) and address 0. `signoff sim signoff/lirsam.toml rowdec --corner C --out
+/work/runs/hdr/C` (C = ss tt ff sf fs, branch i13-hdr, commit e9bfde3, 2026-12-26):
+
+| corner | wl_rise_ns | wl_fall_ns | wl_nbr_max_v | a_to_pre_ns | first access (standby / power-up / wake) | vdw_settle_ns | wake_rise_ns | wake_fall_ns | wake_nbr_max_v | errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 0.345 | 0.349 | 0.073 | 0.258 | 1 / 1 / 1 row | 0.677 | 0.334 | 0.348 | 0.073 | 0 |
+| tt | 0.220 | 0.220 | 0.075 | 0.169 | 1 / 1 / 1 row | 0.442 | 0.212 | 0.220 | 0.075 | 0 |
+| ff | 0.158 | 0.156 | 0.086 | 0.122 | 1 / 1 / 1 row | 0.330 | 0.152 | 0.156 | 0.086 | 0 |
+| sf | 0.269 | 0.272 | 0.081 | 0.198 | 1 / 1 / 1 row | 0.559 | 0.260 | 0.272 | 0.081 | 0 |
+| fs | 0.286 | 0.284 | 0.063 | 0.221 | 1 / 1 / 1 row | 0.555 | 0.276 | 0.284 | 0.063 | 0 |
+The budgets hold at ss with 5 ps (rise) and 1.5 ps (fall) to spare, against 8 and 2 ps with VDD
+on the rail (0.342, 0.348): XHD carries the firing row's charge (the rise) and MPX charges YN
+from VDW (the fall). The wake's first access is faster than the worst of the first run (another
+row) and its neighbour the same: VDW is within 2% of VDD 0.68 ns after BS_N at ss, 2.7 ns before
+WLEN. The highest unselected word line is, as before, the paired neighbour in the first access
+after a standby. The deck took 159 s at ss on this machine (the deck before it: 134 s, run beside it).
+
+Sizing of XHD at ss (by hand, the same bench; rise / fall, ns): fingers of 10 um at L 0.13: 4
+fingers 0.347 / 0.349, 10 fingers 0.344 / 0.348; at L 0.2: 10 fingers 0.345 / 0.349, 14 fingers
+0.344 / 0.348. A wider header gains little (a single 1000 um device, ideal: 0.342 / 0.348). Off,
+this PMOS leaks 32 nA a 10 um finger at L 0.13 and 7.2 nA at L 0.2 (ff, full VDS), while it drives
+0.70 times as much at ss (linear, 50 mV): L 0.2 for the leakage. Standby at ff: 314 nA with ten
+fingers at L 0.13, 290 nA with fourteen at L 0.2, 276 nA with ten at L 0.2 (chosen).
+
+Standby current of `rowdec` from VDD by mechanism, as in the section above (DC `op`, gmin 1e-15,
+WLEN low, A = 0, BS_N at VDD: header off), benches/rowdec_stby.sp, which prints each group's
+name = number lines for BS_N high and (suffix _on) low. It counts the header's channel current
+(the rail's whole current) in "header" and not again in the devices on VDW (XP4, MPX, MPS).
+Before and after as in the section above; "with header" from `signoff sim` of that deck with a
+[[bench]] entry `name = "rowdec_stby"`, `deck = "benches/rowdec_stby.sp"` (not in
+signoff/lirsam.toml; run from a copy of it) at tt and ff, commit e9bfde3:
+
+| group, nA | tt before gate | tt before drain | tt after gate | tt after drain | tt with header gate | tt with header drain | ff before gate | ff before drain | ff after gate | ff after drain | ff with header gate | ff with header drain |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| driver PMOS | 0.057 | 2.340 | 0.063 | 2.550 | 0.065 | 0.012 | 0.368 | 221.4 | 0.405 | 241.4 | 0.419 | 0.812 |
+| driver NMOS | 1.052 | 0 | 0.001 | 0 | 0.000 | 0 | 10.66 | 0 | 0.072 | 0 | 0.002 | 0 |
+| holder | - | - | 0.647 | 0 | 0.647 | 0 | - | - | 6.541 | 0 | 6.541 | 0 |
+| pass (MPX, MPS, MPR) | - | - | 0.550 | 0.922 | 0.449 | 0.443 | - | - | 3.283 | 76.67 | 2.817 | 39.65 |
+| NOR | 0.353 | 0.388 | 0.834 | 0.633 | 0.834 | 0.633 | 2.932 | 37.56 | 7.477 | 61.42 | 7.477 | 61.42 |
+| YP inverter (+MDN, bleeder) | 0.322 | 0.303 | 0.561 | 0.808 | 0.560 | 0.808 | 1.985 | 23.10 | 3.481 | 56.39 | 3.457 | 56.39 |
+| WLB inverter | - | - | 0.029 | 0.085 | 0.029 | 0.085 | - | - | 0.194 | 8.397 | 0.194 | 8.396 |
+| predecode | 0.567 | 0.272 | 0.894 | 0.398 | 0.894 | 0.398 | 4.964 | 22.44 | 7.958 | 31.26 | 7.958 | 31.26 |
+| header (XHD's channel: the rail; its buffer) | - | - | - | - | 0.034 | 0.714 | - | - | - | - | 0.258 | 51.76 |
+| total | 2.351 | 3.303 | 3.579 | 5.395 | 3.512 | 3.092 | 20.91 | 304.5 | 29.41 | 475.5 | 29.12 | 249.7 |
+| I(VDD) | 5.654 | | 8.970 | | 6.178 | | 325.4 | | 504.8 | | 276.0 | |
+
+I(VDD) with the header off (BS_N high, standby at L1-L3): 6.18 nA at tt, 276.0 nA at ff; with it
+on (BS_N low: selected, WAKE, standby at L0): 11.35 nA at tt, 523.9 nA at ff, against 8.97 and
+504.8 nA for the same rows without a header. So at L1-L3 the header takes rowdec from 8.97 to 6.18
+nA at tt and from 505 to 276 nA at ff, under the first driver's 325 nA at ff but still over its
+5.65 nA at tt; at L0 (and in operation) it costs 2.4 nA at tt and 19 nA at ff, mostly XHD's own
+gate current while it is on (2.3 and 14 nA: 100/0.2 um of thin oxide). In the header column gate
++ drain exceeds I(VDD) by 7% at tt and 1% at ff: MPX is on in standby and its gate current
+(0.4 nA at tt) is drawn through XHD, so it is counted in "pass" and again in the header's
+channel. What is left at ff: the NOR, YP's inverter and the predecode (the decode's off devices at
+a full VDS on VDD, 149 nA), the rail (XHD's leakage, 52 nA with the buffer) and MPR's off current
+from YP into YN (39 nA, 2.45 nA a row), which is also what holds YN at 0.204 V.
+
+Open:
+- YN at ff settles at 15.5% of VDD, over the 10% line for a static gate input (7.8% at tt). MPR's
+  off current sets it; a longer MPR or a wider bleeder would lower it, at the cost of the
+  refresh's strength (the neighbour budget) or the release (a few ps of the fall, which has 1.5).
+- The NOR's pull-up on VDW would save most of its 61 nA at ff (X stays low through its NMOS), but
+  cost the rise 4 ps at ss (0.352 against 0.348 ns, with a single-device 80 um header at L 0.13):
+  over the budget as it is.
+- The buffer's standby leak and XHD's on-state gate current are counted above; the decay of VDW
+  from VDD into the settled value after standby entry is not measured (the bench takes the worst,
+  0 V, for the wake).
+
+Design failures on the way (cause and fix):
+- A single header device of 20-120 um (one finger): the model gives it far less off current
+  than the same width in 10 um fingers (ff, full VDS, L 0.13: 3.1 nA for one 40 um device, 32 nA
+  for one 10 um finger), so VDW settled at 0.61 V at tt and the table looked better than a drawn
+  device can be; the fingered device is also faster (100 um at ss: 0.344 against 0.347 ns). Fix:
+  XHD drawn and simulated as 10 um fingers.
+- XP4 widened to 4.8 to win back the header's rise delay: rise 0.346 but fall 0.351 ns at ss
+  (YP's larger load). Fix: XP4 kept at 4.4, the header sized instead.
