@@ -144,7 +144,7 @@ XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 * 0.348 with VDD on the rail; MPX charges YN from VDW on the fall); at ff the rowdec draws 276 nA
 * in standby. L 0.2, not 0.13: this PMOS leaks 4.5x less for 0.7x the drive (100 um at 0.13:
 * 0.344 ns, 314 nA at ff; 140 um at 0.2: 0.344 ns, 290 nA; 40 um at 0.13: 0.347 ns). Fingers of
-* 10 um: the model gives a single 40 um device a tenth of the off current of four 10 um fingers.
+* 10 um: the model gives a single 40 um device a fortieth of the off current of four 10 um fingers.
 XBH1 BS_N BSB VDD VSS rowdec_hb1
 XBH2 BSB HG VDD VSS rowdec_hb2
 XHD VDW HG VDD VDD sg13_lv_pmos w=10u l=0.2u m=10 ad=2.4p as=2.4p pd=20.48u ps=20.48u
