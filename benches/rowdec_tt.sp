@@ -36,7 +36,7 @@ VDD VDD 0 {vdd}
 * start value of the pull-down gates: 0 in the first run, VDD in the second (alterparam)
 .param ynf=0
 .param yn0={ynf*vdd}
-* the wake run: BS_N starts high (bsf=1), VDW starts at 0 (vwf=0), the accesses one cycle later (tsh)
+* the wake run: BS_N starts high (bsf=1), VDW at 0 (vwf=0), the accesses one cycle later (tsh)
 .param bsf=0
 .param vwf=1
 .param tsh=0
@@ -80,7 +80,7 @@ XBA2 SA2 A2 VDD 0 rd_buf
 XBA3 SA3 A3 VDD 0 rd_buf
 XBWE SWE WLEN VDD 0 rd_bufwe
 XBBS SBS BS_N VDD 0 rd_buf
-* BS_N's line to the 17 columns' header switches and hdrdrv (a slower edge than the bench driver's alone)
+* BS_N's line to the 17 columns' header switches (a slower edge than the bench driver's alone)
 CBS BS_N 0 50f
 
 XDUT A0 A1 A2 A3 WLEN BS_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14

@@ -3,18 +3,19 @@
 * VDW cut in standby by a header on BS_N. Ports: A0..A3 (true polarity, from ctrl's address flops)
 * WLEN BS_N WL0..WL15 VDD VSS. WL(i) is high only while WLEN is high and A == i. BS_N is hdrdrv's
 * buffered header gate (on VDDA, equal to VDD at every corner): high exactly in standby at L1-L3,
-* low when selected, in WAKE and in standby at L0; it falls at the start of the WAKE cycle, a
-* cycle before the first access. It loads BS_N with 1.0 um of gate. Group 0 = NAND3 of A1/A1B, A0/A0B and WLEN: with WLEN low every group-0 line is high,
-* so no row can fire while A moves (A changes only while WLEN is low). Group 1 = NAND2 of A3/A3B,
-* A2/A2B, settled before WLEN rises. The timed path WLEN -> NAND3 -> NOR2 -> YP (rise) or YN (fall)
-* -> driver sets the sizes; devices that switch only while WLEN is low (address pull-ups, P1N's NOR
-* pull-down) stay small. Sized at ss, 1.08 V, -20 C against the extracted 17-column word line (34
-* access gates 0.15/0.16, 29 fF of wire, 15.4 fF of it to the paired neighbour word line;
-* benches/rowdec_tt.sp): WLEN to WL at 50% within the 0.35 ns budget on both edges (figures in
-* doc/design-notes.md). The group-1 lines settle 0.26 ns after A at ss: WLEN must not reach the rows
-* before then. WLEN loads ctrl with four NAND3 inputs (3.6 um NMOS + 3.0 um PMOS each) and the WLENB
-* inverter (1.0 + 1.0 um). Junctions: ad = as = W x 0.24 um, pd = ps = 2 (W + 0.24 um). All L 0.13,
-* for speed: the decoder is on VDD, apart from the array's VDDA supply that the standby row weighs.
+* low when selected, in WAKE and in standby at L0; it falls at the start of the WAKE cycle, a cycle
+* before the first access. It loads BS_N with 1.0 um of gate. Group 0 = NAND3 of A1/A1B, A0/A0B and
+* WLEN: with WLEN low every group-0 line is high, so no row can fire while A moves (A changes only
+* while WLEN is low). Group 1 = NAND2 of A3/A3B, A2/A2B, settled before WLEN rises. The timed path
+* WLEN -> NAND3 -> NOR2 -> YP (rise) or YN (fall) -> driver sets the sizes; devices that switch only
+* while WLEN is low (address pull-ups, P1N's NOR pull-down) stay small. Sized at ss, 1.08 V, -20 C
+* against the extracted 17-column word line (34 access gates 0.15/0.16, 29 fF of wire, 15.4 fF of it
+* to the paired neighbour word line; benches/rowdec_tt.sp): WLEN to WL at 50% within the 0.35 ns
+* budget on both edges (figures in doc/design-notes.md). The group-1 lines settle 0.26 ns after A at
+* ss: WLEN must not reach the rows before then. WLEN loads ctrl with four NAND3 inputs (3.6 um NMOS
+* + 3.0 um PMOS each) and the WLENB inverter (1.0 + 1.0 um). Junctions: ad = as = W x 0.24 um, pd =
+* ps = 2 (W + 0.24 um). All L 0.13 (MPS 0.16 and the header 0.2, reasons beside them), for speed:
+* the decoder is on VDD, apart from the array's VDDA supply that the standby row weighs.
 
 * One row: NOR2 of its two predecode lines (active low), then a word-line driver with separate gates
 * (the LDLC paper's automatic gate leakage suppression driver): the pull-up PMOS on YP, the
@@ -133,18 +134,18 @@ XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.48p as=0.48p pd=4.48u ps=4.48u
 
 .subckt rowdec A0 A1 A2 A3 WLEN BS_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 VDD VSS
-* drivers' header: XHD from VDD to VDW, the rail of the 16 pull-ups XP4 and of MPX, gate HG =
-* BS_N through two inverters (rowdec_hb1, rowdec_hb2). In standby at L1-L3 HG is at VDD, XHD is
-* off and VDW sinks until XHD's off current meets the rail's loads (DC: 1.117 V at tt, 1.248 V at
-* ff): XP4 and MPS then sit with their gates above their sources, and the rail draws what XHD
-* leaks (about 50 nA at ff, against 318 nA from XP4 and MPS on VDD). Restored when BS_N falls in the WAKE
-* cycle: from 0 V (the worst a standby leaves) VDW is within 2% of VDD 0.68 ns after BS_N at ss,
-* inside the 3.5 ns before the first WLEN. Only one row fires at a time, so XHD carries one word
-* line's charge. Ten fingers of 10/0.2: WLEN to WL at ss 0.345 ns rising, 0.349 falling (0.342,
-* 0.348 with VDD on the rail; MPX charges YN from VDW on the fall); at ff the rowdec draws 276 nA
-* in standby. L 0.2, not 0.13: this PMOS leaks 4.5x less for 0.7x the drive (100 um at 0.13:
-* 0.344 ns, 314 nA at ff; 140 um at 0.2: 0.344 ns, 290 nA; 40 um at 0.13: 0.347 ns). Fingers of
-* 10 um: the model gives a single 40 um device a fortieth of the off current of four 10 um fingers.
+* drivers' header: XHD from VDD to VDW, the rail of the 16 pull-ups XP4 and of MPX, gate HG = BS_N
+* through two inverters (rowdec_hb1, rowdec_hb2). In standby at L1-L3 HG is at VDD, XHD is off and
+* VDW sinks until XHD's off current meets the rail's loads (DC: 1.117 V at tt, 1.248 V at ff): XP4
+* and MPS then sit with their gates above their sources, and the rail draws what XHD leaks (about 50
+* nA at ff, against 318 nA from XP4 and MPS on VDD). Restored when BS_N falls in the WAKE cycle:
+* from 0 V (the worst a standby leaves) VDW is within 2% of VDD 0.68 ns after BS_N at ss, inside the
+* 3.5 ns before the first WLEN. Only one row fires at a time, so XHD carries one word line's charge.
+* Ten fingers of 10/0.2: WLEN to WL at ss 0.345 ns rising, 0.349 falling (0.342, 0.348 with VDD on
+* the rail; MPX charges YN from VDW on the fall); at ff the rowdec draws 276 nA in standby. L 0.2,
+* not 0.13: this PMOS leaks 4.5x less for 0.7x the drive (100 um at 0.13: 0.344 ns, 314 nA at ff;
+* 140 um at 0.2: 0.344 ns, 290 nA; 40 um at 0.13: 0.347 ns). Fingers of 10 um: the model gives a
+* single 40 um device a fortieth of the off current of four 10 um fingers.
 XBH1 BS_N BSB VDD VSS rowdec_hb1
 XBH2 BSB HG VDD VSS rowdec_hb2
 XHD VDW HG VDD VDD sg13_lv_pmos w=10u l=0.2u m=10 ad=2.4p as=2.4p pd=20.48u ps=20.48u
