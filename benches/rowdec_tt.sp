@@ -124,7 +124,10 @@ CC13 WL13 WL14 15.39f
 .option klu
 .control
 save wlen bs_n xdut.vdw a0 a1 a2 a3 xdut.p1n0 xdut.p1n1 xdut.p1n2 xdut.p1n3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-tran 2p 64n
+* 5 ps print step (ngspice's step limit when none is given): at ss 65 CPU-s for the three runs
+* against 159 at 2 ps, the delays 0.2 ps longer and the neighbour's peak 0.3 mV lower (10 ps:
+* 39 CPU-s, the delays 0.9 ps longer, the peak 1.5 mV lower; commit d159a1a, 2026-12-26)
+tran 5p 64n
 * each figure starts at a value that fails its check, and a measure that fails leaves it there
 let errors = 0
 let rmax = 1
@@ -245,7 +248,7 @@ set keep_umax = "$&umax"
 * second run: every pull-down gate starts at VDD (power-up), addresses 1 then 0
 alterparam ynf=1
 reset
-tran 2p 8n
+tran 5p 8n
 let errors = $keep_err
 let umax = $keep_umax
 let first_rows_pwrup = 0
@@ -295,7 +298,7 @@ alterparam bsf=1
 alterparam vwf=0
 alterparam tsh=4e-9
 reset
-tran 2p 12n
+tran 5p 12n
 let errors = $keep_err
 let umax = $keep_umax
 let first_rows_wake = 0
