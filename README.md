@@ -52,7 +52,7 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
 | wdrv | NMOS pull-downs gated by data and WEN; the data chosen from DQ(i) or DQ(i-1) by SH (transmission gates), both pull-downs off when KILL is high |
 | sa | double-tail latch sense amplifier, bitlines on gates only |
 | dout | output latch holding Q between reads, Q driver into 20 fF; set and reset from column j or column j + 1 by SH(j+1) (transmission gates) |
-| rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, two-inverter word-line driver |
+| rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, a gate-leakage-suppressing word-line driver (separate pull-up and pull-down gates; the pull-down's gate charged to VDD on release, then left floating; a holder); the drivers' pull-ups on a rail cut in standby by a header on BS_N |
 | ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline (the bitline parked at VSS in standby, restored in the wake cycle), self-timed PCH_N/WLEN/SAE/WEN (SAE armed by the replica word line's own fall through VDD/2) |
 | hdrdrv | inverter buffers on VDDA for the header gates |
 | array, lirsam | the levels above (included by the decks, not leaf cells) |

@@ -719,13 +719,19 @@ run).
   by hand): errors 0, access 1.6720 ns, split 887.49 mV, energy 3.5875 pJ, WL after PCH_N 0.3149 ns,
   ACT's fall after SAE 0.9503 ns, SAE after the last word line's fall 0.2044 ns, lowest '1' bitline
   1.1548 V, overshoot 16.2 mV. The access (+0.09 ns on the new ctrl with today's rowdec, +0.13 on main)
-  and energy (+0.31 pJ, over the project's 3.2 pJ budget, within the 4 pJ row) rise from the two changes together; they were not separated. Until
-  the two branches meet, this branch's replica copies a row that its own rowdec.sp does not have.
+  and energy (+0.31 pJ, over the project's 3.2 pJ budget, within the 4 pJ row) rise from the two
+  changes together; they were not separated. The same netlist at ss, -20 C (`signoff sim
+  signoff/lirsam.toml read --corner ss --at temp=-20`, commit 749822e): errors 0, access 2.6456 ns
+  (2.481 in the CI run of commit f382cdb), SAE after the last word line's fall 0.3099 ns, ACT's fall
+  after SAE 0.3441 ns, split 797.13 mV, energy 2.7971 pJ.
+- With the drivers' header (below), the replica row keeps its pull-up rail (port VDW) on VDD: ctrl
+  has no BS_N, and a 100 um header for one row would copy nothing but its 5 ps of rise at ss.
 
-## The gate-leakage-suppressing word-line driver: a first cut, not adopted (rowdec; design review R23)
-This cut is on the branch i13-rowdec (commit 4852325: cells/rowdec.sp and benches/rowdec_tt.sp);
-the macro keeps the rowdec of the results above, since the cut raises rowdec's standby current
-(below). What follows describes that cut.
+## The gate-leakage-suppressing word-line driver (rowdec; design review R23)
+The driver was first cut without a header (commit 4852325), which raised rowdec's standby current
+(below), so it was held out of the macro; with the drivers' header on BS_N (next section) it is in
+the macro (commit d159a1a). What follows describes the driver as first cut; the header adds a
+port (VDW) to the row and moves XP4 and MPX onto it.
 The row (`rowdec_row`) follows the automatic gate leakage suppression driver of "Design and
 analysis of 45 nm low power 32 kb embedded static random access memory (SRAM) cell" (section
 "Peripheral circuit"): the pull-up XP4 (4.4/0.13) takes YP, the pull-down XN4 (3.0/0.13) takes YN.
