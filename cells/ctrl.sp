@@ -323,12 +323,16 @@ XRP RBL RBLB PCH_N VSS VDDA VSS prech
 * (their nodes are low), while at VDDA they would leak from VDDA, which the standby ratio weighs;
 * only the off replica precharge PMOS leaks, with the full VDDA across it. The wake edge raises
 * PCH_EN: PCX falls, the pair lets go and the precharge restores RBL within the wake cycle, before
-* the first edge that can carry an access. G2's device at RBL: its gate stays low through every
-* access, so PCX's edges couple only into the pair's middle node. Minimum devices: they only
-* hold RBL against the precharge's off current and pull 20 fF down once at standby entry; their
-* junction adds 0.1 fF to RBL.
-XPK1 RBL G2 RPK VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPK2 RPK PCX VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the first edge that can carry an access. PCX's device at RBL, G2's at VSS: with G2's device
+* at RBL and the replica row copying rowdec's new row, the whole macro's standby operating point
+* at ss, -20 C did not converge (gmin and source stepping failed after 24 CPU-minutes, function
+* bench, CI run of commit 312c086), where this order converges in 22 CPU-s (the same deck; the
+* order does not change what the pair does). PCX's edges now couple into RBL through XPK1's
+* 0.15 um gate overlap, about 0.05 fF against RBL's 20 fF: under 3 mV. Minimum devices: they
+* only hold RBL against the precharge's off current and pull 20 fF down once at standby entry;
+* their junction adds 0.1 fF to RBL.
+XPK1 RBL PCX RPK VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPK2 RPK G2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * RBL wire as a real bitline (3 fF) plus the sense amplifier's and write driver's 2 fF
 CRBL RBL VSS 5f
 * replica sense for DONE, writes only: RSENSE = /RBL . WE(k), a NOR2 with a threshold near VDD/2
