@@ -253,11 +253,15 @@ pending list).
        through the small holder alone; SAE armed one gate before the replica word line falls
      - risk
      - SAE armed by the replica word line's own fall through VDD/2 (an inverter at VDD/2 on RWL);
-       the driver itself (architecture, "Gate-leakage-suppressing word-line driver") not built: a
-       first cut charges the pull-down's gate from VDD through a PMOS pass device on the word
-       line's local complement
+       the driver (architecture, "Gate-leakage-suppressing word-line driver") charges the
+       pull-down's gate from VDD through a PMOS pass device on the word line's local complement
+       (MPX, MPS), refreshes every unselected row's gate while WLEN is high, holds a released
+       word line with a small NMOS; its pull-ups on a rail cut in standby by a header on BS_N; the
+       replica row in ctrl copies the row device for device
      - project row read_sae_after_wl (read bench, every corner); rowdec's bench on the extracted
-       17-column word line for the first cut (hand)
+       17-column word line (rows rowdec_wl_rise, rowdec_wl_fall and rowdec_wake_rise at ss,
+       rowdec_wl_unselected at ss and ff, the first access after a standby, a power-up and a wake,
+       and the decode, at every corner)
      - met for SAE: every word line below VDD/2 0.136-0.275 ns before SAE rises (CI-4). The driver's
        first cut (branch i13-rowdec, commit 4852325): WLEN to WL 0.342 / 0.348 ns at ss, the
        neighbour 0.077-0.090 V, one word line at the first access after a standby and after

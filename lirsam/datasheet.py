@@ -34,7 +34,8 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 SOURCE = {"function": "extracted", "read": "extracted", "wake": "extracted", "fast": "extracted",
           "entry": "extracted", "standby": "extracted", "hold": "extracted", "write": "extracted",
           "rnm": "schematic (cell)", "saoffset": "schematic (block)", "model": "model and extracted",
-          "seqsim": "RTL", "seqflow": "routed layout", "column": "extracted (column alone)"}
+          "seqsim": "RTL", "seqflow": "routed layout", "column": "extracted (column alone)",
+          "stbypins": "extracted", "rowdec": "schematic (block) on the extracted word-line load"}
 
 
 class Run:
