@@ -961,3 +961,20 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   capacitance is frozen, so the failure is in the algebraic part, or it is the linear solve (KLU).
   Next: find out whether XPK1's reversed bias is what fails. Try the pair in the other order
   (PCX's device at RBL) and an RBL that does not undershoot VSS, then run read at sf at 100 ps.
+
+## The whole macro's standby operating point at ss with the new replica row
+- Failure: the CI run of commit 312c086 (2026-12-26 16:38 UTC) ended in SIGNOFF ERROR on three rows
+  at ss alone: function_corners (the function bench's standby_l2 deck: "Transient op failed,
+  timestep too small", gmin and then source stepping failed after 1436 CPU-s), vm_restore (the wake
+  bench over its 20 minutes in its standby_l3 deck) and vm_startup (the entry bench over its 10
+  minutes in its standby_l2 deck). Every other row, the rowdec bench's included, was met.
+- Cause, by elimination on a copy of that run's standby_l2 deck at ss, -20 C (the DC sweep's first
+  two points; CPU-s to converge, or "no" where it was still stepping after 4 minutes): the netlist
+  of the CI run of commit f382cdb 18 s; the new rowdec with the old ctrl 19 s; the old rowdec with
+  the new ctrl no; the new rowdec without its header (rail on VDD) no; .nodeset on the rail and on
+  every floating pull-down gate no; the new ctrl without its parking pair XPK1/XPK2 22 s; the new
+  ctrl without the replica's bleeder no; the whole new netlist with the pair's order swapped (PCX's
+  device at RBL, G2's at VSS) 22 s, and the L3 deck of the wake bench the same way 28 s for its whole
+  sweep. So the replica row's copy of the new row together with the parking pair's order stopped the
+  operating point from converging; which element fails Newton's iteration was not found.
+- Fix: the pair's order swapped (cells/ctrl.sp, commit 8100723); the pair does the same either way.
