@@ -969,7 +969,7 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   bench over its 20 minutes in its standby_l3 deck) and vm_startup (the entry bench over its 10
   minutes in its standby_l2 deck). Every other row, the rowdec bench's included, was met.
 - Cause, by elimination on a copy of that run's standby_l2 deck at ss, -20 C (the DC sweep's first
-  two points; CPU-s to converge, or "no" where it was still stepping after 4 minutes): the netlist
+  two points; CPU-s to converge, or "no" where it was still stepping when stopped, after 2 to 10 minutes): the netlist
   of the CI run of commit f382cdb 18 s; the new rowdec with the old ctrl 19 s; the old rowdec with
   the new ctrl no; the new rowdec without its header (rail on VDD) no; .nodeset on the rail and on
   every floating pull-down gate no; the new ctrl without its parking pair XPK1/XPK2 22 s; the new
