@@ -2,8 +2,9 @@
 * columns (cells/col.sp: cells, header slice with its cut-off, the column's own VM), their 17
 * precharge cells (cells/prech.sp) and their 17 standby bitline clamps (cells/blclamp.sp: BL tied
 * to BLB while bs_n is high, as in the array); the cut-off column (the spare, or the column the
-* repair replaces) has KILL high. For the standby rows the deck also holds hdrdrv and ctrl, every
-* other block on VDDA (lirsam.die, Die.periphery).
+* repair replaces) has KILL high. For the standby rows the deck also holds hdrdrv, and ctrl runs
+* beside it in a deck of its own (benches/die_ctrl.sp): every other block on VDDA (lirsam.die,
+* Die.periphery).
 * The header gates and PCH_N come from bench sources (what hdrdrv and ctrl would drive); every word
 * line is held low (no access). Used by lirsam/die.py for the trim's level test (hold, standby and
 * the planted-die tests) and for the standby bench's currents; it fills the @...@ fields.

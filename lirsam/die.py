@@ -91,9 +91,10 @@ def cell_bit(row: int, bit: int, pat: int) -> int:
 @dataclass(frozen=True)
 class Die:
     """What the deck holds besides the product: the repair setting (REP_COL, or None: the spare is
-    cut off), a defective die's resistors, and whether every other block on VDDA is in the deck
-    (hdrdrv on the header gates, ctrl with its replica and the replica's precharge: the standby
-    rows are judged at the macro's VDDA pin, design review R20).
+    cut off), a defective die's resistors, and whether every other block on VDDA is in the run
+    (hdrdrv on the header gates in the deck, ctrl with its replica and the replica's precharge in
+    a deck of its own, ctrl_deck: the standby rows are judged at the macro's VDDA pin, design
+    review R20).
     A defect is (kind, column, ohms): kind "vm" (the column's VM to VSS) or "bl" (its BL to
     VSS); a bench resistor of this die, never part of a product netlist. A defect with
     `switched` is out of the deck (1e15 ohm) until a step puts it in (Step.defects_on)."""
@@ -198,20 +199,46 @@ def _array_text(die: Die, vs: float) -> str:
 
 
 def _periphery_text() -> str:
-    """Every other block on VDDA, each through its own 0 V sense source: hdrdrv (its inputs are the
-    gate sources, 0..VDD = VDDA, its outputs the columns' header gates) and ctrl (its replica
-    cells and the replica's precharge on VDDA; its VDD side on a supply of its own), with ctrl's
-    inputs held as in standby: CLK, CS, CE low, WE high (its input latches transparent, as the
-    whole-macro decks start them), RST_N low, ARM and PCH_EN from the gate sources."""
-    a = " ".join(f"ca{i}" for i in range(4)); d = " ".join(f"cd{i}" for i in range(16))
-    aq = " ".join(f"caq{i}" for i in range(4)); dq = " ".join(f"cdq{i}" for i in range(16))
+    """hdrdrv, the other block on VDDA that the die deck holds, through its own 0 V sense source:
+    its inputs are the gate sources (0..VDD = VDDA), its outputs the columns' header gates.
+    ctrl, the third block on VDDA, runs in a deck of its own (ctrl_deck)."""
     return "\n".join([
         "Vhdd vdda vdda_hd 0",
-        "Vctl vdda vdda_ctl 0",
-        "Vvddp vddp 0 {vs}",
         "XHD bs_n_i dcl_n1_i dcl_n2_i dcl_n3_i bs_n dcl_n1 dcl_n2 dcl_n3 vdda_hd 0 hdrdrv",
-        f"XCTRL 0 0 0 vddp 0 {a} {d} arm pch_en cwlen cpch_n csae cwen {aq} {dq} vddp vdda_ctl 0 ctrl",
-    ] + [f"Vca{i} ca{i} 0 0" for i in range(4)] + [f"Vcd{i} cd{i} 0 0" for i in range(16)])
+    ])
+
+
+# ctrl's deck (benches/die_ctrl.sp): its one gate source, PCH_N, as the die deck's
+CTRL_GATES = {"pch": ("vpchn", "pch_n")}
+
+
+def ctrl_deck(setup: spice.Setup, vs: float, steps: list[Step]) -> str:
+    """ctrl in the die's states, a run of its own: it shares only ideal sources with the die deck
+    (VDDA, VSS, its VDD, its inputs), and its outputs drive nothing there, so its VDDA current is
+    the same as inside the die deck. In one deck with the die, ctrl's replica row (the driver of
+    design review R23, with its floating pull-down gate and holder) left the whole matrix's
+    operating point at ff to gmin stepping that failed (design notes, "The die deck's operating
+    point with ctrl's new replica row")."""
+    first = steps[0]
+    sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
+               for gate, (source, net) in CTRL_GATES.items()]
+    inputs = [f"Vca{i} ca{i} 0 0" for i in range(4)] + [f"Vcd{i} cd{i} 0 0" for i in range(16)]
+    control = []
+    for i, step in enumerate(steps):
+        control.append(f"* step {i}: {step.name}")
+        for gate, (source, _) in CTRL_GATES.items():
+            control.append(f"alter {source} dc = {step.before[gate]:.6g}")
+            control.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
+        control.append(f"tran 1n {step.tstop:.6g}")
+        control.append(f"wrdata {step.name}_ctrl.txt all")
+        control.append("destroy all")
+    return spice.fill("die_ctrl.sp", includes=setup.includes(), vs=f"{vs:.6g}",
+                      gates="\n".join(sources),
+                      a=" ".join(f"ca{i}" for i in range(4)),
+                      d=" ".join(f"cd{i}" for i in range(16)),
+                      aq=" ".join(f"caq{i}" for i in range(4)),
+                      dq=" ".join(f"cdq{i}" for i in range(16)),
+                      inputs="\n".join(inputs), steps="\n".join(control))
 
 
 def _clamps(cols: nets.ColNets, die: Die) -> str:
@@ -247,7 +274,7 @@ def _saves(cols: nets.ColNets, die: Die) -> str:
     lines = [".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in die.live()),
              ".save " + " ".join(f"v(vm{c})" for c in range(COLS))]
     if die.periphery:
-        lines.append(".save i(vhdd) i(vctl)")
+        lines.append(".save i(vhdd)")
     for c in die.live():
         lines.append(".save " + " ".join(f"v({node(cols, r, c, 'q')}) v({node(cols, r, c, 'qb')})"
                                          for r in range(ROWS)))
@@ -258,8 +285,8 @@ def _saves(cols: nets.ColNets, die: Die) -> str:
 GATES = {"bsn": ("vbsn", "bs_n"), "dcl1": ("vdcl1", "dcl_n1"), "dcl2": ("vdcl2", "dcl_n2"),
          "dcl3": ("vdcl3", "dcl_n3"), "pch": ("vpchn", "pch_n")}
 # with the periphery in the deck, the same sources drive hdrdrv's inputs (the sequencer's
-# outputs), and PCH_N also ctrl's PCH_EN, its complement (ctrl makes PCH_N from it); ARM is 0
-# in standby and 1 when selected, as PCH_EN
+# outputs); PCH_N is also the waveform of ctrl's deck (ctrl_deck), whose PCH_EN and ARM are its
+# complement
 GATES_PERIPHERY = {"bsn": ("vbsn", "bs_n_i"), "dcl1": ("vdcl1", "dcl_n1_i"), "dcl2": ("vdcl2", "dcl_n2_i"),
                    "dcl3": ("vdcl3", "dcl_n3_i"), "pch": ("vpchn", "pch_n")}
 
@@ -305,8 +332,6 @@ def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, d
                for gate, (source, net) in gates.items()]
     array = _array_text(die, vs)
     if die.periphery:
-        # PCH_EN = not PCH_N and ARM with it: B sources on the bench's own PCH_N source
-        sources += ["Bpchen pch_en 0 V = {vs} - v(pch_n)", "Barm arm 0 V = {vs} - v(pch_n)"]
         array += "\n" + _periphery_text()
     return spice.fill("die.sp", includes=setup.includes(), vs=f"{vs:.6g}", trel=f"{TREL:.6g}",
                       gates="\n".join(sources), array=array,
@@ -399,13 +424,19 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets, die: Die = SO
     fail = tuple(sorted(set(lost_by) | set(err_by)))
     # a source delivering current counts it negative through Vdda; the sense sources (vdda ->
     # blocks) count it positive
-    extra = {}
+    extra, i_vdda = {}, -mean("vdda#branch", *before)
     if die.periphery:
-        extra = {"i_hd": mean("vhdd#branch", *before), "i_ctl": mean("vctl#branch", *before)}
+        # ctrl's run (ctrl_deck): its VDDA current over the same window, added to the pin's
+        ctl = spice.read_wrdata(rundir / f"{step.name}_ctrl.txt")
+        sel = (ctl["time"] >= before[0] - 1e-13) & (ctl["time"] <= before[1] + 1e-13)
+        if not sel.any():
+            raise spice.SimulationError(f"{step.name}_ctrl.txt: no point in {before[0]:g}..{before[1]:g} s")
+        extra = {"i_hd": mean("vhdd#branch", *before), "i_ctl": float(np.mean(ctl["vctl#branch"][sel]))}
+        i_vdda += extra["i_ctl"]
     return StepResult(step.name, step.pat, vm_dc, float(vm[0]), drift,
                       float(bls.max()), float(bls.min()), sum(lost_by.values()),
                       sum(err_by.values()),
-                      -mean("vdda#branch", *before), mean("vcol#branch", *before),
+                      i_vdda, mean("vcol#branch", *before),
                       mean("vpch#branch", *before), mean("vpchk#branch", *before),
                       vms=vms, fail_cols=fail, **extra)
 
@@ -415,11 +446,14 @@ def run_steps(setup: spice.Setup, vs: float, steps: list[Step], name: str,
               die: Die = SOUND, x_step: float = X_STEP) -> dict[str, StepResult]:
     """Simulate STEPS in one ngspice run; raise SimulationError if it fails or a file is missing."""
     rundir = Path(setup.rundir)
-    files = [rundir / f"{step.name}{end}.txt" for step in steps for end in ("", "_dc")]
+    ends = ("", "_dc") + (("_ctrl",) if die.periphery else ())
+    files = [rundir / f"{step.name}{end}.txt" for step in steps for end in ends]
     for path in files:
         path.unlink(missing_ok=True)
     cols = col_nets(setup)
     spice.run(deck(setup, vs, steps, cols, die, x_step), rundir, name)
+    if die.periphery:
+        spice.run(ctrl_deck(setup, vs, steps), rundir, name + "_ctrl")
     for path in files:
         if not path.is_file():
             raise spice.SimulationError(f"{name}: no data in {path.name}")

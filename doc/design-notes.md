@@ -978,3 +978,30 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   sweep. So the replica row's copy of the new row together with the parking pair's order stopped the
   operating point from converging; which element fails Newton's iteration was not found.
 - Fix: the pair's order swapped (cells/ctrl.sp, commit 8100723); the pair does the same either way.
+
+## The die deck's operating point with ctrl's new replica row
+- Failure: in the CI run of commit c68c2ac (2026-12-26 18:25 UTC) the standby bench's die deck at
+  ff (16 extracted columns and the spare, their precharge and clamps, hdrdrv and ctrl) failed
+  dynamic and true gmin stepping at its L1 transient's operating point, needed source stepping
+  there, and was still stepping at its held state's DC sweep when the bench's 30 minutes ran out;
+  the repair_standby bench the same (SIGNOFF ERROR on standby_ratio, repair_standby_ratio and
+  repair_bl_short). With the old replica row the same deck ran through, but every one of its 16
+  operating points (each step's sweep start and transient start, from the step before's solution)
+  had needed gmin stepping there too (the CI run of commit f382cdb: 16 of 16, 527 CPU-s): the
+  deck was at the edge before the new row. By elimination on a copy of the failing deck cut after
+  its held state, no single part of the new row was the cause: it failed at the same operating
+  point with the replica's pull-down gate tied to YP, with the old NAND3 or NOR sizes, without the
+  refresh device MPR, without the WLB inverter, and without the pass path MPX/MPS.
+- Cause: ctrl shares nothing with the die but ideal sources (VDDA, VSS, its own VDD, its inputs
+  from bench sources) and drives nothing in it, yet in one deck one Newton iteration has to
+  converge on both: every state change moved ctrl's latches and replica row far from the last
+  solution at once with the array's floated bitlines and headers, and gmin stepping then had to
+  carry the whole matrix.
+- Fix: ctrl runs in a deck of its own (benches/die_ctrl.sp, lirsam.die.ctrl_deck) through the same
+  states, its VDDA current over the same window added to the die deck's at the pin; hdrdrv, which
+  drives the columns' header gates, stays in the die deck. `signoff sim signoff/lirsam.toml
+  standby --corner ff` and `... repair_standby --corner ff` (2026-12-26, branch of commit 704b8ca
+  with this change): every figure as in the CI run of commit f382cdb (ratio 0.4941, held 724.4 nA,
+  ctrl 46.04 against 46 nA held and 38.31 nA at L2; repair_standby ratio 0.4943 against 0.4944,
+  defect over switch 0.0003); the die deck's operating points needed gmin stepping at 4 of 16,
+  ctrl's deck at its 8 (each completed); 151.6 and 167.3 CPU-s against 623.2 and 611.1.
