@@ -801,3 +801,27 @@ Design failures on the way (cause and fix):
   held it at 0.89 V at tt. Fix: the bleeder XNBL (3.0, gate on VSS) and MPS at L 0.16; YN 0.37 V.
 - MPR at 0.4/0.3 (to leak less into YN) was too slow to refresh a decayed neighbour: 0.19 V at ss,
   0.24 V at ff. Fix: MPR 0.6/0.13 and the holder 1.3 (1.0 gave 0.1004 V at ff).
+
+## The driver with its header and the replica's copy: built, not yet on main
+The gate-leakage-suppressing driver above, with a header on its pull-ups' rail switched by BS_N
+and ctrl's replica row copying the new row, is built on branch i13-gls (commit 704b8ca; its design
+notes give the header's sizing, the rowdec bench at five corners and the standby table by
+mechanism with the header: rowdec from VDD at L1-L3 6.18 nA at tt and 276 nA at ff, against 5.65
+and 325 nA for the rowdec on main). It is not on main because no CI run of it has passed:
+- CI run of commit 312c086 (2026-12-26 16:38 UTC): every rowdec row met at every corner, the
+  function, read, model and stbypins rows met where they ran, but SIGNOFF ERROR: the whole macro's
+  standby operating point at ss, -20 C did not converge (function_corners, vm_restore and
+  vm_startup at ss gave no value). By elimination on a copy of that deck: the new replica row
+  together with the order of ctrl's parking pair XPK1/XPK2; with the pair swapped (commit 8100723)
+  it converges in 22 CPU-s.
+- CI run of commit c68c2ac (18:25 UTC, the pair swapped): ss converged (function at ss 0 errors),
+  but the standby bench's die deck at ff (16 extracted columns, their precharge and clamps, hdrdrv
+  and ctrl, no rowdec) stopped after 24.5 minutes in gmin stepping, at the operating point that
+  follows its L1 state, and gave no figure for standby_ratio.
+- Cause, by elimination on that die deck cut after its held state (steps L3 to held, each a DC
+  sweep and a short transient): with the old replica row (and the swapped pair) every step runs
+  through, 498 CPU-s, no gmin stepping failed; with the new row, dynamic gmin stepping fails at
+  the transient's operating point of L1 (the same place as in CI), and equally with the replica's
+  pull-down gate tied to YP (no floating node). So it is not the floating gate; which part of the
+  new row (its NAND3 and NOR sizes, the WLB inverter, the refresh device on RWLENB) is not found.
+  Open: the next session starts from here (pending: later-gate-leakage-driver).
