@@ -818,7 +818,7 @@ and 325 nA for the rowdec on main). It is not on main because no CI run of it ha
   but the standby bench's die deck at ff (16 extracted columns, their precharge and clamps, hdrdrv
   and ctrl, no rowdec) met failed gmin stepping at its L1 state's transient operating point and
   at its held state's DC sweep, stopped there after 24.5 minutes, and gave no figure for
-  standby_ratio (in the run of commit 312c086 the same deck had needed 1509 CPU-s, against 555 in
+  standby_ratio (in the run of commit 312c086 the same deck had needed 1509 CPU-s, against 527 in
   the CI run of commit f382cdb).
 - Cause, by elimination on that die deck cut after its held state (steps L3 to held, each a DC
   sweep and a short transient): with the old replica row (and the swapped pair) every step runs
