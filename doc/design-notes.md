@@ -817,13 +817,19 @@ and 325 nA for the rowdec on main). It is not on main because no CI run of it ha
 - CI run of commit c68c2ac (18:25 UTC, the pair swapped): ss converged (function at ss 0 errors),
   but the standby bench's die deck at ff (16 extracted columns, their precharge and clamps, hdrdrv
   and ctrl, no rowdec) met failed gmin stepping at its L1 state's transient operating point and
-  at its held state's DC sweep, stopped there after 24.5 minutes, and gave no figure for
-  standby_ratio (in the run of commit 312c086 the same deck had needed 1509 CPU-s, against 527 in
-  the CI run of commit f382cdb).
+  at its held state's DC sweep, and the bench overran its 30 minutes; the repair_standby bench the
+  same. SIGNOFF ERROR on standby_ratio, repair_standby_ratio and repair_bl_short (no value); the
+  other 29 rows met, function_corners, vm_restore and vm_startup at ss and every rowdec row
+  among them (in the run of commit 312c086 the standby deck at ff had needed 1509 CPU-s, against
+  527 in the CI run of commit f382cdb).
 - Cause, by elimination on that die deck cut after its held state (steps L3 to held, each a DC
   sweep and a short transient): with the old replica row (and the swapped pair) every step runs
   through, 498 CPU-s, no gmin stepping failed; with the new row, dynamic gmin stepping fails at
   the transient's operating point of L1 (the same place as in CI), and equally with the replica's
-  pull-down gate tied to YP (no floating node). So it is not the floating gate; which part of the
-  new row (its NAND3 and NOR sizes, the WLB inverter, the refresh device on RWLENB) is not found.
-  Open: the next session starts from here (pending: later-gate-leakage-driver).
+  pull-down gate tied to YP (no floating node), with the old NAND3 sizes, with the old NOR sizes,
+  without the refresh device MPR, without the WLB inverter (MPS's gate on VDD), and without the
+  pass path MPX/MPS: each fails at the same operating point. No single part of the new row is the
+  cause; the deck's operating point depends on its history (each step starts from the last
+  solution) and the old row's passing may be no more than where that history lands. Open: an
+  operating point for the die deck that does not depend on the previous step's solution
+  (pending: later-gate-leakage-driver).
