@@ -816,7 +816,7 @@ and 325 nA for the rowdec on main). It is not on main because no CI run of it ha
   it converges in 22 CPU-s.
 - CI run of commit c68c2ac (18:25 UTC, the pair swapped): ss converged (function at ss 0 errors),
   but the standby bench's die deck at ff (16 extracted columns, their precharge and clamps, hdrdrv
-  and ctrl, no rowdec) met failed gmin stepping at its L1 state's transient operating point and
+  and ctrl, no rowdec) failed gmin stepping at its L1 state's transient operating point and
   at its held state's DC sweep, and the bench overran its 30 minutes; the repair_standby bench the
   same. SIGNOFF ERROR on standby_ratio, repair_standby_ratio and repair_bl_short (no value); the
   other 29 rows met, function_corners, vm_restore and vm_startup at ss and every rowdec row
