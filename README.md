@@ -76,16 +76,17 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-f382cdb, started 2026-12-26 12:53 UTC on this project's 8-core machine, HOME empty, nothing else
+5483326, started 2026-12-26 21:25 UTC on this project's 8-core machine, HOME empty, nothing else
 running (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`; run
-"CI" below): pytest 116 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF
-PASS** for the column and **SIGNOFF PASS** for the macro: every row met at every corner (24 of 24),
-the four planted faults of the macro caught. 76.2 minutes of wall and 455.5 core-minutes: over the
-45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-6). This commit adds to the
-design of the earlier run "CI-3" (commit f3a8cd6, 11:16 UTC, also SIGNOFF PASS on every row) the
-replica bitline parked in standby and SAE armed by the replica word line's own fall (ctrl), the
-row read_sae_after_wl and the bench stbypins with its row; the table names CI-3 where a figure is
-from it.
+"CI" below): pytest 118 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF
+PASS** for the column and **SIGNOFF PASS** for the macro: every row met at every corner (32 of 32),
+the four planted faults of the macro caught. 60.0 minutes of wall and 406.5 core-minutes: over the
+45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-7). This commit adds to the
+design of the earlier run "CI-4" (commit f382cdb, 2026-12-26 12:53 UTC, also SIGNOFF PASS on every
+row) the gate-leakage-suppressing word-line driver in rowdec with a header on its pull-ups' rail
+switched by BS_N, ctrl's replica row copying the new row, rowdec's bench on the extracted word line
+with its eight rows, and ctrl in a deck of its own beside the standby bench's die deck; the table
+names CI-4 where a figure is from it.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
@@ -102,48 +103,61 @@ row kill_ron_ratio, at most 0.25).
 |---|---|---|---|---|
 | function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | met, extracted |
 | function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.481 ns (-20 C), 2.497 ns (85 C); tt 1.579, ff 1.149, sf 1.959, fs 2.020 | met, extracted |
-| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 685.1 mV (sf); 716-859 at the others | met, extracted |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.644 ns (-20 C), 2.630 ns (85 C); tt 1.673, ff 1.214, sf 2.061, fs 2.144 (CI-4, before the new driver: 2.481 and 2.497 ns at ss) | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 763.6 mV (sf); 788-922 at the others | met, extracted |
 | sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff | met |
-| split over offset sigma (goal) | >= 4 | worst | 685.1 / 9.81 = 69.8 | met |
-| VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.39-2.29 mV; at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
+| split over offset sigma (goal) | >= 4 | worst | 763.6 / 9.81 = 77.9 | met |
+| VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.65-2.58 mV; at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
 | standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4941 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 357.9 nA against 724.4 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 38.3 nA; 0.4918 in CI-3, before the replica bitline was parked) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.006 ms (ff) to 13.6 ms (ss, -20 C) | met, extracted |
 | hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 316.6, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; each level's sweep at steps of 0.1 (design notes, "The die sweep's step") | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV | met |
-| read energy | <= 4 pJ | tt | 3.28 pJ (the project's budget for the extracted column, 3.2 pJ, missed by 0.08 pJ: the spare column, the wire estimates and the source resistances) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 0.44, ss 1.29, ff 0.28, sf 0.12, fs 0.86% (model 1.571 / 2.454 / 1.152 / 1.949 / 2.001 ns against the transistors' 1.578 / 2.486 / 1.149 / 1.947 / 2.018 ns) | met |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.565 ns | met, extracted |
+| read energy | <= 4 pJ | tt | 3.59 pJ (3.28 in CI-4, before the new driver and its replica copy; the project's budget for the extracted column, 3.2 pJ, missed: pending energy-budget-3p2) | met, extracted |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 0.83, ss 1.83, ff 1.24, sf 0.39, fs 1.10% (model 1.658 / 2.595 / 1.198 / 2.053 / 2.121 ns against the transistors' 1.672 / 2.644 / 1.213 / 2.061 / 2.145 ns) | met |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.666 ns | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4941 | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (93 cells with the repair decode) | met, routed |
 | project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock | met, routed |
-| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.347-0.401 ns after its word line; write word line 0.764-0.795 ns wide | met, extracted |
-| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.268, ss 0.454, ff 0.190, sf 0.350, fs 0.350 ns | met, extracted |
-| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 1.045, ss 0.484, ff 1.309, sf 0.802, fs 0.769 ns | met, extracted |
-| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.181, ss 0.275, ff 0.136, sf 0.216, fs 0.242 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
-| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.8, ff 15.4, sf 17.3, fs 13.2 mV | met, extracted |
+| project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.292-0.358 ns after its word line; write word line 0.804-0.848 ns wide | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.319, ss 0.524, ff 0.223, sf 0.401, fs 0.413 ns | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 0.949, ss 0.345, ff 1.244, sf 0.694, fs 0.645 ns | met, extracted |
+| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.205, ss 0.309, ff 0.151, sf 0.242, fs 0.272 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.6, ff 15.3, sf 17.3, fs 13.2 mV | met, extracted |
 | project row standby_floating_inputs: static gate inputs of the periphery between 10% and 90% of their supply in a settled standby or held state (R27) | 0 nets | tt, ff | 0 and 0 (the replica bitline, parked at VSS; before, 0.325 V at tt in this bench, where it was the one such net) | met, extracted |
 | project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits | met, extracted |
-| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4944 (the same die at the 1.08 V production trim, kept L2; 358.3 nA against 724.7 nA) | met, extracted |
+| project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4943 (the same die at the 1.08 V production trim, kept L2; 358.3 nA against 724.7 nA) | met, extracted |
 | project row repair_bl_short (R26): what a 1 kohm BL-to-VSS short in the cut-off column adds to the selected die's VDDA current, over that column's precharge supply current | <= 1 | ff | 0.0003: the short adds 0.0024 nA at the pin, against 9.64 nA through the cut-off column's precharge supply (its 4 um switch off, with the full VDDA across it); 77 uA with the precharge feeding it, as the review measured | met, extracted |
 | project row kill_ron_ratio (R25, signoff/column.toml): the cut-off switch's on-resistance over Q1's | <= 0.25 | ss | 0.232 | met, extracted |
+| project rows rowdec_wl_rise / rowdec_wl_fall: WLEN to the selected word line through VDD/2, worst of the 16 addresses, on the extracted 17-column word line (R23) | <= 0.35 ns | ss | 0.345 / 0.349 ns | met, extracted load |
+| project row rowdec_wake_rise: the same in the first access after a wake, the drivers' rail from 0 V | <= 0.35 ns | ss | 0.334 ns | met, extracted load |
+| project row rowdec_wl_unselected: the highest unselected word line while another fires | <= 0.1 V | ss, ff | 0.073 V (ss), 0.085 V (ff) | met, extracted load |
+| project rows rowdec_first_access_standby / _pwrup / _wake: word lines above VDD/2 in the first access after a long standby, a power-up, a wake | 1 line | all | 1 / 1 / 1 at every corner | met, extracted load |
+| project row rowdec_decode: word-line samples wrong in the three runs (the selected line not above 0.9 VDD while WLEN is high, any other not below 0.1 VDD) | 0 | all | 0 at every corner | met, extracted load |
 
 **Standby current at both pins** (bench stbypins, row standby_floating_inputs; the whole macro's
 settled state at each level, currents as means over 15 ns of an unclocked transient; VDD / VDDA in
-nA): tt, 1.2 V, 27 C: held 27.3 / 12.3, L1 26.5 / 6.6, L2 26.5 / 5.4, L3 26.5 / 4.7; ff, 1.32 V,
-85 C: held 1481 / 774, L1 1404 / 422, L2 1403 / 353, L3 1403 / 308. The VDD pin carries the
-periphery's own leakage (ctrl 12.0, the columns' periphery 5.9, rowdec 5.7, the output latches
-3.0 nA at tt; 598, 278, 325, 202 nA at ff), which the level control does not touch: at tt standby
-saves 8-10 nW of 47.5 nW, and pays for its wake (1.33 pJ at tt) after 117-152 us (datasheet,
-"Standby"). Before the replica bitline was parked, the same deck drew 122.7 nA from VDD at tt (R27).
-The gate-leakage-suppressing word-line driver (the specification's later work) is not in the macro:
-its first cut raised rowdec's standby current (design notes; pending: later-gate-leakage-driver).
+nA): tt, 1.2 V, 27 C: held 33.4 / 12.3, L1 27.5 / 6.6, L2 27.5 / 5.4, L3 27.5 / 4.7; ff, 1.32 V,
+85 C: held 1700 / 774, L1 1375 / 422, L2 1375 / 353, L3 1375 / 308. The VDD pin carries the
+periphery's own leakage (ctrl 12.4, rowdec 6.2, the columns' periphery 5.9, the output latches
+3.0 nA at tt; 618, 276, 278, 202 nA at ff), which the level control does not touch but for the
+word-line drivers' header: at tt standby saves 14-16 nW of 54.8 nW, and pays for its wake (1.49 pJ
+at tt) after 93-108 us (datasheet, "Standby"). Before the replica bitline was parked, the same deck
+drew 122.7 nA from VDD at tt (R27); the whole macro's standby at tt, L3, is now 32.3 nA at both pins.
+The gate-leakage-suppressing word-line driver (design review R23) with its header under BS_N took
+rowdec's standby current from VDD from 325 to 276 nA at ff and from 5.65 to 6.18 nA at tt (design
+notes, "The word-line drivers' header"); selected, with the header on, rowdec draws 11.4 nA at tt
+and 524 nA at ff (CI-4's driver: 5.65 and 325.4), and the wake energy at tt rose from 1.17 pJ in
+CI-4 to 1.49 pJ (the wake cycle now recharges the drivers' rail among the rest; the energy was
+not split by block). The driver and its replica copy cost read
+access (ss: 2.644 against 2.481 ns at -20 C) and read energy (tt: 3.59 against 3.28 pJ); both rows
+are met.
 
 **The repair's cost.** Read access at ss, against the CI run of the design before the spare column
 (commit 40720f7: 2.291 ns at -20 C, 2.279 ns at 85 C): +0.144 and +0.163 ns in the CI run of commit
 fe6a3c7 (2026-12-26 06:07 UTC), the first with the spare column; SAE armed by the replica word
-line's own fall (the run above) adds 0.046 and 0.055 ns more (2.481 and 2.497 ns). That change holds
+line's own fall (CI-4) adds 0.046 and 0.055 ns more (2.481 and 2.497 ns), and the new word-line
+driver with its replica copy (the run above) 0.163 and 0.133 ns more (2.644 and 2.630 ns). The first change holds
 the repair's devices and the spare column's loads and also the bench conditions made full at the
 same time (source resistances, estimated wire), which cost the design nothing; no run separated the
 two, so the plan's budget for the repair alone (at most 0.1 ns at ss) is not shown met (pending:
@@ -155,8 +169,9 @@ and cut-off devices in the periphery estimate (`make area`).
 Read energy at tt by block (`signoff sim signoff/lirsam.toml energy --corner tt`, extracted column,
 branch read2 of 2026-12-25, commit 3eb5696): ctrl 1.173, sense amplifiers 0.830, output latches and
 Q drivers 0.545 (0.23 of it the 20 fF Q loads), precharge 0.344, row decoder 0.137, columns, write
-drivers and header drivers about 0; total 3.03 pJ (the read bench in CI: 3.05 pJ). At the high supply
-the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.00 pJ in CI); the row holds at typical only.
+drivers and header drivers about 0; total 3.03 pJ (the read bench then: 3.05 pJ; in CI, with the spare
+column, the new driver and its replica copy: 3.59 pJ; not split by block again). At the high supply
+the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.70 pJ in CI); the row holds at typical only.
 
 Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 5 CPU
 minutes a die: 4.7-5.0 at sf in CI; these runs are of the design before the spare column, 16
@@ -267,7 +282,7 @@ Only the column is drawn.
 
 ## Bench CPU
 
-CPU minutes per bench in the run "CI" named above (commit f382cdb), from each command bench's own
+CPU minutes per bench in the run "CI" named above (commit 5483326), from each command bench's own
 `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
 made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last row
 from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's 250
@@ -275,40 +290,38 @@ runs; the faults are the four planted ones of the macro:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 114.7 | 18.6-29.3 |
-| read | 7 | 89.3 | 10.8-18.5 |
-| write | 10 | 59.7 | 5.7-6.3 |
-| hold | 50 | 54.0 | 0.8-1.8 |
-| model | 5 | 19.5 | 3.2-4.5 |
-| wake | 5 | 15.9 | 2.9-3.3 |
-| repair_function | 1 | 14.3 | 14.3-14.3 |
-| entry | 5 | 13.6 | 2.4-3.0 |
-| standby | 1 | 10.4 | 10.4-10.4 |
-| repair_standby | 1 | 10.2 | 10.2-10.2 |
-| fast | 1 | 8.0 | 8.0-8.0 |
-| stbypins | 2 | 6.9 | 3.1-3.8 |
+| function | 5 | 85.8 | 15.1-21.6 |
+| read | 7 | 72.1 | 8.9-13.3 |
+| write | 10 | 66.6 | 6.5-7.1 |
+| hold | 50 | 61.5 | 0.9-2.0 |
+| model | 5 | 22.6 | 3.7-5.1 |
+| repair_function | 1 | 16.2 | 16.2-16.2 |
+| wake | 5 | 14.3 | 2.6-3.4 |
+| entry | 5 | 14.2 | 2.6-2.9 |
+| fast | 1 | 9.1 | 9.1-9.1 |
+| stbypins | 2 | 8.1 | 2.9-5.1 |
 | rnm | 50 | 4.8 | 0.1-0.1 |
-| seqflow | 1 | 1.4 | 1.4-1.4 |
+| standby | 1 | 3.2 | 3.2-3.2 |
+| repair_standby | 1 | 3.1 | 3.1-3.1 |
+| seqflow | 1 | 1.6 | 1.6-1.6 |
 | whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.5 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 447.0 | wall 75.9 min |
-| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 24.4 | |
-| whole `.ci/run` (GNU time; pytest, 121 cases, run beside sign-off, included) | 1 | 455.5 | wall 76.2 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 400.3 | wall 59.7 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 17.2 | |
+| whole `.ci/run` (GNU time; pytest, 123 cases, run beside sign-off, included) | 1 | 406.5 | wall 60.0 min |
 
-CI may take 45 minutes on 8 cores: this run took 76.2 minutes and 455.5 core-minutes (pending:
-ci-time; doc/attempts/ci-time-6); CI-3 (commit f3a8cd6) 86.7 and 421.1 with other runs at nice 19
-in its first 20 minutes; attempt 5's run (commit 852f4e9) 72.2 and 487.9; 40.8 and 281.2 before
-the spare column. Attempt 6 cut the wake decks' operating point (the function bench's wake run at
-tt 462 -> 211 CPU-s) and the die sweep's restarts (hold 98.1 -> 54.0 core-minutes), while the
-standby benches' finer sweep with hdrdrv and ctrl in the deck costs 10 minutes each (4.5 and 5.0
-before). Signoff runs the rows in the order written, the locked rows first: the project's rows
-(write, repair_function, repair_standby, stbypins) and then the planted faults (15.7 minutes here,
-most of it the standby bench under the fault prech_dummy_vdda, one process) run at the end with
-the machine half idle. In this run the read and function benches' decks at sf stopped on 'timestep
-too small' at the 100 ps step limit (at ctrl's CLKN, 151.6 ns into the read deck) and were run
-again at 40 ps, which nearly doubles those two runs (read 1110 CPU-s, function 1761 CPU-s at sf,
-against 627 and 940 in CI-3, before the change to ctrl; not examined yet). On a machine with N
-cores, expect about 455 / N minutes plus the tail: a 2-core machine would not finish within CI's
-120 minutes (design review R24).
+CI may take 45 minutes on 8 cores: this run took 60.0 minutes and 406.5 core-minutes (pending:
+ci-time; doc/attempts/ci-time-7); CI-4 (commit f382cdb) 76.2 and 455.5; CI-3 (commit f3a8cd6) 86.7
+and 421.1 with other runs at nice 19 in its first 20 minutes; attempt 5's run (commit 852f4e9) 72.2
+and 487.9; 40.8 and 281.2 before the spare column. The standby benches' die deck no longer holds
+ctrl, which runs beside it in a deck of its own (design notes, "The die deck's operating point with
+ctrl's new replica row"): standby and repair_standby took 3.2 and 3.1 CPU minutes, against 10.4 and
+10.2 in CI-4, and the planted fault prech_dummy_vdda, which runs the standby bench, no longer holds
+the run's tail (faults 159 s here, 939 s in CI-4). The function bench fell from 114.7 to 85.8 and
+the read bench from 89.3 to 72.1 core-minutes: the decks at sf stopped on 'timestep too small' at
+the 100 ps step limit once here (the read bench's read_inv, run again at 40 ps), against twice in
+CI-4 (read_inv and the function bench's operate deck; pending: sf-timestep-ctrl-clkn). Signoff runs the rows in the order written, the locked rows first, then the
+project's rows and the planted faults. On a machine with N cores, expect about 406 / N minutes plus
+the tail: a 2-core machine would not finish within CI's 120 minutes (design review R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
 in CI, four of the macro in 939 s, the column's one): the cell's driver at the access width fails
