@@ -33,6 +33,15 @@ Runs named below:
   standby, SAE armed by the replica word line's own fall, the bench stbypins, the rows
   read_sae_after_wl and standby_floating_inputs), started 2026-12-26 12:53 UTC, nothing else
   running: 76.2 minutes of wall, 455.5 core-minutes; pytest 116 passed, 5 listed misses; SIGNOFF PASS for the column and for the macro (24 of 24 rows, 4 of 4 faults)
+- **CI-7**: ``bash .ci/run`` in a fresh clone of commit 5483326 (the gate-leakage-suppressing
+  word-line driver in rowdec with its header on BS_N, ctrl's replica row copying it, rowdec's bench
+  and its rows, ctrl beside the standby benches' die deck in a deck of its own), started
+  2026-12-26 21:25 UTC, nothing else running: 60.0 minutes of wall, 406.5 core-minutes; pytest 118
+  passed, 5 listed misses; SIGNOFF PASS for the column and for the macro (32 of 32 rows, 4 of 4
+  faults). The CI runs of commits 312c086 and c68c2ac between CI-4 and CI-7 ended in SIGNOFF ERROR
+  (operating points of the standby decks with the new replica row; design notes, "The whole
+  macro's standby operating point at ss with the new replica row" and "The die deck's operating
+  point with ctrl's new replica row")
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -262,20 +271,22 @@ pending list).
        17-column word line (rows rowdec_wl_rise, rowdec_wl_fall and rowdec_wake_rise at ss,
        rowdec_wl_unselected at ss and ff, the first access after a standby, a power-up and a wake,
        and the decode, at every corner)
-     - met for SAE: every word line below VDD/2 0.136-0.275 ns before SAE rises (CI-4). The driver's
-       first cut (branch i13-rowdec, commit 4852325): WLEN to WL 0.342 / 0.348 ns at ss, the
-       neighbour 0.077-0.090 V, one word line at the first access after a standby and after
-       power-up (hand, every corner), but rowdec's standby current rises (5.65 -> 8.97 nA at tt,
-       325 -> 505 nA at ff), so it is not in the macro (pending: later-gate-leakage-driver)
+     - met: every word line below VDD/2 0.151-0.309 ns before SAE rises; WLEN to WL 0.345 / 0.349 ns
+       at ss, 0.334 ns in the first access after a wake; unselected word lines at most 0.073 V (ss)
+       and 0.085 V (ff); one word line in the first access after a standby, a power-up and a wake,
+       and no wrong sample, at every corner (CI-7). rowdec's standby current from VDD 5.65 -> 6.18
+       nA at tt, 325 -> 276 nA at ff (the first cut without the header: 8.97 and 505 nA; design
+       notes, "The word-line drivers' header")
    * - R24
      - the fourth step adds about a fifth of the devices; CI over its bar
      - cost
      - KILL and SH straight from the sequencer (the first cut's B-source holds took four times the
        CPU); pins through resistors, not cells; standby's production trim without the periphery;
        the wake decks' operating point from the settled standby's whole solution; the die sweep
-       at 0.1 with 1000 iterations a point and no second look
+       at 0.1 with 1000 iterations a point and no second look; ctrl beside the standby benches'
+       die deck in a deck of its own
      - GNU time over ``.ci/run`` in a fresh clone
-     - not met: 76.2 minutes of wall, 455.5 core-minutes (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 and -6); a 2-core machine would not finish within 120 minutes
+     - not met: 60.0 minutes of wall, 406.5 core-minutes (CI-7), 76.2 and 455.5 (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 to -7); a 2-core machine would not finish within 120 minutes
    * - R25
      - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
        speaks for the array
@@ -300,5 +311,6 @@ pending list).
        granted and the precharge is off), restored by the precharge in the wake cycle
      - project row standby_floating_inputs (bench stbypins at tt and ff: the whole macro's settled
        states, every static gate input of the periphery); the currents at both pins by block
-     - met: 0 floating inputs at tt and ff; VDD 26.5 nA and VDDA 4.7 nA at tt in L3 (122.7 nA at
-       VDD in the same bench before the fix), 1403 and 308 nA at ff (CI-4)
+     - met: 0 floating inputs at tt and ff; VDD 27.5 nA and VDDA 4.7 nA at tt in L3 (122.7 nA at
+       VDD in the same bench before the fix; 26.5 nA in CI-4, before the new driver), 1375 and 308
+       nA at ff (CI-7)

@@ -1005,3 +1005,6 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   ctrl 46.04 against 46 nA held and 38.31 nA at L2; repair_standby ratio 0.4943 against 0.4944,
   defect over switch 0.0003); the die deck's operating points needed gmin stepping at 4 of 16,
   ctrl's deck at its 8 (each completed); 151.6 and 167.3 CPU-s against 623.2 and 611.1.
+- In the CI run of commit 5483326 (2026-12-26 21:25 UTC): standby_ratio 0.4941, repair_standby_ratio
+  0.4943, repair_bl_short 0.0003, the standby benches 3.2 and 3.1 CPU minutes, 4 of the die deck's
+  16 operating points (18 with the switched defect's step) solved by gmin stepping, none failed.
