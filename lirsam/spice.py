@@ -13,6 +13,7 @@ import re
 import resource
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -138,10 +139,22 @@ def fill(template: str, **values) -> str:
 
 
 def prepare(rundir: Path) -> None:
-    """A copy of the kit's .spiceinit beside the deck, limited to one thread."""
+    """A copy of the kit's .spiceinit beside the deck, limited to one thread.
+
+    Benches run two ngspice processes side by side in one folder (lirsam.macro.in_parallel), each
+    through run(): the file is never rewritten in place, since an ngspice starting in the other
+    thread could read it truncated and run without the kit's OSDI models ('Unknown model type
+    psp103va': design notes, "The run folder's .spiceinit, rewritten under a running start"). It
+    is left alone when it already holds the text, else written beside and renamed over."""
     rundir.mkdir(parents=True, exist_ok=True)
     init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (rundir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    text = init + "\nset num_threads=1\n"
+    target = rundir / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return
+    tmp = rundir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, target)
 
 
 # Lines that void a run. "Transient op started" means the DC operating point failed and ngspice

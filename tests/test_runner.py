@@ -90,3 +90,20 @@ def test_singular_operating_point_solved_by_gmin_stepping_passes(tmp_path):
 def test_any_other_singular_matrix_fails(tmp_path, log):
     with pytest.raises(spice.SimulationError, match="singular"):
         spice._check(0, log, tmp_path / "d.sp", tmp_path / "d.log")
+
+
+def test_spiceinit_is_never_rewritten_in_place(tmp_path):
+    # two runs side by side share a folder: a second prepare() leaves a finished .spiceinit alone
+    # (the same file, not truncated and written again) and a stale one is replaced whole
+    spice.prepare(tmp_path)
+    init = tmp_path / ".spiceinit"
+    text = init.read_text()
+    first = init.stat().st_ino, init.stat().st_mtime_ns
+    spice.prepare(tmp_path)
+    assert (init.stat().st_ino, init.stat().st_mtime_ns) == first and init.read_text() == text
+    init.write_text("* stale\n")
+    stale = init.stat().st_ino
+    spice.prepare(tmp_path)
+    # renamed over: a reader holds either the old file or the new one, never a truncated one
+    assert init.stat().st_ino != stale and init.read_text() == text and "osdi" in text
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]

@@ -1008,3 +1008,17 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
 - In the CI run of commit 5483326 (2026-12-26 21:25 UTC): standby_ratio 0.4941, repair_standby_ratio
   0.4943, repair_bl_short 0.0003, the standby benches 3.2 and 3.1 CPU minutes, 4 of the die deck's
   16 operating points (18 with the switched defect's step) solved by gmin stepping, none failed.
+
+## The run folder's .spiceinit, rewritten under a running start
+- Failure: in the CI run of commit dd9ae97 (2026-12-26 23:36 UTC) the model bench at sf exited
+  with "Unknown model type psp103va" and "Unable to find definition of model
+  xctrl.xck1.xp:sg13g2_lv_pmos_psp" in its path deck (SIGNOFF FAIL on model_access alone: one of
+  five runs gave no value; the other 31 rows met). The path deck and the transistor read start
+  together in one folder (lirsam.macro.in_parallel), and each went through lirsam.spice.prepare,
+  which rewrote the folder's .spiceinit in place: the path deck's ngspice read it while the other
+  thread had it truncated, and so loaded no OSDI model. The same pairing runs in the function,
+  read, entry, energy, stbypins and tester benches; the runs of commits 5483326 and a4dea09 missed
+  the window.
+- Fix (lirsam/spice.py, prepare): a .spiceinit that already holds the text is left alone, any other
+  is written beside it and renamed over it, so a starting ngspice reads either the whole old file
+  or the whole new one; tests/test_runner.py checks both.
