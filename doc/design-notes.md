@@ -1016,7 +1016,8 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
   five runs gave no value; the other 31 rows met). The path deck and the transistor read start
   together in one folder (lirsam.macro.in_parallel), and each went through lirsam.spice.prepare,
   which rewrote the folder's .spiceinit in place: the path deck's ngspice read it while the other
-  thread had it truncated, and so loaded no OSDI model. The same pairing runs in the function,
+  thread had it truncated, and so loaded no OSDI model (the run's folder: path.sp written at
+  00:08:13.412, .spiceinit rewritten by the other thread at 13.415, macro_read.sp at 13.415). The same pairing runs in the function,
   read, entry, energy, stbypins and tester benches; the runs of commits 5483326 and a4dea09 missed
   the window.
 - Fix (lirsam/spice.py, prepare): a .spiceinit that already holds the text is left alone, any other
