@@ -42,6 +42,12 @@ Runs named below:
   (operating points of the standby decks with the new replica row; design notes, "The whole
   macro's standby operating point at ss with the new replica row" and "The die deck's operating
   point with ctrl's new replica row")
+- **CI-10**: ``bash .ci/run`` in a fresh clone of commit e2b87ea (the runner's .spiceinit never
+  rewritten in place; repair_function first of the project's rows), started 2026-12-27 00:36 UTC,
+  nothing else running: 58.4 minutes of wall, 424.6 core-minutes; pytest 119 passed, 5 listed
+  misses; SIGNOFF PASS for the column and for the macro (32 of 32 rows, every figure as in CI-7, 4
+  of 4 faults). The run of commit dd9ae97 before it (the order alone) ended in SIGNOFF FAIL on
+  model_access at sf (the .spiceinit race; design notes)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -286,7 +292,7 @@ pending list).
        at 0.1 with 1000 iterations a point and no second look; ctrl beside the standby benches'
        die deck in a deck of its own
      - GNU time over ``.ci/run`` in a fresh clone
-     - not met: 60.0 minutes of wall, 406.5 core-minutes (CI-7), 76.2 and 455.5 (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 to -7); a 2-core machine would not finish within 120 minutes
+     - not met: 58.4 minutes of wall, 424.6 core-minutes (CI-10), 60.0 and 406.5 (CI-7), 76.2 and 455.5 (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 to -8); a 2-core machine would not finish within 120 minutes
    * - R25
      - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
        speaks for the array

@@ -86,7 +86,10 @@ design of the earlier run "CI-4" (commit f382cdb, 2026-12-26 12:53 UTC, also SIG
 row) the gate-leakage-suppressing word-line driver in rowdec with a header on its pull-ups' rail
 switched by BS_N, ctrl's replica row copying the new row, rowdec's bench on the extracted word line
 with its eight rows, and ctrl in a deck of its own beside the standby bench's die deck; the table
-names CI-4 where a figure is from it.
+names CI-4 where a figure is from it. A later run, `bash .ci/run` in a fresh clone of commit e2b87ea
+(2026-12-27 00:36 UTC; the runner's .spiceinit never rewritten in place, repair_function first of
+the project's rows): SIGNOFF PASS for both, every row figure the same as this run's, pytest 119
+passed and 5 listed misses, 58.4 minutes and 424.6 core-minutes.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
