@@ -46,8 +46,10 @@ Runs named below:
   rewritten in place; repair_function first of the project's rows), started 2026-12-27 00:36 UTC,
   nothing else running: 58.4 minutes of wall, 424.6 core-minutes; pytest 119 passed, 5 listed
   misses; SIGNOFF PASS for the column and for the macro (32 of 32 rows, every figure as in CI-7, 4
-  of 4 faults). The run of commit dd9ae97 before it (the order alone) ended in SIGNOFF FAIL on
-  model_access at sf (the .spiceinit race; design notes)
+  of 4 faults). Between CI-7 and CI-10: the run of commit a4dea09 (CI-7's design and its documents,
+  2026-12-26 22:30 UTC) SIGNOFF PASS, every figure as in CI-7, 60.5 minutes and 412.1 core-minutes;
+  the run of commit dd9ae97 (the order alone, 23:36 UTC) SIGNOFF FAIL on model_access at sf (the
+  .spiceinit race; design notes)
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
