@@ -219,16 +219,12 @@ def ctrl_deck(setup: spice.Setup, vs: float, steps: list[Step]) -> str:
     design review R23, with its floating pull-down gate and holder) left the whole matrix's
     operating point at ff to gmin stepping that failed (design notes, "The die deck's operating
     point with ctrl's new replica row")."""
-    first = steps[0]
-    sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
-               for gate, (source, net) in CTRL_GATES.items()]
+    sources = _gate_sources(steps[0], CTRL_GATES)
     inputs = [f"Vca{i} ca{i} 0 0" for i in range(4)] + [f"Vcd{i} cd{i} 0 0" for i in range(16)]
     control = []
     for i, step in enumerate(steps):
         control.append(f"* step {i}: {step.name}")
-        for gate, (source, _) in CTRL_GATES.items():
-            control.append(f"alter {source} dc = {step.before[gate]:.6g}")
-            control.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
+        control += _gate_alters(step, CTRL_GATES)
         control.append(f"tran 1n {step.tstop:.6g}")
         control.append(f"wrdata {step.name}_ctrl.txt all")
         control.append("destroy all")
@@ -296,6 +292,21 @@ def _pwl(step: Step, gate: str) -> str:
     return f"0 {v0:.6g} {step.tw:.6g} {v0:.6g} {step.tw + 0.1e-9:.6g} {v1:.6g}"
 
 
+def _gate_sources(first: Step, gates: dict) -> list[str]:
+    """The bench's gate sources (GATES, GATES_PERIPHERY or CTRL_GATES), set for the first step."""
+    return [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
+            for gate, (source, net) in gates.items()]
+
+
+def _gate_alters(step: Step, gates: dict) -> list[str]:
+    """The gate sources set for STEP, by alter."""
+    lines = []
+    for gate, (source, _) in gates.items():
+        lines.append(f"alter {source} dc = {step.before[gate]:.6g}")
+        lines.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
+    return lines
+
+
 def _control(steps: list[Step], die: Die, x_step: float = X_STEP) -> str:
     lines = []
     for i, step in enumerate(steps):
@@ -303,9 +314,7 @@ def _control(steps: list[Step], die: Die, x_step: float = X_STEP) -> str:
         for k, (kind, c, ohms, *switched) in enumerate(die.defects):
             if switched:
                 lines.append(f"alter rdef{k} = {ohms if step.name in step_defects_on(step) else 1e15:g}")
-        for gate, (source, _) in GATES.items():
-            lines.append(f"alter {source} dc = {step.before[gate]:.6g}")
-            lines.append(f"alter {source} pwl = [ {_pwl(step, gate)} ]")
+        lines += _gate_alters(step, GATES)
         lines.append(f"alter vpa dc = {0 if step.pat == 0 else 12}")
         lines.append(f"alter vpb dc = {12 if step.pat == 0 else 0}")
         lines.append(f"dc vx {X_ON:g} {X_OFF:g} {x_step:g}")
@@ -328,8 +337,7 @@ def deck(setup: spice.Setup, vs: float, steps: list[Step], cols: nets.ColNets, d
          x_step: float = X_STEP) -> str:
     first = steps[0]
     gates = GATES_PERIPHERY if die.periphery else GATES
-    sources = [f"{source} {net} 0 DC {first.before[gate]:.6g} PWL({_pwl(first, gate)})"
-               for gate, (source, net) in gates.items()]
+    sources = _gate_sources(first, gates)
     array = _array_text(die, vs)
     if die.periphery:
         array += "\n" + _periphery_text()
@@ -413,9 +421,11 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets, die: Die = SO
     def at(t: float) -> int:
         return min(int(np.searchsorted(time, t - 1e-13)), len(time) - 1)
 
-    def mean(name: str, lo: float, hi: float) -> float:
-        sel = (time >= lo - 1e-13) & (time <= hi + 1e-13)
-        return float(np.mean(data[name][sel])) if sel.any() else float("nan")
+    def mean(name: str, lo: float, hi: float, run: dict = data) -> float:
+        """NAME's mean over lo..hi in RUN (the die deck's data, or ctrl's deck's); nan if no point."""
+        t = run["time"]
+        sel = (t >= lo - 1e-13) & (t <= hi + 1e-13)
+        return float(np.mean(run[name][sel])) if sel.any() else float("nan")
 
     before = (0.6 * step.tw, step.tw)
     k = at(min(TDRIFT, step.tw))
@@ -427,11 +437,10 @@ def _read(rundir: Path, step: Step, vs: float, cols: nets.ColNets, die: Die = SO
     extra, i_vdda = {}, -mean("vdda#branch", *before)
     if die.periphery:
         # ctrl's run (ctrl_deck): its VDDA current over the same window, added to the pin's
-        ctl = spice.read_wrdata(rundir / f"{step.name}_ctrl.txt")
-        sel = (ctl["time"] >= before[0] - 1e-13) & (ctl["time"] <= before[1] + 1e-13)
-        if not sel.any():
+        i_ctl = mean("vctl#branch", *before, run=spice.read_wrdata(rundir / f"{step.name}_ctrl.txt"))
+        if np.isnan(i_ctl):
             raise spice.SimulationError(f"{step.name}_ctrl.txt: no point in {before[0]:g}..{before[1]:g} s")
-        extra = {"i_hd": mean("vhdd#branch", *before), "i_ctl": float(np.mean(ctl["vctl#branch"][sel]))}
+        extra = {"i_hd": mean("vhdd#branch", *before), "i_ctl": i_ctl}
         i_vdda += extra["i_ctl"]
     return StepResult(step.name, step.pat, vm_dc, float(vm[0]), drift,
                       float(bls.max()), float(bls.min()), sum(lost_by.values()),
