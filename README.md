@@ -285,7 +285,8 @@ Only the column is drawn.
 
 ## Bench CPU
 
-CPU minutes per bench in the run "CI" named above (commit 5483326), from each command bench's own
+CPU minutes per bench in the later run named above (commit e2b87ea, 2026-12-27 00:36 UTC; its row
+figures equal those of run "CI"), from each command bench's own
 `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
 made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last row
 from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's 250
@@ -293,41 +294,46 @@ runs; the faults are the four planted ones of the macro:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 85.8 | 15.1-21.6 |
-| read | 7 | 72.1 | 8.9-13.3 |
-| write | 10 | 66.6 | 6.5-7.1 |
-| hold | 50 | 61.5 | 0.9-2.0 |
-| model | 5 | 22.6 | 3.7-5.1 |
-| repair_function | 1 | 16.2 | 16.2-16.2 |
-| wake | 5 | 14.3 | 2.6-3.4 |
-| entry | 5 | 14.2 | 2.6-2.9 |
-| fast | 1 | 9.1 | 9.1-9.1 |
-| stbypins | 2 | 8.1 | 2.9-5.1 |
+| function | 5 | 89.3 | 15.5-22.8 |
+| read | 7 | 75.2 | 8.9-14.3 |
+| write | 10 | 70.8 | 6.7-7.4 |
+| hold | 50 | 67.2 | 1.0-2.2 |
+| model | 5 | 23.6 | 3.8-5.4 |
+| repair_function | 1 | 17.2 | 17.2-17.2 |
+| entry | 5 | 15.1 | 2.8-3.1 |
+| wake | 5 | 13.6 | 2.5-3.3 |
+| fast | 1 | 9.2 | 9.2-9.2 |
+| stbypins | 2 | 7.8 | 2.6-5.2 |
 | rnm | 50 | 4.8 | 0.1-0.1 |
-| standby | 1 | 3.2 | 3.2-3.2 |
-| repair_standby | 1 | 3.1 | 3.1-3.1 |
-| seqflow | 1 | 1.6 | 1.6-1.6 |
+| standby | 1 | 3.1 | 3.1-3.1 |
+| repair_standby | 1 | 2.9 | 2.9-2.9 |
+| seqflow | 1 | 1.7 | 1.7-1.7 |
 | whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.5 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 400.3 | wall 59.7 min |
-| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 17.2 | |
-| whole `.ci/run` (GNU time; pytest, 123 cases, run beside sign-off, included) | 1 | 406.5 | wall 60.0 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 418.4 | wall 58.1 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 17.0 | |
+| whole `.ci/run` (GNU time; pytest, 124 cases, run beside sign-off, included) | 1 | 424.6 | wall 58.4 min |
 
-CI may take 45 minutes on 8 cores: this run took 60.0 minutes and 406.5 core-minutes (pending:
-ci-time; doc/attempts/ci-time-7); CI-4 (commit f382cdb) 76.2 and 455.5; CI-3 (commit f3a8cd6) 86.7
-and 421.1 with other runs at nice 19 in its first 20 minutes; attempt 5's run (commit 852f4e9) 72.2
-and 487.9; 40.8 and 281.2 before the spare column. The standby benches' die deck no longer holds
-ctrl, which runs beside it in a deck of its own (design notes, "The die deck's operating point with
-ctrl's new replica row"): standby and repair_standby took 3.2 and 3.1 CPU minutes, against 10.4 and
-10.2 in CI-4, and the planted fault prech_dummy_vdda, which runs the standby bench, no longer holds
-the run's tail (faults 159 s here, 939 s in CI-4). The function bench fell from 114.7 to 85.8 and
-the read bench from 89.3 to 72.1 core-minutes: the decks at sf stopped on 'timestep too small' at
-the 100 ps step limit once here (the read bench's read_inv, run again at 40 ps), against twice in
-CI-4 (read_inv and the function bench's operate deck; pending: sf-timestep-ctrl-clkn). Signoff runs the rows in the order written, the locked rows first, then the
-project's rows and the planted faults. On a machine with N cores, expect about 406 / N minutes plus
-the tail: a 2-core machine would not finish within CI's 120 minutes (design review R24).
+CI may take 45 minutes on 8 cores: this run (commit e2b87ea) took 58.4 minutes and 424.6
+core-minutes, run "CI" (commit 5483326) 60.0 and 406.5, CI-4 (commit f382cdb) 76.2 and 455.5,
+CI-3 (commit f3a8cd6) 86.7 and 421.1 with other runs at nice 19 in its first 20 minutes, attempt
+5's run (commit 852f4e9) 72.2 and 487.9, and 40.8 and 281.2 before the spare column (pending:
+ci-time; doc/attempts/ci-time-7 and -8). The new parts' CPU: rowdec's bench, a plain deck at five
+corners for its eight rows (75-93 s of wall each on one thread, so at most about 6.8 CPU minutes,
+inside the 17.0 that no bench printed), and ctrl's deck beside the standby benches' die deck
+(design notes, "The die deck's operating point with ctrl's new replica row"), which took those
+benches from 10.4 and 10.2 CPU minutes in CI-4 to 3.1 and 2.9 here; the planted fault
+prech_dummy_vdda, which runs the standby bench, no longer holds the run's tail (the faults 146 s
+here, 939 s in CI-4). Against CI-4 the function bench fell from 114.7 to 89.3 and the read bench
+from 89.3 to 75.2 core-minutes: the decks at sf stopped on 'timestep too small' at the 100 ps step
+limit once here (the read bench's read_inv, run again at 40 ps), against twice in CI-4 (read_inv and
+the function bench's operate deck; pending: sf-timestep-ctrl-clkn). Signoff runs the rows in the
+order written, the locked rows first, then the project's rows (repair_function, the longest run,
+first of them: attempt 8) and the planted faults. On a machine with N cores, expect about 425 / N
+minutes plus the tail: a 2-core machine would not finish within CI's 120 minutes (design review
+R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
-in CI, four of the macro in 939 s, the column's one): the cell's driver at the access width fails
+in CI, four of the macro in 146 s in the run of commit e2b87ea, the column's one): the cell's driver at the access width fails
 read_margin; the layout's missing via fails the column's LVS; the precharge dummy's source on VDDA
 (a slip that moves the model bench's standby current) fails standby_ratio; the sequencer's standby
 paths decoded in the wrong bit order fail the sequencer's bench; the repair decode's shift select
