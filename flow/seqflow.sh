@@ -4,7 +4,7 @@
 # fast corners. Prints the bench's figures as "name = value"; exits non-zero if any step fails.
 #   usage: flow/seqflow.sh [FOLDER]   (default: $SIGNOFF_DIR under signoff, else build/flow)
 # Steps: synth, floorplan, place, cts, route, finish (make, from ORFS at $FLOW_HOME, used where it
-# lies), then the RTL bench (benches/seqsim) on the routed netlist, then DRC (main and extra rules, no density: a block without fill, one thread), then
+# lies; flow/seqroute.sh), then the RTL bench (benches/seqsim) on the routed netlist, then DRC (main and extra rules, no density: a block without fill, one thread), then
 # flow/sta.tcl. Logs: FOLDER/flow.log and logs/, gates/, drc/, sta.log.
 set -euo pipefail
 
@@ -18,16 +18,13 @@ python_kl=${PYTHON_EXE:-python3}            # needs the klayout module (DRC)
 
 res=$out/results/ihp-sg13g2/seq/base
 drc_dir=$out/drc
-# every run starts clean: no result of an earlier run can stand in for this one's
-rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/gates" "$drc_dir" "$out/sta.log"
+# every run starts clean: no result of an earlier run can stand in for this one's (flow/seqroute.sh
+# clears the flow's own folders)
+rm -rf "$out/gates" "$drc_dir" "$out/sta.log"
 
 echo "# seqflow: ORFS in $out (log: $out/flow.log)"
-( cd "$out" && make --no-print-directory -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=1 finish ) > "$out/flow.log" 2>&1 \
-  || { tail -n 40 "$out/flow.log"; echo "seqflow: the flow failed (see $out/flow.log)" >&2; exit 1; }
-for f in 6_final.odb 6_final.gds 6_final.spef; do
-  [ -s "$res/$f" ] || { echo "seqflow: the flow left no $f" >&2; exit 1; }
-done
+# the flow itself, and its checks on the files it leaves: flow/seqroute.sh (exits non-zero on failure)
+bash "$root/flow/seqroute.sh" "$out"
 
 echo "# seqflow: the RTL bench on the routed netlist (Icarus, the kit's cell models, zero delay)"
 cells_v=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
