@@ -13,7 +13,10 @@ sources in parallel are the same circuit, and the matrix keeps the shape of the 
 
 Prints energy_pj (from VDD and VDDA over one read cycle, edge to edge, Q loads included, averaged
 over the 32 reads, as the read bench: here the sum of every source) and energy_BLOCK_pj for each
-block (the Q loads count to dout, which drives them). What the macro's own VDD and VDDA sources
+block (the Q loads count to dout, which drives them); where the read bench simulates the
+sequencer's own energy (lirsam.read.SEQ_ENERGY_CORNERS), energy_seq_pj, the same run of it beside
+these two, and energy_in_use_pj, the sum. The cut-off column is as the chip has it in use, as in
+the read bench. What the macro's own VDD and VDDA sources
 still deliver must stay under 1% of the total (an error otherwise: a block left on them), and bits
 read wrong are an error too.
 """
@@ -24,7 +27,7 @@ import sys
 import numpy as np
 
 from lirsam import macro
-from lirsam.read import PERIOD, crossing
+from lirsam.read import PERIOD, sequencer_job
 
 # block: (subcircuit instance prefix, level, supplies)
 BLOCKS = {
@@ -82,7 +85,7 @@ def energy_run(env, pattern_is_inverse):
     cyc = macro.prefix_cycles() + macro.reads(pattern, tag=name) + [macro.Cycle(ce=0, note="idle")]
     saves = ["v(clk)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + [p[2] for p in probes()]
     text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, saves, start=pattern,
-                             q_init=macro.complement(pattern[0]))
+                             q_init=macro.complement(pattern[0]), in_use=True)
     for lev in ("array", "lirsam"):
         inc = f".include {root}/cells/{lev}.sp"
         if inc not in text:
@@ -110,7 +113,9 @@ def energy_run(env, pattern_is_inverse):
 
 def main():
     env = macro.env_corner()
-    parts = macro.in_parallel([lambda: energy_run(env, False), lambda: energy_run(env, True)])
+    seq = sequencer_job(env)
+    parts = macro.in_parallel([lambda: energy_run(env, False), lambda: energy_run(env, True)]
+                              + ([seq] if seq else []), workers=3 if seq else 2)
     totals = parts[0][0] + parts[1][0]
     errors = parts[0][2] + parts[1][2]
     if errors:
@@ -124,6 +129,13 @@ def main():
     print(f"energy_pj = {total:.4f}")
     for b, e in share.items():
         print(f"energy_{b}_pj = {e:.4f}")
+    if seq:
+        e_seq = np.mean(parts[2]) * 1e12
+        print(f"energy_seq_pj = {e_seq:.4f}")
+        print(f"energy_in_use_pj = {total + e_seq:.4f}")
+    else:
+        print("# the sequencer's own energy (energy_seq_pj) is simulated at the corners of "
+              "lirsam.read.SEQ_ENERGY_CORNERS only")
 
 
 if __name__ == "__main__":

@@ -323,11 +323,14 @@ def cut_cell_node(env, word, net):
     return col_nets(env).cell(f"xtop.xarr.xcol{cut_col(env['rep'])}", word, net)
 
 
-def cell_states(pattern, env):
+def cell_states(pattern, env, cut_mixed=False):
     """Start every cell in its pattern: the node that stores '0' is held at 0 V while the operating
     point is solved (.ic, without uic), and its partner finds its own level (VDDA, or VM in
     standby): at t = 0 it must sit above 0.3 VDDA (a T0 check line, read by `run`). .nodeset does
-    not survive ngspice's gmin stepping here: the cells then sat at their metastable point."""
+    not survive ngspice's gmin stepping here: the cells then sat at their metastable point.
+    cut_mixed: the cut-off column's cells alternate by row (row w has its Q side at 0 V for even
+    w, its QB side for odd w), as a column that was never written holds both values; otherwise
+    every one has its Q side at 0 V."""
     out = []
     for w in range(WORDS):
         for c in range(BITS):
@@ -336,7 +339,7 @@ def cell_states(pattern, env):
             out.append(t0_check(cell_node(env, w, c, one), 0.3 * env["vdda"], 2 * env["vdda"]))
         # the cut-off column holds no data (its VM is off VDDA): only its Q side is started at 0 V,
         # so that the operating point finds no metastable cell there; it is never judged
-        out.append(f".ic v({cut_cell_node(env, w, 'q')})=0")
+        out.append(f".ic v({cut_cell_node(env, w, 'qb' if cut_mixed and w % 2 else 'q')})=0")
     return out
 
 
@@ -370,15 +373,21 @@ def t0_misses(text, log):
     return bad
 
 
-def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold=None, tstep=50e-12,
-         q_init=0, start=None, settled=None, tstop=None, method="gear", guess=None):
+T_FIRST = 2e-9      # s: the first clock edge of a deck
+
+
+def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=T_FIRST, hold=None, tstep=50e-12,
+         q_init=0, start=None, settled=None, tstop=None, method="gear", guess=None,
+         in_use=False):
     """One transient deck. phase_b_level: standby level whose DC state the run starts from
     (None: start from reset, as phase A). hold = (k, gap) keeps CLK low before edge k.
     start: the array's content at time 0 (default: the inverse checkerboard), each cell's '0'
     node held at 0 V for the operating point. settled: {node: volts} of a settled standby state
     (`standby_dc`), set by .ic on every node instead (phase B). tstop: the run's end (default:
     one period after the last edge). guess: {node: volts} of the same settled state's other nodes
-    (`standby_dc`), each a .nodeset: the operating point then starts from it."""
+    (`standby_dc`), each a .nodeset: the operating point then starts from it. in_use: the cut-off column
+    as the chip has it in use: KILL and SH at their decoded values from the operating point on
+    (see below), and its cells holding both values (`cell_states`)."""
     start = start if start is not None else checkerboard(True)
     vdd, vdda = env["vdd"], env["vdda"]
     # every input pin through a buf_4's output resistance (R18)
@@ -404,12 +413,21 @@ def deck(env, cycles, period, tco, saves, phase_b_level=None, t_first=2e-9, hold
     # of the cut column at VDD within 0.7 ns at tt; a hand run of the read deck, 2026-12-26); `run`
     # checks them at the end. (Held by B sources until 1 ns instead, the deck took 4 times the CPU:
     # design notes.)
-    for n in kill_sh(env["rep"]):
-        L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
+    # in_use: KILL and SH from plain sources at the decode's values, through the same resistance,
+    # from the operating point on. The chip's decode is gates on the static REP pins, held through
+    # reset, so a cut-off column is never precharged and its bitlines rest where its floated state
+    # leaves them; the cosimulated outputs instead start at 0 V and would precharge the cut column
+    # until seq_tco. The sequencer's own outputs are still checked at the end.
+    for n, v in kill_sh(env["rep"]).items():
+        if in_use:
+            L.append(f"V{n} {n}_dec 0 {v * vdd:.4g}")
+            L.append(f"R{n} {n}_dec {n} {drive_ohms(env, n):g}")
+        else:
+            L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
     if phase_b_level is None:
         for n in ["BS_N", "DCL_N1", "DCL_N2", "DCL_N3", "PCH_EN", "ARM"]:
             L.append(f"R{n} {n} S{n} {drive_ohms(env, n):g}")
-        L += cell_states(start, env)
+        L += cell_states(start, env, cut_mixed=in_use)
     else:
         # hold the six nets at the standby values until the sequencer drives the same values
         t_hand = hand_over(edges, tco)

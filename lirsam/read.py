@@ -4,13 +4,20 @@ its corner and 250 MHz, over every word of the checkerboard and of its inverse.
 Two runs side by side, one per pattern: the array starts holding the pattern (its '0' nodes held at
 0 V for the operating point), the macro leaves reset and reads all 16 words. Writing is judged by the
 function and write benches. Q starts at the complement of word 0, so every bit of every read moves.
+The cut-off column (the unused spare) is as the chip has it in use (macro.deck's in_use): KILL and
+SH static from the operating point on, so it is never precharged and its floated bitlines start
+where its leakage leaves them, and its never-written cells hold both values.
 
 Prints: access_ns (CLK rising through VDD/2 to the last Q bit within 10% of VDD of its new level and
 staying there, worst over every read), split_mv (|BL - BLB| when SAE rises through VDD/2, lowest over
 every column and read), energy_pj (energy from VDD and VDDA over one read cycle, edge to edge, Q loads
-included, averaged over the 32 reads; the cosimulated sequencer's logic is not in the transistor
-netlist and draws nothing here), errors (bits read wrong; with any, that bit's access time is the
-whole cycle).
+included, averaged over the 32 reads: the transistor netlist's; the cosimulated sequencer draws
+nothing in it), errors (bits read wrong; with any, that bit's access time is the whole cycle).
+At the corners of SEQ_ENERGY_CORNERS also seq_energy_pj (the sequencer's own energy from VDD a read
+cycle: its routed netlist on the kit's transistors with its extracted wire and the macro's loads,
+lirsam.seqenergy, run beside the two with the same clock and inputs) and energy_in_use_pj
+(energy_pj + seq_energy_pj: all that the macro draws a read, row read_energy_in_use).
+cut_bl_max_v: the highest of the cut-off column's BL and BLB as SAE rises, over every read.
 
 Timing inside a read (architecture, "Budgets"; design review R7, R8, R15), worst over every read:
 wl_after_pch_ns (the first word line rising through VDD/2 less PCH_N rising through VDD/2: the
@@ -23,10 +30,11 @@ sae_after_wl_ns (SAE rising through VDD/2 less the last word line falling throug
 line is below VDD/2 before SAE rises; must be positive, design review R23).
 """
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from lirsam import macro, spice
+from lirsam import macro, seqenergy, spice
 
 PERIOD = 4.0e-9
 
@@ -45,14 +53,21 @@ def saves(env):
     s = ["v(clk)", "v(xtop.sae)", "v(xtop.pch_n)", "v(xtop.xctrl.act)", "i(vvdd)", "i(vvdda)"]
     s += [f"v(q{i})" for i in range(16)] + [f"v(xtop.wl{i})" for i in range(16)]
     s += [f"v({n})" for c in range(16) for n in macro.bl_nodes(env, c)]
+    s += [f"v({n})" for n in cut_bl_nodes(env)]
     return s
+
+
+def cut_bl_nodes(env):
+    """BL and BLB of the cut-off column (the unused spare, or the replaced column)."""
+    c = macro.cut_col(env["rep"])
+    return f"xtop.xarr.bl{c}", f"xtop.xarr.blb{c}"
 
 
 def analyse(env, w, edges, cyc):
     vdd = env["vdd"]
     t = w["time"]
     access, splits, energies, errors = [], [], [], 0
-    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": [], "sae_after_wl": []}
+    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": [], "sae_after_wl": [], "cut_bl": []}
     wl_max = np.max(np.vstack([w[f"v(xtop.wl{i})"] for i in range(16)]), axis=0)
     for k, exp in sorted(macro.expected_reads(cyc).items()):
         t0, t1 = edges[k], edges[k + 1]
@@ -76,6 +91,8 @@ def analyse(env, w, edges, cyc):
             sys.exit(f"error: SAE did not rise in the read at edge {k}")
         splits.append(min(abs(macro.at(w, f"v({bl})", tsae) - macro.at(w, f"v({blb})", tsae))
                           for bl, blb in (macro.bl_nodes(env, c) for c in range(16))))
+        # the cut-off column's bitlines as its sense amplifier fires (it fires in every column)
+        timing["cut_bl"].append([macro.at(w, f"v({n})", tsae) for n in cut_bl_nodes(env)])
         # R7: precharge off before the first word line rises
         tpch = crossing(t, w["v(xtop.pch_n)"], vdd / 2, t0, t1)
         twl = crossing(t, wl_max, vdd / 2, t0, t1)
@@ -105,26 +122,37 @@ def analyse(env, w, edges, cyc):
     return access, splits, energies, errors, timing
 
 
+def read_cycles(pattern_is_inverse):
+    """Reset, then every word of the pattern read, then one idle cycle."""
+    name = "inv" if pattern_is_inverse else "cb"
+    return macro.prefix_cycles() + macro.reads(macro.checkerboard(pattern_is_inverse), tag=name) + \
+        [macro.Cycle(ce=0, note="idle")]
+
+
 def read_run(env, period, pattern_is_inverse, tag):
     pattern = macro.checkerboard(pattern_is_inverse)
     name = "inv" if pattern_is_inverse else "cb"
-    cyc = macro.prefix_cycles() + macro.reads(pattern, tag=name) + [macro.Cycle(ce=0, note="idle")]
+    cyc = read_cycles(pattern_is_inverse)
     text, edges = macro.deck(env, cyc, period, 0.5e-9, saves(env), start=pattern,
-                             q_init=macro.complement(pattern[0]))
+                             q_init=macro.complement(pattern[0]), in_use=True)
     w = macro.run(env, text, f"{tag}_{name}")
     return analyse(env, w, edges, cyc)
 
 
-def measure_timing(period, tag):
+def measure_timing(period, tag, beside=None):
     """Both patterns side by side: access, splits, energies, errors as measure(), and the timing
-    figures of every read (lists under wl_after_pch, sae_margin, bl_one_min, bl_max)."""
+    figures of every read (lists under wl_after_pch, sae_margin, bl_one_min, bl_max). beside: one
+    more job (a no-argument callable) run beside the two; its result is returned last."""
     env = macro.env_corner()
-    parts = macro.in_parallel([lambda: read_run(env, period, False, tag), lambda: read_run(env, period, True, tag)])
+    jobs = [lambda: read_run(env, period, False, tag), lambda: read_run(env, period, True, tag)]
+    parts = macro.in_parallel(jobs + ([beside] if beside else []), workers=len(jobs) + bool(beside))
     access = parts[0][0] + parts[1][0]
     splits = parts[0][1] + parts[1][1]
     energies = parts[0][2] + parts[1][2]
     errors = parts[0][3] + parts[1][3]
     timing = {k: parts[0][4][k] + parts[1][4][k] for k in parts[0][4]}
+    if beside:
+        return access, splits, energies, errors, timing, parts[2]
     return access, splits, energies, errors, timing
 
 
@@ -132,20 +160,55 @@ def measure(period, tag):
     return measure_timing(period, tag)[:4]
 
 
+# The sequencer's energy is simulated at the corners of the row read_energy_in_use alone: the
+# routed netlist on the kit's transistors (lirsam.seqenergy), about 200 CPU-s a run at tt (the
+# route about 100, the deck about 90; hand runs of the bench seqenergy), on a third core beside
+# the two read decks
+SEQ_ENERGY_CORNERS = ("tt",)
+
+
+def sequencer_job(env, corners=SEQ_ENERGY_CORNERS):
+    """The sequencer's own energy from VDD in each read cycle of the read decks (both patterns
+    have the same sequencer inputs): a job for measure_timing, or None at a corner not in CORNERS
+    (None: every corner)."""
+    if corners is not None and env["corner"].split("_")[0] not in corners:
+        return None
+    cyc = read_cycles(False)
+    edges = macro.input_waves(cyc, PERIOD, macro.T_FIRST, env["vdd"])[1]
+    windows = [(edges[k], edges[k + 1]) for k in sorted(macro.expected_reads(cyc))]
+    return lambda: seqenergy.cycle_energies(env, cyc, PERIOD, macro.T_FIRST, windows,
+                                            Path(env["dir"]) / "seq")
+
+
 def main():
-    access, splits, energies, errors, timing = measure_timing(PERIOD, "read")
+    seq = sequencer_job(macro.env_corner())
+    access, splits, energies, errors, timing, *seq_e = measure_timing(PERIOD, "read", beside=seq)
     print(f"# {len(access)} reads; slowest {max(access) * 1e9:.3f} ns; median {np.median(access) * 1e9:.3f} ns")
     print(f"# split at SAE: lowest {min(splits) * 1e3:.1f} mV, median {np.median(splits) * 1e3:.1f} mV")
     print(f"errors = {errors}")
     print(f"access_ns = {max(access) * 1e9:.4f}")
     print(f"split_mv = {min(splits) * 1e3:.2f}")
+    print(f"# energy per read: {min(energies) * 1e12:.4f} to {max(energies) * 1e12:.4f} pJ")
     print(f"energy_pj = {np.mean(energies) * 1e12:.4f}")
+    if seq_e:
+        e_seq = np.mean(seq_e[0])
+        print(f"# the sequencer's own energy a read cycle (its routed netlist on transistors): "
+              f"{min(seq_e[0]) * 1e12:.4f} to {max(seq_e[0]) * 1e12:.4f} pJ")
+        print(f"seq_energy_pj = {e_seq * 1e12:.4f}")
+        print(f"energy_in_use_pj = {(np.mean(energies) + e_seq) * 1e12:.4f}")
+    else:
+        print("# the sequencer's own energy is simulated at " + ", ".join(SEQ_ENERGY_CORNERS)
+              + " only: energy_pj here is the transistor netlist's alone")
     print(f"wl_after_pch_ns = {min(timing['wl_after_pch']) * 1e9:.4f}")
     print(f"sae_margin_ns = {min(timing['sae_margin']) * 1e9:.4f}")
     print(f"sae_after_wl_ns = {min(timing['sae_after_wl']) * 1e9:.4f}")
     print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
     print(f"bl_max_v = {max(timing['bl_max']):.4f}")
     print(f"bl_over_vdda_mv = {(max(timing['bl_max']) - macro.env_corner()['vdda']) * 1e3:.1f}")
+    cut = np.array(timing["cut_bl"])
+    print(f"# cut-off column's BL and BLB as SAE rises: first read {cut[0][0]:.3f} and {cut[0][1]:.3f} V, "
+          f"over every read {cut.min():.3f} to {cut.max():.3f} V")
+    print(f"cut_bl_max_v = {cut.max():.4f}")
     print(spice.cpu_figure())
 
 

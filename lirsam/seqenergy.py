@@ -61,8 +61,6 @@ SUPPLY_PINS = {"VDD": "VDD", "VSS": "0"}
 # header does not load (fill cells, with no device, are known by their empty subcircuit)
 ANTENNA = {"sg13g2_antennanp"}
 
-PERIOD = 4.0e-9        # the read bench's period (lirsam.read.PERIOD)
-T_FIRST = 2.0e-9       # the first edge, as macro.deck puts it
 
 
 class SeqEnergyError(ValueError):
@@ -899,16 +897,11 @@ def main(argv=None):
     if d.defects or switched:
         sys.exit("seqenergy: a defect is a die's, not the sequencer's: only --repair K")
     env["rep"] = d.rep
-    cycles = (macro.prefix_cycles() + macro.reads(macro.checkerboard(), tag="cb")
-              + [macro.Cycle(ce=0, note="idle")])
-    _, edges = macro.input_waves(cycles, PERIOD, T_FIRST, env["vdd"])
-    reads = sorted(macro.expected_reads(cycles))
-    windows = [(edges[k], edges[k + 1]) for k in reads]
-    energies = cycle_energies(env, cycles, PERIOD, T_FIRST, windows, Path(env["dir"]))
-    e = np.array(energies) * 1e12
+    from lirsam import read        # read runs this module beside its decks
+    e = np.array(read.sequencer_job(env, corners=None)()) * 1e12
     print(f"# corner {env['corner']}, VDD {env['vdd']:g} V, repair "
           f"{'column %d' % env['rep'] if env['rep'] is not None else 'off'}")
-    print(f"# {len(e)} read cycles at {PERIOD * 1e9:g} ns, edge k to edge k + 1: "
+    print(f"# {len(e)} read cycles of the read bench, edge k to edge k + 1: "
           f"{e.min():.4f} to {e.max():.4f} pJ")
     print("# the transistor sequencer matched the RTL: KILL and SH at the end, ARM and PCH_EN high "
           "and BS_N low in every read cycle")
