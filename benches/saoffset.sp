@@ -13,7 +13,7 @@ VCM CM 0 {vdda-0.1}
 VBL BL 0 {vdda-0.1}
 VBLB BLB 0 {vdda-0.1}
 VSAE SAE 0 PWL(0 0 0.1n 0 0.15n {vdd})
-XSA BL BLB SAE OUT OUTB VDD 0 sa
+XSA BL BLB SAE 0 OUT OUTB VDD 0 sa
 * dout input gates and a short wire, wire-load capacitors
 COUT OUT 0 2f
 COUTB OUTB 0 2f

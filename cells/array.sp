@@ -63,103 +63,103 @@ XCOL0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 
 XPC0 BL0 BLB0 PCH_N KILL0 VDDA VSS prech
 XBC0 BL0 BLB0 BS_N VSS blclamp
 XWD0 BL0 BLB0 DQ0 DQ0 VSS KILL0 WEN VDD VSS wdrv
-XSA0 BL0 BLB0 SAE OUT0 OUTB0 VDD VSS sa
+XSA0 BL0 BLB0 SAE KILL0 OUT0 OUTB0 VDD VSS sa
 * column 1
 XCOL1 BL1 BLB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM1 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL1 col
 XPC1 BL1 BLB1 PCH_N KILL1 VDDA VSS prech
 XBC1 BL1 BLB1 BS_N VSS blclamp
 XWD1 BL1 BLB1 DQ1 DQ0 SH1 KILL1 WEN VDD VSS wdrv
-XSA1 BL1 BLB1 SAE OUT1 OUTB1 VDD VSS sa
+XSA1 BL1 BLB1 SAE KILL1 OUT1 OUTB1 VDD VSS sa
 * column 2
 XCOL2 BL2 BLB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM2 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL2 col
 XPC2 BL2 BLB2 PCH_N KILL2 VDDA VSS prech
 XBC2 BL2 BLB2 BS_N VSS blclamp
 XWD2 BL2 BLB2 DQ2 DQ1 SH2 KILL2 WEN VDD VSS wdrv
-XSA2 BL2 BLB2 SAE OUT2 OUTB2 VDD VSS sa
+XSA2 BL2 BLB2 SAE KILL2 OUT2 OUTB2 VDD VSS sa
 * column 3
 XCOL3 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM3 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL3 col
 XPC3 BL3 BLB3 PCH_N KILL3 VDDA VSS prech
 XBC3 BL3 BLB3 BS_N VSS blclamp
 XWD3 BL3 BLB3 DQ3 DQ2 SH3 KILL3 WEN VDD VSS wdrv
-XSA3 BL3 BLB3 SAE OUT3 OUTB3 VDD VSS sa
+XSA3 BL3 BLB3 SAE KILL3 OUT3 OUTB3 VDD VSS sa
 * column 4
 XCOL4 BL4 BLB4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM4 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL4 col
 XPC4 BL4 BLB4 PCH_N KILL4 VDDA VSS prech
 XBC4 BL4 BLB4 BS_N VSS blclamp
 XWD4 BL4 BLB4 DQ4 DQ3 SH4 KILL4 WEN VDD VSS wdrv
-XSA4 BL4 BLB4 SAE OUT4 OUTB4 VDD VSS sa
+XSA4 BL4 BLB4 SAE KILL4 OUT4 OUTB4 VDD VSS sa
 * column 5
 XCOL5 BL5 BLB5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM5 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL5 col
 XPC5 BL5 BLB5 PCH_N KILL5 VDDA VSS prech
 XBC5 BL5 BLB5 BS_N VSS blclamp
 XWD5 BL5 BLB5 DQ5 DQ4 SH5 KILL5 WEN VDD VSS wdrv
-XSA5 BL5 BLB5 SAE OUT5 OUTB5 VDD VSS sa
+XSA5 BL5 BLB5 SAE KILL5 OUT5 OUTB5 VDD VSS sa
 * column 6
 XCOL6 BL6 BLB6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM6 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL6 col
 XPC6 BL6 BLB6 PCH_N KILL6 VDDA VSS prech
 XBC6 BL6 BLB6 BS_N VSS blclamp
 XWD6 BL6 BLB6 DQ6 DQ5 SH6 KILL6 WEN VDD VSS wdrv
-XSA6 BL6 BLB6 SAE OUT6 OUTB6 VDD VSS sa
+XSA6 BL6 BLB6 SAE KILL6 OUT6 OUTB6 VDD VSS sa
 * column 7
 XCOL7 BL7 BLB7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM7 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL7 col
 XPC7 BL7 BLB7 PCH_N KILL7 VDDA VSS prech
 XBC7 BL7 BLB7 BS_N VSS blclamp
 XWD7 BL7 BLB7 DQ7 DQ6 SH7 KILL7 WEN VDD VSS wdrv
-XSA7 BL7 BLB7 SAE OUT7 OUTB7 VDD VSS sa
+XSA7 BL7 BLB7 SAE KILL7 OUT7 OUTB7 VDD VSS sa
 * column 8
 XCOL8 BL8 BLB8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM8 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL8 col
 XPC8 BL8 BLB8 PCH_N KILL8 VDDA VSS prech
 XBC8 BL8 BLB8 BS_N VSS blclamp
 XWD8 BL8 BLB8 DQ8 DQ7 SH8 KILL8 WEN VDD VSS wdrv
-XSA8 BL8 BLB8 SAE OUT8 OUTB8 VDD VSS sa
+XSA8 BL8 BLB8 SAE KILL8 OUT8 OUTB8 VDD VSS sa
 * column 9
 XCOL9 BL9 BLB9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM9 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL9 col
 XPC9 BL9 BLB9 PCH_N KILL9 VDDA VSS prech
 XBC9 BL9 BLB9 BS_N VSS blclamp
 XWD9 BL9 BLB9 DQ9 DQ8 SH9 KILL9 WEN VDD VSS wdrv
-XSA9 BL9 BLB9 SAE OUT9 OUTB9 VDD VSS sa
+XSA9 BL9 BLB9 SAE KILL9 OUT9 OUTB9 VDD VSS sa
 * column 10
 XCOL10 BL10 BLB10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM10 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL10 col
 XPC10 BL10 BLB10 PCH_N KILL10 VDDA VSS prech
 XBC10 BL10 BLB10 BS_N VSS blclamp
 XWD10 BL10 BLB10 DQ10 DQ9 SH10 KILL10 WEN VDD VSS wdrv
-XSA10 BL10 BLB10 SAE OUT10 OUTB10 VDD VSS sa
+XSA10 BL10 BLB10 SAE KILL10 OUT10 OUTB10 VDD VSS sa
 * column 11
 XCOL11 BL11 BLB11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM11 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL11 col
 XPC11 BL11 BLB11 PCH_N KILL11 VDDA VSS prech
 XBC11 BL11 BLB11 BS_N VSS blclamp
 XWD11 BL11 BLB11 DQ11 DQ10 SH11 KILL11 WEN VDD VSS wdrv
-XSA11 BL11 BLB11 SAE OUT11 OUTB11 VDD VSS sa
+XSA11 BL11 BLB11 SAE KILL11 OUT11 OUTB11 VDD VSS sa
 * column 12
 XCOL12 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM12 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL12 col
 XPC12 BL12 BLB12 PCH_N KILL12 VDDA VSS prech
 XBC12 BL12 BLB12 BS_N VSS blclamp
 XWD12 BL12 BLB12 DQ12 DQ11 SH12 KILL12 WEN VDD VSS wdrv
-XSA12 BL12 BLB12 SAE OUT12 OUTB12 VDD VSS sa
+XSA12 BL12 BLB12 SAE KILL12 OUT12 OUTB12 VDD VSS sa
 * column 13
 XCOL13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM13 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL13 col
 XPC13 BL13 BLB13 PCH_N KILL13 VDDA VSS prech
 XBC13 BL13 BLB13 BS_N VSS blclamp
 XWD13 BL13 BLB13 DQ13 DQ12 SH13 KILL13 WEN VDD VSS wdrv
-XSA13 BL13 BLB13 SAE OUT13 OUTB13 VDD VSS sa
+XSA13 BL13 BLB13 SAE KILL13 OUT13 OUTB13 VDD VSS sa
 * column 14
 XCOL14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM14 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL14 col
 XPC14 BL14 BLB14 PCH_N KILL14 VDDA VSS prech
 XBC14 BL14 BLB14 BS_N VSS blclamp
 XWD14 BL14 BLB14 DQ14 DQ13 SH14 KILL14 WEN VDD VSS wdrv
-XSA14 BL14 BLB14 SAE OUT14 OUTB14 VDD VSS sa
+XSA14 BL14 BLB14 SAE KILL14 OUT14 OUTB14 VDD VSS sa
 * column 15
 XCOL15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM15 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL15 col
 XPC15 BL15 BLB15 PCH_N KILL15 VDDA VSS prech
 XBC15 BL15 BLB15 BS_N VSS blclamp
 XWD15 BL15 BLB15 DQ15 DQ14 SH15 KILL15 WEN VDD VSS wdrv
-XSA15 BL15 BLB15 SAE OUT15 OUTB15 VDD VSS sa
+XSA15 BL15 BLB15 SAE KILL15 OUT15 OUTB15 VDD VSS sa
 * column 16 (the spare: always the shifted bit DQ15)
 XCOL16 BL16 BLB16 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VM16 VDDA VSS BS_N DCL_N1 DCL_N2 DCL_N3 KILL16 col
 XPC16 BL16 BLB16 PCH_N KILL16 VDDA VSS prech
 XBC16 BL16 BLB16 BS_N VSS blclamp
 XWD16 BL16 BLB16 DQ15 DQ15 SH16 KILL16 WEN VDD VSS wdrv
-XSA16 BL16 BLB16 SAE OUT16 OUTB16 VDD VSS sa
+XSA16 BL16 BLB16 SAE KILL16 OUT16 OUTB16 VDD VSS sa
 * output latches: bit j from column j, or from column j + 1 when SH(j+1) is high
 XDO0 OUT0 OUTB0 OUT1 OUTB1 SH1 Q0 VDD VSS dout
 XDO1 OUT1 OUTB1 OUT2 OUTB2 SH2 Q1 VDD VSS dout

@@ -1,17 +1,22 @@
 * sa: double-tail latch sense amplifier for one column of Lirsam (after Schinkel et al., ISSCC 2007).
-* Ports: BL BLB SAE OUT OUTB VDD VSS. The bitlines reach gates only. SAE low: reset, DI = DIB = VDD,
-* which holds OUT = OUTB = 0 through XS1/XS2; the latch's own tail is off. SAE high: the input stage
-* discharges DI/DIB at rates set by V(BL) - V(BLB); the side whose DI falls first releases its
+* Ports: BL BLB SAE KILL OUT OUTB VDD VSS. The bitlines reach gates only. SAE low: reset, DI = DIB =
+* VDD, which holds OUT = OUTB = 0 through XS1/XS2; the latch's own tail is off. SAE high: the input
+* stage discharges DI/DIB at rates set by V(BL) - V(BLB); the side whose DI falls first releases its
 * output, which the latch then drives to VDD: OUT if V(BL) > V(BLB) (the cell read a 1), else OUTB.
 * No static current in either phase. Two tails let the input stage integrate with a small current
 * (gain, hence low offset) while the latch regenerates with its own large one.
+* KILL (static, the column's cut-off from the repair decode, on VDD; 0 V in a live column) high
+* keeps SAEB at VDD and so the latch tail off: the sa then draws only leakage from VDD whatever its
+* bitlines do. A cut-off column's bitlines float down below the input pair's threshold, where DI
+* and DIB stay at VDD and XS1/XS2 hold both outputs low for as long as SAE is high; a latch tail
+* that turned on there would conduct into them.
 * Offset sigma over 50 dies (benches/saoffset.sp, `signoff sim signoff/lirsam.toml saoffset --corner X`,
 * working tree of 2026-12-25 11:35): 8.7 / 9.0 / 9.8 / 8.7 / 9.2 mV at tt / ss / ff / sf / fs
 * (first cut, 4 um pair: 7.7 / 7.9 / 9.2 / 7.7 / 8.3). SAE through VDD/2 to the winning output
 * through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, first cut's sizes): 0.14 ns
 * at ss, -20 C with 90 mV in, 0.21 ns with 10 mV in; not yet rerun with the 3 um pair (the whole
 * macro's reads at every corner are: read bench).
-.subckt sa BL BLB SAE OUT OUTB VDD VSS
+.subckt sa BL BLB SAE KILL OUT OUTB VDD VSS
 * input stage. Tail L 0.2 and W 0.8: a small current keeps the pair's overdrive low at a common
 * mode near VDDA (gain 2 dVcm/Vov of the DI discharge), which divides the latch's mismatch
 XT1 S SAE VSS VSS sg13_lv_nmos w=0.8u l=0.2u ad=0.192p as=0.192p pd=2.08u ps=2.08u
@@ -25,9 +30,10 @@ XM2 DIB BLB S VSS sg13_lv_nmos w=3u l=0.2u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 XR1 DI SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 XR2 DIB SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps=1.68u
 * SAEB for the latch tail: a fast inverter, as the latch must start while XS1/XS2 still conduct;
-* 1.4/0.7 (first cut 2/1): its gates are half of SAE's load, which is driven 16 times a read
+* 1.4/0.7 (first cut 2/1): its gates are half of SAE's load, which is driven 17 times a read.
+* XIN's source NK reaches VSS through the cut-off's XKN (below)
 XIP SAEB SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.336p as=0.336p pd=3.68u ps=3.68u
-XIN SAEB SAE VSS VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.168p as=0.168p pd=1.88u ps=1.88u
+XIN SAEB SAE NK VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.168p as=0.168p pd=1.88u ps=1.88u
 * latch tail: off in reset (no path from VDD to the held-low outputs)
 XT2 T SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.72p as=0.72p pd=6.48u ps=6.48u
 * latch PMOS: they set the offset left after the input stage, so L 0.2 and W 2 (area 0.4 um2)
@@ -40,4 +46,15 @@ XN2 OUTB OUT VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.144p as=0.144p pd=1.68u ps
 * DI/DIB difference a strong say against the latch PMOS mismatch
 XS1 OUT DI VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
 XS2 OUTB DIB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3.48u
+* cut-off (KILL high). Last in the subcircuit: the kit draws each device's mismatch in netlist
+* order, so the devices above keep the dies of saoffset's fixed-seed run.
+* XKN, gate KILLB (static): opens the SAEB inverter's pull-down, so SAEB stays at VDD. 8.4/0.13,
+* twelve times XIN: in series under it, so that SAEB's fall, which starts the latch, barely slows
+XKN NK KILLB VSS VSS sg13_lv_nmos w=8.4u l=0.13u ad=2.016p as=2.016p pd=17.28u ps=17.28u
+* XKP: holds SAEB at VDD in a cut-off column, against leakage only; minimum, since in a live column
+* (off) its drain is a load on SAEB
+XKP SAEB KILLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
+* KILLB = not KILL: minimum size (static)
+XKIP KILLB KILL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.072p pd=1.08u ps=1.08u
+XKIN KILLB KILL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.78u ps=0.78u
 .ends sa

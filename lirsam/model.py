@@ -218,7 +218,7 @@ def path_deck(env, cols: nets.ColNets):
     for c in range(COLS):
         L.append(f"XPC{c} BLH BLL PCH_N 0 VDDA 0 prech")
         L.append(f"XWD{c} BLH BLL DQ{min(c, 15)} DQ{min(c, 15)} 0 0 WEN VDD 0 wdrv")
-        L.append(f"XSA{c} BLH BLL SAE SO{c} SOB{c} VDD 0 sa")
+        L.append(f"XSA{c} BLH BLL SAE 0 SO{c} SOB{c} VDD 0 sa")
     L += waves
     saves = ["v(clk)", "v(wl0)", "v(wl1)", "v(pch_n)", "v(sae)", "v(wen)"]
     L += [".option noopiter reltol=1e-3", ".option klu", ".control", "set wr_singlescale",
@@ -262,7 +262,7 @@ def column_deck(env, cols, w, edges, tstop):
          "VDQ DQ 0 0",
          f"XCOL BL BLB {wl} VM VDDA 0 BS_N DCL_N DCL_N DCL_N 0 col",
          "XPC BL BLB PCH_N 0 VDDA 0 prech", "XBC BL BLB BS_N 0 blclamp",
-         "XWD BL BLB DQ DQ 0 0 WEN VDD 0 wdrv", "XSA BL BLB SAE OUT OUTB VDD 0 sa",
+         "XWD BL BLB DQ DQ 0 0 WEN VDD 0 wdrv", "XSA BL BLB SAE 0 OUT OUTB VDD 0 sa",
          # the output latch takes this column (SH low); its other choice, the next column's
          # sense amplifier, sits at its reset level (0 V) as between reads. With both choices on
          # this column's outputs the first time step failed at tt (timestep too small at 1 fs)

@@ -17,20 +17,20 @@ VDDA VDDA 0 {vdda}
 XCOL BL BLB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRE BL BLB PCH_N 0 VDDA 0 prech
 XWD BL BLB VDD VDD 0 0 0 VDD 0 wdrv
-XSA BL BLB 0 OUT OUTB VDD 0 sa
+XSA BL BLB 0 0 OUT OUTB VDD 0 sa
 VPCH PCH_N 0 PWL(0 {vdda} 0.2n {vdda} 0.25n 0)
 * column 2: same loads, bitline driven by the ac source for the capacitance
 XCOL2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM2 VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRE2 BL2 BLB2 VDDA 0 VDDA 0 prech
 XWD2 BL2 BLB2 VDD VDD 0 0 0 VDD 0 wdrv
-XSA2 BL2 BLB2 0 OUT2 OUTB2 VDD 0 sa
+XSA2 BL2 BLB2 0 0 OUT2 OUTB2 VDD 0 sa
 VAC BL2 0 DC {vdda} AC 1
 VBLB2 BLB2 0 {vdda}
 * column 3: precharged, then released
 XCOL3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM3 VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRE3 BL3 BLB3 PCH3 0 VDDA 0 prech
 XWD3 BL3 BLB3 VDD VDD 0 0 0 VDD 0 wdrv
-XSA3 BL3 BLB3 0 OUT3 OUTB3 VDD 0 sa
+XSA3 BL3 BLB3 0 0 OUT3 OUTB3 VDD 0 sa
 VPCH3 PCH3 0 PWL(0 0 0.5n 0 0.62n {vdda})
 * standby leakage: one prech on its own supply, bitlines at the floated level
 XPREL BLL BLBL VDDAL 0 VDDAL 0 prech

@@ -22,10 +22,10 @@ VDIF DIF 0 PWL(0 0.09 0.75n 0.09 0.8n -0.09 1.95n -0.09 2.0n -0.01
 EBL BL CM DIF 0 0.5
 EBLB BLB CM DIF 0 -0.5
 VSAE SAE 0 PULSE(0 {vdd} 0.175n 50p 50p 0.45n 1.2n)
-XSA BL BLB SAE OUT OUTB VDD 0 sa
+XSA BL BLB SAE 0 OUT OUTB VDD 0 sa
 XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout
 CQ Q 0 20f
-XSA2 BL BLB SAE OUT2 OUTB2 VDD 0 sa
+XSA2 BL BLB SAE 0 OUT2 OUTB2 VDD 0 sa
 XDO2 OUTB2 OUT2 OUT2 OUTB2 VDD Q2 VDD 0 dout
 CQ2 Q2 0 20f
 .ic v(q)=0 v(xdo.yb)={vdd} v(xdo.y)=0 v(q2)=0 v(xdo2.yb)={vdd} v(xdo2.y)=0

@@ -23,7 +23,7 @@ S2B BLBS BLB SWB 0 swm
 CBL BL 0 8f
 CBLB BLB 0 8f
 VSAE SAE 0 PWL(0 0 0.1n 0 0.15n {vdd})
-XSA BL BLB SAE OUT OUTB VDD 0 sa
+XSA BL BLB SAE 0 OUT OUTB VDD 0 sa
 * dout input gates and a short wire, wire-load capacitors
 COUT OUT 0 2f
 COUTB OUTB 0 2f

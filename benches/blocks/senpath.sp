@@ -22,7 +22,7 @@ VDDA VDDA 0 {vdda}
 XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRE BL BLB PCH_N 0 VDDA 0 prech
 XWD BL BLB 0 0 0 0 0 VDD 0 wdrv
-XSA BL BLB SAE OUT OUTB VDD 0 sa
+XSA BL BLB SAE 0 OUT OUTB VDD 0 sa
 XDO OUT OUTB OUT OUTB 0 Q VDD 0 dout
 CQ Q 0 20f
 * read k starts at b = 3k ns; 50% points: precharge off b + 0.5, WL b + 0.6 to the SAE rise,

@@ -7,7 +7,7 @@ wdrv: write a 0 into row 0 and a 1 into row 1 of a real column, word line and WE
 *   flip_ns_k    : WL rising through VDD/2 until the cell's Q and QB cross (within the 0.4 ns pulse)
 *   flipped_k    : 1 when the cell holds its new value 0.5 ns after WL fell (Q, QB within 10% of rails)
 * The repair's two cases, each on a second identical column in the same run:
-*   cut off (KILL high at prech and wdrv, its word lines low, so that only the driver can move the
+*   cut off (KILL high at prech, wdrv and sa, its word lines low, so that only the driver can move the
 *   floated bitlines): kill_bl_v_k, kill_blb_v_k, both bitlines as WEN falls through VDD/2 in write
 *   k; kill_ok_k = 1 when both are above 0.9 VDDA
 *   shifted (SH high; D1 = D, D0 its complement, so writing D0 would leave both cells as they are):
@@ -17,23 +17,23 @@ VDDA VDDA 0 {vdda}
 XCOL BL BLB WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VM VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRE BL BLB PCH_N 0 VDDA 0 prech
 XWD BL BLB D D 0 0 WEN VDD 0 wdrv
-XSA BL BLB 0 OUT OUTB VDD 0 sa
+XSA BL BLB 0 0 OUT OUTB VDD 0 sa
 * precharge until 0.3 ns, again 0.9-1.9 ns; writes at 0.4-0.8 ns (row 0, D = 0) and 2.0-2.4 ns
 VPCH PCH_N 0 PWL(0 0 0.275n 0 0.325n {vdda} 0.875n {vdda} 0.925n 0 1.875n 0 1.925n {vdda})
 VWEN WEN 0 PWL(0 0 0.375n 0 0.425n {vdd} 0.775n {vdd} 0.825n 0 1.975n 0 2.025n {vdd} 2.375n {vdd} 2.425n 0)
 VWL0 WL0 0 PWL(0 0 0.375n 0 0.425n {vdd} 0.775n {vdd} 0.825n 0)
 VWL1 WL1 0 PWL(0 0 1.975n 0 2.025n {vdd} 2.375n {vdd} 2.425n 0)
 VD D 0 PWL(0 0 1.0n 0 1.05n {vdd})
-* cut-off column: its word lines low, precharge and driver cut off by KILL
+* cut-off column: its word lines low, precharge, driver and sense amplifier cut off by KILL
 XCOLK BLK BLBK 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VMK VDDA 0 0 VDDA VDDA VDDA 0 col
 XPREK BLK BLBK PCH_N VDDA VDDA 0 prech
 XWDK BLK BLBK D D 0 VDD WEN VDD 0 wdrv
-XSAK BLK BLBK 0 OUTK OUTBK VDD 0 sa
+XSAK BLK BLBK 0 VDD OUTK OUTBK VDD 0 sa
 * shifted column: the same word lines as the first, D1 = D, D0 = not D
 XCOLS BLS BLBS WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VMS VDDA 0 0 VDDA VDDA VDDA 0 col
 XPRES BLS BLBS PCH_N 0 VDDA 0 prech
 XWDS BLS BLBS DN D VDD 0 WEN VDD 0 wdrv
-XSAS BLS BLBS 0 OUTS OUTBS VDD 0 sa
+XSAS BLS BLBS 0 0 OUTS OUTBS VDD 0 sa
 VDN DN 0 PWL(0 {vdd} 1.0n {vdd} 1.05n 0)
 * every cell set explicitly: row 0 holds 1, row 1 holds 0, the rest a checkerboard (a cell left
 * to the operating point can settle at its metastable point and load VM)

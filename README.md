@@ -38,7 +38,7 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
         +--> RDY                                         +-------------------------------------+
                                                          | 17 x prech (cut by KILL), blclamp,  |
                                                          | wdrv (DQ(i) or DQ(i-1); cut by KILL)|
-                                                         | sa; 16 x dout (column j or j+1)     |--> Q
+                                                         | sa (cut by KILL); 16 x dout (j, j+1)|--> Q
                                                          +-------------------------------------+
 ```
 
@@ -50,7 +50,7 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
 | prech | precharge PMOS per bitline (their off current counts in standby), with a compensated release so that the bitlines don't rise above VDDA when the precharge lets go; their supply through a 4.0/0.13 PMOS that KILL opens |
 | blclamp | one NMOS tying BL to BLB while Q1 is off, so the floated bitlines sink together into standby (row vm_startup) |
 | wdrv | NMOS pull-downs gated by data and WEN; the data chosen from DQ(i) or DQ(i-1) by SH (transmission gates), both pull-downs off when KILL is high |
-| sa | double-tail latch sense amplifier, bitlines on gates only |
+| sa | double-tail latch sense amplifier, bitlines on gates only; KILL holds its latch tail off (the SAE inverter's pull-down opened by an 8.4/0.13 NMOS on not KILL), so a cut-off column's sa draws only leakage whatever its floated bitlines do (bench `sacut`) |
 | dout | output latch holding Q between reads, Q driver into 20 fF; set and reset from column j or column j + 1 by SH(j+1) (transmission gates) |
 | rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, a gate-leakage-suppressing word-line driver (separate pull-up and pull-down gates; the pull-down's gate charged to VDD on release, then left floating; a holder); the drivers' pull-ups on a rail cut in standby by a header on BS_N |
 | ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline (the bitline parked at VSS in standby, restored in the wake cycle), self-timed PCH_N/WLEN/SAE/WEN (SAE armed by the replica word line's own fall through VDD/2) |
@@ -374,9 +374,11 @@ Outside CI:
 - Benches without a row, run by hand with `signoff sim signoff/lirsam.toml BENCH --corner C`:
   `drive` (the output resistances of sg13g2_buf_4 and the routed sequencer's output cells, R18),
   `defect_vm` (one column's VM with a VM-to-VSS short, for the model's die descriptions), the
-  block benches `prech`, `wdrv`, `sa`, and `energy` (read energy by block). A defective or repaired
-  die on the transistors: the function and standby benches take `--repair K` and `--defect
-  KIND:COL:OHMS` (kind `vm` or `bl`), as the benches repair_function and repair_standby do.
+  block benches `prech`, `wdrv`, `sa`, `sacut` (a cut-off column's sense amplifier beside a live one
+  with both bitlines low: energy a cycle and static current from VDD), and `energy` (read energy by
+  block). A defective or repaired die on the transistors: the function and standby benches take
+  `--repair K` and `--defect KIND:COL:OHMS` (kind `vm` or `bl`), as the benches repair_function and
+  repair_standby do.
 
 `signoff` is a tool this project needs (on the machine's PATH): it judges the benches against the
 specification's locked rows. Only its last line counts, and only **SIGNOFF PASS** is signed off;
