@@ -7,10 +7,11 @@
 *        that parameter's value and leaves the port open (design notes, "The array's supply
 *        ports").
 * Repair (architecture, "Spare column and its cut-off"): column 16 is the spare. KILLi (high) cuts
-* column i's header slice off VDDA and turns its precharge and write driver off; SHi (high) makes
-* column i take the data bit of column i - 1. Column i writes DQ(i) or, shifted, DQ(i-1); output
-* latch j reads column j or, shifted (SH(j+1)), column j + 1. With REP_EN = 0 only KILL16 is high
-* and no SH: the 16 data columns are used as before and the spare is cut off.
+* column i's header slice off VDDA, turns its precharge and write driver off and holds its sense
+* amplifier's latch tail off; SHi (high) makes column i take the data bit of column i - 1. Column i
+* writes DQ(i) or, shifted, DQ(i-1); output latch j reads column j or, shifted (SH(j+1)), column
+* j + 1. With REP_EN = 0 only KILL16 is high and no SH: the 16 data columns are used as before and
+* the spare is cut off.
 * VM0..VM16: each column's VM is its own (the VM line is cut at every column edge in the column's
 * layout, so one column can be cut off alone); they are ports only so that benches can watch them,
 * and have no pin on the macro.

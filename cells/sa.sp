@@ -10,12 +10,19 @@
 * bitlines do. A cut-off column's bitlines float down below the input pair's threshold, where DI
 * and DIB stay at VDD and XS1/XS2 hold both outputs low for as long as SAE is high; a latch tail
 * that turned on there would conduct into them.
-* Offset sigma over 50 dies (benches/saoffset.sp, `signoff sim signoff/lirsam.toml saoffset --corner X`,
-* working tree of 2026-12-25 11:35): 8.7 / 9.0 / 9.8 / 8.7 / 9.2 mV at tt / ss / ff / sf / fs
+* Offset sigma over 50 dies (benches/saoffset.sp, `signoff sim signoff/lirsam.toml saoffset --corner X
+* --samples 50`, commit 64cf25f): 8.68 / 9.15 / 9.83 / 8.73 / 9.21 mV at tt / ss / ff / sf / fs
 * (first cut, 4 um pair: 7.7 / 7.9 / 9.2 / 7.7 / 8.3). SAE through VDD/2 to the winning output
-* through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, first cut's sizes): 0.14 ns
-* at ss, -20 C with 90 mV in, 0.21 ns with 10 mV in; not yet rerun with the 3 um pair (the whole
-* macro's reads at every corner are: read bench).
+* through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, `signoff sim signoff/lirsam.toml
+* sa --corner X`, commit 64cf25f): 0.162 / 0.164 ns at ss, 1.08 V, -20 C with +90 / -90 mV in,
+* 0.256-0.265 ns with 10 mV in (the winning output then short of 90% of VDD within SAE's 0.45 ns:
+* signoff/pending, crossings-sa-10mv); at tt 0.115 / 0.113 ns and 0.159-0.164 ns.
+* Energy from VDD over a 4 ns cycle with SAE high 1.2 ns, tt (benches/blocks/sacut.sp, `signoff sim
+* signoff/lirsam.toml sacut --corner tt`, commit 64cf25f): a read (BL = VDDA, BLB = 0.3 V) 0.058 pJ.
+* KILL high: 0.0015 pJ with both bitlines at 0.2 V, 0.002-0.003 with them at 0.15 and 0.25 V (either
+* way round) or floating from 0.3 V, 0.022 at 0.6 V and 0.033 at VDDA (DI and DIB discharged and
+* reset), and 0.08-0.11 uA while SAE is high (0.07-0.26 uA at the five corners: `--corner
+* tt,ss,ff,sf,fs`). KILL low with both bitlines at 0.2 V: 0.349 pJ, 235 uA.
 .subckt sa BL BLB SAE KILL OUT OUTB VDD VSS
 * input stage. Tail L 0.2 and W 0.8: a small current keeps the pair's overdrive low at a common
 * mode near VDDA (gain 2 dVcm/Vov of the DI discharge), which divides the latch's mismatch
@@ -49,7 +56,12 @@ XS2 OUTB DIB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3
 * cut-off (KILL high). Last in the subcircuit: the kit draws each device's mismatch in netlist
 * order, so the devices above keep the dies of saoffset's fixed-seed run.
 * XKN, gate KILLB (static): opens the SAEB inverter's pull-down, so SAEB stays at VDD. 8.4/0.13,
-* twelve times XIN: in series under it, so that SAEB's fall, which starts the latch, barely slows
+* twelve times XIN, in series under it, so that SAEB's fall, which starts the latch, barely slows.
+* sa bench at ss, SAE to the winning output at +90 / -90 mV: 0.158 / 0.158 ns with no cut-off
+* (commit 0181835); XKN 2.8 um 0.170 / 0.176, 5.6 um 0.164 / 0.167, 8.4 um 0.162 / 0.164, 11.2 um
+* 0.161 / 0.163 (commit 64cf25f, XKN's width changed). A PMOS in series with the latch tail instead
+* (gate KILL, no inverter) carries the latch's own current: 0.170 / 0.171 ns at 12 um, 0.167 /
+* 0.167 at 24 um (commit 0181835 with it added between VDD and XT2)
 XKN NK KILLB VSS VSS sg13_lv_nmos w=8.4u l=0.13u ad=2.016p as=2.016p pd=17.28u ps=17.28u
 * XKP: holds SAEB at VDD in a cut-off column, against leakage only; minimum, since in a live column
 * (off) its drain is a load on SAEB
