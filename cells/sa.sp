@@ -11,18 +11,18 @@
 * and DIB stay at VDD and XS1/XS2 hold both outputs low for as long as SAE is high; a latch tail
 * that turned on there would conduct into them.
 * Offset sigma over 50 dies (benches/saoffset.sp, `signoff sim signoff/lirsam.toml saoffset --corner X
-* --samples 50`, commit 64cf25f): 8.68 / 9.15 / 9.83 / 8.73 / 9.21 mV at tt / ss / ff / sf / fs
-* (first cut, 4 um pair: 7.7 / 7.9 / 9.2 / 7.7 / 8.3). SAE through VDD/2 to the winning output
-* through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, `signoff sim signoff/lirsam.toml
-* sa --corner X`, commit 64cf25f): 0.162 / 0.164 ns at ss, 1.08 V, -20 C with +90 / -90 mV in,
-* 0.256-0.265 ns with 10 mV in (the winning output then short of 90% of VDD within SAE's 0.45 ns:
-* signoff/pending, crossings-sa-10mv); at tt 0.115 / 0.113 ns and 0.159-0.164 ns.
+* --samples 50`, commit 64cf25f, XKN then 8.4 um): 8.68 / 9.15 / 9.83 / 8.73 / 9.21 mV at tt / ss /
+* ff / sf / fs (first cut, 4 um pair: 7.7 / 7.9 / 9.2 / 7.7 / 8.3). SAE through VDD/2 to the winning
+* output through VDD/2, dout and 20 fF on Q as load (benches/blocks/sa.sp, `signoff sim
+* signoff/lirsam.toml sa --corner X`, commit 01514ba): 0.170 / 0.176 ns at ss, 1.08 V, -20 C with
+* +90 / -90 mV in, 0.269-0.281 ns with 10 mV in (the winning output then short of 90% of VDD within
+* SAE's 0.45 ns: signoff/pending, crossings-sa-10mv); at tt 0.118 / 0.116 ns and 0.162-0.167 ns.
 * Energy from VDD over a 4 ns cycle with SAE high 1.2 ns, tt (benches/blocks/sacut.sp, `signoff sim
-* signoff/lirsam.toml sacut --corner tt`, commit 64cf25f): a read (BL = VDDA, BLB = 0.3 V) 0.058 pJ.
-* KILL high: 0.0015 pJ with both bitlines at 0.2 V, 0.002-0.003 with them at 0.15 and 0.25 V (either
+* signoff/lirsam.toml sacut --corner tt`, commit 01514ba): a read (BL = VDDA, BLB = 0.3 V) 0.058 pJ.
+* KILL high: 0.0014 pJ with both bitlines at 0.2 V, 0.002-0.003 with them at 0.15 and 0.25 V (either
 * way round) or floating from 0.3 V, 0.022 at 0.6 V and 0.033 at VDDA (DI and DIB discharged and
-* reset), and 0.08-0.11 uA while SAE is high (0.07-0.26 uA at the five corners: `--corner
-* tt,ss,ff,sf,fs`). KILL low with both bitlines at 0.2 V: 0.349 pJ, 235 uA.
+* reset), and 0.03-0.06 uA while SAE is high (0.02-0.17 uA at the five corners: `--corner
+* ss,ff,sf,fs`). KILL low with both bitlines at 0.2 V: 0.349 pJ, 235 uA.
 .subckt sa BL BLB SAE KILL OUT OUTB VDD VSS
 * input stage. Tail L 0.2 and W 0.8: a small current keeps the pair's overdrive low at a common
 * mode near VDDA (gain 2 dVcm/Vov of the DI discharge), which divides the latch's mismatch

@@ -50,7 +50,7 @@ procedure and its tester program are Python. The datasheet is `doc/datasheet.md`
 | prech | precharge PMOS per bitline (their off current counts in standby), with a compensated release so that the bitlines don't rise above VDDA when the precharge lets go; their supply through a 4.0/0.13 PMOS that KILL opens |
 | blclamp | one NMOS tying BL to BLB while Q1 is off, so the floated bitlines sink together into standby (row vm_startup) |
 | wdrv | NMOS pull-downs gated by data and WEN; the data chosen from DQ(i) or DQ(i-1) by SH (transmission gates), both pull-downs off when KILL is high |
-| sa | double-tail latch sense amplifier, bitlines on gates only; KILL holds its latch tail off (the SAE inverter's pull-down opened by an 8.4/0.13 NMOS on not KILL), so a cut-off column's sa draws only leakage whatever its floated bitlines do (bench `sacut`) |
+| sa | double-tail latch sense amplifier, bitlines on gates only; KILL holds its latch tail off (the SAE inverter's pull-down opened by a 2.8/0.13 NMOS on not KILL), so a cut-off column's sa draws only leakage whatever its floated bitlines do (bench `sacut`) |
 | dout | output latch holding Q between reads, Q driver into 20 fF; set and reset from column j or column j + 1 by SH(j+1) (transmission gates) |
 | rowdec | 2-to-4 NAND predecode (WLEN in one group), NOR2 per row, a gate-leakage-suppressing word-line driver (separate pull-up and pull-down gates; the pull-down's gate charged to VDD on release, then left floating; a holder); the drivers' pull-ups on a rail cut in standby by a header on BS_N |
 | ctrl | clock buffer, input latches (data latches clocked only in writes), CS(k-1) flop, access decision, replica row and bitline (the bitline parked at VSS in standby, restored in the wake cycle), self-timed PCH_N/WLEN/SAE/WEN (SAE armed by the replica word line's own fall through VDD/2) |
