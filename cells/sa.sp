@@ -56,15 +56,12 @@ XS2 OUTB DIB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.36p as=0.36p pd=3.48u ps=3
 * cut-off (KILL high). Last in the subcircuit: the kit draws each device's mismatch in netlist
 * order, so the devices above keep the dies of saoffset's fixed-seed run.
 * XKN, gate KILLB (static): opens the SAEB inverter's pull-down, so SAEB stays at VDD. 2.8/0.13,
-* four times XIN, in series under it: SAEB's fall, which starts the latch, slows a little, and its
-* gate, on in every live column at all times, leaks little (gate current from VDD at tt, a DC run
-* of one sa with SAE low: 0.27 nA without the cut-off, 0.37 nA with XKN 2.8 um, 0.58 nA with 8.4 um;
-* at ff, 85 C 13.0, 14.5 and 16.6 nA).
-* sa bench at ss, SAE to the winning output at +90 / -90 mV: 0.158 / 0.158 ns with no cut-off
-* (commit 0181835); XKN 2.8 um 0.170 / 0.176, 5.6 um 0.164 / 0.167, 8.4 um 0.162 / 0.164, 11.2 um
-* 0.161 / 0.163 (commit 64cf25f, XKN's width changed). A PMOS in series with the latch tail instead
-* (gate KILL, no inverter) carries the latch's own current: 0.170 / 0.171 ns at 12 um, 0.167 /
-* 0.167 at 24 um (commit 0181835 with it added between VDD and XT2)
+* four times XIN, in series under it: SAEB's fall, which starts the latch, slows a little (SAE to
+* the winning output at ss, sa bench: 0.170 / 0.176 ns at +90 / -90 mV, commit 01514ba; 0.164 /
+* 0.167 at 5.6 um and 0.162 / 0.164 at 8.4 um, commit 64cf25f with XKN's width changed), and its gate, on in every live column at all times, leaks little
+* (current from VDD of one sa with SAE and KILL low, bitlines at 0.1 V, a hand DC run on the kit's
+* corner library, 2026-12-27: 0.27 nA at tt without the cut-off, 0.37 nA
+* with XKN 2.8 um, 0.58 nA with 8.4 um; at ff, 85 C 13.0, 14.5 and 16.6 nA)
 XKN NK KILLB VSS VSS sg13_lv_nmos w=2.8u l=0.13u ad=0.672p as=0.672p pd=6.08u ps=6.08u
 * XKP: holds SAEB at VDD in a cut-off column, against leakage only; minimum, since in a live column
 * (off) its drain is a load on SAEB

@@ -24,11 +24,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lirsam import area, spice
+from lirsam import area, read, spice
 
 DOC = Path("doc")
 PLOTS = DOC / "plots"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+SEQ_CORNERS = read.SEQ_ENERGY_CORNERS      # where the read bench simulates the sequencer's energy
 # where each bench's figure comes from: whole-macro and die benches simulate the 16 extracted
 # columns (col's layout key) with the periphery from its schematic
 SOURCE = {"function": "extracted", "read": "extracted", "wake": "extracted", "fast": "extracted",
@@ -346,10 +347,22 @@ def main(argv=None):
          "(VDDA = VDD). Mismatch rows give the worst die and the range over the dies.", ""]
     L += rows_table(run, spec)
     L += ["", "### Access time at every corner (read bench, extracted)", "",
-          "| corner | access (ns) | split at SAE (mV) | read energy (pJ) |", "|---|---|---|---|"]
+          "Read energy: from VDD and VDDA over one read cycle at 250 MHz, averaged over the 32 reads, Q "
+          "loads included, with the cut-off column (the unused spare) as the chip has it in use: KILL "
+          "static from power-up, so it is never precharged and its floated bitlines rest low. "
+          "'Transistors' is the macro's transistor netlist, in which the sequencer is cosimulated as RTL "
+          "and draws nothing; 'sequencer' is the sequencer's own energy from VDD a read cycle, its routed "
+          "netlist (the flow's, with its extracted wire capacitance and the macro's loads on its outputs) "
+          "simulated on the kit's transistors with the same clock and inputs beside the read decks "
+          "(at tt, the row read_energy_in_use, only); 'in use' is their sum, the energy per read access.", "",
+          "| corner | access (ns) | split at SAE (mV) | read energy, transistors (pJ) | sequencer (pJ) | "
+          "read energy in use (pJ) |", "|---|---|---|---|---|---|"]
     for w in ["tt", "ss_temp_-20", "ss_temp_85", "ff", "sf", "fs"]:
+        seq = "seq_energy_pj" in run.printed("read", w) or w in SEQ_CORNERS
         L.append(f"| {w.replace('_temp_', ' at ')} | {run.fig('read', w, 'access_ns', '{:.3f}')} | "
-                 f"{run.fig('read', w, 'split_mv', '{:.0f}')} | {run.fig('read', w, 'energy_pj', '{:.2f}')} |")
+                 f"{run.fig('read', w, 'split_mv', '{:.0f}')} | {run.fig('read', w, 'energy_pj', '{:.2f}')} | "
+                 + (f"{run.fig('read', w, 'seq_energy_pj', '{:.2f}')} | "
+                    f"{run.fig('read', w, 'energy_in_use_pj', '{:.2f}')} |" if seq else "not simulated | - |"))
     L += ["", "### The model against the transistors (model bench)", "",
           "| corner | model access (ns) | transistors (ns) | error (%) |", "|---|---|---|---|"]
     for c in CORNERS:

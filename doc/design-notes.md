@@ -1023,3 +1023,31 @@ new rowdec and replica row); not fixed: the cause is narrowed, not established.
 - Fix (lirsam/spice.py, prepare): a .spiceinit that already holds the text is left alone, any other
   is written beside it and renamed over it, so a starting ngspice reads either the whole old file
   or the whole new one; tests/test_runner.py checks both.
+
+## A cut-off column's sense amplifier, and the read energy in use
+Runs: `signoff sim signoff/lirsam.toml read --corner tt --at temp=27` (hand) on commit 668e4f0 (the
+bench below, the old sense amplifier) and on commit 01514ba (the fix), and `... read --corner ss`
+on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
+- Failure: in the state the macro reaches in use, the read energy at tt was 4.173 pJ against 4 pJ
+  (row read_energy_in_use): 3.871 pJ on the transistors (the datasheet gave 3.588) and 0.302 pJ of
+  the sequencer's own, which the cosimulation leaves out.
+- What the read bench missed: the cosimulated KILL16 starts at 0 V, so the spare was precharged
+  until it rose; in the chip KILL is a static decode held through reset. The bench now holds KILL
+  and SH at the decode from the operating point (macro.deck, in_use) and starts the spare's
+  never-written cells holding both values: its bitlines sit at 0.09-0.24 V as SAE rises. With every
+  cut cell holding the same value, BLB rose to 0.46 V, above the pair's threshold, and the fault
+  half hid (3.694 pJ).
+- Cause: SAE fires the cut column's sense amplifier in every read. With both bitlines below the
+  pair's threshold, DI and DIB stay at VDD, XS1 and XS2 hold both outputs low, and the latch tail
+  conducts into them: 235 uA while SAE is high, 0.349 pJ a cycle at tt (sacut), against 0.058 pJ
+  for a live read.
+- Fix (cells/sa.sp): KILL opens the pull-down of the inverter that drives the latch tail, so a cut
+  column's tail never turns on: 0.0014 pJ a cycle at 0.2 V, 0.02-0.17 uA whatever its bitlines do.
+  Rejected: a PMOS on KILL in series with the tail, which carries the latch's own current (SAE to
+  output at ss 0.170 ns at 12 um, 0.167 at 24 um, against 0.158 without); the series NMOS at 8.4
+  um (0.162 ns, but 0.31 nA of gate current a live column at tt, a sixth of the macro's standby
+  over 16 columns). At 2.8 um: 0.170 ns, 0.10 nA.
+- Also met: the energy bench's cell list lacked blclamp, so its decks failed since the clamp was
+  added; listed now.
+- After (01514ba): 3.528 pJ on the transistors, 3.830 pJ with the sequencer; read access at ss
+  2.654 ns (-20 C) and 2.651 ns (85 C), 0.010 and 0.021 ns more than the CI run of commit 5483326.
