@@ -216,8 +216,9 @@ above); 3.0-3.2 CPU minutes a corner. Its figures by corner are also in the data
 **Sequencer flow.** `make seqflow` (and the bench `seqflow` under signoff) runs `flow/seqflow.sh`:
 `rtl/seq.sv` through OpenROAD-flow-scripts on ihp-sg13g2 (Yosys with the slang front end, floorplan
 with the block's own small power grid, placement, clock tree, routing, fill and GDS, with
-`flow/config.mk` and the work folder `build/flow`), then the RTL bench on the routed netlist, the
-kit's KLayout DRC (main and extra rules, one thread) and OpenSTA on the routed result. Timing uses
+`flow/config.mk` and the work folder `build/flow`; the flow's one invocation is `flow/seqroute.sh`),
+then the RTL bench on the routed netlist, the kit's KLayout DRC (main and extra rules, one thread)
+and OpenSTA on the routed result. Timing uses
 the kit's slow Liberty (1.08 V, 125 C, RC +11%) and fast Liberty (1.32 V, -40 C, RC -11%), with a 5%
 derate at 250 MHz. Constraints (`flow/constraint.sdc`): CS and LVL are sampled at CLK; RST_N is
 asynchronous, bounded by one period; every output must settle within 0.5 ns of CLK at the macro's
@@ -375,8 +376,11 @@ Outside CI:
   `drive` (the output resistances of sg13g2_buf_4 and the routed sequencer's output cells, R18),
   `defect_vm` (one column's VM with a VM-to-VSS short, for the model's die descriptions), the
   block benches `prech`, `wdrv`, `sa`, `sacut` (a cut-off column's sense amplifier beside a live one
-  with both bitlines low: energy a cycle and static current from VDD), and `energy` (read energy by
-  block). A defective or repaired die on the transistors: the function and standby benches take
+  with both bitlines low: energy a cycle and static current from VDD), `energy` (read energy by
+  block, the sequencer's share beside it at tt) and `seqenergy` (the sequencer's own energy a read
+  cycle: its routed netlist from `flow/seqroute.sh` on the kit's transistors, with its extracted
+  wire capacitance and the macro's loads, `lirsam/seqenergy.py`; the read bench runs the same beside
+  its decks at tt). A defective or repaired die on the transistors: the function and standby benches take
   `--repair K` and `--defect KIND:COL:OHMS` (kind `vm` or `bl`), as the benches repair_function and
   repair_standby do.
 
