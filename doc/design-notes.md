@@ -1051,3 +1051,18 @@ on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
   added; listed now.
 - After (01514ba): 3.528 pJ on the transistors, 3.830 pJ with the sequencer; read access at ss
   2.654 ns (-20 C) and 2.651 ns (85 C), 0.010 and 0.021 ns more than the CI run of commit 5483326.
+
+## CI on a slower machine
+- Failure: `bash .ci/run` in a fresh clone of commit 12f80e2 (2026-12-27 13:40 UTC, 8 cores, Intel
+  Xeon at 2.0 GHz, nothing else running) took 112.4 minutes of wall and 700 core-minutes and ended
+  in SIGNOFF FAIL: the function bench's operate deck (sequencer outputs at 0.5 ns) had not finished
+  within the bench's 40 minutes at any corner, so the rows function and function_corners gave no
+  value; the other 31 rows were met and the 4 planted faults caught.
+- Cause: the machine, not the design. Every bench took 1.7-2.2 times the CPU of the CI run of
+  commit e2b87ea, those untouched by the change too (hold 115.9 against 67.2 core-minutes, write
+  129.0 against 70.8, standby 6.9 against 3.1). The same operate deck at tt cut to 100 ns, run twice
+  side by side (hand runs of the CI folder's deck, one with the sense amplifier and array of commit
+  0181835): after 5.3 CPU minutes each had reached 56.6 ns (this sense amplifier) and 57.3 ns (the
+  one before), so the cut-off's devices cost the deck about 1%.
+- Fix: signoff/lirsam.toml sets patience = 2, which doubles every bench's time-out; no row, corner
+  or deck changed.
