@@ -4,7 +4,7 @@ Lirsam: design review table
 The one table of every finding made on Lirsam: the review of the plan (R1-R6), the cases of the
 second review of the plan (C1-C3), the review of the first cut (R7-R12), the review of the plan
 for the drawn column, the model and the tester (R13-R17), and the review of the signed-off macro and
-of the plan's fourth step, the spare column and its repair (R18-R27). The findings themselves are told in the
+of the plan's fourth step, the spare column and its repair (R18-R28). The findings themselves are told in the
 document "Lirsam: design review of the plan"; each row here gives the case, its severity, the fix
 (or the reason for none), the test or run that answers it, and its latest result with the run that
 made it.
@@ -50,6 +50,12 @@ Runs named below:
   2026-12-26 22:30 UTC) SIGNOFF PASS, every figure as in CI-7, 60.5 minutes and 412.1 core-minutes;
   the run of commit dd9ae97 (the order alone, 23:36 UTC) SIGNOFF FAIL on model_access at sf (the
   .spiceinit race; design notes)
+- **CI-11**: ``bash .ci/run`` in a fresh clone of commit 12f80e2 (the read bench's cut-off column
+  in use, the sequencer's energy on transistors, the sense amplifiers' cut-off by KILL), started
+  2026-12-27 13:40 UTC on a slower machine (every bench 1.7-2.2 times CI-10's CPU): 112.4 minutes,
+  700 core-minutes; pytest 138 passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL
+  for the macro on function and function_corners alone (the bench's 40-minute time-out), 31 rows
+  met, 4 of 4 faults
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -322,3 +328,9 @@ pending list).
      - met: 0 floating inputs at tt and ff; VDD 27.5 nA and VDDA 4.7 nA at tt in L3 (122.7 nA at
        VDD in the same bench before the fix; 26.5 nA in CI-4, before the new driver), 1375 and 308
        nA at ff (CI-7)
+   * - R28
+     - a cut-off column's sense amplifier conducts while SAE is high: 4.17 pJ a read in use
+     - bug
+     - KILL holds its latch tail off
+     - project row read_energy_in_use
+     - met: 3.83 pJ at tt (CI-11)

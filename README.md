@@ -76,20 +76,20 @@ DC level, and counts the cells lost.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-5483326, started 2026-12-26 21:25 UTC on this project's 8-core machine, HOME empty, nothing else
-running (`signoff run signoff/column.toml -j 8`, then `signoff run signoff/lirsam.toml -j 8`; run
-"CI" below): pytest 118 passed and 5 listed misses (pending: tester-cases-before-repair); **SIGNOFF
-PASS** for the column and **SIGNOFF PASS** for the macro: every row met at every corner (32 of 32),
-the four planted faults of the macro caught. 60.0 minutes of wall and 406.5 core-minutes: over the
-45 minutes that CI may take (pending: ci-time; doc/attempts/ci-time-7). This commit adds to the
-design of the earlier run "CI-4" (commit f382cdb, 2026-12-26 12:53 UTC, also SIGNOFF PASS on every
-row) the gate-leakage-suppressing word-line driver in rowdec with a header on its pull-ups' rail
-switched by BS_N, ctrl's replica row copying the new row, rowdec's bench on the extracted word line
-with its eight rows, and ctrl in a deck of its own beside the standby bench's die deck; the table
-names CI-4 where a figure is from it. A later run, `bash .ci/run` in a fresh clone of commit e2b87ea
-(2026-12-27 00:36 UTC; the runner's .spiceinit never rewritten in place, repair_function first of
-the project's rows): SIGNOFF PASS for both, every row figure the same as this run's, pytest 119
-passed and 5 listed misses, 58.4 minutes and 424.6 core-minutes.
+12f80e2, started 2026-12-27 13:40 UTC on this project's 8-core machine (an Intel Xeon at 2.0 GHz),
+HOME empty, nothing else running (`signoff run signoff/column.toml -j 8`, then `signoff run
+signoff/lirsam.toml -j 8`; run "CI-11" below): pytest 138 passed and 5 listed misses (pending:
+tester-cases-before-repair); **SIGNOFF PASS** for the column and **SIGNOFF FAIL** for the macro: 31
+of its 33 rows met at every corner and the four planted faults caught, but the rows function and
+function_corners gave no value, since the function bench's operate deck had not finished within
+the bench's 40 minutes at any corner on this machine, on which every bench took 1.7-2.2 times the
+CPU of the run of commit e2b87ea (design notes, "CI on a slower machine"). 112.4 minutes of wall and
+700 core-minutes: over the 45 minutes that CI may take (pending: ci-time). This commit adds to the
+design of run "CI-10" (commit e2b87ea, 2026-12-27 00:36 UTC, SIGNOFF PASS on every row, 58.4
+minutes and 424.6 core-minutes) the read bench's cut-off column as the chip has it in use with the
+sequencer's own energy on transistors beside it (project row read_energy_in_use) and the sense
+amplifiers' cut-off by KILL; the table names CI-10, or the earlier CI-4 (commit f382cdb), where a
+figure is from it.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
@@ -104,29 +104,30 @@ row kill_ron_ratio, at most 0.25).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | met, extracted |
-| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.644 ns (-20 C), 2.630 ns (85 C); tt 1.673, ff 1.214, sf 2.061, fs 2.144 (CI-4, before the new driver: 2.481 and 2.497 ns at ss) | met, extracted |
-| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 763.6 mV (sf); 788-922 at the others | met, extracted |
-| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.68-9.81 mV, largest at ff | met |
-| split over offset sigma (goal) | >= 4 | worst | 763.6 / 9.81 = 77.9 | met |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | no value in CI-11 (the bench stopped at its 40-minute time-out); CI-10, before this change: 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | not measured on this design |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | no value in CI-11 (time-out); CI-10, before this change: 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | not measured on this design |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.654 ns (-20 C), 2.651 ns (85 C); tt 1.682, ff 1.218, sf 2.073, fs 2.162 (CI-10, before the sense amplifiers' cut-off: 2.644 and 2.630 ns at ss; CI-4, before the new word-line driver: 2.481 and 2.497 ns) | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 761.4 mV (sf); 788-922 at the others | met, extracted |
+| sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.71-9.90 mV, largest at ff | met |
+| split over offset sigma (goal) | >= 4 | worst | 761.4 / 9.90 = 76.9 | met |
 | VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.65-2.58 mV; at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
 | standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4941 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 357.9 nA against 724.4 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 38.3 nA; 0.4918 in CI-3, before the replica bitline was parked) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.006 ms (ff) to 13.6 ms (ss, -20 C) | met, extracted |
 | hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 316.6, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; each level's sweep at steps of 0.1 (design notes, "The die sweep's step") | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV | met |
-| read energy | <= 4 pJ | tt | 3.59 pJ (3.28 in CI-4, before the new driver and its replica copy; the project's budget for the extracted column, 3.2 pJ, missed: pending energy-budget-3p2) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 0.83, ss 1.83, ff 1.24, sf 0.39, fs 1.10% (model 1.658 / 2.595 / 1.198 / 2.053 / 2.121 ns against the transistors' 1.672 / 2.644 / 1.213 / 2.061 / 2.145 ns) | met |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.666 ns | met, extracted |
+| read energy (the read bench's transistor netlist, the sequencer cosimulated as RTL) | <= 4 pJ | tt | 3.53 pJ, with the cut-off column as the chip has it in use (its sense amplifier's latch tail held off by KILL); the project's budget for the extracted column, 3.2 pJ, missed: pending energy-budget-3p2 | met, extracted |
+| project row read_energy_in_use: the read energy with the sequencer's own energy a cycle added (its routed netlist on the kit's transistors, beside the read decks) | <= 4 pJ | tt | 3.83 pJ (3.53 + 0.30); 4.17 pJ before the sense amplifiers' cut-off (hand run of the read bench, commit 668e4f0) | met, extracted |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 1.01, ss 1.91, ff 0.29, sf 0.53, fs 0.52% (model 1.662 / 2.603 / 1.214 / 2.061 / 2.126 ns against the transistors' 1.679 / 2.654 / 1.218 / 2.072 / 2.137 ns) | met |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.683 ns | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4941 | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (93 cells with the repair decode) | met, routed |
 | project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock | met, routed |
 | project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.292-0.358 ns after its word line; write word line 0.804-0.848 ns wide | met, extracted |
-| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.319, ss 0.524, ff 0.223, sf 0.401, fs 0.413 ns | met, extracted |
-| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 0.949, ss 0.345, ff 1.244, sf 0.694, fs 0.645 ns | met, extracted |
-| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.205, ss 0.309, ff 0.151, sf 0.242, fs 0.272 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
-| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.6, ff 15.3, sf 17.3, fs 13.2 mV | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.319, ss 0.523, ff 0.223, sf 0.403, fs 0.413 ns | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 0.950, ss 0.346, ff 1.244, sf 0.693, fs 0.645 ns | met, extracted |
+| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.204, ss 0.309, ff 0.151, sf 0.242, fs 0.272 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.7, ff 15.3, sf 17.4, fs 13.2 mV | met, extracted |
 | project row standby_floating_inputs: static gate inputs of the periphery between 10% and 90% of their supply in a settled standby or held state (R27) | 0 nets | tt, ff | 0 and 0 (the replica bitline, parked at VSS; before, 0.325 V at tt in this bench, where it was the one such net) | met, extracted |
 | project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits | met, extracted |
 | project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4943 (the same die at the 1.08 V production trim, kept L2; 358.3 nA against 724.7 nA) | met, extracted |
@@ -140,41 +141,52 @@ row kill_ron_ratio, at most 0.25).
 
 **Standby current at both pins** (bench stbypins, row standby_floating_inputs; the whole macro's
 settled state at each level, currents as means over 15 ns of an unclocked transient; VDD / VDDA in
-nA): tt, 1.2 V, 27 C: held 33.4 / 12.3, L1 27.5 / 6.6, L2 27.5 / 5.4, L3 27.5 / 4.7; ff, 1.32 V,
-85 C: held 1700 / 774, L1 1375 / 422, L2 1375 / 353, L3 1375 / 308. The VDD pin carries the
-periphery's own leakage (ctrl 12.4, rowdec 6.2, the columns' periphery 5.9, the output latches
-3.0 nA at tt; 618, 276, 278, 202 nA at ff), which the level control does not touch but for the
-word-line drivers' header: at tt standby saves 14-16 nW of 54.8 nW, and pays for its wake (1.49 pJ
+nA): tt, 1.2 V, 27 C: held 35.0 / 12.3, L1 29.2 / 6.6, L2 29.2 / 5.4, L3 29.2 / 4.7; ff, 1.32 V,
+85 C: held 1725 / 774, L1 1400 / 422, L2 1400 / 353, L3 1400 / 308. The VDD pin carries the
+periphery's own leakage (ctrl 12.4, rowdec 6.2, the columns' periphery 7.5, the output latches
+3.0 nA at tt; 618, 276, 303, 202 nA at ff), which the level control does not touch but for the
+word-line drivers' header: at tt standby saves 14-16 nW of 56.7 nW, and pays for its wake (1.49 pJ
 at tt) after 93-108 us (datasheet, "Standby"). Before the replica bitline was parked, the same deck
-drew 122.7 nA from VDD at tt (R27); the whole macro's standby at tt, L3, is now 32.3 nA at both pins.
+drew 122.7 nA from VDD at tt (R27); the whole macro's standby at tt, L3, is now 33.9 nA at both pins,
+1.7 nA of it the sense amplifiers' cut-off device (on in every live column; 27.5 nA from VDD at tt
+in CI-10, before it).
 The gate-leakage-suppressing word-line driver (design review R23) with its header under BS_N took
 rowdec's standby current from VDD from 325 to 276 nA at ff and from 5.65 to 6.18 nA at tt (design
 notes, "The word-line drivers' header"); selected, with the header on, rowdec draws 11.4 nA at tt
 and 524 nA at ff (CI-4's driver: 5.65 and 325.4), and the wake energy at tt rose from 1.17 pJ in
 CI-4 to 1.49 pJ (the wake cycle now recharges the drivers' rail among the rest; the energy was
-not split by block). The driver and its replica copy cost read
-access (ss: 2.644 against 2.481 ns at -20 C) and read energy (tt: 3.59 against 3.28 pJ); both rows
-are met.
+not split by block). The driver and its replica copy cost read access (ss at -20 C: 2.644 ns
+in CI-10 against 2.481 ns in CI-4) and read energy (tt, in the read bench's former state: 3.59
+against 3.28 pJ); both rows are met.
 
 **The repair's cost.** Read access at ss, against the CI run of the design before the spare column
 (commit 40720f7: 2.291 ns at -20 C, 2.279 ns at 85 C): +0.144 and +0.163 ns in the CI run of commit
 fe6a3c7 (2026-12-26 06:07 UTC), the first with the spare column; SAE armed by the replica word
 line's own fall (CI-4) adds 0.046 and 0.055 ns more (2.481 and 2.497 ns), and the new word-line
-driver with its replica copy (the run above) 0.163 and 0.133 ns more (2.644 and 2.630 ns). The first change holds
+driver with its replica copy (CI-10) 0.163 and 0.133 ns more (2.644 and 2.630 ns), and the sense
+amplifiers' cut-off (KILL holds a cut column's latch tail off; the run above) 0.010 and 0.021 ns
+more (2.654 and 2.651 ns). The first change holds
 the repair's devices and the spare column's loads and also the bench conditions made full at the
 same time (source resistances, estimated wire), which cost the design nothing; no run separated the
 two, so the plan's budget for the repair alone (at most 0.1 ns at ss) is not shown met (pending:
 repair-access-budget). Its largest part, the output latch's choice of column, costs 0.08 ns of SAE
 to Q at ss on its block bench (design notes, "Repair's devices on their block benches"). Area: one
-more column, 337 um2 of the array (about 2.6% of the macro's estimate), and the periphery's choice
+more column, 337 um2 of the array (about 1.9% of the macro's estimate), and the periphery's choice
 and cut-off devices in the periphery estimate (`make area`).
 
 Read energy at tt by block (`signoff sim signoff/lirsam.toml energy --corner tt`, extracted column,
-branch read2 of 2026-12-25, commit 3eb5696): ctrl 1.173, sense amplifiers 0.830, output latches and
-Q drivers 0.545 (0.23 of it the 20 fF Q loads), precharge 0.344, row decoder 0.137, columns, write
-drivers and header drivers about 0; total 3.03 pJ (the read bench then: 3.05 pJ; in CI, with the spare
-column, the new driver and its replica copy: 3.59 pJ; not split by block again). At the high supply
-the read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.70 pJ in CI); the row holds at typical only.
+hand run on commit de0fac8, whose circuits are those of run CI-11; the read bench's decks with
+each block on a supply source of its own, the cut-off column as the chip has it in use): ctrl
+1.442, sense amplifiers 0.888, output latches and Q drivers
+0.570, precharge 0.354, row decoder 0.275, columns, write drivers and header drivers about 0; 3.529
+pJ on the transistors, and the sequencer 0.302 pJ: 3.831 pJ a read in all (the read bench in CI-11:
+3.528 and 3.830). The sequencer's share is its own energy from VDD in each read cycle: the routed
+netlist of the sequencer flow (`flow/seqroute.sh`), each cell on the kit's transistor netlist, each
+net with its extracted capacitance and each output with the macro's load on it (the flow's
+set_load), simulated with the read bench's clock and inputs beside its decks (`lirsam/seqenergy.py`;
+the whole-macro decks cosimulate the sequencer as RTL, which draws nothing). At the high supply the
+read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.62 pJ on the transistors in CI-11); the row holds at
+typical only.
 
 Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 5 CPU
 minutes a die: 4.7-5.0 at sf in CI; these runs are of the design before the spare column, 16
@@ -210,8 +222,8 @@ extracted load for the delays, one column slice for SAE to Q, one column into ea
 the levels, fall times and standby current, a wake through hdrdrv for tau_restore, the nominal
 cell's hold margin for the retention voltage), writes the table `model_params.txt` in its run
 folder, runs the model's read bench in Icarus and a short whole-macro read on the transistors (4
-words of each pattern), and prints the error. In the CI run: 0.54-1.38% at every corner (table
-above); 3.0-3.2 CPU minutes a corner. Its figures by corner are also in the datasheet.
+words of each pattern), and prints the error. In run CI-11: 0.29-1.91% at every corner (table
+above); 6.6-9.8 CPU minutes a corner in CI-11. Its figures by corner are also in the datasheet.
 
 **Sequencer flow.** `make seqflow` (and the bench `seqflow` under signoff) runs `flow/seqflow.sh`:
 `rtl/seq.sv` through OpenROAD-flow-scripts on ihp-sg13g2 (Yosys with the slang front end, floorplan
@@ -277,64 +289,58 @@ program runs on two executors:
 **Area.** The drawn column: 337.42 um2 as signoff measures it (6.28 x 53.73 um: the 5.72 um pitch
 plus the halves of the VSS lines shared with the neighbours; the header slice 1.3 um taller for the
 cut-off switch). The macro's area is an estimate (`make area`, lirsam/area.py, on the column
-report of the CI run of commit fe6a3c7): 17 columns abutted at the pitch 5,255 um2; the periphery's devices at the drawn column's
-density (device footprints over its area), ctrl's standard cells at their LEF size over a 0.7 row
-utilisation: about 9,712 um2 (8,174 before the repair's devices); in all about 14,967 um2 (about
-13,000 before the spare column), and the routed sequencer's own die (75.8 x 75.8 um with the repair
-decode) beside it. The spare column costs one pitch of the array, 309 um2 (2.1% of the estimate).
-Only the column is drawn.
+report of run CI-11, commit 12f80e2): 17 columns abutted at the pitch 5,255 um2; the periphery's
+devices at the drawn column's density (device footprints over its area), ctrl's standard cells at
+their LEF size over a 0.7 row utilisation: about 12,421 um2 (the sense amplifiers 2,582, the row
+decoder 3,613, ctrl 2,958); in all about 17,676 um2, and the routed sequencer's own die (75.8 x
+75.8 um with the repair decode) beside it. The spare column costs one pitch of the array, 309 um2
+(1.7% of the estimate). Only the column is drawn.
 
 ## Bench CPU
 
-CPU minutes per bench in the later run named above (commit e2b87ea, 2026-12-27 00:36 UTC; its row
-figures equal those of run "CI"), from each command bench's own
-`cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole `signoff run`;
-made by `python3 -m lirsam.cputable` from that run's log and folders (generated), with the last row
-from GNU time over `.ci/run` (added by hand from the same log). The plain decks are saoffset's 250
-runs; the faults are the four planted ones of the macro:
+CPU minutes per bench in run CI-11 (commit 12f80e2, 2026-12-27 13:40 UTC), from each command
+bench's own `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole
+`signoff run`; made by `python3 -m lirsam.cputable` from that run's log and folders (generated),
+with the function bench's row and the last row added by hand from the same log and folders. The
+plain decks are saoffset's 250 runs; the faults are the four planted ones of the macro:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | 89.3 | 15.5-22.8 |
-| read | 7 | 75.2 | 8.9-14.3 |
-| write | 10 | 70.8 | 6.7-7.4 |
-| hold | 50 | 67.2 | 1.0-2.2 |
-| model | 5 | 23.6 | 3.8-5.4 |
-| repair_function | 1 | 17.2 | 17.2-17.2 |
-| entry | 5 | 15.1 | 2.8-3.1 |
-| wake | 5 | 13.6 | 2.5-3.3 |
-| fast | 1 | 9.2 | 9.2-9.2 |
-| stbypins | 2 | 7.8 | 2.6-5.2 |
-| rnm | 50 | 4.8 | 0.1-0.1 |
-| standby | 1 | 3.1 | 3.1-3.1 |
-| repair_standby | 1 | 2.9 | 2.9-2.9 |
-| seqflow | 1 | 1.7 | 1.7-1.7 |
-| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.5 | wall 0.2 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 418.4 | wall 58.1 min |
-| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 17.0 | |
-| whole `.ci/run` (GNU time; pytest, 124 cases, run beside sign-off, included) | 1 | 424.6 | wall 58.4 min |
+| function | 5 | not printed: every run stopped at its 40-minute time-out | |
+| read | 7 | 157.0 | 20.0-28.3 |
+| write | 10 | 129.0 | 12.0-13.9 |
+| hold | 50 | 115.9 | 1.6-4.0 |
+| model | 5 | 41.6 | 6.6-9.8 |
+| repair_function | 1 | 32.1 | 32.1-32.1 |
+| entry | 5 | 30.7 | 5.6-7.7 |
+| wake | 5 | 27.2 | 5.0-5.8 |
+| fast | 1 | 18.1 | 18.1-18.1 |
+| stbypins | 2 | 14.3 | 5.3-8.9 |
+| rnm | 50 | 7.7 | 0.1-0.2 |
+| standby | 1 | 6.9 | 6.9-6.9 |
+| repair_standby | 1 | 6.7 | 6.7-6.7 |
+| seqflow | 1 | 2.7 | 2.7-2.7 |
+| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 1.1 | wall 0.4 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 687.3 | wall 111.8 min |
+| of which no bench printed its CPU (the function bench's runs, plain decks, faults, signoff itself) | | 97.5 | |
+| whole `.ci/run` (GNU time; pytest, 143 cases, run beside sign-off, included) | 1 | 700.1 | wall 112.4 min |
 
-CI may take 45 minutes on 8 cores: this run (commit e2b87ea) took 58.4 minutes and 424.6
-core-minutes, run "CI" (commit 5483326) 60.0 and 406.5, CI-4 (commit f382cdb) 76.2 and 455.5,
-CI-3 (commit f3a8cd6) 86.7 and 421.1 with other runs at nice 19 in its first 20 minutes, attempt
-5's run (commit 852f4e9) 72.2 and 487.9, and 40.8 and 281.2 before the spare column (pending:
-ci-time; doc/attempts/ci-time-7 and -8). The new parts' CPU: rowdec's bench, a plain deck at five
-corners for its eight rows (75-93 s of wall each on one thread, so at most about 6.8 CPU minutes,
-inside the 17.0 that no bench printed), and ctrl's deck beside the standby benches' die deck
-(design notes, "The die deck's operating point with ctrl's new replica row"), which took those
-benches from 10.4 and 10.2 CPU minutes in CI-4 to 3.1 and 2.9 here; the planted fault
-prech_dummy_vdda, which runs the standby bench, no longer holds the run's tail (the faults 146 s
-here, 939 s in CI-4). Against CI-4 the function bench fell from 114.7 to 89.3 and the read bench
-from 89.3 to 75.2 core-minutes: the decks at sf stopped on 'timestep too small' at the 100 ps step
-limit once here (the read bench's read_inv, run again at 40 ps), against twice in CI-4 (read_inv and
-the function bench's operate deck; pending: sf-timestep-ctrl-clkn). Signoff runs the rows in the
-order written, the locked rows first, then the project's rows (repair_function, the longest run,
-first of them: attempt 8) and the planted faults. On a machine with N cores, expect about 425 / N
-minutes plus the tail: a 2-core machine would not finish within CI's 120 minutes (design review
-R24).
+CI may take 45 minutes on 8 cores: this run took 112.4 minutes and 700.1 core-minutes, on a machine
+on which every bench took 1.7-2.2 times the CPU of the same bench in CI-10 (commit e2b87ea: 58.4
+minutes and 424.6 core-minutes; hold 67.2, write 70.8, standby 3.1 core-minutes there, benches that
+this change does not touch), so the two runs' times say more of the machines than of the designs;
+CI-7 (commit 5483326) took 60.0 and 406.5, CI-4 (commit f382cdb) 76.2 and 455.5, and 40.8 and 281.2
+before the spare column (pending: ci-time). The new part's CPU: the read bench at tt runs the
+sequencer's route (116 CPU-s) and its transistor deck (103 CPU-s) on a third core beside its two
+decks (742 and 734 CPU-s), about 3.6 CPU minutes; the cut-off's devices in the sense amplifiers
+cost a whole-macro deck about 1% (design notes, "CI on a slower machine"). Signoff runs the rows in
+the order written, the locked rows first, then the project's rows (repair_function, the longest
+run, first of them) and the planted faults. On a machine with N cores, expect about 700 / N minutes
+on this machine's cores (425 / N on CI-10's) plus the tail: a 2-core machine would not finish
+within CI's 120 minutes (design review R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
-in CI, four of the macro in 146 s in the run of commit e2b87ea, the column's one): the cell's driver at the access width fails
+in CI-11, four of the macro in 357 s, the column's one): the cell's driver at the access width fails
 read_margin; the layout's missing via fails the column's LVS; the precharge dummy's source on VDDA
 (a slip that moves the model bench's standby current) fails standby_ratio; the sequencer's standby
 paths decoded in the wrong bit order fail the sequencer's bench; the repair decode's shift select

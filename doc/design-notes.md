@@ -1050,7 +1050,8 @@ on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
 - Also met: the energy bench's cell list lacked blclamp, so its decks failed since the clamp was
   added; listed now.
 - After (01514ba): 3.528 pJ on the transistors, 3.830 pJ with the sequencer; read access at ss
-  2.654 ns (-20 C) and 2.651 ns (85 C), 0.010 and 0.021 ns more than the CI run of commit 5483326.
+  2.654 ns (-20 C) and 2.651 ns (85 C), 0.010 and 0.021 ns more than the CI run of commit 5483326;
+  the same figures in the CI run of commit 12f80e2.
 
 ## CI on a slower machine
 - Failure: `bash .ci/run` in a fresh clone of commit 12f80e2 (2026-12-27 13:40 UTC, 8 cores, Intel
