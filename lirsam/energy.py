@@ -27,7 +27,7 @@ import sys
 import numpy as np
 
 from lirsam import macro
-from lirsam.read import PERIOD, sequencer_job
+from lirsam.read import PERIOD, read_cycles, sequencer_job
 
 # block: (subcircuit instance prefix, level, supplies)
 BLOCKS = {
@@ -82,7 +82,7 @@ def energy_run(env, pattern_is_inverse):
     root = os.getcwd()
     pattern = macro.checkerboard(pattern_is_inverse)
     name = "inv" if pattern_is_inverse else "cb"
-    cyc = macro.prefix_cycles() + macro.reads(pattern, tag=name) + [macro.Cycle(ce=0, note="idle")]
+    cyc = read_cycles(pattern_is_inverse)
     saves = ["v(clk)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + [p[2] for p in probes()]
     text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, saves, start=pattern,
                              q_init=macro.complement(pattern[0]), in_use=True)

@@ -337,8 +337,8 @@ def cell_states(pattern, env, cut_mixed=False):
             zero, one = ("qb", "q") if pattern[w][c] else ("q", "qb")
             out.append(f".ic v({cell_node(env, w, c, zero)})=0")
             out.append(t0_check(cell_node(env, w, c, one), 0.3 * env["vdda"], 2 * env["vdda"]))
-        # the cut-off column holds no data (its VM is off VDDA): only its Q side is started at 0 V,
-        # so that the operating point finds no metastable cell there; it is never judged
+        # the cut-off column holds no data (its VM is off VDDA): one side of each cell is started
+        # at 0 V, so that the operating point finds no metastable cell there; it is never judged
         out.append(f".ic v({cut_cell_node(env, w, 'qb' if cut_mixed and w % 2 else 'q')})=0")
     return out
 
