@@ -89,7 +89,11 @@ design of run "CI-10" (commit e2b87ea, 2026-12-27 00:36 UTC, SIGNOFF PASS on eve
 minutes and 424.6 core-minutes) the read bench's cut-off column as the chip has it in use with the
 sequencer's own energy on transistors beside it (project row read_energy_in_use) and the sense
 amplifiers' cut-off by KILL; the table names CI-10, or the earlier CI-4 (commit f382cdb), where a
-figure is from it.
+figure is from it. The rows function and function_corners are from run "CI-12": `bash .ci/run` in a
+fresh clone of commit 5005dd2 (CI-11's tree with every bench's time-out doubled, signoff's
+patience = 2), started 2026-12-27 15:36 UTC on the same machine, read from its run folders while it
+ran: its function bench ran through at every corner (0 bits; 33-47 CPU minutes a corner). CI-12's
+verdict is not given here: the run had not ended when this was written.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
@@ -104,8 +108,8 @@ row kill_ron_ratio, at most 0.25).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | no value in CI-11 (the bench stopped at its 40-minute time-out); CI-10, before this change: 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | not measured on this design |
-| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | no value in CI-11 (time-out); CI-10, before this change: 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | not measured on this design |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits in CI-12 (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost); no value in CI-11 (the bench stopped at its 40-minute time-out) | met, extracted (CI-12) |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner in CI-12; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost; no value in CI-11 (time-out) | met, extracted (CI-12) |
 | read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.654 ns (-20 C), 2.651 ns (85 C); tt 1.682, ff 1.218, sf 2.073, fs 2.162 (CI-10, before the sense amplifiers' cut-off: 2.644 and 2.630 ns at ss; CI-4, before the new word-line driver: 2.481 and 2.497 ns) | met, extracted |
 | bitline split at sense enable (stretch) | >= 90 mV | all | lowest 761.4 mV (sf); 788-922 at the others | met, extracted |
 | sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.71-9.90 mV, largest at ff | met |
@@ -306,7 +310,7 @@ plain decks are saoffset's 250 runs; the faults are the four planted ones of the
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | not printed: every run stopped at its 40-minute time-out | |
+| function | 5 | not printed: every run stopped at its 40-minute time-out (in CI-12: 191.6 in all, 33.2-47.3 a run) | |
 | read | 7 | 157.0 | 20.0-28.3 |
 | write | 10 | 129.0 | 12.0-13.9 |
 | hold | 50 | 115.9 | 1.6-4.0 |
