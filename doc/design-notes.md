@@ -1066,4 +1066,6 @@ on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
   0181835): after 5.3 CPU minutes each had reached 56.6 ns (this sense amplifier) and 57.3 ns (the
   one before), so the cut-off's devices cost the deck about 1%.
 - Fix: signoff/lirsam.toml sets patience = 2, which doubles every bench's time-out; no row, corner
-  or deck changed.
+  or deck changed. In the CI run of commit 5005dd2 (15:36 UTC, the same machine) the function bench
+  ran through at every corner, 0 bits wrong: 47.3 CPU minutes and about 48 minutes of wall at tt,
+  33-38 CPU minutes at the other corners.
