@@ -1,6 +1,7 @@
 """The readers of lirsam.seqenergy (the routed sequencer on transistors) on small hand-written
 files (tests/cases/seqenergy/): the Verilog netlist, the SPEF, the SDC's loads, and the errors for
-an unknown cell, an unknown pin, an unparsed line and a net missing from the SPEF. The cells are
+an unknown cell, an unknown pin, an unparsed line and a net missing from the SPEF, each on a copy
+of the small case with one line changed. The cells are
 checked against the kit's own cell file: without the kit they fail, never skip."""
 from pathlib import Path
 
@@ -36,23 +37,36 @@ def test_cells_against_the_kit():
     seqenergy.check_cells(tiny(), subckts)
 
 
-def test_unknown_cell_is_an_error():
-    net = seqenergy.read_verilog(CASES / "unknown_cell.v")
+def variant(tmp_path, case, name, old, new):
+    """A copy of tests/cases/seqenergy/CASE with OLD (which it must hold once) replaced by NEW."""
+    text = (CASES / case).read_text()
+    assert text.count(old) == 1, f"{case} no longer holds {old!r} once"
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_unknown_cell_is_an_error(tmp_path):
+    net = seqenergy.read_verilog(variant(tmp_path, "tiny.v", "unknown_cell.v",
+                                         " sg13g2_inv_1 _4_ ", " sg13g2_inv_7 _4_ "))
     subckts = seqenergy.read_subckts(seqenergy.stdcell_spice())
     with pytest.raises(seqenergy.SeqEnergyError, match="cell sg13g2_inv_7 has no subcircuit"):
         seqenergy.check_cells(net, subckts)
 
 
-def test_unknown_pin_is_an_error():
-    net = seqenergy.read_verilog(CASES / "unknown_pin.v")
+def test_unknown_pin_is_an_error(tmp_path):
+    net = seqenergy.read_verilog(variant(tmp_path, "tiny.v", "unknown_pin.v",
+                                         ".Y(y[0]));", ".Z(y[0]));"))
     subckts = seqenergy.read_subckts(seqenergy.stdcell_spice())
     with pytest.raises(seqenergy.SeqEnergyError, match="pin Z is not a pin of sg13g2_inv_1"):
         seqenergy.check_cells(net, subckts)
 
 
-def test_unparsed_line_is_an_error():
-    with pytest.raises(seqenergy.SeqEnergyError, match=r"unparsed\.v:13: cannot parse: reg hold ;"):
-        seqenergy.read_verilog(CASES / "unparsed.v")
+def test_unparsed_line_is_an_error(tmp_path):
+    # the reg goes in after the wire `one`, line 13 of tiny.v: it is line 14
+    path = variant(tmp_path, "tiny.v", "unparsed.v", " wire one;\n", " wire one;\n reg hold;\n")
+    with pytest.raises(seqenergy.SeqEnergyError, match=r"unparsed\.v:14: cannot parse: reg hold ;"):
+        seqenergy.read_verilog(path)
 
 
 def test_undeclared_net_is_an_error(tmp_path):
@@ -72,8 +86,10 @@ def test_spef_caps():
     assert ("st[0]$_tie", "L_HI") in spef.conns["one"]
 
 
-def test_net_missing_from_the_spef_is_an_error():
-    spef = seqenergy.read_spef(CASES / "missing_net.spef")
+def test_net_missing_from_the_spef_is_an_error(tmp_path):
+    # net b's whole *D_NET section, from the *END before it to the one that closes it
+    net_b = "*END\n\n*D_NET b 0.4\n*CONN\n*P b I\n*I *3:B I *D sg13g2_nand2_1\n*CAP\n1 b 0.4\n*RES\n1 b *3:B 10.0\n"
+    spef = seqenergy.read_spef(variant(tmp_path, "tiny.spef", "missing_net.spef", net_b, ""))
     with pytest.raises(seqenergy.SeqEnergyError, match="net b of the netlist is missing"):
         seqenergy.net_caps(tiny(), spef)
 
