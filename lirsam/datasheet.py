@@ -347,8 +347,9 @@ def main(argv=None):
          "(VDDA = VDD). Mismatch rows give the worst die and the range over the dies.", ""]
     L += rows_table(run, spec)
     L += ["", "### Access time at every corner (read bench, extracted)", "",
-          "Read energy: from VDD and VDDA over one read cycle at 250 MHz, averaged over the 32 reads, Q "
-          "loads included, with the cut-off column (the unused spare) as the chip has it in use: KILL "
+          "Read energy: from VDD and VDDA over one read cycle at 250 MHz, averaged over the 34 reads (each "
+          "pattern written over its opposite, then every word read; word 0 of the opposite read after "
+          "reset), Q loads included, with the cut-off column (the unused spare) as the chip has it in use: KILL "
           "static from power-up, so it is never precharged and its floated bitlines rest low. "
           "'Transistors' is the macro's transistor netlist, in which the sequencer is cosimulated as RTL "
           "and draws nothing; 'sequencer' is the sequencer's own energy from VDD a read cycle, its routed "

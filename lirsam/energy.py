@@ -1,8 +1,8 @@
 """Bench `energy` (design review R9): read energy at the bench's corner and 250 MHz, measured block
 by block.
 
-The same macro and the same reads as the read bench (every word of the checkerboard and of its
-inverse, two runs side by side), with each block on its own supply sense source: an ideal source at the supply's voltage on a net
+The same macro and the same cycles as the read bench (each pattern written over its opposite,
+then every word read; two runs side by side), with each block on its own supply sense source: an ideal source at the supply's voltage on a net
 of the block's own (VDD_<block> or VDDA_<block>), one for ctrl (on VDD, and on VDDA for its replica cells and
 precharge), rowdec, hdrdrv, and one for each kind of the 16 columns' blocks (col on VDDA, prech on
 VDDA, wdrv, sa and dout on VDD). The deck is macro.deck's; only the two levels above the leaf cells
@@ -12,7 +12,7 @@ supply, the usual probe, made ngspice with KLU take some 30 times as long over t
 sources in parallel are the same circuit, and the matrix keeps the shape of the read bench's.)
 
 Prints energy_pj (from VDD and VDDA over one read cycle, edge to edge, Q loads included, averaged
-over the 32 reads, as the read bench: here the sum of every source) and energy_BLOCK_pj for each
+over the 34 reads, as the read bench: here the sum of every source) and energy_BLOCK_pj for each
 block (the Q loads count to dout, which drives them); where the read bench simulates the
 sequencer's own energy (lirsam.read.SEQ_ENERGY_CORNERS), energy_seq_pj, the same run of it beside
 these two, and energy_in_use_pj, the sum. The cut-off column is as the chip has it in use, as in
@@ -80,12 +80,14 @@ def probes():
 
 def energy_run(env, pattern_is_inverse):
     root = os.getcwd()
-    pattern = macro.checkerboard(pattern_is_inverse)
+    # as lirsam.read.operate_deck: the array starts with the opposite pattern, which is read at
+    # word 0 and then written over
+    start = macro.checkerboard(not pattern_is_inverse)
     name = "inv" if pattern_is_inverse else "cb"
     cyc = read_cycles(pattern_is_inverse)
     saves = ["v(clk)", "i(vvdd)", "i(vvdda)"] + [f"v(q{i})" for i in range(16)] + [p[2] for p in probes()]
-    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, saves, start=pattern,
-                             q_init=macro.complement(pattern[0]), in_use=True)
+    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, saves, start=start,
+                             q_init=macro.complement(start[0]), in_use=True)
     for lev in ("array", "lirsam"):
         inc = f".include {root}/cells/{lev}.sp"
         if inc not in text:

@@ -1,6 +1,10 @@
 """Bench `function` (rows function at tt, function_corners at every corner): the whole macro at its
-corner writes and reads the checkerboard and its inverse at 250 MHz in one continuous run; then,
-in a second process, it stands by and wakes: standby at L2 (L3 at tt), wake, every word read back.
+corner writes and reads the checkerboard and its inverse at 250 MHz, in two runs from reset, one a
+pattern (phase A: the read bench's two decks, lirsam.read.operate_deck: word 0 read, the
+pattern written over its opposite, every word read; on a defective or repaired die, whose runs no
+other bench reads, one continuous run: the checkerboard written and read, then its inverse);
+beside them, in a third process, it stands by and wakes: standby at L2 (L3 at tt), wake, every
+word read back.
 
 The standby is the settled state of an unclamped DC solution (design review R13), as the die bench
 takes it: one ngspice run of the whole macro in its standby state (the sequencer's nets held by
@@ -9,7 +13,7 @@ step (macro.standby_dc); a cell that can't hold its bit at the level's VM is los
 as an error. The wake run then starts with .ic on every cell node, VM and the bitlines at their
 settled values (each checked at t = 0), so the .ic holds nothing away from its own solution; a
 20 ns unclocked window confirms VM's drift is under 5 mV before the clock starts (R4). The data
-in standby is the inverse checkerboard, what the continuous run leaves in the array.
+in standby is the inverse checkerboard, what the inverse's run leaves in the array.
 
 The sequencer's outputs switch 0.5 ns after the clock; at tt a second set of runs with 0.1 ns
 (design review R1) covers reset release and the first accesses (four words written and read) and
@@ -30,13 +34,14 @@ import sys
 
 import numpy as np
 
-from lirsam import macro, spice
+from lirsam import macro, read, spice
 
 PERIOD = 4.0e-9
-# This bench counts wrong bits: trapezoidal integration, with the same bits as gear and less CPU
-# (a hand run at fs 929 -> 643 CPU-s; in CI the bench's five corners 86.7 -> 65.0 CPU minutes:
-# doc/attempts/ci-time-4). The wake bench, which measures VM at a word line's crossing through
-# check_wake, passes gear.
+# This bench counts wrong bits: its own runs (the wake and the 0.1 ns runs) on trapezoidal
+# integration, with the same bits as gear and less CPU (a hand run at fs 929 -> 643 CPU-s:
+# doc/attempts/ci-time-4). Phase A runs on the read bench's decks (gear), simulated once for both
+# benches. The wake bench, which measures VM at a word line's crossing through check_wake, passes
+# gear.
 METHOD = "trap"
 
 
@@ -66,10 +71,24 @@ def check_reads(w, edges, cyc, vdd, tag, log):
 
 def check_operate(env, cyc, tco, tag, method=METHOD):
     """One run from reset: the refused request after reset, then every read against its word."""
-    log = []
     saves = ["v(clk)"] + [f"v(q{i})" for i in range(16)] + wl_saves()
     text, edges = macro.deck(env, cyc, PERIOD, tco, saves, method=method)
     w = macro.run(env, text, f"operate_{tag}")
+    return judge_operate(env, w, edges, cyc, tag)
+
+
+def check_phase_a(env, pattern_is_inverse):
+    """Phase A, one pattern: the read bench's deck (lirsam.read.operate_deck: word 0 read after
+    reset, the pattern written over its opposite, every word read; gear, the cut-off column as in
+    use), judged as check_operate judges its run."""
+    text, edges, cyc = read.operate_deck(env, PERIOD, pattern_is_inverse)
+    name = read.operate_name(pattern_is_inverse)
+    w = macro.run(env, text, f"operate_{name}")
+    return judge_operate(env, w, edges, cyc, f"tco0p5 {name}")
+
+
+def judge_operate(env, w, edges, cyc, tag):
+    log = []
     vdd = env["vdd"]
     errors = 0
     k = macro.A_REFUSED
@@ -133,6 +152,19 @@ def check_wake(env, tco, tag, words=range(16), level=3, keep=False, standby=None
     return errors, drift, wlmax, log
 
 
+def continuous_cycles():
+    """Phase A in one run (a defective or repaired die): prefix; word 0 read (its reset-time
+    content, the inverse checkerboard); the checkerboard written and read; its inverse written and
+    read."""
+    cb, inv = macro.checkerboard(), macro.checkerboard(True)
+    cyc = macro.prefix_cycles()
+    cyc += macro.reads(inv, [0], "inv")
+    cyc += macro.writes(cb, tag="cb") + macro.reads(cb, tag="cb") + macro.writes(inv, tag="inv") \
+        + macro.reads(inv, tag="inv")
+    cyc.append(macro.Cycle(ce=0, note="idle"))
+    return cyc
+
+
 def short_operate_cycles():
     """Reset release and the first accesses: four words written and read back."""
     cb, inv = macro.checkerboard(), macro.checkerboard(True)
@@ -165,8 +197,17 @@ def main():
     # runs would repeat them: the defect sits in the array, not on the sequencer's outputs)
     tt = env["corner"] == "tt" and env["rep"] is None and not env["defects"]
 
-    def full_05():
-        return [("tco0p5", check_operate(env, macro.phase_a_cycles(), 0.5e-9, "tco0p5"))]
+    def phase_a(pattern_is_inverse):
+        return lambda: [("tco0p5", check_phase_a(env, pattern_is_inverse))]
+
+    def continuous():
+        return [("tco0p5", check_operate(env, continuous_cycles(), 0.5e-9, "tco0p5"))]
+
+    # the sound die: the read bench's two decks, simulated once for both benches; a defective or
+    # repaired die (no other bench reads its runs): one continuous run on trapezoidal integration,
+    # 71 cycles against the two decks' 78 on gear (about 40% less CPU)
+    sound = env["rep"] is None and not env["defects"]
+    first = [phase_a(False), phase_a(True)] if sound else [continuous]
 
     def rest():
         standby = macro.standby_dc(env, level, macro.checkerboard(True), f"standby_l{level}")
@@ -181,7 +222,7 @@ def main():
             out.append(("tco0p1", (e, wl, log, d)))
         return out
 
-    results = [r for part in macro.in_parallel([full_05, rest]) for r in part]
+    results = [r for part in macro.in_parallel(first + [rest], workers=len(first) + 1) for r in part]
     standby = dict(results)["standby"]
     results = [r for r in results if r[0] != "standby"]
     per_tag, worst_wl, worst_drift = {}, 0.0, 0.0

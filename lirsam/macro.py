@@ -6,7 +6,8 @@ signoff) with the sequencer cosimulated (benches/lib/seq.sp), and judges what th
 saved waveforms. Two kinds of run:
 
 - phase A ("operate"): reset with CS held high, a request at the first edge after reset (must be
-  refused), then write the checkerboard, read it, write its inverse, read it, at the given period.
+  refused), then the cycles given: writes and reads at the given period (the read bench's decks,
+  lirsam.read.operate_deck: word 0 read, a pattern written over its opposite and read).
 - phase B ("wake"): the standby state at a level, settled from an unclamped DC solution
   (`standby_dc`: a DC sweep that opens bench clamps on every cell, design review R13), set by .ic
   on every cell node, VM and the bitlines at their settled values; a short unclocked transient
@@ -30,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lirsam import nets, spice
+from lirsam import nets, share, spice
 
 WORDS = 16
 BITS = 16
@@ -246,17 +247,6 @@ def writes(pattern, words=range(WORDS), tag=""):
 
 def reads(pattern, words=range(WORDS), tag=""):
     return [Cycle(ce=1, we=0, a=w, note=f"read {tag} {w}", ) for w in words]
-
-
-def phase_a_cycles():
-    """The continuous run: prefix; read word 0 (its reset-time content, the inverse checkerboard);
-    the checkerboard written and read; its inverse written and read."""
-    cb, inv = checkerboard(), checkerboard(True)
-    cyc = prefix_cycles()
-    cyc += reads(inv, [0], "inv")
-    cyc += writes(cb, tag="cb") + reads(cb, tag="cb") + writes(inv, tag="inv") + reads(inv, tag="inv")
-    cyc.append(Cycle(ce=0, note="idle"))
-    return cyc
 
 
 def expected_reads(cyc):
@@ -675,7 +665,24 @@ def run(env, text, name, tmax=spice.TMAX_RETRY):
     datp = rundir / out
     datp.unlink(missing_ok=True)
     try:
-        log = spice.run(text.replace("@OUT@", out), rundir, name, tmax=tmax)
+        # a deck that another bench's run (or this bench's at another of its rows' conditions)
+        # writes alike is simulated once (lirsam.share; design notes, "Runs that repeat each other")
+        k = share.key(text, rundir, tmax)
+        with share.slot(k) as (s_dat, s_log, s_src):
+            if s_dat.is_file():
+                (rundir / f"{name}.sp").write_text(text.replace("@OUT@", out))
+                share.fetch(s_dat, datp)
+                log = s_log.read_text()
+                src = s_src.read_text().strip()
+                (rundir / f"{name}.shared.txt").write_text(
+                    f"{name}.sp is the same deck as {src}: its waveforms were simulated there "
+                    f"(key {k}) and linked here as {out}; its log follows.\n\n" + log)
+                print(f"# {name}: the same deck as {src}, simulated there; its waveforms are read here",
+                      flush=True)
+            else:
+                log = spice.run(text.replace("@OUT@", out), rundir, name, tmax=tmax)
+                if datp.is_file():
+                    share.store(k, datp, log, str(rundir / f"{name}.sp"))
         missed = t0_misses(text, log)
         if missed:
             raise spice.SimulationError(f"{rundir / name}.sp: {len(missed)} nodes not at their "

@@ -37,11 +37,13 @@ At the corner that signoff gives, the bench
 2. writes the parameter table `model_params.txt` in $SIGNOFF_DIR;
 3. runs the model's own read bench in Icarus (model/model_tb.sv: reset, the checkerboard and its
    inverse written and read, every word) with that table: model_access_ns;
-4. runs one short whole-macro read on the transistors (lirsam.macro, as lirsam.read: the prefix,
-   then 4 words of the checkerboard and 4 of its inverse, the array starting with them; every bit
-   of Q moves in every read), its access time measured by lirsam.read's own analysis
-   (transistor_access_ns: CLK rising through VDD/2 to the last Q bit within 10% of VDD, worst over
-   the 8 reads); the transistor read runs beside the block decks (two ngspice processes at most).
+4. takes the transistors' access from the read bench's two whole-macro decks at the same corner
+   (lirsam.read.operate_deck: each pattern written over its opposite and every word read, as the
+   model's bench does), measured by lirsam.read's own analysis (transistor_access_ns: CLK rising
+   through VDD/2 to the last Q bit within 10% of VDD, worst over the 34 reads). lirsam.share
+   simulates those decks once a corner for the read, function and model benches: in a signoff run
+   the read bench's rows come first, so here they are read, not simulated again; a bench run alone
+   simulates them beside the block decks.
 
 Prints model_access_ns, transistor_access_ns, error_pct (|model - transistors| / transistors *
 100; row model_access), model_errors (bits read wrong by the model's bench, and its own reports),
@@ -497,20 +499,15 @@ def run_model(env, table: Path):
 
 
 # ---------------------------------------------------------------------------------------------
-# the transistors: one short whole-macro read
+# the transistors: the read bench's two decks
 
 def transistor_read(env):
-    """The prefix, then words 0-3 of the checkerboard and 5, 4, 7, 6 of its inverse (so that every
-    bit of Q moves in every read), the array starting with those words in place."""
-    cb, inv = macro.checkerboard(), macro.checkerboard(True)
-    start = [inv[w] if 4 <= w < 8 else cb[w] for w in range(ROWS)]
-    cyc = macro.prefix_cycles()
-    cyc += macro.reads(cb, [0, 1, 2, 3], "cb") + macro.reads(inv, [5, 4, 7, 6], "inv")
-    cyc.append(macro.Cycle(ce=0, note="idle"))
-    text, edges = macro.deck(env, cyc, PERIOD, 0.5e-9, read.saves(env), start=start,
-                             q_init=macro.complement(cb[0]))
-    w = macro.run(env, text, "macro_read")
-    access, splits, energies, errors, timing = read.analyse(env, w, edges, cyc)
+    """Both patterns' decks of the read bench (each written over its opposite, then every word
+    read), side by side."""
+    parts = macro.in_parallel([lambda: read.read_run(env, PERIOD, False, "macro"),
+                               lambda: read.read_run(env, PERIOD, True, "macro")])
+    access = parts[0][0] + parts[1][0]
+    errors = parts[0][3] + parts[1][3]
     return max(access), errors, len(access)
 
 

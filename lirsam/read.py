@@ -1,9 +1,13 @@
 """Bench `read`: read access, bitline split at sense enable, and read energy of the whole macro at
 its corner and 250 MHz, over every word of the checkerboard and of its inverse.
 
-Two runs side by side, one per pattern: the array starts holding the pattern (its '0' nodes held at
-0 V for the operating point), the macro leaves reset and reads all 16 words. Writing is judged by the
-function and write benches. Q starts at the complement of word 0, so every bit of every read moves.
+Two runs side by side, one per pattern, as the specification's failing case for the read energy
+states it: the array starts holding the opposite pattern (its '0' nodes held at 0 V for the
+operating point), the macro leaves reset, reads word 0 (that content), writes every word of the
+pattern over its opposite and reads all 16 words. Every read is judged, the one after reset too.
+The function bench's phase A is these two runs (its rows count the bits; lirsam.share simulates
+each deck once a corner, and the model bench's transistor access reads the same). Q starts at the
+complement of the first word read, so every bit of every read moves.
 The cut-off column (the unused spare) is as the chip has it in use (macro.deck's in_use): KILL and
 SH static from the operating point on, so it is never precharged and its floated bitlines start
 where its leakage leaves them, and its never-written cells hold both values.
@@ -11,7 +15,7 @@ where its leakage leaves them, and its never-written cells hold both values.
 Prints: access_ns (CLK rising through VDD/2 to the last Q bit within 10% of VDD of its new level and
 staying there, worst over every read), split_mv (|BL - BLB| when SAE rises through VDD/2, lowest over
 every column and read), energy_pj (energy from VDD and VDDA over one read cycle, edge to edge, Q loads
-included, averaged over the 32 reads: the transistor netlist's; the cosimulated sequencer draws
+included, averaged over the 34 reads: the transistor netlist's; the cosimulated sequencer draws
 nothing in it), errors (bits read wrong; with any, that bit's access time is the whole cycle).
 At the corners of SEQ_ENERGY_CORNERS also seq_energy_pj (the sequencer's own energy from VDD a read
 cycle: its routed netlist on the kit's transistors with its extracted wire and the macro's loads,
@@ -24,8 +28,11 @@ wl_after_pch_ns (the first word line rising through VDD/2 less PCH_N rising thro
 precharge is off before any cell opens; must be positive), sae_margin_ns (ACT, ctrl's access window,
 falling through VDD/2 less SAE rising through VDD/2: the sense fits in the window; must be
 positive), bl_one_min_v (the lowest '1'-side bitline while any word line is above VDD/2: what an
-open cell's '1' node sees), bl_max_v (the highest bitline over the whole run) and bl_over_vdda_mv
-(that highest bitline less VDDA, in mV: the overshoot above VDDA, design review R8),
+open cell's '1' node sees), bl_max_v (the highest bitline over the read cycles, each from its
+clock edge to the next) and bl_over_vdda_mv (that highest bitline less VDDA, in mV: the overshoot
+above VDDA, design review R8), bl_over_vdda_all_mv (the same over the whole run, the write cycles
+included: the first write after a read kicks the bitlines highest, design notes "Runs that repeat
+each other"; no row),
 sae_after_wl_ns (SAE rising through VDD/2 less the last word line falling through VDD/2: every word
 line is below VDD/2 before SAE rises; must be positive, design review R23).
 """
@@ -67,7 +74,8 @@ def analyse(env, w, edges, cyc):
     vdd = env["vdd"]
     t = w["time"]
     access, splits, energies, errors = [], [], [], 0
-    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": [], "sae_after_wl": [], "cut_bl": []}
+    timing = {"wl_after_pch": [], "sae_margin": [], "bl_one_min": [], "sae_after_wl": [], "cut_bl": [],
+              "bl_max": []}
     wl_max = np.max(np.vstack([w[f"v(xtop.wl{i})"] for i in range(16)]), axis=0)
     for k, exp in sorted(macro.expected_reads(cyc).items()):
         t0, t1 = edges[k], edges[k + 1]
@@ -118,33 +126,59 @@ def analyse(env, w, edges, cyc):
         mm = (t >= t0) & (t <= t1)
         p = -(vdd * w["i(vvdd)"][mm] + env["vdda"] * w["i(vvdda)"][mm])
         energies.append(np.trapezoid(p, t[mm]))
-    timing["bl_max"] = [max(float(np.max(w[f"v({n})"])) for c in range(16) for n in macro.bl_nodes(env, c))]
+        # R8: the highest bitline over the read cycle, edge to edge
+        timing["bl_max"].append(max(float(np.max(w[f"v({n})"][mm])) for c in range(16)
+                                    for n in macro.bl_nodes(env, c)))
+    # the same over the whole run: reset, writes and reads
+    timing["bl_max_all"] = [max(float(np.max(w[f"v({n})"])) for c in range(16) for n in macro.bl_nodes(env, c))]
     return access, splits, energies, errors, timing
 
 
-def read_cycles(pattern_is_inverse):
-    """Reset, then every word of the pattern read, then one idle cycle."""
+def read_cycles(pattern_is_inverse, write_first=True):
+    """write_first (the read and function benches at 250 MHz): reset; word 0 read (the opposite
+    pattern, the array's content at the start); every word of the pattern written over its
+    opposite; every word read; one idle cycle. Otherwise (the fast bench): reset, every word of the
+    pattern read (the array starting with it), one idle cycle."""
     name = "inv" if pattern_is_inverse else "cb"
-    return macro.prefix_cycles() + macro.reads(macro.checkerboard(pattern_is_inverse), tag=name) + \
-        [macro.Cycle(ce=0, note="idle")]
-
-
-def read_run(env, period, pattern_is_inverse, tag):
     pattern = macro.checkerboard(pattern_is_inverse)
-    name = "inv" if pattern_is_inverse else "cb"
-    cyc = read_cycles(pattern_is_inverse)
-    text, edges = macro.deck(env, cyc, period, 0.5e-9, saves(env), start=pattern,
-                             q_init=macro.complement(pattern[0]), in_use=True)
-    w = macro.run(env, text, f"{tag}_{name}")
+    cyc = macro.prefix_cycles()
+    if write_first:
+        other = macro.checkerboard(not pattern_is_inverse)
+        cyc += macro.reads(other, [0], "cb" if pattern_is_inverse else "inv")
+        cyc += macro.writes(pattern, tag=name)
+    return cyc + macro.reads(pattern, tag=name) + [macro.Cycle(ce=0, note="idle")]
+
+
+def operate_deck(env, period, pattern_is_inverse, write_first=True, tco=0.5e-9):
+    """The deck of one pattern (read_cycles), the cut-off column as the chip has it in use, gear
+    integration; Q starts at the complement of the first word read, so every bit of every read
+    moves. The function bench's phase A runs the same two decks at 250 MHz (lirsam.share then
+    simulates each once a corner). Returns (text, edges, cycles)."""
+    pattern = macro.checkerboard(pattern_is_inverse)
+    start = macro.checkerboard(not pattern_is_inverse) if write_first else pattern
+    cyc = read_cycles(pattern_is_inverse, write_first)
+    text, edges = macro.deck(env, cyc, period, tco, saves(env), start=start,
+                             q_init=macro.complement(start[0]), in_use=True)
+    return text, edges, cyc
+
+
+def operate_name(pattern_is_inverse, write_first=True):
+    return ("wr" if write_first else "rd") + ("_inv" if pattern_is_inverse else "_cb")
+
+
+def read_run(env, period, pattern_is_inverse, tag, write_first=True):
+    text, edges, cyc = operate_deck(env, period, pattern_is_inverse, write_first)
+    w = macro.run(env, text, f"{tag}_{operate_name(pattern_is_inverse, write_first)}")
     return analyse(env, w, edges, cyc)
 
 
-def measure_timing(period, tag, beside=None):
+def measure_timing(period, tag, beside=None, write_first=True):
     """Both patterns side by side: access, splits, energies, errors as measure(), and the timing
     figures of every read (lists under wl_after_pch, sae_margin, bl_one_min, bl_max). beside: one
     more job (a no-argument callable) run beside the two; its result is returned last."""
     env = macro.env_corner()
-    jobs = [lambda: read_run(env, period, False, tag), lambda: read_run(env, period, True, tag)]
+    jobs = [lambda: read_run(env, period, False, tag, write_first),
+            lambda: read_run(env, period, True, tag, write_first)]
     parts = macro.in_parallel(jobs + ([beside] if beside else []), workers=len(jobs) + bool(beside))
     access = parts[0][0] + parts[1][0]
     splits = parts[0][1] + parts[1][1]
@@ -156,8 +190,8 @@ def measure_timing(period, tag, beside=None):
     return access, splits, energies, errors, timing
 
 
-def measure(period, tag):
-    return measure_timing(period, tag)[:4]
+def measure(period, tag, write_first=True):
+    return measure_timing(period, tag, write_first=write_first)[:4]
 
 
 # The sequencer's energy is simulated at the corners of the row read_energy_in_use alone: the
@@ -205,6 +239,7 @@ def main():
     print(f"bl_one_min_v = {min(timing['bl_one_min']):.4f}")
     print(f"bl_max_v = {max(timing['bl_max']):.4f}")
     print(f"bl_over_vdda_mv = {(max(timing['bl_max']) - macro.env_corner()['vdda']) * 1e3:.1f}")
+    print(f"bl_over_vdda_all_mv = {(max(timing['bl_max_all']) - macro.env_corner()['vdda']) * 1e3:.1f}")
     cut = np.array(timing["cut_bl"])
     print(f"# cut-off column's BL and BLB as SAE rises: first read {cut[0][0]:.3f} and {cut[0][1]:.3f} V, "
           f"over every read {cut.min():.3f} to {cut.max():.3f} V")

@@ -56,3 +56,51 @@ def test_repaired_die_cuts_the_replaced_column(tmp_path):
 def test_sequencer_energy_runs_at_its_corners_only(tmp_path):
     assert read.sequencer_job(env(tmp_path)) is not None
     assert read.sequencer_job(dict(env(tmp_path), corner="ss")) is None
+
+
+def test_write_first_reads_the_opposite_then_writes_and_reads_the_pattern():
+    for inverse in (False, True):
+        pattern = macro.checkerboard(inverse)
+        other = macro.checkerboard(not inverse)
+        cyc = read.read_cycles(inverse)
+        reads = macro.expected_reads(cyc)
+        first = min(reads)
+        assert reads[first] == other[0]
+        writes = [c for c in cyc if c.we and c.ce and c.note.startswith("write")]
+        assert [c.a for c in writes] == list(range(16))
+        assert all(c.d == macro.word_value(pattern[c.a]) for c in writes)
+        later = [reads[k] for k in sorted(reads) if k > first]
+        assert later == [pattern[w] for w in range(16)]
+        # every bit of Q moves in every read, from a start at the complement of the first word
+        words = [macro.complement(other[0])] + [macro.word_value(reads[k]) for k in sorted(reads)]
+        assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
+
+
+class _Stop(Exception):
+    pass
+
+
+def test_the_function_read_and_model_benches_run_the_same_decks(tmp_path, monkeypatch):
+    from lirsam import function, model
+    e = env(tmp_path)
+    texts = {}
+
+    def run(env_, text, name, tmax=None):
+        texts.setdefault(name.split("_", 1)[0], []).append(text)
+        raise _Stop
+
+    monkeypatch.setattr(macro, "run", run)
+    for inverse in (False, True):
+        for call in (lambda: function.check_phase_a(e, inverse),
+                     lambda: read.read_run(e, read.PERIOD, inverse, "read")):
+            try:
+                call()
+            except _Stop:
+                pass
+    try:
+        model.transistor_read(e)
+    except _Stop:
+        pass
+    assert texts["operate"] == texts["read"]
+    assert sorted(texts["macro"]) == sorted(texts["read"])
+    assert all("method=gear" in t for t in texts["read"])

@@ -1069,3 +1069,45 @@ on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
   or deck changed. In the CI run of commit 5005dd2 (15:36 UTC, the same machine) the function bench
   ran through at every corner, 0 bits wrong: 47.3 CPU minutes and about 48 minutes of wall at tt,
   33-38 CPU minutes at the other corners.
+
+## Runs that repeat each other
+- Failure: the CI run of commit 28860e7 on CI's own machine did not finish within CI's 120
+  minutes; it was stopped in the macro's sign-off run. On this project's machine the run of commit
+  5005dd2 (CI-12, 15:36 UTC) was still in the write bench's dies after 100 minutes of the macro's
+  sign-off: about 880 core-minutes in all, over the 8 cores' 120 minutes.
+- Cause: the same simulation ran several times. At each corner the function bench wrote and read
+  the checkerboard and its inverse (one 71-cycle run, 25-27 CPU minutes), the read bench read them
+  (two 22-cycle runs, 20-29 CPU minutes) and the model bench read 8 words of them (7-8 CPU
+  minutes); the read bench at ss ran twice, once for the rows at ss and once for read_access at
+  -20 C, the ss corner's own temperature (21 CPU minutes, the same deck).
+- Fix: the read bench's two decks write each pattern over its opposite and then read every word
+  (word 0 of the opposite read after reset first), as the specification's case for the read
+  energy states it; the function bench's phase A is these two decks, and the model bench takes
+  the transistors' access from them; lirsam.share simulates a deck once, however many runs write
+  it (the key is the deck's text with its folder's path left out, and the content of every file it
+  names under the project or its folder, comment lines left out); a run that finds the key taken
+  waits for the first one's lock and reads its waveforms, with a note in its folder of where they
+  were simulated. A defective or repaired die (repair_function), whose runs no other bench reads,
+  keeps its phase A in one continuous run on trapezoidal integration (71 cycles, against 78 on
+  gear). write_flips is now the second of the project's rows, beside repair_function.
+- Hand runs (the working tree of commit 28860e7 with the change, 2026-12-27 19:25-19:50 UTC,
+  `signoff sim signoff/lirsam.toml function read --corner tt` beside `... read --corner ff,sf`):
+  at tt the read bench's decks 1178 and 1170 CPU-s, the read bench 2619 CPU-s with the
+  sequencer's route and deck, the function bench 1111 CPU-s of its own (its phase A read from the
+  read bench's decks), 3730 CPU-s against 4596 for the two in CI-12; function 0 bits; read access
+  1.701 ns, split 882.5 mV, read energy 3.547 pJ on the transistors, 3.849 pJ in use (0.302 pJ the
+  sequencer's). At ff and sf each deck 1155-1170 CPU-s, read by the rows at the corner and by
+  read_access's run at the same temperature: access 1.232 (ff) and 2.097 ns (sf).
+
+## The first write after a read: bitlines above VDDA
+- Seen: with the read bench's decks writing before they read, the highest bitline of the whole
+  run is 27.2 mV above VDDA at sf, 21.0 mV at tt and 17.4 mV at ff (bl_over_vdda_all_mv, the hand
+  runs above), against the 20 mV of design review R8's row. It falls in one cycle: the first write
+  after a read (word 0's write after the read following reset), 0.79 ns after CLK, as the write
+  driver takes the bitlines, on the side it leaves high. The later writes kick it 17 mV, every
+  read cycle 15.3-17.4 mV, as before.
+- The row read_bl_overshoot judges the read cycles, clock edge to clock edge, as it did when the
+  bench held nothing but reads (the reset cycles before them reach 0.1 mV); the whole run's figure
+  is printed beside it. R8's risk is the sense amplifier's kickback meeting an open cell; in a
+  write the open cell is the one being written.
+- Cause not examined, not mended: pending write-bl-overshoot.
