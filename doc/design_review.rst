@@ -56,6 +56,14 @@ Runs named below:
   700 core-minutes; pytest 138 passed, 5 listed misses; SIGNOFF PASS for the column, SIGNOFF FAIL
   for the macro on function and function_corners alone (the bench's 40-minute time-out), 31 rows
   met, 4 of 4 faults
+- **CI-13**: ``bash .ci/run`` in a fresh clone of commit 74c6762 (the read bench's decks writing each
+  pattern over its opposite before they read, shared with the function and model benches and
+  simulated once a corner; CI-11's circuits), started 2026-12-27 20:01 UTC on CI-11's machine:
+  101.4 minutes, 754 core-minutes; pytest 146 passed, 5 listed misses; SIGNOFF PASS for the column
+  and for the macro (33 of 33 rows, 4 of 4 faults). Between CI-11 and CI-13: the run of commit
+  5005dd2 (CI-12, every bench's time-out doubled) passed the function rows at every corner and was
+  stopped before its end, about 100 minutes into the macro's sign-off; CI's own run of commit 28860e7 did not end within CI's 120
+  minutes
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 
@@ -298,9 +306,10 @@ pending list).
        CPU); pins through resistors, not cells; standby's production trim without the periphery;
        the wake decks' operating point from the settled standby's whole solution; the die sweep
        at 0.1 with 1000 iterations a point and no second look; ctrl beside the standby benches'
-       die deck in a deck of its own
+       die deck in a deck of its own; the read, function and model benches on the same two decks,
+       each simulated once a corner (lirsam.share)
      - GNU time over ``.ci/run`` in a fresh clone
-     - not met: 58.4 minutes of wall, 424.6 core-minutes (CI-10), 60.0 and 406.5 (CI-7), 76.2 and 455.5 (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 to -8); a 2-core machine would not finish within 120 minutes
+     - not met: 101.4 minutes of wall, 754 core-minutes (CI-13, on a machine on which every bench takes 1.7-2.2 times CI-10's CPU; design notes, "Runs that repeat each other"), 58.4 minutes of wall, 424.6 core-minutes (CI-10), 60.0 and 406.5 (CI-7), 76.2 and 455.5 (CI-4), 86.7 minutes and 421.1 core-minutes (CI-3), 72.2 and 487.9 (CI-2), over the 45-minute bar (pending: ci-time, doc/attempts/ci-time-5 to -9); a 2-core machine would not finish within 120 minutes
    * - R25
      - the cut-off switch's effect on VM restore below the decks' tolerance; one VM node no longer
        speaks for the array
@@ -333,4 +342,4 @@ pending list).
      - bug
      - KILL holds its latch tail off
      - project row read_energy_in_use
-     - met: 3.83 pJ at tt (CI-11)
+     - met: 3.85 pJ at tt, each pattern written over its opposite before its reads (CI-13); 3.83 pJ over reads alone (CI-11)

@@ -75,25 +75,22 @@ DC level, and counts the cells lost.
 
 ## Results
 
-Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of commit
-12f80e2, started 2026-12-27 13:40 UTC on this project's 8-core machine (an Intel Xeon at 2.0 GHz),
-HOME empty, nothing else running (`signoff run signoff/column.toml -j 8`, then `signoff run
-signoff/lirsam.toml -j 8`; run "CI-11" below): pytest 138 passed and 5 listed misses (pending:
-tester-cases-before-repair); **SIGNOFF PASS** for the column and **SIGNOFF FAIL** for the macro: 31
-of its 33 rows met at every corner and the four planted faults caught, but the rows function and
-function_corners gave no value, since the function bench's operate deck had not finished within
-the bench's 40 minutes at any corner on this machine, on which every bench took 1.7-2.2 times the
-CPU of the run of commit e2b87ea (design notes, "CI on a slower machine"). 112.4 minutes of wall and
-700 core-minutes: over the 45 minutes that CI may take (pending: ci-time). This commit adds to the
-design of run "CI-10" (commit e2b87ea, 2026-12-27 00:36 UTC, SIGNOFF PASS on every row, 58.4
-minutes and 424.6 core-minutes) the read bench's cut-off column as the chip has it in use with the
-sequencer's own energy on transistors beside it (project row read_energy_in_use) and the sense
-amplifiers' cut-off by KILL; the table names CI-10, or the earlier CI-4 (commit f382cdb), where a
-figure is from it. The rows function and function_corners are from run "CI-12": `bash .ci/run` in a
-fresh clone of commit 5005dd2 (CI-11's tree with every bench's time-out doubled, signoff's
-patience = 2), started 2026-12-27 15:36 UTC on the same machine, read from its run folders while it
-ran: its function bench ran through at every corner (0 bits; 33-47 CPU minutes a corner). CI-12's
-verdict is not given here: the run had not ended when this was written.
+Every figure below is from one run unless it names another: `bash .ci/run` in a fresh clone of
+commit 74c6762, started 2026-12-27 20:01 UTC on this project's 8-core machine (an Intel Xeon at 2.0
+GHz), HOME empty, nothing else running (`signoff run signoff/column.toml -j 8`, then `signoff run
+signoff/lirsam.toml -j 8`; run "CI-13" below): exit 0, **SIGNOFF PASS** for the column and for the
+macro (33 of 33 rows met at every corner, the four planted faults caught), pytest 146 passed and 5
+listed misses (pending: tester-cases-before-repair); 101.4 minutes of wall and 754 core-minutes,
+within CI's 120 minutes and over the 45 that CI may take (pending: ci-time). In this run the read
+bench's two decks write each pattern over its opposite before reading every word, the function
+bench's phase A is those two decks, and the model bench takes the transistors' access from them:
+each such deck is simulated once a corner (lirsam.share; design notes, "Runs that repeat each
+other"). The circuits are those of run "CI-11" (commit 12f80e2, 2026-12-27 13:40 UTC: SIGNOFF
+FAIL, the function bench's runs stopped at their time-out on this machine) and of run "CI-12"
+(commit 5005dd2, 15:36 UTC, every bench's time-out doubled: its function bench ran through at
+every corner, 0 bits; it was stopped before its verdict, heading past CI's 120 minutes); the
+table names CI-10 (commit e2b87ea, 2026-12-27 00:36 UTC), or the earlier CI-4 (commit f382cdb),
+where a figure is from an earlier design.
 
 **Extracted:** the column `col` (16 cells, its header slice with the cut-off switch, its own piece of
 VM) is drawn (`layout/col.py`) and every whole-macro and die bench simulates 17 extracted columns (C
@@ -108,30 +105,30 @@ row kill_ron_ratio, at most 0.25).
 
 | row (specification) | bar | corners | figure | state |
 |---|---|---|---|---|
-| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits in CI-12 (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost); no value in CI-11 (the bench stopped at its 40-minute time-out) | met, extracted (CI-12) |
-| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner in CI-12; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost; no value in CI-11 (time-out) | met, extracted (CI-12) |
-| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.654 ns (-20 C), 2.651 ns (85 C); tt 1.682, ff 1.218, sf 2.073, fs 2.162 (CI-10, before the sense amplifiers' cut-off: 2.644 and 2.630 ns at ss; CI-4, before the new word-line driver: 2.481 and 2.497 ns) | met, extracted |
-| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 761.4 mV (sf); 788-922 at the others | met, extracted |
+| function: checkerboard and inverse written and read at 250 MHz, standby at L3 (settled, unclamped DC), wake, every word read | 0 bits | tt | 0 bits (sequencer outputs at 0.5 and 0.1 ns; VM 0.592 V in standby, lowest live column; no cell lost) | met, extracted |
+| function_corners: the same at every corner, standby at L2 (L3 at tt) | 0 bits | all | 0 bits at every corner; VM in standby (lowest live column) ss 0.616, ff 0.942, sf 0.820, fs 0.468 V; no cell lost | met, extracted |
+| read access, CLK to the last Q bit within 10% | <= 3.2 ns | ss at -20 and 85 C | 2.661 ns (-20 C), 2.655 ns (85 C); tt 1.701, ff 1.232, sf 2.096, fs 2.179, over 34 reads, each pattern written over its opposite first (CI-11, reads alone: 2.654 and 2.651 ns at ss; CI-10, before the sense amplifiers' cut-off: 2.644 and 2.630 ns; CI-4, before the new word-line driver: 2.481 and 2.497 ns) | met, extracted |
+| bitline split at sense enable (stretch) | >= 90 mV | all | lowest 760.3 mV (sf); 759-921 at the others | met, extracted |
 | sense amplifier offset sigma, 50 dies (stretch) | <= 15 mV | all | 8.71-9.90 mV, largest at ff | met |
-| split over offset sigma (goal) | >= 4 | worst | 761.4 / 9.90 = 76.9 | met |
+| split over offset sigma (goal) | >= 4 | worst | 760.3 / 9.90 = 76.8 | met |
 | VM at the first word line after a one-cycle select from L3, worst live column | within 30 mV of VDD | all | 1.65-2.58 mV; at fs the settled L3 holds no cell (256 lost, the level the trim never keeps there: design review R13) | met, extracted |
 | standby current at the VDDA pin at the kept level over held at VDD, every VDDA block | <= 0.5 | ff, 1.32 V, 85 C | 0.4941 (kept L2 by the 1.08 V production trim and the 1.32 V trim alike; lowest live column's VM 0.944 V; 357.9 nA against 724.4 nA at the VDDA pin, of which in standby the columns 268.4, the live precharge 28.1, the cut-off column's precharge 9.2, the header drivers 14.0, the control block's replica 38.3 nA; 0.4918 in CI-3, before the replica bitline was parked) | met, extracted |
 | vm_startup: cells lost entering L2 from the access state in one transient until VM settles | 0 cells | all | 0 at every corner; every live column within 5 mV of its DC level in 0.006 ms (ff) to 13.6 ms (ss, -20 C) | met, extracted |
 | hold margin at the kept level, 10 dies, every cell at the lowest live column's VM | >= 40 mV | all | lowest: tt 253.9, ss 185.0, ff 294.2, sf 316.6, fs 233.7 mV; kept L2 on every die, L1 at fs; no die rejected; each level's sweep at steps of 0.1 (design notes, "The die sweep's step") | met, extracted |
 | read margin, 10 dies x 256 cells | >= 100 mV | all | lowest: tt 224.4, ss 221.3, ff 201.0, sf 224.0, fs 159.2 mV | met |
-| read energy (the read bench's transistor netlist, the sequencer cosimulated as RTL) | <= 4 pJ | tt | 3.53 pJ, with the cut-off column as the chip has it in use (its sense amplifier's latch tail held off by KILL); the project's budget for the extracted column, 3.2 pJ, missed: pending energy-budget-3p2 | met, extracted |
-| project row read_energy_in_use: the read energy with the sequencer's own energy a cycle added (its routed netlist on the kit's transistors, beside the read decks) | <= 4 pJ | tt | 3.83 pJ (3.53 + 0.30); 4.17 pJ before the sense amplifiers' cut-off (hand run of the read bench, commit 668e4f0) | met, extracted |
-| model's access time against the transistors (row model_access) | within 15% | all | tt 1.01, ss 1.91, ff 0.29, sf 0.53, fs 0.52% (model 1.662 / 2.603 / 1.214 / 2.061 / 2.126 ns against the transistors' 1.679 / 2.654 / 1.218 / 2.072 / 2.137 ns) | met |
-| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.683 ns | met, extracted |
+| read energy (the read bench's transistor netlist, the sequencer cosimulated as RTL) | <= 4 pJ | tt | 3.547 pJ over 34 reads, each pattern written over its opposite first, with the cut-off column as the chip has it in use (its sense amplifier's latch tail held off by KILL); 3.528 pJ in CI-11 over reads alone; the project's budget for the extracted column, 3.2 pJ, missed: pending energy-budget-3p2 | met, extracted |
+| project row read_energy_in_use: the read energy with the sequencer's own energy a cycle added (its routed netlist on the kit's transistors, beside the read decks) | <= 4 pJ | tt | 3.849 pJ (3.547 + 0.302); 3.830 in CI-11 over reads alone; 4.17 pJ before the sense amplifiers' cut-off (hand run of the read bench, commit 668e4f0) | met, extracted |
+| model's access time against the transistors (row model_access) | within 15% | all | tt 2.30, ss 2.19, ff 1.49, sf 1.70, fs 2.43% (model 1.662 / 2.603 / 1.214 / 2.061 / 2.126 ns against the transistors' 1.701 / 2.661 / 1.232 / 2.096 / 2.179 ns, the read bench's 34 reads) | met |
+| stretch: reading at 330 MHz | 0 bits | tt (extracted) | 0 bits, access 1.683 ns (reads alone, each pattern's run starting with the array holding it) | met, extracted |
 | stretch: standby ratio | <= 0.3 | ff | 0.4941 | unmet (stretch) |
 | sequencer RTL bench (alone and inside the model) | 0 failures | | 0 (the planted faults caught: the standby paths' bit order and the repair's shift select one column off) | met |
 | sequencer setup, hold, DRC (flow) | >= 0 ns, >= 0 ns, 0 | slow and fast Liberty | 0.046 ns, 0.074 ns, 0 (93 cells with the repair decode) | met, routed |
 | project row seqflow_clk_to_out: slowest CLK to sequencer output (the cosimulation's bridges assume 0.5 ns) | <= 0.5 ns | slow Liberty | 0.454 ns (BS_N); REP pins to KILL and SH 1.510 ns, no clock | met, routed |
 | project row write_flips: every cell flipped both ways at the weak-write corner, 10 dies | 0 cells | sf | 0 cells on every die; slowest flip 0.292-0.358 ns after its word line; write word line 0.804-0.848 ns wide | met, extracted |
-| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.319, ss 0.523, ff 0.223, sf 0.403, fs 0.413 ns | met, extracted |
-| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 0.950, ss 0.346, ff 1.244, sf 0.693, fs 0.645 ns | met, extracted |
-| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.204, ss 0.309, ff 0.151, sf 0.242, fs 0.272 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
-| project row read_bl_overshoot: highest bitline less VDDA (R8) | <= 20 mV | all | tt 16.3, ss 15.7, ff 15.3, sf 17.4, fs 13.2 mV | met, extracted |
+| project row read_wl_after_pch: word line rises after the precharge is off (R7) | > 0 ns | all | tt 0.318, ss 0.529, ff 0.223, sf 0.403, fs 0.413 ns | met, extracted |
+| project row read_sae_margin: SAE rises inside the access window (R15) | > 0 ns | all | tt 0.878, ss 0.272, ff 1.174, sf 0.624, fs 0.575 ns (CI-11, reads alone: tt 0.950, ss 0.346) | met, extracted |
+| project row read_sae_after_wl: every word line below VDD/2 before SAE rises through VDD/2 (R23) | > 0 ns | all | tt 0.204, ss 0.309, ff 0.152, sf 0.242, fs 0.272 ns (before the change, with SAE armed one gate before the replica word line fell: 0.124 ns at tt, a hand run of the read bench with commit f3a8cd6's ctrl) | met, extracted |
+| project row read_bl_overshoot: highest bitline less VDDA over the read cycles (R8) | <= 20 mV | all | tt 16.4, ss 15.9, ff 15.3, sf 17.4, fs 13.2 mV; over the whole run, writes included, sf 27.2, ss 25.8, tt 21.0 mV, the first write after a read (pending: write-bl-overshoot) | met, extracted |
 | project row standby_floating_inputs: static gate inputs of the periphery between 10% and 90% of their supply in a settled standby or held state (R27) | 0 nets | tt, ff | 0 and 0 (the replica bitline, parked at VSS; before, 0.325 V at tt in this bench, where it was the one such net) | met, extracted |
 | project row repair_function: a die with column 5's VM shorted to VSS by 100 kohm, repaired by the spare | 0 bits | tt | 0 bits | met, extracted |
 | project row repair_standby_ratio: that die's standby ratio at the VDDA pin | <= 0.5 | ff | 0.4943 (the same die at the 1.08 V production trim, kept L2; 358.3 nA against 724.7 nA) | met, extracted |
@@ -168,8 +165,9 @@ against 3.28 pJ); both rows are met.
 fe6a3c7 (2026-12-26 06:07 UTC), the first with the spare column; SAE armed by the replica word
 line's own fall (CI-4) adds 0.046 and 0.055 ns more (2.481 and 2.497 ns), and the new word-line
 driver with its replica copy (CI-10) 0.163 and 0.133 ns more (2.644 and 2.630 ns), and the sense
-amplifiers' cut-off (KILL holds a cut column's latch tail off; the run above) 0.010 and 0.021 ns
-more (2.654 and 2.651 ns). The first change holds
+amplifiers' cut-off (KILL holds a cut column's latch tail off; CI-11) 0.010 and 0.021 ns
+more (2.654 and 2.651 ns); the run above, whose read bench reads after writing, gives 2.661 and
+2.655 ns (the bench, not the circuit). The first change holds
 the repair's devices and the spare column's loads and also the bench conditions made full at the
 same time (source resistances, estimated wire), which cost the design nothing; no run separated the
 two, so the plan's budget for the repair alone (at most 0.1 ns at ss) is not shown met (pending:
@@ -179,17 +177,17 @@ more column, 337 um2 of the array (about 1.9% of the macro's estimate), and the 
 and cut-off devices in the periphery estimate (`make area`).
 
 Read energy at tt by block (`signoff sim signoff/lirsam.toml energy --corner tt`, extracted column,
-hand run on commit de0fac8, whose circuits are those of run CI-11; the read bench's decks with
-each block on a supply source of its own, the cut-off column as the chip has it in use): ctrl
-1.442, sense amplifiers 0.888, output latches and Q drivers
-0.570, precharge 0.354, row decoder 0.275, columns, write drivers and header drivers about 0; 3.529
-pJ on the transistors, and the sequencer 0.302 pJ: 3.831 pJ a read in all (the read bench in CI-11:
-3.528 and 3.830). The sequencer's share is its own energy from VDD in each read cycle: the routed
+hand run on commit 74c6762, the tree of run CI-13, started 2026-12-27 21:44 UTC; the read bench's
+decks, each pattern written over its opposite and every word read, with each block on a supply
+source of its own, the cut-off column as the chip has it in use; averaged over the 34 reads): ctrl
+1.463, sense amplifiers 0.886, output latches and Q drivers 0.570, precharge 0.354, row decoder
+0.272, write drivers 0.003, columns and header drivers about 0; 3.547 pJ on the transistors, and
+the sequencer 0.302 pJ: 3.849 pJ a read in all (the read bench in CI-13: 3.547 and 3.849). The sequencer's share is its own energy from VDD in each read cycle: the routed
 netlist of the sequencer flow (`flow/seqroute.sh`), each cell on the kit's transistor netlist, each
 net with its extracted capacitance and each output with the macro's load on it (the flow's
 set_load), simulated with the read bench's clock and inputs beside its decks (`lirsam/seqenergy.py`;
 the whole-macro decks cosimulate the sequencer as RTL, which draws nothing). At the high supply the
-read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.62 pJ on the transistors in CI-11); the row holds at
+read energy exceeds 4 pJ (ff, 1.32 V, 85 C: 4.64 pJ on the transistors in CI-13); the row holds at
 typical only.
 
 Writing with mismatch at the other corners (second review, case 1; not in CI, for CPU, about 5 CPU
@@ -225,9 +223,10 @@ parameters on the transistors at its corner (a path deck of ctrl, rowdec and the
 extracted load for the delays, one column slice for SAE to Q, one column into each standby level for
 the levels, fall times and standby current, a wake through hdrdrv for tau_restore, the nominal
 cell's hold margin for the retention voltage), writes the table `model_params.txt` in its run
-folder, runs the model's read bench in Icarus and a short whole-macro read on the transistors (4
-words of each pattern), and prints the error. In run CI-11: 0.29-1.91% at every corner (table
-above); 6.6-9.8 CPU minutes a corner in CI-11. Its figures by corner are also in the datasheet.
+folder, runs the model's read bench in Icarus, takes the transistors' access from the read
+bench's two decks at its corner (34 reads; simulated once for both benches, lirsam.share), and
+prints the error: 1.49-2.43% at every corner (table above); 1.6-4.1 CPU minutes a corner. Its
+figures by corner are also in the datasheet.
 
 **Sequencer flow.** `make seqflow` (and the bench `seqflow` under signoff) runs `flow/seqflow.sh`:
 `rtl/seq.sv` through OpenROAD-flow-scripts on ihp-sg13g2 (Yosys with the slang front end, floorplan
@@ -302,49 +301,51 @@ decoder 3,613, ctrl 2,958); in all about 17,676 um2, and the routed sequencer's 
 
 ## Bench CPU
 
-CPU minutes per bench in run CI-11 (commit 12f80e2, 2026-12-27 13:40 UTC), from each command
+CPU minutes per bench in run CI-13 (commit 74c6762, 2026-12-27 20:01 UTC), from each command
 bench's own `cpu_s` figure (its ngspice runs' user and system CPU) and GNU time over each whole
 `signoff run`; made by `python3 -m lirsam.cputable` from that run's log and folders (generated),
-with the function bench's row and the last row added by hand from the same log and folders. The
-plain decks are saoffset's 250 runs; the faults are the four planted ones of the macro:
+with the last row added by hand from the same log. The plain decks are saoffset's 250 runs and the
+row decoder's 5; the faults are the four planted ones of the macro. A deck that several runs write
+alike is simulated once (lirsam.share) and counts to the run that simulated it: the function bench
+at ss, ff, sf and fs and the read bench at tt and at ss, 85 C simulated the read decks; the read
+bench's other runs and the model bench read them:
 
 | bench | runs | CPU minutes in all | CPU minutes per run |
 |---|---|---|---|
-| function | 5 | not printed: every run stopped at its 40-minute time-out (in CI-12: 191.6 in all, 33.2-47.3 a run) | |
-| read | 7 | 157.0 | 20.0-28.3 |
-| write | 10 | 129.0 | 12.0-13.9 |
-| hold | 50 | 115.9 | 1.6-4.0 |
-| model | 5 | 41.6 | 6.6-9.8 |
-| repair_function | 1 | 32.1 | 32.1-32.1 |
-| entry | 5 | 30.7 | 5.6-7.7 |
-| wake | 5 | 27.2 | 5.0-5.8 |
-| fast | 1 | 18.1 | 18.1-18.1 |
-| stbypins | 2 | 14.3 | 5.3-8.9 |
-| rnm | 50 | 7.7 | 0.1-0.2 |
+| function | 5 | 201.4 | 19.3-48.7 |
+| write | 10 | 135.8 | 12.7-14.3 |
+| hold | 50 | 121.4 | 1.8-4.0 |
+| read | 7 | 76.6 | 0.0-43.7 |
+| repair_function | 1 | 34.1 | 34.1-34.1 |
+| entry | 5 | 30.2 | 5.4-7.4 |
+| wake | 5 | 26.6 | 4.7-5.7 |
+| fast | 1 | 19.2 | 19.2-19.2 |
+| model | 5 | 14.4 | 1.6-4.1 |
+| stbypins | 2 | 13.4 | 5.0-8.3 |
+| rnm | 50 | 9.9 | 0.2-0.2 |
 | standby | 1 | 6.9 | 6.9-6.9 |
-| repair_standby | 1 | 6.7 | 6.7-6.7 |
-| seqflow | 1 | 2.7 | 2.7-2.7 |
-| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 1.1 | wall 0.4 min |
-| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 687.3 | wall 111.8 min |
-| of which no bench printed its CPU (the function bench's runs, plain decks, faults, signoff itself) | | 97.5 | |
-| whole `.ci/run` (GNU time; pytest, 143 cases, run beside sign-off, included) | 1 | 700.1 | wall 112.4 min |
+| repair_standby | 1 | 6.6 | 6.6-6.6 |
+| seqflow | 1 | 3.5 | 3.5-3.5 |
+| whole `signoff run` of signoff/column.toml (GNU time) | 1 | 0.9 | wall 0.3 min |
+| whole `signoff run` of signoff/lirsam.toml (GNU time) | 1 | 741.4 | wall 100.8 min |
+| of which no bench printed its CPU (plain decks, faults, signoff itself) | | 41.6 | |
+| whole `.ci/run` (GNU time; pytest, 151 cases, run beside sign-off, included) | 1 | 753.8 | wall 101.4 min |
 
-CI may take 45 minutes on 8 cores: this run took 112.4 minutes and 700.1 core-minutes, on a machine
-on which every bench took 1.7-2.2 times the CPU of the same bench in CI-10 (commit e2b87ea: 58.4
-minutes and 424.6 core-minutes; hold 67.2, write 70.8, standby 3.1 core-minutes there, benches that
-this change does not touch), so the two runs' times say more of the machines than of the designs;
-CI-7 (commit 5483326) took 60.0 and 406.5, CI-4 (commit f382cdb) 76.2 and 455.5, and 40.8 and 281.2
-before the spare column (pending: ci-time). The new part's CPU: the read bench at tt runs the
-sequencer's route (116 CPU-s) and its transistor deck (103 CPU-s) on a third core beside its two
-decks (742 and 734 CPU-s), about 3.6 CPU minutes; the cut-off's devices in the sense amplifiers
-cost a whole-macro deck about 1% (design notes, "CI on a slower machine"). Signoff runs the rows in
-the order written, the locked rows first, then the project's rows (repair_function, the longest
-run, first of them) and the planted faults. On a machine with N cores, expect about 700 / N minutes
-on this machine's cores (425 / N on CI-10's) plus the tail: a 2-core machine would not finish
+CI may take 45 minutes on 8 cores: this run took 101.4 minutes and 753.8 core-minutes, within CI's
+own 120 (pending: ci-time). The same design in CI-12 (commit 5005dd2) spent about 880 core-minutes,
+399 of them in the function, read and model benches against 292 here; the first wave of runs (the
+function and read benches at every corner) ended at 37 minutes against 46. On this machine every
+bench takes 1.7-2.2 times the CPU of the same bench in CI-10 (commit e2b87ea: 58.4 minutes and
+424.6 core-minutes), so runs on the two machines compare poorly; CI-7 (commit 5483326) took 60.0 and
+406.5, CI-4 (commit f382cdb) 76.2 and 455.5, and 40.8 and 281.2 before the spare column. Signoff
+runs the rows in the order written, the locked rows first, then the project's rows
+(repair_function and the write bench's ten dies, the longest, first of them) and the planted
+faults: here the rows ended at 95 minutes, the faults at 100.8. On a machine with N cores, expect
+about 754 / N minutes on this machine's cores plus the tail: a 2-core machine would not finish
 within CI's 120 minutes (design review R24).
 
 **Planted faults** (each a patch in tests/faults/ that signoff applies to a copy; all five caught
-in CI-11, four of the macro in 357 s, the column's one): the cell's driver at the access width fails
+in CI-13, four of the macro in 347 s, the column's one): the cell's driver at the access width fails
 read_margin; the layout's missing via fails the column's LVS; the precharge dummy's source on VDDA
 (a slip that moves the model bench's standby current) fails standby_ratio; the sequencer's standby
 paths decoded in the wrong bit order fail the sequencer's bench; the repair decode's shift select
@@ -393,6 +394,11 @@ Outside CI:
   its decks at tt). A defective or repaired die on the transistors: the function and standby benches take
   `--repair K` and `--defect KIND:COL:OHMS` (kind `vm` or `bl`), as the benches repair_function and
   repair_standby do.
+- A whole-macro deck that several runs write alike (the read bench's two decks, which the function
+  and model benches also read) is simulated once: `lirsam/share.py` keys it by its text and the
+  content of the files it names, stores its waveforms under build/runs-shared/ (`make clean`
+  empties it), and a later run of the same key links them into its own folder beside a note
+  (`NAME.shared.txt`) of where they were simulated.
 
 `signoff` is a tool this project needs (on the machine's PATH): it judges the benches against the
 specification's locked rows. Only its last line counts, and only **SIGNOFF PASS** is signed off;

@@ -1098,6 +1098,9 @@ on 01514ba; block decks `sa` and `sacut` on commits 64cf25f and 01514ba.
   1.701 ns, split 882.5 mV, read energy 3.547 pJ on the transistors, 3.849 pJ in use (0.302 pJ the
   sequencer's). At ff and sf each deck 1155-1170 CPU-s, read by the rows at the corner and by
   read_access's run at the same temperature: access 1.232 (ff) and 2.097 ns (sf).
+- Result: run CI-13 (commit 74c6762, 2026-12-27 20:01 UTC, the same machine): SIGNOFF PASS, 101.4
+  minutes of wall and 753.8 core-minutes; the function, read and model benches 292 core-minutes
+  against 399 in CI-12 (doc/attempts/ci-time-9).
 
 ## The first write after a read: bitlines above VDDA
 - Seen: with the read bench's decks writing before they read, the highest bitline of the whole
