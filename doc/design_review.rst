@@ -64,6 +64,9 @@ Runs named below:
   5005dd2 (CI-12, every bench's time-out doubled) passed the function rows at every corner and was
   stopped before its end, about 100 minutes into the macro's sign-off; CI's own run of commit 28860e7 did not end within CI's 120
   minutes
+- **CI-14**: the same for commit 9c3c635 (CI-13's tree with its documents), started 2026-12-27
+  22:06 UTC: 98.7 minutes, 734 core-minutes; pytest 146 passed, 5 listed misses; SIGNOFF PASS for
+  the column and for the macro
 - **hand**: one bench at one corner, ``signoff sim signoff/lirsam.toml BENCH --corner C``, on the
   tree named with the figure (a design run, not a sign-off).
 

@@ -81,7 +81,9 @@ GHz), HOME empty, nothing else running (`signoff run signoff/column.toml -j 8`, 
 signoff/lirsam.toml -j 8`; run "CI-13" below): exit 0, **SIGNOFF PASS** for the column and for the
 macro (33 of 33 rows met at every corner, the four planted faults caught), pytest 146 passed and 5
 listed misses (pending: tester-cases-before-repair); 101.4 minutes of wall and 754 core-minutes,
-within CI's 120 minutes and over the 45 that CI may take (pending: ci-time). In this run the read
+within CI's 120 minutes and over the 45 that CI may take (pending: ci-time); the same tree with
+these documents (commit 9c3c635, run "CI-14", 22:06 UTC) gave SIGNOFF PASS again in 98.7 minutes
+and 734 core-minutes. In this run the read
 bench's two decks write each pattern over its opposite before reading every word, the function
 bench's phase A is those two decks, and the model bench takes the transistors' access from them:
 each such deck is simulated once a corner (lirsam.share; design notes, "Runs that repeat each

@@ -30,4 +30,7 @@ wall and 753.8 core-minutes (the macro's sign-off 100.8 and 741.4). The function
 benches 292 core-minutes against 399; the first wave of runs (function and read at every corner)
 ended at 37 minutes against 46; the rows at 95 minutes, the planted faults at 100.8.
 
-Within CI's 120 minutes on this machine, by 19; the 45-minute bar stays missed (pending: ci-time).
+Again for commit 9c3c635 (the same tree with its documents, 22:06 UTC, run CI-14): SIGNOFF PASS,
+98.7 minutes of wall, 733.8 core-minutes.
+
+Within CI's 120 minutes on this machine, by 19-21; the 45-minute bar stays missed (pending: ci-time).
